@@ -1,0 +1,124 @@
+Design review
+=============
+
+The table keeps each finding of the architecture's design review with its failing case, severity, the fix, and the test or run that covers it.
+A finding whose test or run does not exist yet stands in ``signoff/pending`` as a project row, with the key given in the Status column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - 1
+     - The first estimates were made with starved tails.
+       At an input common mode of 1.1 V, tail1 sat at 0.11 to 0.18 V, below the tail's Vdsat, and the mirrors gave 76 to 89% of N times the reference.
+       The quoted 0.83 to 0.86 mA and 12.6 to 29.5 dB therefore do not belong to the named currents.
+     - high
+     - The tail voltage is budgeted 50 mV above Vdsat at ss cold.
+       The dc bench reports each tail current against N times its reference, and the first estimates are marked as made with starved tails.
+     - Tail currents of the dc bench at every corner, and the headroom table of the sizing study.
+     - open: pending row gatil:review:1 (the dc bench and the sizing study are not built)
+   * - 2
+     - The output common-mode floor of 0.85 V does not protect the improvement.
+       At ff 125 C the improvement is 14.3 dB at 0.97 V, 11.0 dB at 0.92 V and 6.4 dB at 0.85 V, because the drain-side nonlinearity of A1 is not cancelled.
+     - high
+     - The output common mode is chosen for distortion and proved by the improvement at the hot corners.
+       The saturation margin is kept only as a floor.
+     - Sweep of the output common mode at ff and sf hot in the sizing study, and the improvement row at every corner.
+     - open: pending row gatil:review:2 (the sizing study and the two-tone bench are not built)
+   * - 3
+     - Gain and headroom leave almost no window for the load.
+       The 6 dB gain row at ss 125 C needs R of at least 2.81 kOhm, while the 0.85 V floor allows at most 2.82 kOhm, so 9.5 dB nominal cannot be reached.
+     - high
+     - The gain target is 6.5 dB at the worst corner.
+       The sizing trades gm per current, L, R and common mode together, with the output common mode set as in finding 2.
+     - Load sweep of the sizing study, and the gain row at every corner.
+     - open: pending row gatil:review:3 (the sizing study and the ac bench are not built)
+   * - 4
+     - Zeroing one tail moves the drains of the other pair, A1 by 0.19 V and A2 by 0.66 V, and A1 alone swings 4.5 dB more.
+       At L = 0.5 um the predicted composite misses the simulated one by 5 to 34 dB near the tt null, so the prediction row fails where the sizing places tt.
+     - high
+     - Both pairs use L of 1 um or more.
+       A prediction error of 2 dB or less at tt is a constraint of the sizing, tt is kept off the exact null, and the study records the error against the depth of cancellation.
+     - Prediction row at tt, and the sizing study's table of prediction error against cancellation depth.
+     - open: pending row gatil:review:4 (the two-tone bench and the sizing study are not built)
+   * - 5
+     - A cancellation budget of 2.5 dB gives only 5.0 to 7.5 dB of improvement, because the composite has 4.5 dB less gain than A1 alone.
+     - high
+     - The window on A2's third-order product relative to A1's is -1.8 to +1.5 dB for 10 dB, -2.35 to +1.85 dB for the 8 dB floor and 0.5 dB for the 20 dB stretch.
+       The sizing tests the improvement directly.
+     - Sizing study, and the ``improvement`` and ``improvement_yield`` rows.
+     - open: pending row gatil:review:5 (the sizing study and the two-tone bench are not built)
+   * - 6
+     - The closed-ring check took its list of rings from the description that the ``ring_removed`` fault edits.
+       With the ring deleted it checked nothing and passed.
+     - high
+     - The check finds what needs a ring from the layout itself.
+       Every MOS diffusion must lie inside a closed p-tap ring, and a cell with devices and no ring fails.
+     - The ``ring_removed`` fault through ``make rings``, and unit cases of a cell without a ring and of a ring with a 5 nm gap.
+     - open: pending row gatil:review:6 (the closed-ring check, its unit cases and the fault are not built)
+   * - 7
+     - The ``dummy_dropped`` fault could not be planted.
+       Every edit that drops a dummy finger breaks a parser rule (unequal rows, no end column, a letter with no unit), and the build crash that follows is no catch.
+       Mirror dummies beside vss are shorted, and LVS drops them.
+     - medium
+     - The pattern has an empty site ``.``, so a dummy can be replaced by a gap.
+       The fault is planted in a pair, whose dummies sit on outp and outn, with ``build = "make"``.
+     - The ``dummy_dropped`` fault on lvs, and a test that the patched pattern builds.
+     - open: pending row gatil:review:7 (the empty site exists and a cargo test builds a pattern with one, but the ``dummy_dropped`` fault and the build of its patched pattern are not built)
+   * - 8
+     - The slope rows need a lower numerical floor.
+       A composite of -80 dBc reads -100 dBc at the bottom of the sweep, only 10 dB above a floor of -110 dBc, and the fixed-slope fit then errs by 1.06 dB.
+       At the exact null the composite is fifth order (free slope 4.6), and the fixed fit misses by 7 dB.
+     - medium
+     - The floor is -130 dBc or lower at the lowest amplitude, and a bench refuses a product within 20 dB of its measured floor.
+       The tt corner is kept off the null.
+     - Slope rows, and a spectrum test case with a product at the floor, which must be refused.
+     - open: pending row gatil:review:8 (the slope bench and the spectrum test case are not built)
+   * - 9
+     - The temperature coefficient of res_high_po, about +0.5e-3 per K or +5.5% at 125 C, was left out.
+       A load of 3.2 kOhm at 27 C becomes 3.38 kOhm hot, which gives 294 MHz with 160 fF and lowers the output common mode by about 50 mV.
+     - medium
+     - Every estimate uses the kit model for the loads.
+       R is bounded at 125 C, which is about 3.1 kOhm at 27 C for 160 fF.
+     - Bandwidth row at the hot corners.
+     - open: pending row gatil:review:9 (the ac bench is not built)
+   * - 10
+     - The values that set the cancellation, ibias1, ibias2 and the input common mode, were held only in the benches.
+       A 10% change in I2 moves the improvement by 7 to 11 dB, and the equality test of sizes would not see a stale bench.
+     - medium
+     - The benches read these values from a file generated from ``design/sizing.toml``.
+       The equality test includes them, and the datasheet lists them as operating conditions.
+     - Equality test of the schematic, the description, the sizing record and the bench conditions.
+     - open: pending row gatil:review:10 (the equality test and the generated bench conditions are not built)
+   * - 11
+     - A guard ring drawn with one boundary for each contact reaches 50 KB at about 140 um of perimeter.
+       A ring around the whole transconductor would therefore break the limit for each cell.
+     - medium
+     - Contact rows are arrays (AREF) of a one-contact cell, and the ring check expands arrays and references.
+     - Size test on the largest ring, and tiles sign-off of the ring cells.
+     - open: pending row gatil:review:11 (the ring cells, the size test and the ring check are not built)
+   * - 12
+     - W2 = 6 um written as a single nf = 4 instance at L = 0.5 um stops ngspice 45, because Pclm falls below zero in one model bin.
+     - low
+     - Netlists write one instance for each finger and put no m= on a subcircuit of the project's own.
+     - Compiler netlist tests, and every bench run.
+     - open: pending row gatil:review:12 (the cargo tests of the netlist module exist and check one instance per finger and no m=, but no bench exists yet)
+   * - 13
+     - The offset stretch row is out of reach at these areas.
+       The 3 sigma offset is about 17 mV against 5 mV, from an input-pair sigma of 4.6 mV and a load sigma of 3.2 mV.
+     - low
+     - The row is kept as a stretch row and printed as unmet, and the sizing study gives the area it would need.
+     - The ``offset_3sigma`` row.
+     - open: pending row gatil:review:13 (the offset bench and the sizing study are not built)
+   * - 14
+     - The output common mode of 0.77 to 0.94 V cannot bias the block's own input, which the gm-C low-pass of the next release needs.
+     - low
+     - Recorded for the next release, which chooses a level shift or sets both common modes together.
+     - None in this release.
+     - Recorded for the next release. It has no test in this release and needs no pending row.

@@ -1,0 +1,579 @@
+use std::collections::BTreeMap;
+
+use crate::geometry::{bounding, snap_down, snap_up, Nm, Rect};
+use crate::layout::{ContactArray, Layout};
+use crate::pattern::{Description, RingKind, Site};
+use crate::tech::*;
+
+/// One drawn finger, as the netlist writes it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Finger {
+    pub name: String,
+    pub d: String,
+    pub g: String,
+    pub s: String,
+    pub b: String,
+}
+
+const TRACK_WIDTH: Nm = 290;
+const TRACK_PITCH: Nm = 480;
+const TOP_TRACK_OFFSET: Nm = 300;
+const PAD_HALF: Nm = 175;
+const ROW_GAP: Nm = 400;
+const JUMPER_WIDTH: Nm = 230;
+const JUMPER_CLEARANCE: Nm = 300;
+const RING_CLEARANCE: Nm = 400;
+const RING_WIDTH: Nm = LICON_1 + 2 * LICON_7;
+const TAP_IMPLANT: Nm = 125;
+
+/// Diffusion end beyond the outer gate: contact, its enclosure and its gap to the gate.
+const SD_END: Nm = LICON_5C + LICON_1 + LICON_11;
+
+struct Plan {
+    pitch: Nm,
+    head_width: Nm,
+    contact_rows: i64,
+    contact_margin: Nm,
+    first_gate_track: Nm,
+}
+
+fn plan(w: Nm, l: Nm) -> Plan {
+    let head_width = l.max(LICON_1 + 2 * LICON_8A);
+    let pitch = snap_up(
+        (l + 2 * LICON_11 + LICON_1)
+            .max(head_width + POLY_2)
+            .max((2 * SD_END + DIFFTAP_3 + l + 1) / 2),
+    );
+    let contact_pitch = LICON_1 + LICON_2;
+    let contact_rows = ((w - 2 * LICON_5C + LICON_2) / contact_pitch).max(1);
+    let span = contact_rows * contact_pitch - LICON_2;
+    let contact_margin = snap_down((w - span) / 2);
+    // the poly contact must clear the diffusion (licon.14) and its pad the lowest strip end (li.3)
+    let first_gate_track = snap_down(
+        (-LICON_14 - LICON_1 / 2 - 5).min(contact_margin - LI_5 - LI_3 - PAD_HALF),
+    );
+    Plan {
+        pitch,
+        head_width,
+        contact_rows,
+        contact_margin,
+        first_gate_track,
+    }
+}
+
+#[derive(Clone, Debug)]
+struct Placed {
+    left: String,
+    right: String,
+}
+
+/// Diffusion nets either side of every site of one row, units flipped so that
+/// neighbours share a net and dummies take their neighbour's net.
+fn strip_nets(description: &Description, row: usize) -> Result<Vec<Option<Placed>>, String> {
+    let sites = &description.rows[row];
+    let mut placed: Vec<Option<Placed>> = vec![None; sites.len()];
+    let mut column = 0;
+    while column < sites.len() {
+        if sites[column] == Site::Empty {
+            column += 1;
+            continue;
+        }
+        let start = column;
+        while column < sites.len() && sites[column] != Site::Empty {
+            column += 1;
+        }
+        place_segment(description, row, start, column, &mut placed)?;
+    }
+    Ok(placed)
+}
+
+fn place_segment(
+    description: &Description,
+    row: usize,
+    start: usize,
+    end: usize,
+    placed: &mut [Option<Placed>],
+) -> Result<(), String> {
+    let sites = &description.rows[row];
+    let mut column = start;
+    while column < end {
+        if sites[column] == Site::Dummy {
+            column += 1;
+            continue;
+        }
+        let run_start = column;
+        while column < end && matches!(sites[column], Site::Unit(_)) {
+            column += 1;
+        }
+        let mut chosen = None;
+        for first_drain_left in [true, false] {
+            if let Some(run) = orient_run(description, &sites[run_start..column], first_drain_left) {
+                chosen = Some(run);
+                break;
+            }
+        }
+        let Some(run) = chosen else {
+            return Err(format!(
+                "row {} sites {}..{}: neighbouring units share no diffusion net",
+                row + 1,
+                run_start + 1,
+                column
+            ));
+        };
+        for (offset, site) in run.into_iter().enumerate() {
+            placed[run_start + offset] = Some(site);
+        }
+    }
+
+    let dummy = description.dummy.as_ref();
+    for column in start..end {
+        if sites[column] != Site::Dummy {
+            continue;
+        }
+        let dummy = dummy.expect("dummy sites need a dummy line");
+        let left = if column > start && sites[column - 1] != Site::Dummy {
+            placed[column - 1].as_ref().unwrap().right.clone()
+        } else {
+            dummy.s.clone()
+        };
+        let right = if column + 1 < end && sites[column + 1] != Site::Dummy {
+            placed[column + 1].as_ref().unwrap().left.clone()
+        } else {
+            dummy.s.clone()
+        };
+        if left == right {
+            return Err(format!(
+                "row {} site {}: the dummy would have both sides on {left}",
+                row + 1,
+                column + 1
+            ));
+        }
+        placed[column] = Some(Placed { left, right });
+    }
+    Ok(())
+}
+
+fn orient_run(description: &Description, run: &[Site], first_drain_left: bool) -> Option<Vec<Placed>> {
+    let mut result: Vec<Placed> = Vec::new();
+    for (index, site) in run.iter().enumerate() {
+        let Site::Unit(unit) = site else { return None };
+        let nets = &description.units[*unit].nets;
+        let (left, right) = if index == 0 {
+            if first_drain_left {
+                (nets.d.clone(), nets.s.clone())
+            } else {
+                (nets.s.clone(), nets.d.clone())
+            }
+        } else {
+            let shared = &result[index - 1].right;
+            if *shared == nets.d {
+                (nets.d.clone(), nets.s.clone())
+            } else if *shared == nets.s {
+                (nets.s.clone(), nets.d.clone())
+            } else {
+                return None;
+            }
+        };
+        result.push(Placed { left, right });
+    }
+    Some(result)
+}
+
+pub fn fingers(description: &Description) -> Result<Vec<Finger>, String> {
+    let mut fingers = Vec::new();
+    let mut counts: BTreeMap<char, usize> = BTreeMap::new();
+    for row in 0..description.rows.len() {
+        let placed = strip_nets(description, row)?;
+        for (column, site) in description.rows[row].iter().enumerate() {
+            let (letter, finger) = match site {
+                Site::Empty => continue,
+                Site::Unit(unit) => {
+                    let unit = &description.units[*unit];
+                    let nets = &unit.nets;
+                    (
+                        unit.letter,
+                        Finger {
+                            name: String::new(),
+                            d: nets.d.clone(),
+                            g: nets.g.clone(),
+                            s: nets.s.clone(),
+                            b: nets.b.clone(),
+                        },
+                    )
+                }
+                Site::Dummy => {
+                    let dummy = description.dummy.as_ref().unwrap();
+                    let sides = placed[column].as_ref().unwrap();
+                    let (d, s) = if sides.left == dummy.s {
+                        (sides.right.clone(), sides.left.clone())
+                    } else {
+                        (sides.left.clone(), sides.right.clone())
+                    };
+                    (
+                        'D',
+                        Finger {
+                            name: String::new(),
+                            d,
+                            g: dummy.g.clone(),
+                            s,
+                            b: dummy.b.clone(),
+                        },
+                    )
+                }
+            };
+            let count = counts.entry(letter).or_insert(0);
+            *count += 1;
+            fingers.push(Finger {
+                name: format!("{letter}{count}"),
+                ..finger
+            });
+        }
+    }
+    Ok(fingers)
+}
+
+fn ordered(nets: impl IntoIterator<Item = String>, ports: &[String]) -> Vec<String> {
+    let mut nets: Vec<String> = nets.into_iter().collect();
+    nets.sort_by_key(|net| ports.iter().position(|port| port == net).unwrap_or(usize::MAX));
+    nets.dedup();
+    nets
+}
+
+pub fn draw(description: &Description) -> Result<Layout, String> {
+    let w = description.w;
+    let l = description.l;
+    let plan = plan(w, l);
+    let ports = description.ports();
+    let ring_net = description.ring.as_ref().map(|ring| ring.net.clone());
+    let mut layout = Layout::new(&description.cell);
+
+    let mut placements = Vec::new();
+    for row in 0..description.rows.len() {
+        placements.push(strip_nets(description, row)?);
+    }
+
+    // tracks shared by every row, so that rows repeat at one pitch
+    let mut strip_set = Vec::new();
+    let mut gate_set = Vec::new();
+    for (row, placed) in placements.iter().enumerate() {
+        for (column, sides) in placed.iter().enumerate() {
+            if let Some(sides) = sides {
+                strip_set.push(sides.left.clone());
+                strip_set.push(sides.right.clone());
+                gate_set.push(match description.rows[row][column] {
+                    Site::Unit(unit) => description.units[unit].nets.g.clone(),
+                    _ => description.dummy.as_ref().unwrap().g.clone(),
+                });
+            }
+        }
+    }
+    let top_nets = ordered(strip_set, &ports);
+    let gate_nets = ordered(gate_set, &ports);
+
+    let columns = description.rows[0].len() as Nm;
+    let lowest_gate_track = plan.first_gate_track - (gate_nets.len() as Nm - 1) * TRACK_PITCH;
+    let row_bottom = lowest_gate_track - LICON_1 / 2 - LICON_8A;
+    let row_top = w + TOP_TRACK_OFFSET + (top_nets.len() as Nm - 1) * TRACK_PITCH + TRACK_WIDTH / 2;
+    let row_pitch = row_top - row_bottom + ROW_GAP;
+    let row_left = -SD_END - TAP_IMPLANT;
+    let row_right = (columns - 1) * plan.pitch + l + SD_END + TAP_IMPLANT;
+
+    let mut track_spans: BTreeMap<String, Vec<(Nm, usize)>> = BTreeMap::new();
+    for (row, placed) in placements.iter().enumerate() {
+        let y0 = -(row as Nm) * row_pitch;
+        draw_row(
+            &mut layout,
+            description,
+            &plan,
+            placed,
+            row,
+            y0,
+            &top_nets,
+            &gate_nets,
+        );
+        for (index, net) in top_nets.iter().enumerate() {
+            let centre = y0 + w + TOP_TRACK_OFFSET + index as Nm * TRACK_PITCH;
+            track_spans.entry(net.clone()).or_default().push((centre, row));
+        }
+        for (index, net) in gate_nets.iter().enumerate() {
+            let centre = y0 + plan.first_gate_track - index as Nm * TRACK_PITCH;
+            track_spans.entry(net.clone()).or_default().push((centre, row));
+        }
+    }
+
+    // jumpers: one li column for each net that has tracks in more than one place
+    let mut jumper_x1 = row_left + TAP_IMPLANT - JUMPER_CLEARANCE;
+    let mut track_left: BTreeMap<String, Nm> = BTreeMap::new();
+    for net in &ports {
+        let Some(spans) = track_spans.get(net) else { continue };
+        if spans.len() < 2 || Some(net) == ring_net.as_ref() {
+            continue;
+        }
+        let jumper_x0 = jumper_x1 - JUMPER_WIDTH;
+        let top = spans.iter().map(|s| s.0).max().unwrap();
+        let bottom = spans.iter().map(|s| s.0).min().unwrap();
+        layout.add_net(
+            Layer::Li,
+            Rect::new(jumper_x0, bottom - TRACK_WIDTH / 2, jumper_x1, top + TRACK_WIDTH / 2),
+            net,
+        );
+        let cut_x = jumper_x0 + (JUMPER_WIDTH - CT_1) / 2;
+        for (centre, _) in spans {
+            layout.contacts.push(ContactArray {
+                layer: Layer::Mcon,
+                x: cut_x,
+                y: centre - CT_1 / 2,
+                columns: 1,
+                rows: 1,
+                pitch_x: 0,
+                pitch_y: 0,
+            });
+        }
+        track_left.insert(net.clone(), jumper_x0 - M1_5 + (JUMPER_WIDTH - CT_1) / 2);
+        jumper_x1 = jumper_x0 - LI_3;
+    }
+
+    let rows = description.rows.len() as Nm;
+    let row_extent = Rect::new(
+        row_left,
+        row_bottom - (rows - 1) * row_pitch,
+        row_right,
+        row_top,
+    );
+    let content = layout.bounds().unwrap().union(&row_extent);
+    let ring_inner = content.grow(RING_CLEARANCE);
+    let ring_outer = ring_inner.grow(RING_WIDTH);
+
+    // met1 tracks, drawn once the ring's place is known
+    for (net, spans) in &track_spans {
+        for (centre, _) in spans {
+            let x0 = track_left
+                .get(net)
+                .copied()
+                .unwrap_or(row_left + TAP_IMPLANT);
+            let x1 = if Some(net) == ring_net.as_ref() {
+                ring_inner.x1 + RING_WIDTH / 2
+            } else {
+                row_right - TAP_IMPLANT
+            };
+            layout.add_net(
+                Layer::Met1,
+                Rect::new(x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2),
+                net,
+            );
+        }
+    }
+
+    if let Some(ring) = &description.ring {
+        match ring.kind {
+            RingKind::Ptap => draw_ptap_ring(&mut layout, ring_outer, &ring.net),
+        }
+    }
+
+    // one label a port, on its first track or on the ring
+    for net in &ports {
+        let pin = layout
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == Layer::Met1 && shape.net.as_deref() == Some(net))
+            .map(|shape| shape.rect)
+            .next();
+        let Some(pin) = pin else {
+            return Err(format!("net {net} has no metal 1 to label"));
+        };
+        layout.labels.push(crate::layout::Label {
+            layer: Layer::Met1,
+            text: net.clone(),
+            pin,
+        });
+    }
+
+    let bounds = layout.bounds().unwrap();
+    layout.shift(-bounds.x0, -bounds.y0);
+    Ok(layout)
+}
+
+#[allow(clippy::too_many_arguments)]
+fn draw_row(
+    layout: &mut Layout,
+    description: &Description,
+    plan: &Plan,
+    placed: &[Option<Placed>],
+    row: usize,
+    y0: Nm,
+    top_nets: &[String],
+    gate_nets: &[String],
+) {
+    let w = description.w;
+    let l = description.l;
+    let sites = &description.rows[row];
+    let gate_x = |column: usize| column as Nm * plan.pitch;
+    let contact_pitch = LICON_1 + LICON_2;
+    let top_track = |net: &str| {
+        let index = top_nets.iter().position(|n| n == net).unwrap() as Nm;
+        y0 + w + TOP_TRACK_OFFSET + index * TRACK_PITCH
+    };
+    let gate_track = |net: &str| {
+        let index = gate_nets.iter().position(|n| n == net).unwrap() as Nm;
+        y0 + plan.first_gate_track - index * TRACK_PITCH
+    };
+
+    let strip = |layout: &mut Layout, x0: Nm, net: &str| {
+        layout.contacts.push(ContactArray {
+            layer: Layer::Licon,
+            x: x0,
+            y: y0 + plan.contact_margin,
+            columns: 1,
+            rows: plan.contact_rows,
+            pitch_x: 0,
+            pitch_y: contact_pitch,
+        });
+        let centre = top_track(net);
+        layout.add_net(
+            Layer::Li,
+            Rect::new(x0, y0 + plan.contact_margin - LI_5, x0 + LICON_1, centre + CT_1 / 2),
+            net,
+        );
+        layout.contacts.push(ContactArray {
+            layer: Layer::Mcon,
+            x: x0,
+            y: centre - CT_1 / 2,
+            columns: 1,
+            rows: 1,
+            pitch_x: 0,
+            pitch_y: 0,
+        });
+    };
+
+    let mut diffusion: Vec<Rect> = Vec::new();
+    let mut heads: Vec<Rect> = Vec::new();
+    let mut column = 0;
+    while column < sites.len() {
+        if sites[column] == Site::Empty {
+            column += 1;
+            continue;
+        }
+        let start = column;
+        while column < sites.len() && sites[column] != Site::Empty {
+            column += 1;
+        }
+        let end = column;
+        let x0 = gate_x(start) - SD_END;
+        let x1 = gate_x(end - 1) + l + SD_END;
+        diffusion.push(Rect::new(x0, y0, x1, y0 + w));
+
+        // source and drain strips, outer ends first
+        let first = placed[start].as_ref().unwrap();
+        strip(layout, gate_x(start) - LICON_11 - LICON_1, &first.left);
+        for site in start..end {
+            let right = &placed[site].as_ref().unwrap().right;
+            let x = if site + 1 < end {
+                gate_x(site) + l + snap_down((plan.pitch - l - LICON_1) / 2)
+            } else {
+                gate_x(site) + l + LICON_11
+            };
+            strip(layout, x, right);
+        }
+    }
+
+    for (column, site) in sites.iter().enumerate() {
+        let net = match site {
+            Site::Empty => continue,
+            Site::Unit(unit) => description.units[*unit].nets.g.clone(),
+            Site::Dummy => description.dummy.as_ref().unwrap().g.clone(),
+        };
+        let x = gate_x(column);
+        let centre = gate_track(&net);
+        let head_x0 = x - snap_up((plan.head_width - l) / 2);
+        let head = Rect::new(
+            head_x0,
+            centre - LICON_1 / 2 - LICON_8A,
+            head_x0 + plan.head_width,
+            centre + LICON_1 / 2 + LICON_8A,
+        );
+        layout.add(Layer::Poly, Rect::new(x, head.y0, x + l, y0 + w + POLY_8));
+        if plan.head_width > l {
+            layout.add(Layer::Poly, head);
+        }
+        heads.push(head);
+        let cut_x = head_x0 + snap_down((plan.head_width - LICON_1) / 2);
+        for layer in [Layer::Licon, Layer::Mcon] {
+            layout.contacts.push(ContactArray {
+                layer,
+                x: cut_x,
+                y: centre - LICON_1 / 2,
+                columns: 1,
+                rows: 1,
+                pitch_x: 0,
+                pitch_y: 0,
+            });
+        }
+        layout.add_net(
+            Layer::Li,
+            Rect::new(cut_x, centre - PAD_HALF, cut_x + LICON_1, centre + PAD_HALF),
+            &net,
+        );
+    }
+
+    for rect in &diffusion {
+        layout.add(Layer::Diff, *rect);
+    }
+    if let Some(all) = bounding(diffusion.iter().copied()) {
+        let implant = all.grow(NSD_5A);
+        debug_assert!(implant.height() >= NSD_1);
+        layout.add(Layer::Nsdm, implant);
+    }
+    if let Some(all) = bounding(heads.iter().copied()) {
+        layout.add(Layer::Npc, all.grow(NPC_ENCLOSURE - LICON_8A));
+    }
+}
+
+fn draw_ptap_ring(layout: &mut Layout, outer: Rect, net: &str) {
+    let sides = [
+        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH),
+        Rect::new(outer.x0, outer.y1 - RING_WIDTH, outer.x1, outer.y1),
+        Rect::new(outer.x0, outer.y0, outer.x0 + RING_WIDTH, outer.y1),
+        Rect::new(outer.x1 - RING_WIDTH, outer.y0, outer.x1, outer.y1),
+    ];
+    for side in sides {
+        layout.add(Layer::Tap, side);
+        layout.add(Layer::Psdm, side.grow(TAP_IMPLANT));
+        layout.add_net(Layer::Li, side, net);
+        layout.add_net(Layer::Met1, side, net);
+    }
+
+    for (layer, pitch) in [(Layer::Licon, LICON_1 + LICON_2), (Layer::Mcon, CT_1 + CT_2)] {
+        let inset = (RING_WIDTH - LICON_1) / 2;
+        let space = pitch - LICON_1;
+
+        // full rows along the bottom and top, then the sides between them
+        let length = outer.width() - 2 * inset;
+        let count = (length + space) / pitch;
+        let start = outer.x0 + inset + snap_down((length - (count * pitch - space)) / 2);
+        for y in [outer.y0 + inset, outer.y1 - inset - LICON_1] {
+            layout.contacts.push(ContactArray {
+                layer,
+                x: start,
+                y,
+                columns: count,
+                rows: 1,
+                pitch_x: pitch,
+                pitch_y: 0,
+            });
+        }
+        let length = outer.height() - 2 * (inset + LICON_1 + space);
+        let count = (length + space) / pitch;
+        let start = outer.y0 + inset + LICON_1 + space + snap_down((length - (count * pitch - space)) / 2);
+        for x in [outer.x0 + inset, outer.x1 - inset - LICON_1] {
+            layout.contacts.push(ContactArray {
+                layer,
+                x,
+                y: start,
+                columns: 1,
+                rows: count,
+                pitch_x: 0,
+                pitch_y: pitch,
+            });
+        }
+    }
+}

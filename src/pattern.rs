@@ -1,0 +1,443 @@
+use std::collections::BTreeMap;
+use std::fmt;
+use std::path::Path;
+
+use crate::geometry::{format_um, parse_um, Nm};
+use crate::tech::{self, GRID, KIT};
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct ParseError {
+    pub file: String,
+    pub line: usize,
+    pub message: String,
+}
+
+impl fmt::Display for ParseError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}:{}: {}", self.file, self.line, self.message)
+    }
+}
+
+impl std::error::Error for ParseError {}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Terminals {
+    pub d: String,
+    pub g: String,
+    pub s: String,
+    pub b: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Unit {
+    pub letter: char,
+    pub nets: Terminals,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Site {
+    Empty,
+    Dummy,
+    Unit(usize),
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum RingKind {
+    Ptap,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Ring {
+    pub kind: RingKind,
+    pub net: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Description {
+    pub file: String,
+    pub kit: String,
+    pub cell: String,
+    pub device: &'static tech::Device,
+    pub w: Nm,
+    pub l: Nm,
+    pub units: Vec<Unit>,
+    pub dummy: Option<Terminals>,
+    pub rows: Vec<Vec<Site>>,
+    pub ring: Option<Ring>,
+}
+
+impl Description {
+    /// Ports in the order their nets first appear in the description.
+    pub fn ports(&self) -> Vec<String> {
+        let mut ports: Vec<String> = Vec::new();
+        let mut add = |net: &str| {
+            if !ports.iter().any(|p| p == net) {
+                ports.push(net.to_string());
+            }
+        };
+        for unit in &self.units {
+            for net in [&unit.nets.d, &unit.nets.g, &unit.nets.s] {
+                add(net);
+            }
+        }
+        if let Some(dummy) = &self.dummy {
+            for net in [&dummy.g, &dummy.s] {
+                add(net);
+            }
+        }
+        for unit in &self.units {
+            add(&unit.nets.b);
+        }
+        if let Some(dummy) = &self.dummy {
+            add(&dummy.b);
+        }
+        if let Some(ring) = &self.ring {
+            add(&ring.net);
+        }
+        ports
+    }
+}
+
+pub fn read(path: &Path) -> Result<Description, ParseError> {
+    let file = path.display().to_string();
+    let text = std::fs::read_to_string(path).map_err(|error| ParseError {
+        file: file.clone(),
+        line: 0,
+        message: format!("cannot read: {error}"),
+    })?;
+    parse(&file, &text)
+}
+
+struct Parser<'a> {
+    file: &'a str,
+    line: usize,
+}
+
+impl Parser<'_> {
+    fn fail<T>(&self, message: impl Into<String>) -> Result<T, ParseError> {
+        Err(ParseError {
+            file: self.file.to_string(),
+            line: self.line,
+            message: message.into(),
+        })
+    }
+
+    fn pairs(
+        &self,
+        directive: &str,
+        words: &[&str],
+        allowed: &[&str],
+        required: &[&str],
+    ) -> Result<BTreeMap<String, String>, ParseError> {
+        let mut pairs = BTreeMap::new();
+        for word in words {
+            let Some((key, value)) = word.split_once('=') else {
+                return self.fail(format!("garbled line: '{word}' is not key=value"));
+            };
+            if !allowed.contains(&key) {
+                return self.fail(format!("unknown key '{key}' in {directive}"));
+            }
+            if value.is_empty() {
+                return self.fail(format!("garbled line: {key} has no value"));
+            }
+            if pairs.insert(key.to_string(), value.to_string()).is_some() {
+                return self.fail(format!("garbled line: {key} given twice"));
+            }
+        }
+        for key in required {
+            if !pairs.contains_key(*key) {
+                return self.fail(format!("garbled line: {directive} needs {key}="));
+            }
+        }
+        Ok(pairs)
+    }
+
+    fn name(&self, what: &str, text: &str) -> Result<String, ParseError> {
+        let mut chars = text.chars();
+        let good = chars
+            .next()
+            .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+            && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if good {
+            Ok(text.to_string())
+        } else {
+            self.fail(format!("garbled line: '{text}' is not a {what} name"))
+        }
+    }
+
+    fn length(&self, key: &str, text: &str, minimum: Nm, device: &str) -> Result<Nm, ParseError> {
+        let value = match parse_um(text) {
+            Ok(value) => value,
+            Err(message) => return self.fail(format!("garbled line: {key}: {message}")),
+        };
+        if value % GRID != 0 {
+            return self.fail(format!("{key}={text} is off the {GRID} nm grid"));
+        }
+        if value < minimum {
+            return self.fail(format!(
+                "{key}={text} is under the kit's minimum of {} um for {device}",
+                format_um(minimum)
+            ));
+        }
+        Ok(value)
+    }
+
+    fn terminals(
+        &self,
+        directive: &str,
+        pairs: &BTreeMap<String, String>,
+        drain: bool,
+    ) -> Result<Terminals, ParseError> {
+        let net = |key: &str| -> Result<String, ParseError> {
+            match pairs.get(key) {
+                Some(value) => self.name("net", value),
+                None => Ok(String::new()),
+            }
+        };
+        let terminals = Terminals {
+            d: if drain { net("d")? } else { String::new() },
+            g: net("g")?,
+            s: net("s")?,
+            b: match pairs.get("b") {
+                Some(_) => net("b")?,
+                None => "vss".to_string(),
+            },
+        };
+        if drain && terminals.d == terminals.s {
+            return self.fail(format!("{directive} has its drain and source on one net"));
+        }
+        Ok(terminals)
+    }
+}
+
+pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
+    let mut parser = Parser { file, line: 0 };
+    let mut kit = None;
+    let mut cell = None;
+    let mut device = None;
+    let mut units: Vec<(Unit, usize)> = Vec::new();
+    let mut dummy = None;
+    let mut rows: Vec<(String, usize)> = Vec::new();
+    let mut rows_line = None;
+    let mut ring = None;
+    let mut in_rows = false;
+
+    for (index, raw) in text.lines().enumerate() {
+        parser.line = index + 1;
+        let content = raw.split('#').next().unwrap_or("");
+        if content.trim().is_empty() {
+            continue;
+        }
+        let indented = content.starts_with(' ') || content.starts_with('\t');
+        if in_rows && indented {
+            let row = content.trim();
+            if !row.chars().all(|c| c.is_ascii_uppercase() || c == '.') {
+                return parser.fail(format!(
+                    "garbled line: row '{row}' holds a character that is neither a capital letter nor '.'"
+                ));
+            }
+            rows.push((row.to_string(), parser.line));
+            continue;
+        }
+        in_rows = false;
+        let words: Vec<&str> = content.split_whitespace().collect();
+        match words[0] {
+            "kit" => {
+                if words.len() != 2 {
+                    return parser.fail("garbled line: kit takes one name");
+                }
+                if words[1] != KIT {
+                    return parser.fail(format!(
+                        "unknown kit '{}': descriptions are drawn for {KIT} only",
+                        words[1]
+                    ));
+                }
+                kit = Some(words[1].to_string());
+            }
+            "cell" => {
+                if words.len() != 2 {
+                    return parser.fail("garbled line: cell takes one name");
+                }
+                cell = Some(parser.name("cell", words[1])?);
+            }
+            "device" => {
+                if words.len() < 2 {
+                    return parser.fail("garbled line: device needs a name");
+                }
+                let Some(kind) = tech::device(words[1]) else {
+                    return parser.fail(format!("unknown device '{}'", words[1]));
+                };
+                let pairs = parser.pairs("device", &words[2..], &["w", "l"], &["w", "l"])?;
+                let w = parser.length("w", &pairs["w"], kind.min_w, kind.name)?;
+                let l = parser.length("l", &pairs["l"], kind.min_l, kind.name)?;
+                device = Some((kind, w, l));
+            }
+            "unit" => {
+                let letter = match words.get(1).map(|w| w.chars().collect::<Vec<_>>()) {
+                    Some(chars) if chars.len() == 1 && chars[0].is_ascii_uppercase() => chars[0],
+                    _ => return parser.fail("garbled line: unit needs one capital letter"),
+                };
+                if letter == 'D' {
+                    return parser.fail("garbled line: D is kept for dummies");
+                }
+                if units.iter().any(|(unit, _)| unit.letter == letter) {
+                    return parser.fail(format!("garbled line: unit {letter} given twice"));
+                }
+                let pairs =
+                    parser.pairs("unit", &words[2..], &["d", "g", "s", "b"], &["d", "g", "s"])?;
+                let nets = parser.terminals(&format!("unit {letter}"), &pairs, true)?;
+                units.push((Unit { letter, nets }, parser.line));
+            }
+            "dummy" => {
+                let pairs = parser.pairs("dummy", &words[1..], &["g", "s", "b"], &["g", "s"])?;
+                dummy = Some(parser.terminals("dummy", &pairs, false)?);
+            }
+            "rows" => {
+                if words.len() != 1 {
+                    return parser.fail("garbled line: the rows follow on lines of their own");
+                }
+                if rows_line.is_some() {
+                    return parser.fail("garbled line: rows given twice");
+                }
+                rows_line = Some(parser.line);
+                in_rows = true;
+            }
+            "ring" => {
+                if words.len() < 2 {
+                    return parser.fail("garbled line: ring needs a kind");
+                }
+                let kind = match words[1] {
+                    "ptap" => RingKind::Ptap,
+                    other => return parser.fail(format!("unknown ring kind '{other}'")),
+                };
+                let pairs = parser.pairs("ring", &words[2..], &["net"], &["net"])?;
+                ring = Some(Ring {
+                    kind,
+                    net: parser.name("net", &pairs["net"])?,
+                });
+            }
+            other => return parser.fail(format!("unknown key '{other}'")),
+        }
+    }
+
+    parser.line = 0;
+    let Some(cell) = cell else {
+        return parser.fail("no cell line");
+    };
+    let Some((device, w, l)) = device else {
+        return parser.fail("no device line");
+    };
+    if units.is_empty() {
+        return parser.fail("no unit line");
+    }
+    let Some(rows_line) = rows_line else {
+        return parser.fail("no rows");
+    };
+    if rows.is_empty() {
+        parser.line = rows_line;
+        return parser.fail("rows has no row under it");
+    }
+
+    let width = rows[0].0.chars().count();
+    let mut sites = Vec::new();
+    for (row, line) in &rows {
+        parser.line = *line;
+        if row.chars().count() != width {
+            return parser.fail(format!(
+                "row '{row}' has {} sites where the first row has {width}",
+                row.chars().count()
+            ));
+        }
+        let mut parsed = Vec::new();
+        for letter in row.chars() {
+            parsed.push(match letter {
+                '.' => Site::Empty,
+                'D' if dummy.is_some() => Site::Dummy,
+                _ => match units.iter().position(|(unit, _)| unit.letter == letter) {
+                    Some(index) => Site::Unit(index),
+                    None => {
+                        return parser.fail(format!(
+                            "letter {letter} has no {} line",
+                            if letter == 'D' { "dummy" } else { "unit" }
+                        ))
+                    }
+                },
+            });
+        }
+        sites.push(parsed);
+    }
+
+    let units: Vec<Unit> = units.into_iter().map(|(unit, _)| unit).collect();
+    for (index, unit) in units.iter().enumerate() {
+        if !sites.iter().flatten().any(|site| *site == Site::Unit(index)) {
+            parser.line = rows_line;
+            return parser.fail(format!("unit {} has no site in the rows", unit.letter));
+        }
+    }
+    if let Some((letter, dx, dy)) = worst_centroid(&units, &sites) {
+        parser.line = rows_line;
+        return parser.fail(format!(
+            "unit {letter} has its centroid {dx:+} sites across and {dy:+} sites down from the common centroid"
+        ));
+    }
+
+    Ok(Description {
+        file: file.to_string(),
+        kit: kit.unwrap_or_else(|| KIT.to_string()),
+        cell,
+        device,
+        w,
+        l,
+        units,
+        dummy,
+        rows: sites,
+        ring,
+    })
+}
+
+/// The unit whose centroid lies farthest from the centroid of all unit sites,
+/// with its offset in sites, or None when every unit shares one centroid.
+pub fn worst_centroid(units: &[Unit], sites: &[Vec<Site>]) -> Option<(char, f64, f64)> {
+    let mut sums = vec![(0i64, 0i64, 0i64); units.len()];
+    for (row, line) in sites.iter().enumerate() {
+        for (column, site) in line.iter().enumerate() {
+            if let Site::Unit(index) = site {
+                sums[*index].0 += column as i64;
+                sums[*index].1 += row as i64;
+                sums[*index].2 += 1;
+            }
+        }
+    }
+    let total: (i64, i64, i64) = sums
+        .iter()
+        .fold((0, 0, 0), |a, s| (a.0 + s.0, a.1 + s.1, a.2 + s.2));
+    let mut worst: Option<(char, f64, f64, i128)> = None;
+    for (unit, (x, y, count)) in units.iter().zip(&sums) {
+        if *count == 0 {
+            continue;
+        }
+        // offsets scaled by count * total count, so that equality is exact
+        let dx = (*x as i128) * total.2 as i128 - total.0 as i128 * *count as i128;
+        let dy = (*y as i128) * total.2 as i128 - total.1 as i128 * *count as i128;
+        let scale = (*count as i128) * total.2 as i128;
+        // compare distances squared over a common denominator
+        let distance = (dx * dx + dy * dy) * (1i128 << 40) / (scale * scale);
+        let exact_zero = dx == 0 && dy == 0;
+        if exact_zero {
+            continue;
+        }
+        let better = match &worst {
+            None => true,
+            Some((_, _, _, best)) => distance > *best,
+        };
+        if better {
+            worst = Some((
+                unit.letter,
+                dx as f64 / scale as f64,
+                dy as f64 / scale as f64,
+                distance.max(1),
+            ));
+        }
+    }
+    worst.map(|(letter, dx, dy, _)| (letter, dx, dy))
+}

@@ -1,0 +1,109 @@
+use crate::geometry::Nm;
+
+pub const KIT: &str = "sky130";
+pub const GRID: Nm = 5;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Npc,
+    Nsdm,
+    Psdm,
+    Li,
+    Mcon,
+    Met1,
+}
+
+impl Layer {
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Npc => (95, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+        }
+    }
+
+    pub fn is_metal(self) -> bool {
+        matches!(self, Layer::Li | Layer::Met1)
+    }
+
+    pub fn lef_name(self) -> &'static str {
+        match self {
+            Layer::Li => "li1",
+            Layer::Met1 => "met1",
+            _ => "",
+        }
+    }
+
+    pub fn label(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Li => Some((67, 5)),
+            Layer::Met1 => Some((68, 5)),
+            _ => None,
+        }
+    }
+
+    pub fn pin(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Li => Some((67, 16)),
+            Layer::Met1 => Some((68, 16)),
+            _ => None,
+        }
+    }
+}
+
+// rules of the kit's periodic rule table, in nm, under their rule names
+pub const DIFFTAP_1: Nm = 150;
+pub const DIFFTAP_3: Nm = 270;
+pub const POLY_2: Nm = 210;
+pub const POLY_7: Nm = 250;
+pub const POLY_8: Nm = 130;
+pub const LICON_1: Nm = 170;
+pub const LICON_2: Nm = 170;
+pub const LICON_5A: Nm = 40;
+pub const LICON_5C: Nm = 60;
+pub const LICON_7: Nm = 120;
+pub const LICON_8A: Nm = 80;
+pub const LICON_11: Nm = 55;
+pub const LICON_14: Nm = 190;
+pub const NPC_ENCLOSURE: Nm = 100;
+pub const NSD_1: Nm = 380;
+pub const NSD_5A: Nm = 125;
+pub const LI_1: Nm = 170;
+pub const LI_3: Nm = 170;
+pub const LI_5: Nm = 80;
+pub const LI_6: i64 = 56_100;
+pub const CT_1: Nm = 170;
+pub const CT_2: Nm = 190;
+pub const M1_2: Nm = 140;
+pub const M1_4: Nm = 30;
+pub const M1_5: Nm = 60;
+
+#[derive(Debug, PartialEq, Eq)]
+pub struct Device {
+    pub name: &'static str,
+    pub model: &'static str,
+    pub min_w: Nm,
+    pub min_l: Nm,
+}
+
+pub const DEVICES: &[Device] = &[Device {
+    name: "nfet_01v8",
+    model: "sky130_fd_pr__nfet_01v8",
+    min_w: 420,
+    min_l: 150,
+}];
+
+pub fn device(name: &str) -> Option<&'static Device> {
+    DEVICES.iter().find(|device| device.name == name)
+}
