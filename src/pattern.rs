@@ -377,7 +377,7 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
     if let Some((letter, dx, dy)) = worst_centroid(&units, &sites) {
         parser.line = rows_line;
         return parser.fail(format!(
-            "unit {letter} has its centroid {dx:+} sites across and {dy:+} sites down from the common centroid"
+            "unit {letter} has its centroid {dx:+.3} sites across and {dy:+.3} sites down from the common centroid"
         ));
     }
 

@@ -1,0 +1,120 @@
+use std::path::{Path, PathBuf};
+
+use gatil::pattern::{self, ParseError};
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(format!("{name}.tile"))
+}
+
+fn refused(name: &str) -> ParseError {
+    match pattern::read(&case(name)) {
+        Ok(_) => panic!("{name} was accepted"),
+        Err(error) => {
+            assert!(
+                error.file.ends_with(&format!("tests/cases/{name}.tile")),
+                "{error} does not name its file"
+            );
+            error
+        }
+    }
+}
+
+#[test]
+fn letter_without_unit_names_its_row() {
+    let error = refused("letter_without_unit");
+    assert_eq!(error.line, 8, "{error}");
+    assert!(error.message.contains("letter C"), "{error}");
+}
+
+#[test]
+fn unequal_rows_name_the_short_row() {
+    let error = refused("unequal_rows");
+    assert_eq!(error.line, 8, "{error}");
+    assert!(error.message.contains("5 sites"), "{error}");
+}
+
+#[test]
+fn unknown_key_is_refused() {
+    let error = refused("unknown_key");
+    assert_eq!(error.line, 3, "{error}");
+    assert!(error.message.contains("unknown key 'nf'"), "{error}");
+
+    let error = refused("unknown_directive");
+    assert_eq!(error.line, 5, "{error}");
+    assert!(error.message.contains("unknown key 'spacing'"), "{error}");
+}
+
+#[test]
+fn garbled_line_is_refused() {
+    let error = refused("garbled_line");
+    assert_eq!(error.line, 2, "{error}");
+    assert!(error.message.starts_with("garbled line"), "{error}");
+}
+
+#[test]
+fn unknown_device_is_refused() {
+    let error = refused("unknown_device");
+    assert_eq!(error.line, 2, "{error}");
+    assert!(error.message.contains("nfet_99v9"), "{error}");
+}
+
+#[test]
+fn sizes_off_grid_fail() {
+    for name in ["w_off_grid", "l_off_grid"] {
+        let error = refused(name);
+        assert_eq!(error.line, 2, "{error}");
+        assert!(error.message.contains("off the 5 nm grid"), "{error}");
+    }
+}
+
+#[test]
+fn sizes_under_minimum_fail_and_minimum_passes() {
+    for name in ["w_under_minimum", "l_under_minimum"] {
+        let error = refused(name);
+        assert_eq!(error.line, 2, "{error}");
+        assert!(error.message.contains("under the kit's minimum"), "{error}");
+    }
+    let minimum = pattern::read(&case("minimum")).expect("the kit's minimum size is legal");
+    assert_eq!((minimum.w, minimum.l), (420, 150));
+}
+
+#[test]
+fn centroid_check_names_the_worse_unit_in_either_order() {
+    for name in ["centroid_a_first", "centroid_b_first"] {
+        let error = refused(name);
+        assert_eq!(error.line, 5, "{error}");
+        assert!(
+            error.message.starts_with("unit B has its centroid +1.000 sites across and +0.000 sites down"),
+            "{name}: {error}"
+        );
+    }
+}
+
+#[test]
+fn unknown_kit_is_refused() {
+    let error = refused("nokit");
+    assert_eq!(error.line, 1, "{error}");
+    assert!(error.message.contains("unknown kit 'nokit'"), "{error}");
+}
+
+#[test]
+fn missing_description_fails() {
+    let error = refused("no_such_case");
+    assert!(error.message.starts_with("cannot read"), "{error}");
+}
+
+#[test]
+fn library_tiles_parse() {
+    let tiles = Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles");
+    let mut count = 0;
+    for entry in std::fs::read_dir(tiles).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|e| e == "tile") {
+            pattern::read(&path).unwrap_or_else(|error| panic!("{error}"));
+            count += 1;
+        }
+    }
+    assert!(count >= 3);
+}

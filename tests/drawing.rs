@@ -1,0 +1,167 @@
+use std::path::{Path, PathBuf};
+
+use gatil::gds;
+use gatil::geometry::Rect;
+use gatil::layout::Layout;
+use gatil::mos;
+use gatil::netlist;
+use gatil::pattern;
+use gatil::tech::Layer;
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(format!("{name}.tile"))
+}
+
+fn tile(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tiles")
+        .join(format!("{name}.tile"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+#[test]
+fn netlist_has_one_instance_a_finger_and_no_multiplier() {
+    let description = pattern::read(&tile("pair_medium")).unwrap();
+    let fingers = mos::fingers(&description).unwrap();
+    let text = netlist::subcircuit(&description, &fingers);
+    let instances: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
+    assert_eq!(instances.len(), 12);
+    assert!(!text.to_lowercase().contains(" m="), "{text}");
+    assert!(!text.contains("nf="), "{text}");
+    assert!(text.contains(".subckt pair_medium outn inp tail1 outp inn vss\n"), "{text}");
+    assert!(instances.contains(&"XA1 outn inp tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5"));
+}
+
+#[test]
+fn dummies_sit_on_their_neighbours_net_and_are_never_shorted() {
+    let description = pattern::read(&tile("pair_medium")).unwrap();
+    let fingers = mos::fingers(&description).unwrap();
+    let dummies: Vec<_> = fingers.iter().filter(|f| f.name.starts_with('D')).collect();
+    assert_eq!(dummies.len(), 4);
+    for dummy in &dummies {
+        assert_ne!(dummy.d, dummy.s, "{dummy:?}");
+        assert_eq!((dummy.g.as_str(), dummy.s.as_str()), ("vss", "vss"));
+    }
+    let drains: Vec<&str> = dummies.iter().map(|d| d.d.as_str()).collect();
+    assert_eq!(drains, ["outn", "outn", "outp", "outp"]);
+}
+
+#[test]
+fn dummy_between_dummies_is_refused() {
+    let description = pattern::read(&case("shorted_dummy")).unwrap();
+    let error = mos::fingers(&description).unwrap_err();
+    assert!(error.contains("both sides on vss"), "{error}");
+}
+
+#[test]
+fn neighbours_without_a_shared_net_are_refused() {
+    let description = pattern::read(&case("no_shared_net")).unwrap();
+    let error = mos::draw(&description).unwrap_err();
+    assert!(error.contains("share no diffusion net"), "{error}");
+}
+
+#[test]
+fn an_empty_site_builds() {
+    let description = pattern::read(&case("empty_site")).unwrap();
+    let fingers = mos::fingers(&description).unwrap();
+    assert_eq!(fingers.len(), 11);
+    let layout = mos::draw(&description).unwrap();
+    let diffusion = layout.shapes.iter().filter(|s| s.layer == Layer::Diff).count();
+    assert_eq!(diffusion, 2);
+}
+
+#[test]
+fn drawing_stays_on_grid() {
+    for name in ["pair_small", "pair_medium", "pair_large"] {
+        let description = pattern::read(&tile(name)).unwrap();
+        let layout = mos::draw(&description).unwrap();
+        for shape in &layout.shapes {
+            assert!(shape.rect.on_grid(), "{name}: {shape:?}");
+            assert!(shape.rect.x0 >= 0 && shape.rect.y0 >= 0, "{name}: {shape:?}");
+        }
+    }
+    let description = pattern::read(&case("minimum")).unwrap();
+    let layout = mos::draw(&description).unwrap();
+    assert!(layout.shapes.iter().all(|shape| shape.rect.on_grid()));
+}
+
+#[test]
+fn every_port_is_labelled_on_metal_1() {
+    let description = pattern::read(&tile("pair_large")).unwrap();
+    let layout = mos::draw(&description).unwrap();
+    let labels: Vec<&str> = layout.labels.iter().map(|l| l.text.as_str()).collect();
+    assert_eq!(labels, description.ports());
+    assert!(layout.labels.iter().all(|l| l.layer == Layer::Met1));
+}
+
+fn filler(shapes: usize) -> Layout {
+    let mut layout = Layout::new("filler");
+    for index in 0..shapes as i64 {
+        layout.add(Layer::Met1, Rect::new(0, index * 500, 300, index * 500 + 300));
+    }
+    layout
+}
+
+#[test]
+fn size_check_refuses_a_cell_just_over_the_limit() {
+    let folder = scratch("size_check");
+    let path = folder.join("filler.gds");
+
+    // boundaries until the file passes the limit
+    let mut shapes = 500;
+    loop {
+        match gds::write(&filler(shapes), &path) {
+            Ok(_) => shapes += 1,
+            Err(error) => {
+                assert!(error.contains("over the 50000-byte limit"), "{error}");
+                break;
+            }
+        }
+        assert!(shapes < 5000, "no file grew past the limit");
+    }
+    let over = std::fs::metadata(&path).unwrap().len();
+    assert!(over > gds::SIZE_LIMIT && over < gds::SIZE_LIMIT + 100, "{over}");
+
+    let bytes = gds::write(&filler(shapes - 1), &path).expect("one shape fewer is under the limit");
+    assert!(bytes <= gds::SIZE_LIMIT && bytes > gds::SIZE_LIMIT - 100, "{bytes}");
+
+    assert!(gds::check_size(gds::SIZE_LIMIT).is_ok());
+    assert!(gds::check_size(gds::SIZE_LIMIT + 1).is_err());
+}
+
+#[test]
+fn library_cells_build_under_the_limit() {
+    let folder = scratch("library");
+    for name in ["pair_small", "pair_medium", "pair_large"] {
+        let summary = gatil::build(&tile(name), &folder).unwrap();
+        assert!(summary.starts_with(name), "{summary}");
+        let bytes = std::fs::metadata(folder.join("gds").join(format!("{name}.gds")))
+            .unwrap()
+            .len();
+        assert!(bytes <= gds::SIZE_LIMIT, "{name}: {bytes}");
+        assert!(folder.join("lef").join(format!("{name}.lef")).exists());
+        assert!(folder.join("spice").join(format!("{name}.spice")).exists());
+    }
+}
+
+#[test]
+fn builds_repeat_byte_for_byte() {
+    let first = scratch("repeat_first");
+    let second = scratch("repeat_second");
+    gatil::build(&tile("pair_small"), &first).unwrap();
+    gatil::build(&tile("pair_small"), &second).unwrap();
+    for path in ["gds/pair_small.gds", "lef/pair_small.lef", "spice/pair_small.spice"] {
+        assert_eq!(
+            std::fs::read(first.join(path)).unwrap(),
+            std::fs::read(second.join(path)).unwrap(),
+            "{path}"
+        );
+    }
+}
