@@ -98,8 +98,27 @@ pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
     library
 }
 
+pub fn text(layout: &Layout, ground: Option<&str>) -> Result<String, String> {
+    let text = abstract_view(layout, ground)
+        .to_string()
+        .map_err(|error| format!("cannot write LEF: {error:?}"))?;
+
+    // lef21 ends the MACRO line with a semicolon, which the LEF readers of OpenROAD and Magic refuse
+    let macro_line = format!("MACRO {} ; ", layout.name);
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| {
+            if line.trim_start() == macro_line.trim_start() || line.trim() == macro_line.trim() {
+                format!("MACRO {}", layout.name)
+            } else {
+                line.trim_end().to_string()
+            }
+        })
+        .collect();
+    Ok(lines.join("\n") + "\n")
+}
+
 pub fn write(layout: &Layout, ground: Option<&str>, path: &Path) -> Result<(), String> {
-    abstract_view(layout, ground)
-        .save(path)
-        .map_err(|error| format!("{}: cannot write LEF: {error:?}", path.display()))
+    let text = text(layout, ground)?;
+    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }
