@@ -1,3 +1,4 @@
+SHELL := bash
 CARGO ?= cargo
 GATIL := target/release/gatil
 TILES := $(sort $(wildcard tiles/*.tile))
@@ -22,11 +23,14 @@ cargo-test:
 lef-read: views
 	LEF_FILES="$(CELLS:%=build/lef/%.lef)" openroad -no_init -no_splash -exit tests/read_lef.tcl
 
-# both configurations run, and either verdict can fail the target
+# both configurations run, either verdict can fail the target, and both verdicts close the output
 signoff: views
 	@status=0; for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml || status=1; \
-	done; exit $$status
+		signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+		[ $${PIPESTATUS[0]} = 0 ] || status=1; \
+	done; \
+	echo "verdicts:"; for config in $(CONFIGS); do tail -n 1 build/signoff-$$config.txt; done; \
+	exit $$status
 
 clean:
 	rm -rf build target

@@ -15,19 +15,25 @@ pub struct Finger {
     pub b: String,
 }
 
-const TRACK_WIDTH: Nm = 290;
+const TRACK_WIDTH: Nm = CT_1 + 2 * M1_5;
 const TRACK_PITCH: Nm = 480;
 const TOP_TRACK_OFFSET: Nm = 300;
-const PAD_HALF: Nm = 175;
+const PAD_HALF: Nm = LICON_1 / 2 + LI_5 + 5;
 const ROW_GAP: Nm = 400;
 const JUMPER_WIDTH: Nm = 230;
 const JUMPER_CLEARANCE: Nm = 300;
 const RING_CLEARANCE: Nm = 400;
 const RING_WIDTH: Nm = LICON_1 + 2 * LICON_7;
-const TAP_IMPLANT: Nm = 125;
+const TAP_IMPLANT: Nm = PSD_5B;
 
 /// Diffusion end beyond the outer gate: contact, its enclosure and its gap to the gate.
 const SD_END: Nm = LICON_5C + LICON_1 + LICON_11;
+
+const _: () = assert!(SD_END >= POLY_7);
+const _: () = assert!(TRACK_PITCH - TRACK_WIDTH >= M1_2);
+const _: () = assert!(LICON_1 * 2 * PAD_HALF >= LI_6);
+const _: () = assert!(JUMPER_WIDTH >= LI_1 && JUMPER_CLEARANCE >= LI_3);
+const _: () = assert!(RING_CLEARANCE - TAP_IMPLANT - NSD_5A >= 0);
 
 struct Plan {
     pitch: Nm,
@@ -48,9 +54,11 @@ fn plan(w: Nm, l: Nm) -> Plan {
     let contact_rows = ((w - 2 * LICON_5C + LICON_2) / contact_pitch).max(1);
     let span = contact_rows * contact_pitch - LICON_2;
     let contact_margin = snap_down((w - span) / 2);
-    // the poly contact must clear the diffusion (licon.14) and its pad the lowest strip end (li.3)
+    // the poly contact clears the diffusion (licon.14), its npc the gate (npc.4) and its pad the lowest strip end (li.3)
     let first_gate_track = snap_down(
-        (-LICON_14 - LICON_1 / 2 - 5).min(contact_margin - LI_5 - LI_3 - PAD_HALF),
+        (-LICON_14 - LICON_1 / 2 - 5)
+            .min(-NPC_4 - LICON_15 - LICON_1 / 2)
+            .min(contact_margin - LI_5 - LI_3 - PAD_HALF),
     );
     Plan {
         pitch,
@@ -524,7 +532,7 @@ fn draw_row(
         layout.add(Layer::Nsdm, implant);
     }
     if let Some(all) = bounding(heads.iter().copied()) {
-        layout.add(Layer::Npc, all.grow(NPC_ENCLOSURE - LICON_8A));
+        layout.add(Layer::Npc, all.grow(LICON_15 - LICON_8A));
     }
 }
 

@@ -28,7 +28,16 @@ fn openroad_reads_every_pair_abstract() {
     }
     let (passed, text) = read_lef(&files);
     assert!(passed, "{text}");
-    assert!(text.contains("read_lef: pair_medium 9.095 by 13.03 um, 6 pins"), "{text}");
+
+    // the size read back is the drawn one
+    let description = gatil::pattern::read(&root().join("tiles/pair_medium.tile")).unwrap();
+    let bounds = gatil::mos::draw(&description).unwrap().bounds().unwrap();
+    let expected = format!(
+        "read_lef: pair_medium {} by {} um, 6 pins",
+        gatil::geometry::format_um(bounds.width()),
+        gatil::geometry::format_um(bounds.height())
+    );
+    assert!(text.contains(&expected), "{expected} not in {text}");
 }
 
 #[test]
