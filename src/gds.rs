@@ -8,7 +8,7 @@ use gds21::{
 
 use crate::geometry::Rect;
 use crate::layout::Layout;
-use crate::tech::{Layer, CT_1, LICON_1};
+use crate::tech::{Layer, CT_1, LICON_1, VIA_1A};
 
 /// Largest GDS file a cell may have, in bytes.
 pub const SIZE_LIMIT: u64 = 50_000;
@@ -56,6 +56,7 @@ pub fn contact_cell_name(layer: Layer) -> &'static str {
     match layer {
         Layer::Licon => "gatil_licon",
         Layer::Mcon => "gatil_mcon",
+        Layer::Via => "gatil_via",
         _ => panic!("{layer:?} is not a contact layer"),
     }
 }
@@ -63,6 +64,7 @@ pub fn contact_cell_name(layer: Layer) -> &'static str {
 pub fn contact_size(layer: Layer) -> i64 {
     match layer {
         Layer::Licon => LICON_1,
+        Layer::Via => VIA_1A,
         _ => CT_1,
     }
 }

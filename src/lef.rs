@@ -32,7 +32,7 @@ fn layer_geometries(layer: Layer, rects: Vec<&Rect>) -> LefLayerGeometries {
 pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
     let bounds = layout.bounds().unwrap_or(Rect::new(0, 0, 0, 0));
     let ports: Vec<&str> = layout.labels.iter().map(|label| label.text.as_str()).collect();
-    let metals = [Layer::Li, Layer::Met1];
+    let metals = [Layer::Li, Layer::Met1, Layer::Met2];
 
     let mut cell = LefMacro::new(layout.name.clone());
     cell.class = Some(LefMacroClass::Block { tp: None });
@@ -46,7 +46,7 @@ pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
 
     for port in &ports {
         let mut layers = Vec::new();
-        for layer in [Layer::Met1] {
+        for layer in [Layer::Met1, Layer::Met2] {
             let rects: Vec<&Rect> = layout
                 .shapes
                 .iter()
@@ -80,7 +80,7 @@ pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
             .iter()
             .filter(|shape| {
                 shape.layer == layer
-                    && !(layer == Layer::Met1
+                    && !(layer != Layer::Li
                         && shape.net.as_deref().is_some_and(|net| ports.contains(&net)))
             })
             .map(|shape| &shape.rect)

@@ -15,13 +15,19 @@ pub struct Finger {
     pub b: String,
 }
 
-const TRACK_WIDTH: Nm = CT_1 + 2 * M1_5;
+const M1_TRACK_WIDTH: Nm = CT_1 + 2 * M1_5;
+const M2_TRACK_WIDTH: Nm = VIA_1A + 2 * M2_4;
+const STRAP_WIDTH: Nm = VIA_1A + 2 * VIA_4A;
 const TRACK_PITCH: Nm = 480;
 const TOP_TRACK_OFFSET: Nm = 300;
 const PAD_HALF: Nm = LICON_1 / 2 + LI_5 + 5;
 const ROW_GAP: Nm = 400;
 const JUMPER_WIDTH: Nm = 230;
 const JUMPER_CLEARANCE: Nm = 300;
+const JUMPER_SPACE_EXTRA: Nm = 60;
+
+/// Metal 2 track overhang past the diffusion, so that the outer vias keep m2.5.
+const TRACK_END: Nm = 30;
 const RING_CLEARANCE: Nm = 400;
 const RING_WIDTH: Nm = LICON_1 + 2 * LICON_7;
 const TAP_IMPLANT: Nm = PSD_5B;
@@ -30,7 +36,8 @@ const TAP_IMPLANT: Nm = PSD_5B;
 const SD_END: Nm = LICON_5C + LICON_1 + LICON_11;
 
 const _: () = assert!(SD_END >= POLY_7);
-const _: () = assert!(TRACK_PITCH - TRACK_WIDTH >= M1_2);
+const _: () = assert!(TRACK_PITCH - M1_TRACK_WIDTH >= M1_2 && TRACK_PITCH - M2_TRACK_WIDTH >= M2_2);
+const _: () = assert!(TRACK_PITCH >= VIA_1A + VIA_2);
 const _: () = assert!(LICON_1 * 2 * PAD_HALF >= LI_6);
 const _: () = assert!(JUMPER_WIDTH >= LI_1 && JUMPER_CLEARANCE >= LI_3);
 const _: () = assert!(RING_CLEARANCE - TAP_IMPLANT - NSD_5A >= 0);
@@ -58,7 +65,8 @@ fn plan(w: Nm, l: Nm) -> Plan {
     let first_gate_track = snap_down(
         (-LICON_14 - LICON_1 / 2 - 5)
             .min(-NPC_4 - LICON_15 - LICON_1 / 2)
-            .min(contact_margin - LI_5 - LI_3 - PAD_HALF),
+            .min(contact_margin - LI_5 - LI_3 - PAD_HALF)
+            .min(contact_margin - LI_5 - M1_2 - M1_TRACK_WIDTH / 2),
     );
     Plan {
         pitch,
@@ -253,6 +261,7 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let plan = plan(w, l);
     let ports = description.ports();
     let ring_net = description.ring.as_ref().map(|ring| ring.net.clone());
+    let is_ring = |net: &str| ring_net.as_deref() == Some(net);
     let mut layout = Layout::new(&description.cell);
 
     let mut placements = Vec::new();
@@ -281,92 +290,111 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let columns = description.rows[0].len() as Nm;
     let lowest_gate_track = plan.first_gate_track - (gate_nets.len() as Nm - 1) * TRACK_PITCH;
     let row_bottom = lowest_gate_track - LICON_1 / 2 - LICON_8A;
-    let row_top = w + TOP_TRACK_OFFSET + (top_nets.len() as Nm - 1) * TRACK_PITCH + TRACK_WIDTH / 2;
+    let row_top = w + TOP_TRACK_OFFSET + (top_nets.len() as Nm - 1) * TRACK_PITCH + M2_TRACK_WIDTH / 2;
     let row_pitch = row_top - row_bottom + ROW_GAP;
-    let row_left = -SD_END - TAP_IMPLANT;
-    let row_right = (columns - 1) * plan.pitch + l + SD_END + TAP_IMPLANT;
+    let diffusion_left = -SD_END;
+    let diffusion_right = (columns - 1) * plan.pitch + l + SD_END;
 
-    let mut track_spans: BTreeMap<String, Vec<(Nm, usize)>> = BTreeMap::new();
+    let mut top_spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
+    let mut gate_spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
     for (row, placed) in placements.iter().enumerate() {
         let y0 = -(row as Nm) * row_pitch;
-        draw_row(
-            &mut layout,
-            description,
-            &plan,
-            placed,
-            row,
-            y0,
-            &top_nets,
-            &gate_nets,
-        );
+        draw_row(&mut layout, description, &plan, placed, row, y0, &top_nets, &gate_nets);
         for (index, net) in top_nets.iter().enumerate() {
             let centre = y0 + w + TOP_TRACK_OFFSET + index as Nm * TRACK_PITCH;
-            track_spans.entry(net.clone()).or_default().push((centre, row));
+            top_spans.entry(net.clone()).or_default().push(centre);
         }
         for (index, net) in gate_nets.iter().enumerate() {
             let centre = y0 + plan.first_gate_track - index as Nm * TRACK_PITCH;
-            track_spans.entry(net.clone()).or_default().push((centre, row));
+            gate_spans.entry(net.clone()).or_default().push(centre);
         }
     }
 
-    // jumpers: one li column for each net that has tracks in more than one place
-    let mut jumper_x1 = row_left + TAP_IMPLANT - JUMPER_CLEARANCE;
-    let mut track_left: BTreeMap<String, Nm> = BTreeMap::new();
+    // metal 1 jumpers on the left join the metal 2 tracks of a net in several rows
+    let mut top_left: BTreeMap<String, Nm> = BTreeMap::new();
+    let mut jumper_x1 = diffusion_left - JUMPER_CLEARANCE;
     for net in &ports {
-        let Some(spans) = track_spans.get(net) else { continue };
-        if spans.len() < 2 || Some(net) == ring_net.as_ref() {
+        let Some(centres) = top_spans.get(net) else { continue };
+        if centres.len() < 2 || is_ring(net) {
             continue;
         }
-        let jumper_x0 = jumper_x1 - JUMPER_WIDTH;
-        let top = spans.iter().map(|s| s.0).max().unwrap();
-        let bottom = spans.iter().map(|s| s.0).min().unwrap();
+        let jumper_x0 = jumper_x1 - STRAP_WIDTH;
+        let low = *centres.iter().min().unwrap();
+        let high = *centres.iter().max().unwrap();
+        layout.add_net(
+            Layer::Met1,
+            Rect::new(jumper_x0, low - VIA_1A / 2 - VIA_5A, jumper_x1, high + VIA_1A / 2 + VIA_5A),
+            net,
+        );
+        let via_x = jumper_x0 + VIA_4A;
+        for centre in centres {
+            layout.contacts.push(single(Layer::Via, via_x, centre - VIA_1A / 2));
+        }
+        top_left.insert(net.clone(), via_x - M2_5);
+        jumper_x1 = jumper_x0 - M1_2 - JUMPER_SPACE_EXTRA;
+    }
+
+    // local interconnect jumpers on the right join the gate tracks of a net in several rows
+    let mut gate_right: BTreeMap<String, Nm> = BTreeMap::new();
+    let mut jumper_x0 = diffusion_right + JUMPER_CLEARANCE;
+    for net in &ports {
+        let Some(centres) = gate_spans.get(net) else { continue };
+        if centres.len() < 2 || is_ring(net) {
+            continue;
+        }
+        let jumper_x1 = jumper_x0 + JUMPER_WIDTH;
+        let low = *centres.iter().min().unwrap();
+        let high = *centres.iter().max().unwrap();
         layout.add_net(
             Layer::Li,
-            Rect::new(jumper_x0, bottom - TRACK_WIDTH / 2, jumper_x1, top + TRACK_WIDTH / 2),
+            Rect::new(jumper_x0, low - M1_TRACK_WIDTH / 2, jumper_x1, high + M1_TRACK_WIDTH / 2),
             net,
         );
         let cut_x = jumper_x0 + (JUMPER_WIDTH - CT_1) / 2;
-        for (centre, _) in spans {
-            layout.contacts.push(ContactArray {
-                layer: Layer::Mcon,
-                x: cut_x,
-                y: centre - CT_1 / 2,
-                columns: 1,
-                rows: 1,
-                pitch_x: 0,
-                pitch_y: 0,
-            });
+        for centre in centres {
+            layout.contacts.push(single(Layer::Mcon, cut_x, centre - CT_1 / 2));
         }
-        track_left.insert(net.clone(), jumper_x0 - M1_5 + (JUMPER_WIDTH - CT_1) / 2);
-        jumper_x1 = jumper_x0 - LI_3;
+        gate_right.insert(net.clone(), cut_x + CT_1 + M1_5);
+        jumper_x0 = jumper_x1 + LI_3 + JUMPER_SPACE_EXTRA;
     }
 
     let rows = description.rows.len() as Nm;
     let row_extent = Rect::new(
-        row_left,
+        diffusion_left - NSD_5A,
         row_bottom - (rows - 1) * row_pitch,
-        row_right,
+        diffusion_right + NSD_5A,
         row_top,
     );
     let content = layout.bounds().unwrap().union(&row_extent);
     let ring_inner = content.grow(RING_CLEARANCE);
     let ring_outer = ring_inner.grow(RING_WIDTH);
+    let ring_via_x = ring_outer.x1 - RING_WIDTH / 2 - VIA_1A / 2;
 
-    // met1 tracks, drawn once the ring's place is known
-    for (net, spans) in &track_spans {
-        for (centre, _) in spans {
-            let x0 = track_left
-                .get(net)
-                .copied()
-                .unwrap_or(row_left + TAP_IMPLANT);
-            let x1 = if Some(net) == ring_net.as_ref() {
+    // tracks, drawn once the jumpers and the ring have their places
+    for (net, centres) in &top_spans {
+        for centre in centres {
+            let x0 = top_left.get(net).copied().unwrap_or(diffusion_left - TRACK_END);
+            let x1 = if is_ring(net) {
+                layout.contacts.push(single(Layer::Via, ring_via_x, centre - VIA_1A / 2));
+                ring_via_x + VIA_1A + M2_5
+            } else {
+                diffusion_right + TRACK_END
+            };
+            let half = M2_TRACK_WIDTH / 2;
+            layout.add_net(Layer::Met2, Rect::new(x0, centre - half, x1, centre + half), net);
+        }
+    }
+    for (net, centres) in &gate_spans {
+        for centre in centres {
+            let x1 = if is_ring(net) {
                 ring_inner.x1 + RING_WIDTH / 2
             } else {
-                row_right - TAP_IMPLANT
+                gate_right.get(net).copied().unwrap_or(diffusion_right)
             };
+            let half = M1_TRACK_WIDTH / 2;
             layout.add_net(
                 Layer::Met1,
-                Rect::new(x0, centre - TRACK_WIDTH / 2, x1, centre + TRACK_WIDTH / 2),
+                Rect::new(diffusion_left, centre - half, x1, centre + half),
                 net,
             );
         }
@@ -378,19 +406,29 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         }
     }
 
-    // one label a port, on its first track or on the ring
+    // one label a port: metal 2 for diffusion nets, metal 1 for gates and the ring
     for net in &ports {
+        let layer = if top_nets.contains(net) && !gate_nets.contains(net) && !is_ring(net) {
+            Layer::Met2
+        } else {
+            Layer::Met1
+        };
+        let track = if layer == Layer::Met2 {
+            top_spans.get(net).map(|c| c[0])
+        } else {
+            gate_spans.get(net).map(|c| c[0])
+        };
         let pin = layout
             .shapes
             .iter()
-            .filter(|shape| shape.layer == Layer::Met1 && shape.net.as_deref() == Some(net))
+            .filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(net))
             .map(|shape| shape.rect)
-            .next();
+            .find(|rect| track.map_or(true, |centre| rect.y0 < centre && centre < rect.y1));
         let Some(pin) = pin else {
-            return Err(format!("net {net} has no metal 1 to label"));
+            return Err(format!("net {net} has no track to label"));
         };
         layout.labels.push(crate::layout::Label {
-            layer: Layer::Met1,
+            layer,
             text: net.clone(),
             pin,
         });
@@ -399,6 +437,18 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let bounds = layout.bounds().unwrap();
     layout.shift(-bounds.x0, -bounds.y0);
     Ok(layout)
+}
+
+fn single(layer: Layer, x: Nm, y: Nm) -> ContactArray {
+    ContactArray {
+        layer,
+        x,
+        y,
+        columns: 1,
+        rows: 1,
+        pitch_x: 0,
+        pitch_y: 0,
+    }
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -426,31 +476,49 @@ fn draw_row(
         y0 + plan.first_gate_track - index * TRACK_PITCH
     };
 
+    // a source or drain: contacts, local interconnect, a metal 1 strap and a via up to its track
     let strip = |layout: &mut Layout, x0: Nm, net: &str| {
+        let bottom = y0 + plan.contact_margin;
+        let span = plan.contact_rows * contact_pitch - LICON_2;
         layout.contacts.push(ContactArray {
             layer: Layer::Licon,
             x: x0,
-            y: y0 + plan.contact_margin,
+            y: bottom,
             columns: 1,
             rows: plan.contact_rows,
             pitch_x: 0,
             pitch_y: contact_pitch,
         });
-        let centre = top_track(net);
-        layout.add_net(
-            Layer::Li,
-            Rect::new(x0, y0 + plan.contact_margin - LI_5, x0 + LICON_1, centre + CT_1 / 2),
-            net,
-        );
+        let li = Rect::new(x0, bottom - LI_5, x0 + LICON_1, bottom + span + LI_5);
+        layout.add_net(Layer::Li, li, net);
+
+        let cut_pitch = CT_1 + CT_2;
+        let room = li.height() - 2 * M1_5;
+        let cuts = (room + CT_2) / cut_pitch;
+        let first = li.y0 + M1_5 + snap_down((room - (cuts * cut_pitch - CT_2)) / 2);
         layout.contacts.push(ContactArray {
             layer: Layer::Mcon,
             x: x0,
-            y: centre - CT_1 / 2,
+            y: first,
             columns: 1,
-            rows: 1,
+            rows: cuts,
             pitch_x: 0,
-            pitch_y: 0,
+            pitch_y: cut_pitch,
         });
+
+        let centre = top_track(net);
+        let strap_x0 = x0 + LICON_1 / 2 - STRAP_WIDTH / 2;
+        layout.add_net(
+            Layer::Met1,
+            Rect::new(
+                strap_x0,
+                li.y0,
+                strap_x0 + STRAP_WIDTH,
+                centre + VIA_1A / 2 + VIA_5A,
+            ),
+            net,
+        );
+        layout.contacts.push(single(Layer::Via, strap_x0 + VIA_4A, centre - VIA_1A / 2));
     };
 
     let mut diffusion: Vec<Rect> = Vec::new();
@@ -506,15 +574,7 @@ fn draw_row(
         heads.push(head);
         let cut_x = head_x0 + snap_down((plan.head_width - LICON_1) / 2);
         for layer in [Layer::Licon, Layer::Mcon] {
-            layout.contacts.push(ContactArray {
-                layer,
-                x: cut_x,
-                y: centre - LICON_1 / 2,
-                columns: 1,
-                rows: 1,
-                pitch_x: 0,
-                pitch_y: 0,
-            });
+            layout.contacts.push(single(layer, cut_x, centre - LICON_1 / 2));
         }
         layout.add_net(
             Layer::Li,

@@ -15,6 +15,8 @@ pub enum Layer {
     Li,
     Mcon,
     Met1,
+    Via,
+    Met2,
 }
 
 impl Layer {
@@ -30,17 +32,20 @@ impl Layer {
             Layer::Li => (67, 20),
             Layer::Mcon => (67, 44),
             Layer::Met1 => (68, 20),
+            Layer::Via => (68, 44),
+            Layer::Met2 => (69, 20),
         }
     }
 
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Li | Layer::Met1)
+        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2)
     }
 
     pub fn lef_name(self) -> &'static str {
         match self {
             Layer::Li => "li1",
             Layer::Met1 => "met1",
+            Layer::Met2 => "met2",
             _ => "",
         }
     }
@@ -49,6 +54,7 @@ impl Layer {
         match self {
             Layer::Li => Some((67, 5)),
             Layer::Met1 => Some((68, 5)),
+            Layer::Met2 => Some((69, 5)),
             _ => None,
         }
     }
@@ -57,6 +63,7 @@ impl Layer {
         match self {
             Layer::Li => Some((67, 16)),
             Layer::Met1 => Some((68, 16)),
+            Layer::Met2 => Some((69, 16)),
             _ => None,
         }
     }
@@ -91,6 +98,13 @@ pub const CT_2: Nm = 190;
 pub const M1_2: Nm = 140;
 pub const M1_4: Nm = 30;
 pub const M1_5: Nm = 60;
+pub const VIA_1A: Nm = 150;
+pub const VIA_2: Nm = 170;
+pub const VIA_4A: Nm = 55;
+pub const VIA_5A: Nm = 85;
+pub const M2_2: Nm = 140;
+pub const M2_4: Nm = 55;
+pub const M2_5: Nm = 85;
 
 #[derive(Debug, PartialEq, Eq)]
 pub struct Device {

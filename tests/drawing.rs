@@ -93,12 +93,33 @@ fn drawing_stays_on_grid() {
 }
 
 #[test]
-fn every_port_is_labelled_on_metal_1() {
+fn every_port_is_labelled_on_its_track() {
     let description = pattern::read(&tile("pair_large")).unwrap();
     let layout = mos::draw(&description).unwrap();
-    let labels: Vec<&str> = layout.labels.iter().map(|l| l.text.as_str()).collect();
-    assert_eq!(labels, description.ports());
-    assert!(layout.labels.iter().all(|l| l.layer == Layer::Met1));
+    let labels: Vec<(&str, Layer)> = layout
+        .labels
+        .iter()
+        .map(|l| (l.text.as_str(), l.layer))
+        .collect();
+    assert_eq!(
+        labels,
+        [
+            ("outn", Layer::Met2),
+            ("inp", Layer::Met1),
+            ("tail1", Layer::Met2),
+            ("outp", Layer::Met2),
+            ("inn", Layer::Met1),
+            ("vss", Layer::Met1),
+        ]
+    );
+    for label in &layout.labels {
+        let under = layout.shapes.iter().any(|shape| {
+            shape.layer == label.layer
+                && shape.rect == label.pin
+                && shape.net.as_deref() == Some(label.text.as_str())
+        });
+        assert!(under, "{label:?} lies on no metal of its own net");
+    }
 }
 
 fn filler(shapes: usize) -> Layout {
