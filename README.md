@@ -56,9 +56,9 @@ ring ptap net=vss
 | `rows` | the pattern, one indented line a row, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
 
-Each letter is one finger. Neighbouring fingers share their diffusion, so the compiler flips each finger to put a shared net between neighbours, and a dummy takes its neighbour's net on the near side and the dummy net on the far side. A dummy whose two sides would be one net is refused. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line.
+Each letter is one finger. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line.
 
-The netlist has one kit device a finger, and never `m=` or `nf=`. Ports follow the order in which their nets first appear. Each source and drain rises on a metal 1 strap to its net's metal 2 track above the row, so that no drain current runs far in local interconnect, and each gate is contacted below the row on its net's metal 1 track. Nets in several rows are joined by metal 1 jumpers on the left (metal 2 tracks) and local interconnect jumpers on the right (gate tracks). Every port is labelled on its track in the top cell, and the LEF gives each port's metal as its pin and all other metal as obstruction. Contacts and vias are array references of one-cut cells. A GDS file over 50,000 bytes is refused.
+How the cells are drawn, and the cells of this release with their figures, are given in `doc/tiles.rst`.
 
 ## Repository
 
@@ -67,7 +67,7 @@ The netlist has one kit device a finger, and never `m=` or `nf=`. Ports follow t
 | `src/` | the `gatil` crate and its binary |
 | `tiles/` | cell descriptions |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
-| `doc/` | the design review table and the cell manual |
+| `doc/` | the design review table and the tile library manual |
 | `tests/` | cargo tests, `tests/cases/` for the project's own inputs |
 
 ## Status
