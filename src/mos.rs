@@ -88,6 +88,15 @@ struct Placed {
 fn strip_nets(description: &Description, row: usize) -> Result<Vec<Option<Placed>>, String> {
     let sites = &description.rows[row];
     let mut placed: Vec<Option<Placed>> = vec![None; sites.len()];
+    for (start, end) in segments(sites) {
+        place_segment(description, row, start, end, &mut placed)?;
+    }
+    Ok(placed)
+}
+
+/// Runs of occupied sites, each one piece of diffusion, as start and end columns.
+fn segments(sites: &[Site]) -> Vec<(usize, usize)> {
+    let mut runs = Vec::new();
     let mut column = 0;
     while column < sites.len() {
         if sites[column] == Site::Empty {
@@ -98,9 +107,9 @@ fn strip_nets(description: &Description, row: usize) -> Result<Vec<Option<Placed
         while column < sites.len() && sites[column] != Site::Empty {
             column += 1;
         }
-        place_segment(description, row, start, column, &mut placed)?;
+        runs.push((start, column));
     }
-    Ok(placed)
+    runs
 }
 
 fn place_segment(
@@ -523,17 +532,7 @@ fn draw_row(
 
     let mut diffusion: Vec<Rect> = Vec::new();
     let mut heads: Vec<Rect> = Vec::new();
-    let mut column = 0;
-    while column < sites.len() {
-        if sites[column] == Site::Empty {
-            column += 1;
-            continue;
-        }
-        let start = column;
-        while column < sites.len() && sites[column] != Site::Empty {
-            column += 1;
-        }
-        let end = column;
+    for (start, end) in segments(sites) {
         let x0 = gate_x(start) - SD_END;
         let x1 = gate_x(end - 1) + l + SD_END;
         diffusion.push(Rect::new(x0, y0, x1, y0 + w));

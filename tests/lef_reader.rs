@@ -53,3 +53,10 @@ fn a_missing_abstract_is_refused() {
     assert!(!passed, "{text}");
     assert!(text.contains("there is no file"), "{text}");
 }
+
+#[test]
+fn an_empty_list_is_refused() {
+    let (passed, text) = read_lef(&[]);
+    assert!(!passed, "{text}");
+    assert!(text.contains("no LEF file given"), "{text}");
+}
