@@ -10,7 +10,6 @@ use crate::geometry::Rect;
 use crate::layout::Layout;
 use crate::tech::{Layer, CT_1, LICON_1, VIA_1A};
 
-/// Largest GDS file a cell may have, in bytes.
 pub const SIZE_LIMIT: u64 = 50_000;
 
 pub fn check_size(bytes: u64) -> Result<(), String> {

@@ -64,7 +64,6 @@ pub fn snap_down(value: Nm) -> Nm {
     value.div_euclid(GRID) * GRID
 }
 
-/// Reads a length in micrometres, such as "2.0" or "0.505", into nanometres.
 pub fn parse_um(text: &str) -> Result<Nm, String> {
     let text = text.trim();
     let (whole, fraction) = match text.split_once('.') {

@@ -8,7 +8,7 @@ pub struct Shape {
     pub net: Option<String>,
 }
 
-/// A row-by-column array of one square contact, written as one array reference.
+// one square cut repeated in rows and columns, written as one array reference
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ContactArray {
     pub layer: Layer,

@@ -28,7 +28,7 @@ fn layer_geometries(layer: Layer, rects: Vec<&Rect>) -> LefLayerGeometries {
     }
 }
 
-/// The abstract of a drawn cell: metal of each port as its pin, other metal as obstruction.
+// port metal as pins, all other metal as obstruction
 pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
     let bounds = layout.bounds().unwrap_or(Rect::new(0, 0, 0, 0));
     let ports: Vec<&str> = layout.labels.iter().map(|label| label.text.as_str()).collect();

@@ -9,7 +9,6 @@ pub mod tech;
 
 use std::path::Path;
 
-/// Writes NAME.gds, NAME.spice and NAME.lef of one description under out/gds, out/spice and out/lef.
 pub fn build(description_path: &Path, out: &Path) -> Result<String, String> {
     let description = pattern::read(description_path).map_err(|error| error.to_string())?;
     let fingers = mos::fingers(&description)

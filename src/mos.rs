@@ -5,7 +5,6 @@ use crate::layout::{ContactArray, Layout};
 use crate::pattern::{Description, RingKind, Site};
 use crate::tech::*;
 
-/// One drawn finger, as the netlist writes it.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Finger {
     pub name: String,
@@ -26,13 +25,13 @@ const JUMPER_WIDTH: Nm = 230;
 const JUMPER_CLEARANCE: Nm = 300;
 const JUMPER_SPACE_EXTRA: Nm = 60;
 
-/// Metal 2 track overhang past the diffusion, so that the outer vias keep m2.5.
+// metal 2 past the diffusion, so that the outer vias keep m2.5
 const TRACK_END: Nm = 30;
 const RING_CLEARANCE: Nm = 400;
 const RING_WIDTH: Nm = LICON_1 + 2 * LICON_7;
 const TAP_IMPLANT: Nm = PSD_5B;
 
-/// Diffusion end beyond the outer gate: contact, its enclosure and its gap to the gate.
+// diffusion beyond the outer gate: contact, enclosure and gap to the gate
 const SD_END: Nm = LICON_5C + LICON_1 + LICON_11;
 
 const _: () = assert!(SD_END >= POLY_7);
@@ -40,7 +39,7 @@ const _: () = assert!(TRACK_PITCH - M1_TRACK_WIDTH >= M1_2 && TRACK_PITCH - M2_T
 const _: () = assert!(TRACK_PITCH >= VIA_1A + VIA_2);
 const _: () = assert!(LICON_1 * 2 * PAD_HALF >= LI_6);
 const _: () = assert!(JUMPER_WIDTH >= LI_1 && JUMPER_CLEARANCE >= LI_3);
-const _: () = assert!(RING_CLEARANCE - TAP_IMPLANT - NSD_5A >= 0);
+const _: () = assert!(RING_CLEARANCE >= PSD_5B && RING_CLEARANCE >= DIFFTAP_3 && RING_CLEARANCE >= LI_3);
 
 struct Plan {
     pitch: Nm,
@@ -63,7 +62,7 @@ fn plan(w: Nm, l: Nm) -> Plan {
     let contact_margin = snap_down((w - span) / 2);
     // the poly contact clears the diffusion (licon.14), its npc the gate (npc.4) and its pad the lowest strip end (li.3)
     let first_gate_track = snap_down(
-        (-LICON_14 - LICON_1 / 2 - 5)
+        (-LICON_14 - LICON_1 / 2)
             .min(-NPC_4 - LICON_15 - LICON_1 / 2)
             .min(contact_margin - LI_5 - LI_3 - PAD_HALF)
             .min(contact_margin - LI_5 - M1_2 - M1_TRACK_WIDTH / 2),
@@ -83,8 +82,7 @@ struct Placed {
     right: String,
 }
 
-/// Diffusion nets either side of every site of one row, units flipped so that
-/// neighbours share a net and dummies take their neighbour's net.
+// diffusion nets either side of each site, units flipped to share a net with their neighbours
 fn strip_nets(description: &Description, row: usize) -> Result<Vec<Option<Placed>>, String> {
     let sites = &description.rows[row];
     let mut placed: Vec<Option<Placed>> = vec![None; sites.len()];
@@ -94,7 +92,7 @@ fn strip_nets(description: &Description, row: usize) -> Result<Vec<Option<Placed
     Ok(placed)
 }
 
-/// Runs of occupied sites, each one piece of diffusion, as start and end columns.
+// runs of occupied sites, one piece of diffusion each
 fn segments(sites: &[Site]) -> Vec<(usize, usize)> {
     let mut runs = Vec::new();
     let mut column = 0;

@@ -2,7 +2,6 @@ use crate::geometry::format_um;
 use crate::mos::Finger;
 use crate::pattern::Description;
 
-/// A subcircuit with one kit device for each finger; no instance carries m=.
 pub fn subcircuit(description: &Description, fingers: &[Finger]) -> String {
     let mut text = String::new();
     text.push_str(&format!("* {} drawn by gatil from {}\n", description.cell, description.file));

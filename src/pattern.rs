@@ -67,7 +67,7 @@ pub struct Description {
 }
 
 impl Description {
-    /// Ports in the order their nets first appear in the description.
+    // in the order their nets first appear
     pub fn ports(&self) -> Vec<String> {
         let mut ports: Vec<String> = Vec::new();
         let mut add = |net: &str| {
@@ -395,49 +395,44 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
     })
 }
 
-/// The unit whose centroid lies farthest from the centroid of all unit sites,
-/// with its offset in sites, or None when every unit shares one centroid.
+// the unit farthest from the common centroid, with its offset in sites
 pub fn worst_centroid(units: &[Unit], sites: &[Vec<Site>]) -> Option<(char, f64, f64)> {
-    let mut sums = vec![(0i64, 0i64, 0i64); units.len()];
+    let mut sums = vec![(0i128, 0i128, 0i128); units.len()];
     for (row, line) in sites.iter().enumerate() {
         for (column, site) in line.iter().enumerate() {
             if let Site::Unit(index) = site {
-                sums[*index].0 += column as i64;
-                sums[*index].1 += row as i64;
+                sums[*index].0 += column as i128;
+                sums[*index].1 += row as i128;
                 sums[*index].2 += 1;
             }
         }
     }
-    let total: (i64, i64, i64) = sums
+    let total = sums
         .iter()
         .fold((0, 0, 0), |a, s| (a.0 + s.0, a.1 + s.1, a.2 + s.2));
-    let mut worst: Option<(char, f64, f64, i128)> = None;
+
+    // offsets kept as integers over count times total count, so that equality is exact
+    let mut worst: Option<(char, i128, i128, i128)> = None;
     for (unit, (x, y, count)) in units.iter().zip(&sums) {
         if *count == 0 {
             continue;
         }
-        // offsets scaled by count * total count, so that equality is exact
-        let dx = (*x as i128) * total.2 as i128 - total.0 as i128 * *count as i128;
-        let dy = (*y as i128) * total.2 as i128 - total.1 as i128 * *count as i128;
-        let scale = (*count as i128) * total.2 as i128;
-        // compare distances squared over a common denominator
-        let distance = (dx * dx + dy * dy) * (1i128 << 40) / (scale * scale);
-        let exact_zero = dx == 0 && dy == 0;
-        if exact_zero {
+        let dx = x * total.2 - total.0 * count;
+        let dy = y * total.2 - total.1 * count;
+        if dx == 0 && dy == 0 {
             continue;
         }
-        let better = match &worst {
+        let scale = count * total.2;
+        let farther = match worst {
             None => true,
-            Some((_, _, _, best)) => distance > *best,
+            Some((_, best_dx, best_dy, best_scale)) => {
+                (dx * dx + dy * dy) * best_scale * best_scale
+                    > (best_dx * best_dx + best_dy * best_dy) * scale * scale
+            }
         };
-        if better {
-            worst = Some((
-                unit.letter,
-                dx as f64 / scale as f64,
-                dy as f64 / scale as f64,
-                distance.max(1),
-            ));
+        if farther {
+            worst = Some((unit.letter, dx, dy, scale));
         }
     }
-    worst.map(|(letter, dx, dy, _)| (letter, dx, dy))
+    worst.map(|(letter, dx, dy, scale)| (letter, dx as f64 / scale as f64, dy as f64 / scale as f64))
 }
