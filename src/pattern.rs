@@ -252,13 +252,17 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
                         words[1]
                     ));
                 }
-                kit = Some(words[1].to_string());
+                if kit.replace(words[1].to_string()).is_some() {
+                    return parser.fail("garbled line: kit given twice");
+                }
             }
             "cell" => {
                 if words.len() != 2 {
                     return parser.fail("garbled line: cell takes one name");
                 }
-                cell = Some(parser.name("cell", words[1])?);
+                if cell.replace(parser.name("cell", words[1])?).is_some() {
+                    return parser.fail("garbled line: cell given twice");
+                }
             }
             "device" => {
                 if words.len() < 2 {
@@ -270,7 +274,9 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
                 let pairs = parser.pairs("device", &words[2..], &["w", "l"], &["w", "l"])?;
                 let w = parser.length("w", &pairs["w"], kind.min_w, kind.name)?;
                 let l = parser.length("l", &pairs["l"], kind.min_l, kind.name)?;
-                device = Some((kind, w, l));
+                if device.replace((kind, w, l)).is_some() {
+                    return parser.fail("garbled line: device given twice");
+                }
             }
             "unit" => {
                 let letter = match words.get(1).map(|w| w.chars().collect::<Vec<_>>()) {
@@ -290,7 +296,9 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
             }
             "dummy" => {
                 let pairs = parser.pairs("dummy", &words[1..], &["g", "s", "b"], &["g", "s"])?;
-                dummy = Some(parser.terminals("dummy", &pairs, false)?);
+                if dummy.replace(parser.terminals("dummy", &pairs, false)?).is_some() {
+                    return parser.fail("garbled line: dummy given twice");
+                }
             }
             "rows" => {
                 if words.len() != 1 {
@@ -311,10 +319,10 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
                     other => return parser.fail(format!("unknown ring kind '{other}'")),
                 };
                 let pairs = parser.pairs("ring", &words[2..], &["net"], &["net"])?;
-                ring = Some(Ring {
-                    kind,
-                    net: parser.name("net", &pairs["net"])?,
-                });
+                let net = parser.name("net", &pairs["net"])?;
+                if ring.replace(Ring { kind, net }).is_some() {
+                    return parser.fail("garbled line: ring given twice");
+                }
             }
             other => return parser.fail(format!("unknown key '{other}'")),
         }

@@ -118,3 +118,10 @@ fn library_tiles_parse() {
     }
     assert!(count >= 3);
 }
+
+#[test]
+fn a_line_given_twice_is_refused() {
+    let error = refused("device_twice");
+    assert_eq!(error.line, 5, "{error}");
+    assert!(error.message.contains("device given twice"), "{error}");
+}
