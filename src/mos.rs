@@ -306,12 +306,14 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let mut gate_spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
     for (row, placed) in placements.iter().enumerate() {
         let y0 = -(row as Nm) * row_pitch;
-        draw_row(&mut layout, description, &plan, placed, row, y0, &top_nets, &gate_nets);
-        for (index, net) in top_nets.iter().enumerate() {
+        let row_top_nets = alternate(&top_nets, row, ring_net.as_deref());
+        let row_gate_nets = alternate(&gate_nets, row, ring_net.as_deref());
+        draw_row(&mut layout, description, &plan, placed, row, y0, &row_top_nets, &row_gate_nets);
+        for (index, net) in row_top_nets.iter().enumerate() {
             let centre = y0 + w + TOP_TRACK_OFFSET + index as Nm * TRACK_PITCH;
             top_spans.entry(net.clone()).or_default().push(centre);
         }
-        for (index, net) in gate_nets.iter().enumerate() {
+        for (index, net) in row_gate_nets.iter().enumerate() {
             let centre = y0 + plan.first_gate_track - index as Nm * TRACK_PITCH;
             gate_spans.entry(net.clone()).or_default().push(centre);
         }
@@ -341,15 +343,19 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         jumper_x1 = jumper_x0 - M1_2 - JUMPER_SPACE_EXTRA;
     }
 
-    // local interconnect jumpers on the right join the gate tracks of a net in several rows
+    // local interconnect jumpers on the right join the gate tracks of a net in several rows,
+    // and a gate net to its own metal 2 tracks where it is a drain too
     let mut gate_right: BTreeMap<String, Nm> = BTreeMap::new();
+    let mut top_right: BTreeMap<String, Nm> = BTreeMap::new();
     let mut jumper_x0 = diffusion_right + JUMPER_CLEARANCE;
     for net in &ports {
-        let Some(centres) = gate_spans.get(net) else { continue };
-        if centres.len() < 2 || is_ring(net) {
+        let Some(gates) = gate_spans.get(net) else { continue };
+        let tops = top_spans.get(net).cloned().unwrap_or_default();
+        if gates.len() + tops.len() < 2 || is_ring(net) {
             continue;
         }
         let jumper_x1 = jumper_x0 + JUMPER_WIDTH;
+        let centres: Vec<Nm> = gates.iter().chain(&tops).copied().collect();
         let low = *centres.iter().min().unwrap();
         let high = *centres.iter().max().unwrap();
         layout.add_net(
@@ -358,10 +364,29 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
             net,
         );
         let cut_x = jumper_x0 + (JUMPER_WIDTH - CT_1) / 2;
-        for centre in centres {
+        for centre in &centres {
             layout.contacts.push(single(Layer::Mcon, cut_x, centre - CT_1 / 2));
         }
         gate_right.insert(net.clone(), cut_x + CT_1 + M1_5);
+
+        // a metal 1 pad and a via where the jumper meets a metal 2 track
+        let pad_x0 = jumper_x0 + JUMPER_WIDTH / 2 - STRAP_WIDTH / 2;
+        for centre in &tops {
+            layout.add_net(
+                Layer::Met1,
+                Rect::new(
+                    pad_x0,
+                    centre - VIA_1A / 2 - VIA_5A,
+                    pad_x0 + STRAP_WIDTH,
+                    centre + VIA_1A / 2 + VIA_5A,
+                ),
+                net,
+            );
+            layout.contacts.push(single(Layer::Via, pad_x0 + VIA_4A, centre - VIA_1A / 2));
+        }
+        if !tops.is_empty() {
+            top_right.insert(net.clone(), pad_x0 + VIA_4A + VIA_1A + M2_5);
+        }
         jumper_x0 = jumper_x1 + LI_3 + JUMPER_SPACE_EXTRA;
     }
 
@@ -385,7 +410,7 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
                 layout.contacts.push(single(Layer::Via, ring_via_x, centre - VIA_1A / 2));
                 ring_via_x + VIA_1A + M2_5
             } else {
-                diffusion_right + TRACK_END
+                top_right.get(net).copied().unwrap_or(diffusion_right + TRACK_END)
             };
             let half = M2_TRACK_WIDTH / 2;
             layout.add_net(Layer::Met2, Rect::new(x0, centre - half, x1, centre + half), net);
@@ -413,9 +438,10 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         }
     }
 
-    // one label a port: metal 2 for diffusion nets, metal 1 for gates and the ring
+    // one label a port: metal 2 for diffusion nets, so that a drain's current enters on its
+    // own track, metal 1 for gates and the ring
     for net in &ports {
-        let layer = if top_nets.contains(net) && !gate_nets.contains(net) && !is_ring(net) {
+        let layer = if top_nets.contains(net) && !is_ring(net) {
             Layer::Met2
         } else {
             Layer::Met1
@@ -444,6 +470,26 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let bounds = layout.bounds().unwrap();
     layout.shift(-bounds.x0, -bounds.y0);
     Ok(layout)
+}
+
+// odd rows take the tracks in reverse, the ring net kept in place, so that over a pair of
+// rows each net has the same strap and poly lengths and the same neighbours
+fn alternate(nets: &[String], row: usize, ring: Option<&str>) -> Vec<String> {
+    if row % 2 == 0 {
+        return nets.to_vec();
+    }
+    let mut others: Vec<&String> = nets.iter().filter(|net| Some(net.as_str()) != ring).collect();
+    others.reverse();
+    let mut others = others.into_iter();
+    nets.iter()
+        .map(|net| {
+            if Some(net.as_str()) == ring {
+                net.clone()
+            } else {
+                others.next().unwrap().clone()
+            }
+        })
+        .collect()
 }
 
 fn single(layer: Layer, x: Nm, y: Nm) -> ContactArray {

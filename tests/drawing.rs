@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use gatil::gds;
+use gatil::geometry::Nm;
 use gatil::geometry::Rect;
 use gatil::layout::Layout;
 use gatil::mos;
@@ -185,4 +186,124 @@ fn builds_repeat_byte_for_byte() {
             "{path}"
         );
     }
+}
+
+fn touches(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+fn contains(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && inner.x1 <= outer.x1 && outer.y0 <= inner.y0 && inner.y1 <= outer.y1
+}
+
+// pieces of metal joined by touching on one layer or by a cut into both, with the nets of each piece
+fn pieces(layout: &Layout) -> Vec<Vec<String>> {
+    let metal: Vec<_> = layout
+        .shapes
+        .iter()
+        .filter(|s| matches!(s.layer, Layer::Li | Layer::Met1 | Layer::Met2))
+        .collect();
+    let mut parent: Vec<usize> = (0..metal.len()).collect();
+    fn root(parent: &mut [usize], mut i: usize) -> usize {
+        while parent[i] != i {
+            parent[i] = parent[parent[i]];
+            i = parent[i];
+        }
+        i
+    }
+    let join = |parent: &mut Vec<usize>, a: usize, b: usize| {
+        let (ra, rb) = (root(parent, a), root(parent, b));
+        parent[ra] = rb;
+    };
+    for a in 0..metal.len() {
+        for b in a + 1..metal.len() {
+            if metal[a].layer == metal[b].layer && touches(&metal[a].rect, &metal[b].rect) {
+                join(&mut parent, a, b);
+            }
+        }
+    }
+    for array in &layout.contacts {
+        let (lower, upper) = match array.layer {
+            Layer::Mcon => (Layer::Li, Layer::Met1),
+            Layer::Via => (Layer::Met1, Layer::Met2),
+            _ => continue,
+        };
+        for cut in array.cuts(gds::contact_size(array.layer)) {
+            let below: Vec<usize> = (0..metal.len())
+                .filter(|&i| metal[i].layer == lower && contains(&metal[i].rect, &cut))
+                .collect();
+            let above: Vec<usize> = (0..metal.len())
+                .filter(|&i| metal[i].layer == upper && contains(&metal[i].rect, &cut))
+                .collect();
+            assert!(!below.is_empty() && !above.is_empty(), "{:?} cut at {cut:?} lands on nothing", array.layer);
+            for &i in below.iter().chain(&above) {
+                join(&mut parent, i, below[0]);
+            }
+        }
+    }
+    let mut groups: std::collections::BTreeMap<usize, Vec<String>> = Default::default();
+    for i in 0..metal.len() {
+        let net = metal[i].net.clone().unwrap_or_else(|| "(none)".to_string());
+        let group = groups.entry(root(&mut parent, i)).or_default();
+        if !group.contains(&net) {
+            group.push(net);
+        }
+    }
+    groups.into_values().collect()
+}
+
+fn assert_each_net_in_one_piece(name: &str, layout: &Layout, ports: &[String]) {
+    let pieces = pieces(layout);
+    for piece in &pieces {
+        assert_eq!(piece.len(), 1, "{name}: nets {piece:?} are shorted");
+    }
+    for port in ports {
+        let count = pieces.iter().filter(|piece| piece[0] == *port).count();
+        assert_eq!(count, 1, "{name}: {port} is in {count} pieces");
+    }
+}
+
+#[test]
+fn every_net_is_one_piece_and_no_two_nets_touch() {
+    for name in ["pair_small", "pair_medium", "pair_large"] {
+        let description = pattern::read(&tile(name)).unwrap();
+        let layout = mos::draw(&description).unwrap();
+        assert_each_net_in_one_piece(name, &layout, &description.ports());
+    }
+    for name in ["diode_unit", "no_ring", "empty_site", "minimum"] {
+        let description = pattern::read(&case(name)).unwrap();
+        let layout = mos::draw(&description).unwrap();
+        assert_each_net_in_one_piece(name, &layout, &description.ports());
+    }
+}
+
+#[test]
+fn a_drain_on_a_gate_net_is_labelled_on_metal_2() {
+    let description = pattern::read(&case("diode_unit")).unwrap();
+    let layout = mos::draw(&description).unwrap();
+    let label = layout.labels.iter().find(|l| l.text == "bias1").unwrap();
+    assert_eq!(label.layer, Layer::Met2);
+}
+
+#[test]
+fn odd_rows_take_their_tracks_in_reverse() {
+    let description = pattern::read(&tile("pair_medium")).unwrap();
+    let layout = mos::draw(&description).unwrap();
+    let track = |net: &str, layer: Layer| -> Vec<Nm> {
+        let mut centres: Vec<Nm> = layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layer && s.net.as_deref() == Some(net) && s.rect.width() > 4000)
+            .map(|s| (s.rect.y0 + s.rect.y1) / 2)
+            .collect();
+        centres.sort();
+        centres
+    };
+    let (outn, outp) = (track("outn", Layer::Met2), track("outp", Layer::Met2));
+    let (inp, inn) = (track("inp", Layer::Met1), track("inn", Layer::Met1));
+    assert_eq!((outn.len(), outp.len(), inp.len(), inn.len()), (2, 2, 2, 2));
+
+    // the upper row has outn nearest its diffusion, the lower row outp
+    assert!(outn[1] < outp[1] && outp[0] < outn[0], "{outn:?} {outp:?}");
+    assert!(inp[1] > inn[1] && inn[0] > inp[0], "{inp:?} {inn:?}");
 }
