@@ -122,3 +122,51 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - Recorded for the next release, which chooses a level shift or sets both common modes together.
      - None in this release.
      - Recorded for the next release. It has no test in this release and needs no pending row.
+
+Reviews of changes
+------------------
+
+The pair cells route their sources and drains on metal 1 straps up to metal 2 tracks, where the first plan of the crate drew from the layers up to metal 1 only. The change was drawn first and reviewed before it landed, by a review given only the requirements and the change, which built commit ac211b9 and the earlier local interconnect version (commit 1814350) side by side. Its findings and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - C1
+     - A net that is both a drain and a gate, such as a mirror reference with d=g=bias1, was left in two pieces: its metal 2 tracks and its metal 1 gate tracks were never joined, and the build gave no error.
+       A mirror-like cell ``DRAARD`` failed LVS with 4 nets in the layout against 3 in the schematic, where the local interconnect version passed.
+     - high
+     - The right-hand local interconnect jumper now also reaches the net's metal 2 tracks, through a metal 1 pad and a via, and the port sits on metal 2.
+     - Cargo test ``every_net_is_one_piece_and_no_two_nets_touch`` with the case ``diode_unit``, which fails on commit ac211b9. A scratch sign-off run of ``case_diode_unit`` at commit b569faa passed drc, lvs, pex and lef; it is not part of CI.
+     - fixed
+   * - C2
+     - The issue names the layers up to metal 1, and the pair now draws via 1 and metal 2 as well.
+     - medium
+     - Kept. In the review's rc extractions the effective drain resistance of ``pair_medium`` fell from 126 and 153 Ohm on ``outn`` and ``outp`` to 20.6 and 20.7 Ohm, and the gain lost to wiring in ``pair_large`` with 3 kOhm loads fell from 2.7% to 0.2%.
+     - The review's rc extractions and ngspice DC runs at tt and 27 C.
+     - kept, a deviation from the issue's list of layers
+   * - C3
+     - Every row stacked its tracks in one order, so the ``outp`` straps were 0.96 um longer in every row and its track lay beside ``vss``.
+       Total capacitance was 11.47 and 12.62 fF on ``outn`` and ``outp`` in ``pair_medium``, and 32.04 and 34.25 fF in ``pair_large``.
+     - low
+     - Odd rows take their tracks in reverse. The wiring capacitance in ``signoff extract`` at commit b569faa is 5.29 and 5.85 fF in ``pair_medium`` and 11.55 and 12.12 fF in ``pair_large``; the rest comes from the ``outp`` jumper lying outermost, beside the ring.
+     - Cargo test ``odd_rows_take_their_tracks_in_reverse``.
+     - reduced; the remaining 0.6 fF is a known imbalance
+   * - C4
+     - ``inp`` took the gate track nearest the row in every row, so each B finger's poly ran 0.48 um further: 292 against 338 Ohm of gate resistance a finger in ``pair_medium``.
+     - low
+     - Odd rows take their tracks in reverse. The gate wiring capacitance at commit b569faa is 4.95 and 5.01 fF on ``inp`` and ``inn`` in ``pair_medium``. The one-row ``pair_small`` keeps 317 against 409 Ohm.
+     - Cargo test ``odd_rows_take_their_tracks_in_reverse``.
+     - fixed in the two-row cells; ``pair_small`` keeps it
+   * - C5
+     - In ``pair_small`` the effective drain resistance is 44 Ohm on ``outn`` and 79 Ohm on ``outp``, because in one ``DABBAD`` row ``outp`` has one strip for two fingers and ``outn`` two strips.
+     - low
+     - None. The review's DC run put the input offset it causes at 0.034 mV, against the plan's 17 mV at 3 sigma.
+     - The review's rc extraction at commit ac211b9.
+     - known, inherent to a one-row pattern
