@@ -143,7 +143,7 @@ The pair cells route their sources and drains on metal 1 straps up to metal 2 tr
        A mirror-like cell ``DRAARD`` failed LVS with 4 nets in the layout against 3 in the schematic, where the local interconnect version passed.
      - high
      - The right-hand local interconnect jumper now also reaches the net's metal 2 tracks, through a metal 1 pad and a via, and the port sits on metal 2.
-     - Cargo test ``every_net_is_one_piece_and_no_two_nets_touch`` with the case ``diode_unit``, which fails on commit ac211b9. A scratch sign-off run of ``case_diode_unit`` at commit b569faa passed drc, lvs, pex and lef; it is not part of CI.
+     - Cargo test ``every_net_is_one_piece_and_no_two_nets_touch`` with the case ``diode_unit``, which fails with the drawing code from before the fix. A scratch sign-off run of ``case_diode_unit`` at commit b569faa passed drc, lvs, pex and lef; it is not part of CI.
      - fixed
    * - C2
      - The issue names the layers up to metal 1, and the pair now draws via 1 and metal 2 as well.
