@@ -14,7 +14,9 @@ pub const SIZE_LIMIT: u64 = 50_000;
 
 pub fn check_size(bytes: u64) -> Result<(), String> {
     if bytes > SIZE_LIMIT {
-        Err(format!("GDS of {bytes} bytes is over the {SIZE_LIMIT}-byte limit"))
+        Err(format!(
+            "GDS of {bytes} bytes is over the {SIZE_LIMIT}-byte limit"
+        ))
     } else {
         Ok(())
     }
@@ -80,7 +82,8 @@ pub fn library(layout: &Layout) -> GdsLibrary {
         let size = contact_size(layer);
         let mut cell = GdsStruct::new(contact_cell_name(layer));
         cell.dates = fixed_dates();
-        cell.elems.push(boundary(layer.gds(), Rect::new(0, 0, size, size)));
+        cell.elems
+            .push(boundary(layer.gds(), Rect::new(0, 0, size, size)));
         library.structs.push(cell);
     }
 
@@ -92,11 +95,12 @@ pub fn library(layout: &Layout) -> GdsLibrary {
     for array in &layout.contacts {
         let name = contact_cell_name(array.layer).to_string();
         if array.columns == 1 && array.rows == 1 {
-            top.elems.push(GdsElement::GdsStructRef(gds21::GdsStructRef {
-                name,
-                xy: point(array.x, array.y),
-                ..Default::default()
-            }));
+            top.elems
+                .push(GdsElement::GdsStructRef(gds21::GdsStructRef {
+                    name,
+                    xy: point(array.x, array.y),
+                    ..Default::default()
+                }));
         } else {
             top.elems.push(GdsElement::GdsArrayRef(GdsArrayRef {
                 name,

@@ -71,10 +71,7 @@ pub fn parse_um(text: &str) -> Result<Nm, String> {
         None => (text, ""),
     };
     let digits_only = |s: &str| s.chars().all(|c| c.is_ascii_digit());
-    if whole.is_empty() && fraction.is_empty()
-        || !digits_only(whole)
-        || !digits_only(fraction)
-    {
+    if whole.is_empty() && fraction.is_empty() || !digits_only(whole) || !digits_only(fraction) {
         return Err(format!("'{text}' is not a length in um"));
     }
     if fraction.trim_end_matches('0').len() > 3 {
@@ -83,7 +80,9 @@ pub fn parse_um(text: &str) -> Result<Nm, String> {
     let whole: Nm = if whole.is_empty() {
         0
     } else {
-        whole.parse().map_err(|_| format!("'{text}' is out of range"))?
+        whole
+            .parse()
+            .map_err(|_| format!("'{text}' is out of range"))?
     };
     let mut fraction_nm: Nm = 0;
     for (place, digit) in fraction.chars().take(3).enumerate() {

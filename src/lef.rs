@@ -31,7 +31,11 @@ fn layer_geometries(layer: Layer, rects: Vec<&Rect>) -> LefLayerGeometries {
 // port metal as pins, all other metal as obstruction
 pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
     let bounds = layout.bounds().unwrap_or(Rect::new(0, 0, 0, 0));
-    let ports: Vec<&str> = layout.labels.iter().map(|label| label.text.as_str()).collect();
+    let ports: Vec<&str> = layout
+        .labels
+        .iter()
+        .map(|label| label.text.as_str())
+        .collect();
     let metals = [Layer::Li, Layer::Met1, Layer::Met2];
 
     let mut cell = LefMacro::new(layout.name.clone());

@@ -11,10 +11,10 @@ use std::path::Path;
 
 pub fn build(description_path: &Path, out: &Path) -> Result<String, String> {
     let description = pattern::read(description_path).map_err(|error| error.to_string())?;
-    let fingers = mos::fingers(&description)
-        .map_err(|message| format!("{}: {message}", description.file))?;
-    let layout = mos::draw(&description)
-        .map_err(|message| format!("{}: {message}", description.file))?;
+    let fingers =
+        mos::fingers(&description).map_err(|message| format!("{}: {message}", description.file))?;
+    let layout =
+        mos::draw(&description).map_err(|message| format!("{}: {message}", description.file))?;
     let name = &description.cell;
     for folder in ["gds", "spice", "lef"] {
         std::fs::create_dir_all(out.join(folder))
@@ -25,6 +25,13 @@ pub fn build(description_path: &Path, out: &Path) -> Result<String, String> {
     std::fs::write(&spice_path, netlist::subcircuit(&description, &fingers))
         .map_err(|error| format!("{}: {error}", spice_path.display()))?;
     let ground = description.ring.as_ref().map(|ring| ring.net.as_str());
-    lef::write(&layout, ground, &out.join("lef").join(format!("{name}.lef")))?;
-    Ok(format!("{name}: {} fingers, GDS {bytes} bytes", fingers.len()))
+    lef::write(
+        &layout,
+        ground,
+        &out.join("lef").join(format!("{name}.lef")),
+    )?;
+    Ok(format!(
+        "{name}: {} fingers, GDS {bytes} bytes",
+        fingers.len()
+    ))
 }

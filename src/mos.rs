@@ -39,7 +39,8 @@ const _: () = assert!(TRACK_PITCH - M1_TRACK_WIDTH >= M1_2 && TRACK_PITCH - M2_T
 const _: () = assert!(TRACK_PITCH >= VIA_1A + VIA_2);
 const _: () = assert!(LICON_1 * 2 * PAD_HALF >= LI_6);
 const _: () = assert!(JUMPER_WIDTH >= LI_1 && JUMPER_CLEARANCE >= LI_3);
-const _: () = assert!(RING_CLEARANCE >= PSD_5B && RING_CLEARANCE >= DIFFTAP_3 && RING_CLEARANCE >= LI_3);
+const _: () =
+    assert!(RING_CLEARANCE >= PSD_5B && RING_CLEARANCE >= DIFFTAP_3 && RING_CLEARANCE >= LI_3);
 
 struct Plan {
     pitch: Nm,
@@ -130,7 +131,8 @@ fn place_segment(
         }
         let mut chosen = None;
         for first_drain_left in [true, false] {
-            if let Some(run) = orient_run(description, &sites[run_start..column], first_drain_left) {
+            if let Some(run) = orient_run(description, &sites[run_start..column], first_drain_left)
+            {
                 chosen = Some(run);
                 break;
             }
@@ -176,7 +178,11 @@ fn place_segment(
     Ok(())
 }
 
-fn orient_run(description: &Description, run: &[Site], first_drain_left: bool) -> Option<Vec<Placed>> {
+fn orient_run(
+    description: &Description,
+    run: &[Site],
+    first_drain_left: bool,
+) -> Option<Vec<Placed>> {
     let mut result: Vec<Placed> = Vec::new();
     for (index, site) in run.iter().enumerate() {
         let Site::Unit(unit) = site else { return None };
@@ -257,7 +263,12 @@ pub fn fingers(description: &Description) -> Result<Vec<Finger>, String> {
 
 fn ordered(nets: impl IntoIterator<Item = String>, ports: &[String]) -> Vec<String> {
     let mut nets: Vec<String> = nets.into_iter().collect();
-    nets.sort_by_key(|net| ports.iter().position(|port| port == net).unwrap_or(usize::MAX));
+    nets.sort_by_key(|net| {
+        ports
+            .iter()
+            .position(|port| port == net)
+            .unwrap_or(usize::MAX)
+    });
     nets.dedup();
     nets
 }
@@ -297,7 +308,8 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let columns = description.rows[0].len() as Nm;
     let lowest_gate_track = plan.first_gate_track - (gate_nets.len() as Nm - 1) * TRACK_PITCH;
     let row_bottom = lowest_gate_track - LICON_1 / 2 - LICON_8A;
-    let row_top = w + TOP_TRACK_OFFSET + (top_nets.len() as Nm - 1) * TRACK_PITCH + M2_TRACK_WIDTH / 2;
+    let row_top =
+        w + TOP_TRACK_OFFSET + (top_nets.len() as Nm - 1) * TRACK_PITCH + M2_TRACK_WIDTH / 2;
     let row_pitch = row_top - row_bottom + ROW_GAP;
     let diffusion_left = -SD_END;
     let diffusion_right = (columns - 1) * plan.pitch + l + SD_END;
@@ -308,7 +320,16 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         let y0 = -(row as Nm) * row_pitch;
         let row_top_nets = alternate(&top_nets, row, ring_net.as_deref());
         let row_gate_nets = alternate(&gate_nets, row, ring_net.as_deref());
-        draw_row(&mut layout, description, &plan, placed, row, y0, &row_top_nets, &row_gate_nets);
+        draw_row(
+            &mut layout,
+            description,
+            &plan,
+            placed,
+            row,
+            y0,
+            &row_top_nets,
+            &row_gate_nets,
+        );
         for (index, net) in row_top_nets.iter().enumerate() {
             let centre = y0 + w + TOP_TRACK_OFFSET + index as Nm * TRACK_PITCH;
             top_spans.entry(net.clone()).or_default().push(centre);
@@ -323,7 +344,9 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let mut top_left: BTreeMap<String, Nm> = BTreeMap::new();
     let mut jumper_x1 = diffusion_left - JUMPER_CLEARANCE;
     for net in &ports {
-        let Some(centres) = top_spans.get(net) else { continue };
+        let Some(centres) = top_spans.get(net) else {
+            continue;
+        };
         if centres.len() < 2 || is_ring(net) {
             continue;
         }
@@ -332,12 +355,19 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         let high = *centres.iter().max().unwrap();
         layout.add_net(
             Layer::Met1,
-            Rect::new(jumper_x0, low - VIA_1A / 2 - VIA_5A, jumper_x1, high + VIA_1A / 2 + VIA_5A),
+            Rect::new(
+                jumper_x0,
+                low - VIA_1A / 2 - VIA_5A,
+                jumper_x1,
+                high + VIA_1A / 2 + VIA_5A,
+            ),
             net,
         );
         let via_x = jumper_x0 + VIA_4A;
         for centre in centres {
-            layout.contacts.push(single(Layer::Via, via_x, centre - VIA_1A / 2));
+            layout
+                .contacts
+                .push(single(Layer::Via, via_x, centre - VIA_1A / 2));
         }
         top_left.insert(net.clone(), via_x - M2_5);
         jumper_x1 = jumper_x0 - M1_2 - JUMPER_SPACE_EXTRA;
@@ -349,7 +379,9 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     let mut top_right: BTreeMap<String, Nm> = BTreeMap::new();
     let mut jumper_x0 = diffusion_right + JUMPER_CLEARANCE;
     for net in &ports {
-        let Some(gates) = gate_spans.get(net) else { continue };
+        let Some(gates) = gate_spans.get(net) else {
+            continue;
+        };
         let tops = top_spans.get(net).cloned().unwrap_or_default();
         if gates.len() + tops.len() < 2 || is_ring(net) {
             continue;
@@ -360,12 +392,19 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         let high = *centres.iter().max().unwrap();
         layout.add_net(
             Layer::Li,
-            Rect::new(jumper_x0, low - M1_TRACK_WIDTH / 2, jumper_x1, high + M1_TRACK_WIDTH / 2),
+            Rect::new(
+                jumper_x0,
+                low - M1_TRACK_WIDTH / 2,
+                jumper_x1,
+                high + M1_TRACK_WIDTH / 2,
+            ),
             net,
         );
         let cut_x = jumper_x0 + (JUMPER_WIDTH - CT_1) / 2;
         for centre in &centres {
-            layout.contacts.push(single(Layer::Mcon, cut_x, centre - CT_1 / 2));
+            layout
+                .contacts
+                .push(single(Layer::Mcon, cut_x, centre - CT_1 / 2));
         }
         gate_right.insert(net.clone(), cut_x + CT_1 + M1_5);
 
@@ -382,7 +421,9 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
                 ),
                 net,
             );
-            layout.contacts.push(single(Layer::Via, pad_x0 + VIA_4A, centre - VIA_1A / 2));
+            layout
+                .contacts
+                .push(single(Layer::Via, pad_x0 + VIA_4A, centre - VIA_1A / 2));
         }
         if !tops.is_empty() {
             top_right.insert(net.clone(), pad_x0 + VIA_4A + VIA_1A + M2_5);
@@ -405,15 +446,27 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     // tracks, drawn once the jumpers and the ring have their places
     for (net, centres) in &top_spans {
         for centre in centres {
-            let x0 = top_left.get(net).copied().unwrap_or(diffusion_left - TRACK_END);
+            let x0 = top_left
+                .get(net)
+                .copied()
+                .unwrap_or(diffusion_left - TRACK_END);
             let x1 = if is_ring(net) {
-                layout.contacts.push(single(Layer::Via, ring_via_x, centre - VIA_1A / 2));
+                layout
+                    .contacts
+                    .push(single(Layer::Via, ring_via_x, centre - VIA_1A / 2));
                 ring_via_x + VIA_1A + M2_5
             } else {
-                top_right.get(net).copied().unwrap_or(diffusion_right + TRACK_END)
+                top_right
+                    .get(net)
+                    .copied()
+                    .unwrap_or(diffusion_right + TRACK_END)
             };
             let half = M2_TRACK_WIDTH / 2;
-            layout.add_net(Layer::Met2, Rect::new(x0, centre - half, x1, centre + half), net);
+            layout.add_net(
+                Layer::Met2,
+                Rect::new(x0, centre - half, x1, centre + half),
+                net,
+            );
         }
     }
     for (net, centres) in &gate_spans {
@@ -456,7 +509,7 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
             .iter()
             .filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(net))
             .map(|shape| shape.rect)
-            .find(|rect| track.map_or(true, |centre| rect.y0 < centre && centre < rect.y1));
+            .find(|rect| track.is_none_or(|centre| rect.y0 < centre && centre < rect.y1));
         let Some(pin) = pin else {
             return Err(format!("net {net} has no track to label"));
         };
@@ -475,10 +528,13 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
 // odd rows take the tracks in reverse, the ring net kept in place, so that over a pair of
 // rows each net has the same strap and poly lengths and the same neighbours
 fn alternate(nets: &[String], row: usize, ring: Option<&str>) -> Vec<String> {
-    if row % 2 == 0 {
+    if row.is_multiple_of(2) {
         return nets.to_vec();
     }
-    let mut others: Vec<&String> = nets.iter().filter(|net| Some(net.as_str()) != ring).collect();
+    let mut others: Vec<&String> = nets
+        .iter()
+        .filter(|net| Some(net.as_str()) != ring)
+        .collect();
     others.reverse();
     let mut others = others.into_iter();
     nets.iter()
@@ -571,7 +627,9 @@ fn draw_row(
             ),
             net,
         );
-        layout.contacts.push(single(Layer::Via, strap_x0 + VIA_4A, centre - VIA_1A / 2));
+        layout
+            .contacts
+            .push(single(Layer::Via, strap_x0 + VIA_4A, centre - VIA_1A / 2));
     };
 
     let mut diffusion: Vec<Rect> = Vec::new();
@@ -617,7 +675,9 @@ fn draw_row(
         heads.push(head);
         let cut_x = head_x0 + snap_down((plan.head_width - LICON_1) / 2);
         for layer in [Layer::Licon, Layer::Mcon] {
-            layout.contacts.push(single(layer, cut_x, centre - LICON_1 / 2));
+            layout
+                .contacts
+                .push(single(layer, cut_x, centre - LICON_1 / 2));
         }
         layout.add_net(
             Layer::Li,
@@ -653,7 +713,10 @@ fn draw_ptap_ring(layout: &mut Layout, outer: Rect, net: &str) {
         layout.add_net(Layer::Met1, side, net);
     }
 
-    for (layer, pitch) in [(Layer::Licon, LICON_1 + LICON_2), (Layer::Mcon, CT_1 + CT_2)] {
+    for (layer, pitch) in [
+        (Layer::Licon, LICON_1 + LICON_2),
+        (Layer::Mcon, CT_1 + CT_2),
+    ] {
         let inset = (RING_WIDTH - LICON_1) / 2;
         let space = pitch - LICON_1;
 
@@ -674,7 +737,8 @@ fn draw_ptap_ring(layout: &mut Layout, outer: Rect, net: &str) {
         }
         let length = outer.height() - 2 * (inset + LICON_1 + space);
         let count = (length + space) / pitch;
-        let start = outer.y0 + inset + LICON_1 + space + snap_down((length - (count * pitch - space)) / 2);
+        let start =
+            outer.y0 + inset + LICON_1 + space + snap_down((length - (count * pitch - space)) / 2);
         for x in [outer.x0 + inset, outer.x1 - inset - LICON_1] {
             layout.contacts.push(ContactArray {
                 layer,

@@ -4,7 +4,10 @@ use crate::pattern::Description;
 
 pub fn subcircuit(description: &Description, fingers: &[Finger]) -> String {
     let mut text = String::new();
-    text.push_str(&format!("* {} drawn by gatil from {}\n", description.cell, description.file));
+    text.push_str(&format!(
+        "* {} drawn by gatil from {}\n",
+        description.cell, description.file
+    ));
     text.push_str(&format!(
         ".subckt {} {}\n",
         description.cell,

@@ -296,7 +296,10 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
             }
             "dummy" => {
                 let pairs = parser.pairs("dummy", &words[1..], &["g", "s", "b"], &["g", "s"])?;
-                if dummy.replace(parser.terminals("dummy", &pairs, false)?).is_some() {
+                if dummy
+                    .replace(parser.terminals("dummy", &pairs, false)?)
+                    .is_some()
+                {
                     return parser.fail("garbled line: dummy given twice");
                 }
             }
@@ -377,7 +380,11 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
 
     let units: Vec<Unit> = units.into_iter().map(|(unit, _)| unit).collect();
     for (index, unit) in units.iter().enumerate() {
-        if !sites.iter().flatten().any(|site| *site == Site::Unit(index)) {
+        if !sites
+            .iter()
+            .flatten()
+            .any(|site| *site == Site::Unit(index))
+        {
             parser.line = rows_line;
             return parser.fail(format!("unit {} has no site in the rows", unit.letter));
         }
@@ -442,5 +449,6 @@ pub fn worst_centroid(units: &[Unit], sites: &[Vec<Site>]) -> Option<(char, f64,
             worst = Some((unit.letter, dx, dy, scale));
         }
     }
-    worst.map(|(letter, dx, dy, scale)| (letter, dx as f64 / scale as f64, dy as f64 / scale as f64))
+    worst
+        .map(|(letter, dx, dy, scale)| (letter, dx as f64 / scale as f64, dy as f64 / scale as f64))
 }

@@ -86,7 +86,9 @@ fn centroid_check_names_the_worse_unit_in_either_order() {
         let error = refused(name);
         assert_eq!(error.line, 5, "{error}");
         assert!(
-            error.message.starts_with("unit B has its centroid +1.000 sites across and +0.000 sites down"),
+            error
+                .message
+                .starts_with("unit B has its centroid +1.000 sites across and +0.000 sites down"),
             "{name}: {error}"
         );
     }

@@ -36,7 +36,10 @@ fn netlist_has_one_instance_a_finger_and_no_multiplier() {
     assert_eq!(instances.len(), 12);
     assert!(!text.to_lowercase().contains(" m="), "{text}");
     assert!(!text.contains("nf="), "{text}");
-    assert!(text.contains(".subckt pair_medium outn inp tail1 outp inn vss\n"), "{text}");
+    assert!(
+        text.contains(".subckt pair_medium outn inp tail1 outp inn vss\n"),
+        "{text}"
+    );
     assert!(instances.contains(&"XA1 outn inp tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5"));
 }
 
@@ -74,7 +77,11 @@ fn an_empty_site_builds() {
     let fingers = mos::fingers(&description).unwrap();
     assert_eq!(fingers.len(), 11);
     let layout = mos::draw(&description).unwrap();
-    let diffusion = layout.shapes.iter().filter(|s| s.layer == Layer::Diff).count();
+    let diffusion = layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Diff)
+        .count();
     assert_eq!(diffusion, 2);
 }
 
@@ -85,7 +92,10 @@ fn drawing_stays_on_grid() {
         let layout = mos::draw(&description).unwrap();
         for shape in &layout.shapes {
             assert!(shape.rect.on_grid(), "{name}: {shape:?}");
-            assert!(shape.rect.x0 >= 0 && shape.rect.y0 >= 0, "{name}: {shape:?}");
+            assert!(
+                shape.rect.x0 >= 0 && shape.rect.y0 >= 0,
+                "{name}: {shape:?}"
+            );
         }
     }
     let description = pattern::read(&case("minimum")).unwrap();
@@ -126,7 +136,10 @@ fn every_port_is_labelled_on_its_track() {
 fn filler(shapes: usize) -> Layout {
     let mut layout = Layout::new("filler");
     for index in 0..shapes as i64 {
-        layout.add(Layer::Met1, Rect::new(0, index * 500, 300, index * 500 + 300));
+        layout.add(
+            Layer::Met1,
+            Rect::new(0, index * 500, 300, index * 500 + 300),
+        );
     }
     layout
 }
@@ -149,10 +162,16 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
         assert!(shapes < 5000, "no file grew past the limit");
     }
     let over = std::fs::metadata(&path).unwrap().len();
-    assert!(over > gds::SIZE_LIMIT && over < gds::SIZE_LIMIT + 100, "{over}");
+    assert!(
+        over > gds::SIZE_LIMIT && over < gds::SIZE_LIMIT + 100,
+        "{over}"
+    );
 
     let bytes = gds::write(&filler(shapes - 1), &path).expect("one shape fewer is under the limit");
-    assert!(bytes <= gds::SIZE_LIMIT && bytes > gds::SIZE_LIMIT - 100, "{bytes}");
+    assert!(
+        bytes <= gds::SIZE_LIMIT && bytes > gds::SIZE_LIMIT - 100,
+        "{bytes}"
+    );
 
     assert!(gds::check_size(gds::SIZE_LIMIT).is_ok());
     assert!(gds::check_size(gds::SIZE_LIMIT + 1).is_err());
@@ -179,7 +198,11 @@ fn builds_repeat_byte_for_byte() {
     let second = scratch("repeat_second");
     gatil::build(&tile("pair_small"), &first).unwrap();
     gatil::build(&tile("pair_small"), &second).unwrap();
-    for path in ["gds/pair_small.gds", "lef/pair_small.lef", "spice/pair_small.spice"] {
+    for path in [
+        "gds/pair_small.gds",
+        "lef/pair_small.lef",
+        "spice/pair_small.spice",
+    ] {
         assert_eq!(
             std::fs::read(first.join(path)).unwrap(),
             std::fs::read(second.join(path)).unwrap(),
@@ -235,7 +258,11 @@ fn pieces(layout: &Layout) -> Vec<Vec<String>> {
             let above: Vec<usize> = (0..metal.len())
                 .filter(|&i| metal[i].layer == upper && contains(&metal[i].rect, &cut))
                 .collect();
-            assert!(!below.is_empty() && !above.is_empty(), "{:?} cut at {cut:?} lands on nothing", array.layer);
+            assert!(
+                !below.is_empty() && !above.is_empty(),
+                "{:?} cut at {cut:?} lands on nothing",
+                array.layer
+            );
             for &i in below.iter().chain(&above) {
                 join(&mut parent, i, below[0]);
             }
