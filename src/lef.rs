@@ -107,12 +107,12 @@ pub fn text(layout: &Layout, ground: Option<&str>) -> Result<String, String> {
         .to_string()
         .map_err(|error| format!("cannot write LEF: {error:?}"))?;
 
-    // lef21 ends the MACRO line with a semicolon, which the LEF readers of OpenROAD and Magic refuse
-    let macro_line = format!("MACRO {} ; ", layout.name);
+    // lef21 ends the MACRO line with a semicolon, which OpenROAD's LEF reader refuses
+    let macro_line = format!("MACRO {} ;", layout.name);
     let lines: Vec<String> = text
         .lines()
         .map(|line| {
-            if line.trim_start() == macro_line.trim_start() || line.trim() == macro_line.trim() {
+            if line.trim() == macro_line {
                 format!("MACRO {}", layout.name)
             } else {
                 line.trim_end().to_string()

@@ -35,6 +35,7 @@ const TAP_IMPLANT: Nm = PSD_5B;
 const SD_END: Nm = LICON_5C + LICON_1 + LICON_11;
 
 const _: () = assert!(SD_END >= POLY_7);
+const _: () = assert!((STRAP_WIDTH - CT_1) / 2 >= M1_4);
 const _: () = assert!(TRACK_PITCH - M1_TRACK_WIDTH >= M1_2 && TRACK_PITCH - M2_TRACK_WIDTH >= M2_2);
 const _: () = assert!(TRACK_PITCH >= VIA_1A + VIA_2);
 const _: () = assert!(LICON_1 * 2 * PAD_HALF >= LI_6);
@@ -411,19 +412,13 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         // a metal 1 pad and a via where the jumper meets a metal 2 track
         let pad_x0 = jumper_x0 + JUMPER_WIDTH / 2 - STRAP_WIDTH / 2;
         for centre in &tops {
-            layout.add_net(
-                Layer::Met1,
-                Rect::new(
-                    pad_x0,
-                    centre - VIA_1A / 2 - VIA_5A,
-                    pad_x0 + STRAP_WIDTH,
-                    centre + VIA_1A / 2 + VIA_5A,
-                ),
+            via_up(
+                &mut layout,
+                pad_x0,
+                centre - VIA_1A / 2 - VIA_5A,
+                *centre,
                 net,
             );
-            layout
-                .contacts
-                .push(single(Layer::Via, pad_x0 + VIA_4A, centre - VIA_1A / 2));
         }
         if !tops.is_empty() {
             top_right.insert(net.clone(), pad_x0 + VIA_4A + VIA_1A + M2_5);
@@ -548,6 +543,18 @@ fn alternate(nets: &[String], row: usize, ring: Option<&str>) -> Vec<String> {
         .collect()
 }
 
+// metal 1 from bottom up to a via on the metal 2 track at centre
+fn via_up(layout: &mut Layout, x0: Nm, bottom: Nm, centre: Nm, net: &str) {
+    layout.add_net(
+        Layer::Met1,
+        Rect::new(x0, bottom, x0 + STRAP_WIDTH, centre + VIA_1A / 2 + VIA_5A),
+        net,
+    );
+    layout
+        .contacts
+        .push(single(Layer::Via, x0 + VIA_4A, centre - VIA_1A / 2));
+}
+
 fn single(layer: Layer, x: Nm, y: Nm) -> ContactArray {
     ContactArray {
         layer,
@@ -615,21 +622,13 @@ fn draw_row(
             pitch_y: cut_pitch,
         });
 
-        let centre = top_track(net);
-        let strap_x0 = x0 + LICON_1 / 2 - STRAP_WIDTH / 2;
-        layout.add_net(
-            Layer::Met1,
-            Rect::new(
-                strap_x0,
-                li.y0,
-                strap_x0 + STRAP_WIDTH,
-                centre + VIA_1A / 2 + VIA_5A,
-            ),
+        via_up(
+            layout,
+            x0 + LICON_1 / 2 - STRAP_WIDTH / 2,
+            li.y0,
+            top_track(net),
             net,
         );
-        layout
-            .contacts
-            .push(single(Layer::Via, strap_x0 + VIA_4A, centre - VIA_1A / 2));
     };
 
     let mut diffusion: Vec<Rect> = Vec::new();

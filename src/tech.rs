@@ -37,10 +37,6 @@ impl Layer {
         }
     }
 
-    pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Li | Layer::Met1 | Layer::Met2)
-    }
-
     pub fn lef_name(self) -> &'static str {
         match self {
             Layer::Li => "li1",
@@ -70,20 +66,17 @@ impl Layer {
 }
 
 // rules of the kit's periodic rule table, in nm, under their rule names
-pub const DIFFTAP_1: Nm = 150;
 pub const DIFFTAP_3: Nm = 270;
 pub const POLY_2: Nm = 210;
 pub const POLY_7: Nm = 250;
 pub const POLY_8: Nm = 130;
 pub const LICON_1: Nm = 170;
 pub const LICON_2: Nm = 170;
-pub const LICON_5A: Nm = 40;
 pub const LICON_5C: Nm = 60;
 pub const LICON_7: Nm = 120;
 pub const LICON_8A: Nm = 80;
 pub const LICON_11: Nm = 55;
 pub const LICON_14: Nm = 190;
-pub const LICON_13: Nm = 90;
 pub const LICON_15: Nm = 100;
 pub const NPC_4: Nm = 90;
 pub const NSD_1: Nm = 380;
