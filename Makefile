@@ -4,10 +4,20 @@ GATIL := target/release/gatil
 TILES := $(sort $(wildcard tiles/*.tile))
 CELLS := $(notdir $(TILES:.tile=))
 CONFIGS := tiles transconductor
+PYTHON ?= python3.11
+VENV := build/venv
 
-.PHONY: all views test cargo-test lef-read signoff clean
+.PHONY: all venv views test cargo-test pytest sizing sizing-verify lef-read signoff clean
 
-all: views
+all: venv views
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: analysis/requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --requirement analysis/requirements.txt
+	touch $@
 
 $(GATIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked
@@ -15,10 +25,21 @@ $(GATIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 views: $(GATIL) $(TILES)
 	$(GATIL) build --out build $(TILES)
 
-test: cargo-test lef-read signoff
+test: cargo-test pytest sizing-verify lef-read signoff
 
 cargo-test:
 	$(CARGO) test --release --locked
+
+pytest: venv
+	$(VENV)/bin/python -m pytest -q
+
+# the whole search and study, which rewrites design/sizing.toml and doc/sizing.rst
+sizing: venv
+	$(VENV)/bin/python -m analysis.sizing
+
+# the recorded design run again at every corner and compared with design/sizing.toml
+sizing-verify: venv
+	$(VENV)/bin/python -m analysis.sizing --verify --work build/sizing-verify
 
 lef-read: views
 	LEF_FILES="$(CELLS:%=build/lef/%.lef)" openroad -no_init -no_splash -exit tests/read_lef.tcl

@@ -1,0 +1,10 @@
+resistor divider without the end mark
+v1 in 0 1
+r1 in mid 1k
+r2 mid 0 3k
+.control
+op
+let fig = v(mid)
+echo "gatil c v $&fig"
+.endc
+.end

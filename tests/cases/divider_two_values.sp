@@ -1,0 +1,11 @@
+resistor divider with a figure that is a vector of two points
+v1 in 0 1
+r1 in mid 1k
+r2 mid 0 3k
+.control
+dc v1 0 1 1
+let fig = v(mid)
+echo "gatil c v $&fig"
+echo gatil done
+.endc
+.end

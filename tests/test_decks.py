@@ -1,0 +1,175 @@
+import math
+import os
+import re
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analysis import decks
+from analysis.decks import CORNER, Case, Design, RunError, ac_figures, bench, run, subcircuit
+
+CASES = Path(__file__).parent / "cases"
+
+DESIGN = Design(l=1.0, w1=2.0, fingers1=3, w2=1.5, fingers2=2, tail_w=4.0, tail_l=1.0, tail_fingers1=2,
+                tail_fingers2=1, ratio=4, i1=0.1e-3, i2=0.02e-3, load_w=1.41, load_l=12.23, vcm=1.1, dummies=2)
+
+
+def instances(text):
+    """Kit transistors as (drain, gate, source, body, w, l) and resistors as (end, end, body, w, l)."""
+    fets, resistors = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        sizes = dict(word.split("=") for word in words if "=" in word)
+        if decks.NFET in words:
+            assert words[5] == decks.NFET and sizes["nf"] == "1"
+            fets.append((*words[1:5], float(sizes["w"]), float(sizes["l"])))
+        else:
+            assert words[4] == decks.RESISTOR
+            resistors.append((*words[1:4], float(sizes["w"]), float(sizes["l"])))
+    return fets, resistors
+
+
+# subcircuit
+
+def test_one_instance_a_finger_and_no_multiplier():
+    text = subcircuit(DESIGN)
+    fets, resistors = instances(text)
+    d = DESIGN
+    expected = (2 * d.fingers1 + 2 * d.fingers2 + 4 * d.dummies
+                + (d.tail_fingers1 + d.tail_fingers2) * (1 + d.ratio))
+    assert len(fets) == expected
+    assert len(resistors) == 2
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_pairs_and_the_crossed_drains():
+    fets, _ = instances(subcircuit(DESIGN))
+    active = Counter((d, g, s, w) for d, g, s, _, w, _ in fets if g in ("inp", "inn"))
+    assert active == {
+        ("outn", "inp", "tail1", DESIGN.w1): DESIGN.fingers1,
+        ("outp", "inn", "tail1", DESIGN.w1): DESIGN.fingers1,
+        ("outp", "inp", "tail2", DESIGN.w2): DESIGN.fingers2,
+        ("outn", "inn", "tail2", DESIGN.w2): DESIGN.fingers2,
+    }
+    assert all(b == "vss" and l == DESIGN.l for _, g, _, b, _, l in fets if g in ("inp", "inn"))
+
+
+def test_dummies_on_each_drain_net():
+    fets, _ = instances(subcircuit(DESIGN))
+    dummies = Counter((d, w) for d, g, s, b, w, l in fets if g == "vss")
+    assert all(s == "vss" and b == "vss" and l == DESIGN.l for _, g, s, b, _, l in fets if g == "vss")
+    assert dummies == {("outn", DESIGN.w1): DESIGN.dummies, ("outp", DESIGN.w1): DESIGN.dummies,
+                       ("outn", DESIGN.w2): DESIGN.dummies, ("outp", DESIGN.w2): DESIGN.dummies}
+
+
+@pytest.mark.parametrize("tail, reference, fingers", [("tail1", "ibias1", DESIGN.tail_fingers1),
+                                                      ("tail2", "ibias2", DESIGN.tail_fingers2)])
+def test_mirror_tails(tail, reference, fingers):
+    fets, _ = instances(subcircuit(DESIGN))
+    mirror = [(d, s, w, l) for d, g, s, _, w, l in fets if g == reference]
+    diodes = [row for row in mirror if row[0] == reference]
+    outputs = [row for row in mirror if row[0] == tail]
+    assert len(diodes) == fingers
+    assert len(outputs) == DESIGN.ratio * fingers
+    assert len(diodes) + len(outputs) == len(mirror)
+    assert all(s == "vss" and w == DESIGN.tail_w and l == DESIGN.tail_l for _, s, w, l in mirror)
+
+
+@pytest.mark.parametrize("load_top, top", [(False, "vdd"), (True, "ltop")])
+def test_loads(load_top, top):
+    text = subcircuit(DESIGN, load_top=load_top)
+    _, resistors = instances(text)
+    assert sorted(frozenset(r[:2]) for r in resistors) == sorted([frozenset((top, "outp")), frozenset((top, "outn"))])
+    assert all(body == "vss" and w == DESIGN.load_w and l == DESIGN.load_l for _, _, body, w, l in resistors)
+    assert text.splitlines()[0].split()[2:] == decks.PORTS.split() + (["ltop"] if load_top else [])
+
+
+# ac_figures
+
+def single_pole(path, gain=2.0, pole_hz=400e6):
+    f = 10 ** np.arange(6.0, 10.0001, 0.05)
+    np.savetxt(path, np.column_stack([f, gain / np.sqrt(1 + (f / pole_hz) ** 2)]), fmt="% .12e")
+    return path
+
+
+def test_single_pole(tmp_path):
+    gain_db, bw_mhz = ac_figures(single_pole(tmp_path / "ac.txt"))
+    assert gain_db == pytest.approx(20 * math.log10(2.0), rel=0.01)
+    assert bw_mhz == pytest.approx(400.0, rel=0.01)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(RunError):
+        ac_figures(tmp_path / "ac.txt")
+
+
+@pytest.mark.parametrize("row", [
+    " 1.1e6 two",
+    " 1.1e6",
+    " 1.1e6 nan",
+])
+def test_garbled_row(tmp_path, row):
+    path = single_pole(tmp_path / "ac.txt")
+    lines = path.read_text().splitlines()
+    lines[3] = row
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError):
+        ac_figures(path)
+
+
+def test_gain_that_never_falls_3_db(tmp_path):
+    path = single_pole(tmp_path / "ac.txt", pole_hz=1e12)
+    with pytest.raises(RunError, match="does not fall 3 dB"):
+        ac_figures(path)
+
+
+# run
+
+def deck(name):
+    return (CASES / name).read_text()
+
+
+def test_run_returns_the_figure(tmp_path):
+    assert run(deck("divider.sp"), tmp_path) == {"c": {"v": pytest.approx(0.75)}}
+
+
+@pytest.mark.parametrize("name, message", [("divider_error.sp", "nosuch"), ("divider_nokit.sp", "modelname"),
+                                           ("divider_no_end.sp", "no end mark"),
+                                           ("divider_unreadable.sp", "unreadable figure")])
+def test_run_refused(tmp_path, name, message):
+    with pytest.raises(RunError, match=message):
+        run(deck(name), tmp_path)
+
+
+@pytest.mark.parametrize("name", ["divider_no_value.sp", "divider_two_values.sp"])
+def test_run_refuses_a_figure_line_of_other_length(tmp_path, name):
+    with pytest.raises(RunError):
+        run(deck(name), tmp_path)
+
+
+def test_run_refuses_nan(tmp_path):
+    with pytest.raises(RunError):
+        run(deck("divider_nan.sp"), tmp_path)
+
+
+# bench against a second simulation
+
+def resistance(folder, width, length):
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert library.is_file(), f"no model library at {library}"
+    text = deck("res_high_po.sp").format(library=library, width=width, length=length)
+    return run(text, folder)["load"]["ohm"]
+
+
+def test_bench_load_resistance(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    expected = resistance(tmp_path / "alone", DESIGN.load_w, DESIGN.load_l)
+    cases = [Case("c", DESIGN.i1, DESIGN.i2, ac=False, tran=False)]
+    figures = run(bench(DESIGN, CORNER["tt"], cases), tmp_path / "bench")
+    assert expected == pytest.approx(3.1e3, rel=0.01)
+    assert figures["c"]["load_r"] == pytest.approx(expected, rel=1e-4)

@@ -1,0 +1,194 @@
+import math
+import os
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analysis import decks, sizing
+from analysis.decks import CORNERS, Design
+from analysis.sizing import (HOT, PRODUCTS, cancelling_current, choose, improvement, load_length, residual,
+                             violations, worst_of)
+
+CASES = Path(__file__).parent / "cases"
+
+DESIGN = Design(l=1.0, w1=2.0, fingers1=13, w2=2.0, fingers2=7, tail_w=4.0, tail_l=1.0, tail_fingers1=10,
+                tail_fingers2=2, ratio=4, i1=0.5e-3, i2=0.1e-3, load_w=1.41, load_l=12.23, vcm=1.1)
+
+
+# load_length against the kit model
+
+def test_load_length_against_the_kit(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert library.is_file(), f"no model library at {library}"
+    length = load_length(3.1)
+    deck = (CASES / "res_high_po.sp").read_text().format(library=library, width=sizing.LOAD_W, length=length)
+    ohm = decks.run(deck, tmp_path)["load"]["ohm"]
+    assert ohm == pytest.approx(3.1e3, rel=0.01)
+
+
+# cancelling_current
+
+A1 = {"pout_db": -10.0, "p3_db": -60.0}
+
+
+def a2(residual_db):
+    # the residual is A1's product level less A2's
+    return {"pout_db": -16.0, "p3_db": -60.0 - residual_db}
+
+
+def test_residual_of_the_readings():
+    assert residual(A1, a2(2.5)) == pytest.approx(2.5)
+    assert residual(A1, a2(-1.0)) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("residuals", [(-5.0, -1.0, 3.0, 7.0), (5.0, 1.0, -3.0, -7.0)])
+def test_cancelling_current_between_ladder_steps(residuals):
+    currents = (50e-6, 100e-6, 400e-6, 800e-6)
+    current, points = cancelling_current(DESIGN, A1, [(i, a2(r)) for i, r in zip(currents, residuals)])
+
+    # a quarter of the way from 100 uA to 400 uA on a log scale
+    assert current == pytest.approx(100e-6 * 4 ** 0.25)
+    assert [i for i, _ in points] == list(currents)
+    assert [r for _, r in points] == pytest.approx(residuals)
+
+
+@pytest.mark.parametrize("residuals", [(7.0, 3.0, 1.0, 0.5), (-0.5, -1.0, -3.0, -7.0)])
+def test_no_cancelling_current(residuals):
+    currents = (50e-6, 100e-6, 400e-6, 800e-6)
+    current, _ = cancelling_current(DESIGN, A1, [(i, a2(r)) for i, r in zip(currents, residuals)])
+    assert current is None
+
+
+@pytest.mark.parametrize("residuals", [(-5.0, -1.0, 0.0), (5.0, 1.0, 0.0)])
+def test_cancelling_current_at_the_last_step(residuals):
+    currents = (50e-6, 100e-6, 400e-6)
+    current, _ = cancelling_current(DESIGN, A1, [(i, a2(r)) for i, r in zip(currents, residuals)])
+    assert current == pytest.approx(400e-6)
+
+
+# improvement and worst_of
+
+@pytest.mark.parametrize("composite, expected", [((-55.0, -60.0), 15.0), ((-62.0, -57.0), 15.0)])
+def test_improvement_is_the_smaller(composite, expected):
+    a1 = {"imd3": {90e6: -40.0, 120e6: -42.0}}
+    assert improvement(a1, {"imd3": dict(zip(PRODUCTS, composite))}) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [(3.0, 5.0), (5.0, 3.0)])
+def test_worst_of_in_both_orders(values):
+    figures = {"tt": {"gain_db": values[0]}, "ss_hot": {"gain_db": values[1]}}
+    low = "tt" if values[0] < values[1] else "ss_hot"
+    high = "ss_hot" if low == "tt" else "tt"
+    assert worst_of(figures, "gain_db") == (3.0, low)
+    assert worst_of(figures, "gain_db", least=False) == (5.0, high)
+
+
+# violations
+
+INSIDE = {"gain_db": 7.0, "bw_mhz": 400.0, "imd3_dbc": -60.0, "idd_ma": 1.0, "a1_margin_v": 0.2,
+          "headroom1_v": 0.2, "headroom2_v": 0.2, "load_kohm": 2.0, "prediction_db": 1.0}
+
+
+def figures(key, value):
+    # grid point 0 inside every budget, point 1 with one figure changed
+    return {name: np.array([inside, value if name == key else inside]) for name, inside in INSIDE.items()}
+
+
+def test_inside_every_budget():
+    for corner in CORNERS:
+        assert violations(figures("gain_db", 7.0), 1, corner.name) == []
+
+
+@pytest.mark.parametrize("key, past, inside, label", [
+    ("gain_db", 6.49, 6.51, "gain"),
+    ("bw_mhz", 299.9, 300.1, "bandwidth"),
+    ("imd3_dbc", -49.9, -50.1, "IMD3"),
+    ("idd_ma", 1.201, 1.199, "supply"),
+    ("a1_margin_v", 0.099, 0.101, "A1 margin"),
+])
+@pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
+def test_budget_at_every_corner(key, past, inside, label, corner):
+    broken = violations(figures(key, past), 1, corner)
+    assert len(broken) == 1 and broken[0].startswith(label)
+    assert violations(figures(key, past), 0, corner) == []
+    assert violations(figures(key, inside), 1, corner) == []
+
+
+@pytest.mark.parametrize("key", list(INSIDE))
+def test_figure_of_nan_breaks_its_budget(key):
+    corner = "tt" if key == "prediction_db" else "ss_cold" if key.startswith("headroom") else "ss_hot"
+    assert len(violations(figures(key, math.nan), 1, corner)) == 1
+
+
+# 1/(2 pi R 160 fF) is 300 MHz at 3.316 kOhm
+@pytest.mark.parametrize("key, past, inside, label, corners", [
+    ("headroom1_v", 0.049, 0.051, "tail1 headroom", ("ss_cold",)),
+    ("headroom2_v", 0.049, 0.051, "tail2 headroom", ("ss_cold",)),
+    ("load_kohm", 3.33, 3.30, "R x 160 fF", HOT),
+    ("prediction_db", 2.01, 1.99, "prediction", ("tt",)),
+])
+@pytest.mark.parametrize("corner", [corner.name for corner in CORNERS])
+def test_budget_at_its_corners(key, past, inside, label, corners, corner):
+    broken = violations(figures(key, past), 1, corner)
+    if corner in corners:
+        assert len(broken) == 1 and broken[0].startswith(label)
+    else:
+        assert broken == []
+    assert violations(figures(key, inside), 1, corner) == []
+
+
+# choose, fed with composite runs whose fits are exact
+
+A1_PRODUCT = 1e-3
+
+
+def product(share):
+    # in-phase part through zero at share 1.0 and a quadrature part that keeps the product at -74 dBc there
+    return 1e-3 * (1.0 - share) + 2e-4j
+
+
+def corner_runs(low, high, worse):
+    """Composite runs at the five spreads; gain falls below 6.5 dB under `low`, supply passes 1.2 mA over `high`."""
+    a1_imd3 = 20 * math.log10(A1_PRODUCT / 2.0) - (1.0 if worse else 0.0)
+    entry = {"a1": {"imd3": {f: a1_imd3 for f in PRODUCTS}, "pout_db": 20 * math.log10(2.0),
+                    "products_db": {f: 20 * math.log10(A1_PRODUCT) for f in PRODUCTS}}}
+    for k, share in enumerate(sizing.SPREAD):
+        phasors = {f: 1.0 + 0j for f in decks.TONES}
+        phasors.update({f: product(share) for f in PRODUCTS})
+        op = {"outp": 1.2, "vdd_current": 1e-3 * (1.1975 + 2.0 * (share - high)), "tail1.vds": 0.3,
+              "tail1.vdsat": 0.1, "tail2.vds": 0.3, "tail2.vdsat": 0.1, "a1.vds": 0.8, "a1.vdsat": 0.2,
+              "load_r": 2000.0}
+        entry[f"c{k}"] = {"phasors": phasors, "gain_db": 6.525 + 10.0 * (share - low), "bw_mhz": 400.0, "op": op}
+
+        # A1 at 6 dB and A2 at 0 dB leave the composite tone at 0 dB, and A2's product is A1's less the composite's
+        entry[f"a2_{k}"] = {"pout_db": 0.0,
+                            "products_db": {f: 20 * math.log10(A1_PRODUCT - abs(product(share))) for f in PRODUCTS}}
+    return entry
+
+
+def corners(low, high, worse):
+    return {corner.name: corner_runs(low, high, corner.name == worse) for corner in CORNERS}
+
+
+def expected_improvement(share):
+    return 20 * math.log10(A1_PRODUCT / 2.0) - 1.0 - 20 * math.log10(abs(product(share)))
+
+
+@pytest.mark.parametrize("low, high, share", [(0.9, 1.1, 1.0), (0.85, 0.95, 0.95), (1.05, 1.15, 1.05)])
+@pytest.mark.parametrize("worse", ["tt", "fs_hot"])
+def test_choose_takes_the_greatest_improvement_that_meets_every_budget(low, high, share, worse):
+    best, _ = choose(DESIGN, corners(low, high, worse))
+    assert best is not None and best.broken == []
+    assert best.share == pytest.approx(share)
+    assert best.worst_corner == worse
+    assert best.worst_improvement == pytest.approx(expected_improvement(share), abs=1e-6)
+    assert best.design.i2 == pytest.approx(DESIGN.i2 * share)
+
+
+def test_choose_with_no_point_inside_every_budget():
+    best, least = choose(DESIGN, corners(1.05, 0.95, "tt"))
+    assert best is None
+    assert least is not None and least.broken
