@@ -85,6 +85,7 @@ def write(path, design, figures, notes):
         for key, (places, _) in FIGURES.items():
             lines.append(f"{key} = {_value(float(figures[corner.name][key]), places)}")
         lines.append("")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
 
 

@@ -254,4 +254,5 @@ def write(path, design, figures, study, run):
     text.append(table(["Figure", "Hand", "Simulated", "Difference", "Method"],
                       [[name, f"{hand:.4g} {unit}", f"{simulated:.4g} {unit}", f"{difference}", method]
                        for name, unit, hand, simulated, difference, method in checks]))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text))

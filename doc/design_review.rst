@@ -21,39 +21,39 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - high
      - The tail voltage is budgeted 50 mV above Vdsat at ss cold.
        The dc bench reports each tail current against N times its reference, and the first estimates are marked as made with starved tails.
-     - Tail currents of the dc bench at every corner, and the headroom table of the sizing study.
-     - open: pending row gatil:review:1 (the dc bench and the sizing study are not built)
+     - Tail currents of the dc bench at every corner, and the headroom table under Corners in ``doc/sizing.rst``, which also gives each tail current against N times its reference.
+     - open: pending row gatil:review:1 (the headroom table is built; the dc bench is not)
    * - 2
      - The output common-mode floor of 0.85 V does not protect the improvement.
        At ff 125 C the improvement is 14.3 dB at 0.97 V, 11.0 dB at 0.92 V and 6.4 dB at 0.85 V, because the drain-side nonlinearity of A1 is not cancelled.
      - high
      - The output common mode is chosen for distortion and proved by the improvement at the hot corners.
        The saturation margin is kept only as a floor.
-     - Sweep of the output common mode at ff and sf hot in the sizing study, and the improvement row at every corner.
-     - open: pending row gatil:review:2 (the sizing study and the two-tone bench are not built)
+     - The section Output common mode at the hot corners in ``doc/sizing.rst``, and the improvement row at every corner.
+     - open: pending row gatil:review:2 (the sweep is built; the two-tone bench is not)
    * - 3
      - Gain and headroom leave almost no window for the load.
        The 6 dB gain row at ss 125 C needs R of at least 2.81 kOhm, while the 0.85 V floor allows at most 2.82 kOhm, so 9.5 dB nominal cannot be reached.
      - high
      - The gain target is 6.5 dB at the worst corner.
        The sizing trades gm per current, L, R and common mode together, with the output common mode set as in finding 2.
-     - Load sweep of the sizing study, and the gain row at every corner.
-     - open: pending row gatil:review:3 (the sizing study and the ac bench are not built)
+     - The section Load at the hot corners and the gain budget in the Budgets table of ``doc/sizing.rst``, and the gain row at every corner.
+     - open: pending row gatil:review:3 (the sweep is built; the ac bench is not)
    * - 4
      - Zeroing one tail moves the drains of the other pair, A1 by 0.19 V and A2 by 0.66 V, and A1 alone swings 4.5 dB more.
        At L = 0.5 um the predicted composite misses the simulated one by 5 to 34 dB near the tt null, so the prediction row fails where the sizing places tt.
      - high
      - Both pairs use L of 1 um or more.
        A prediction error of 2 dB or less at tt is a constraint of the sizing, tt is kept off the exact null, and the study records the error against the depth of cancellation.
-     - Prediction row at tt, and the sizing study's table of prediction error against cancellation depth.
-     - open: pending row gatil:review:4 (the two-tone bench and the sizing study are not built)
+     - Prediction row at tt, and the section Prediction against depth in ``doc/sizing.rst``. The search keeps only A2 currents with 2 dB or less of prediction error at tt.
+     - open: pending row gatil:review:4 (the table is built; the two-tone bench is not). Row S1 below records what the table shows.
    * - 5
      - A cancellation budget of 2.5 dB gives only 5.0 to 7.5 dB of improvement, because the composite has 4.5 dB less gain than A1 alone.
      - high
      - The window on A2's third-order product relative to A1's is -1.8 to +1.5 dB for 10 dB, -2.35 to +1.85 dB for the 8 dB floor and 0.5 dB for the 20 dB stretch.
        The sizing tests the improvement directly.
-     - Sizing study, and the ``improvement`` and ``improvement_yield`` rows.
-     - open: pending row gatil:review:5 (the sizing study and the two-tone bench are not built)
+     - The improvement at every corner in the Corners and Budgets tables of ``doc/sizing.rst``, and the ``improvement`` and ``improvement_yield`` rows.
+     - open: pending row gatil:review:5 (the study is built; the two-tone bench is not)
    * - 6
      - The closed-ring check took its list of rings from the description that the ``ring_removed`` fault edits.
        With the ring deleted it checked nothing and passed.
@@ -78,16 +78,16 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - medium
      - The floor is -130 dBc or lower at the lowest amplitude, and a bench refuses a product within 20 dB of its measured floor.
        The tt corner is kept off the null.
-     - Slope rows, and a spectrum test case with a product at the floor, which must be refused.
-     - open: pending row gatil:review:8 (the slope bench and the spectrum test case are not built)
+     - Slope rows, and the spectrum test cases of a product within 20 dB of the floor in ``tests/test_spectrum.py``, which must be refused.
+     - open: pending row gatil:review:8 (the spectrum cases are built; the slope bench is not)
    * - 9
      - The temperature coefficient of res_high_po, about +0.5e-3 per K or +5.5% at 125 C, was left out.
        A load of 3.2 kOhm at 27 C becomes 3.38 kOhm hot, which gives 294 MHz with 160 fF and lowers the output common mode by about 50 mV.
      - medium
      - Every estimate uses the kit model for the loads.
        R is bounded at 125 C, which is about 3.1 kOhm at 27 C for 160 fF.
-     - Bandwidth row at the hot corners.
-     - open: pending row gatil:review:9 (the ac bench is not built)
+     - Bandwidth row at the hot corners, and the budget of R at 125 C with 160 fF in the Budgets table of ``doc/sizing.rst``, where every estimate takes the load from the kit model.
+     - open: pending row gatil:review:9 (the budget is in the study; the ac bench is not built)
    * - 10
      - The values that set the cancellation, ibias1, ibias2 and the input common mode, were held only in the benches.
        A 10% change in I2 moves the improvement by 7 to 11 dB, and the equality test of sizes would not see a stale bench.
@@ -114,8 +114,8 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
        The 3 sigma offset is about 17 mV against 5 mV, from an input-pair sigma of 4.6 mV and a load sigma of 3.2 mV.
      - low
      - The row is kept as a stretch row and printed as unmet, and the sizing study gives the area it would need.
-     - The ``offset_3sigma`` row.
-     - open: pending row gatil:review:13 (the offset bench and the sizing study are not built)
+     - The ``offset_3sigma`` row, and the section Offset in ``doc/sizing.rst``, which gives the estimate from 40 mismatch samples, a hand estimate and the area the row would need.
+     - open: pending row gatil:review:13 (the estimate is in the study; the offset bench is not built)
    * - 14
      - The output common mode of 0.77 to 0.94 V cannot bias the block's own input, which the gm-C low-pass of the next release needs.
      - low

@@ -5,8 +5,9 @@ Gatil (Generated Analog Tiles Library) is a Rust library and array compiler that
 ## Set-up
 
 ```
-make        # builds the compiler and every cell's GDS, SPICE and LEF under build/
-make test   # cargo tests, the LEF read-back, and both sign-off runs
+make        # installs the Python packages into build/venv, builds the compiler and every cell's GDS, SPICE and LEF under build/
+make test   # cargo tests, pytest, the sizing record run again, the LEF read-back, and both sign-off runs
+make sizing # the whole sizing search and study, which rewrites design/sizing.toml and doc/sizing.rst
 ```
 
 `bash .ci/run` does the same from a fresh clone, with an empty `HOME`, and prints `signoff/pending` before the tests.
@@ -18,11 +19,12 @@ make test   # cargo tests, the LEF read-back, and both sign-off runs
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF and the specification |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, extraction and LVS |
 | OpenROAD | reads every built LEF back (`make lef-read`) |
-| ngspice | the benches, run by `signoff` |
+| ngspice | the benches, run by `signoff`, and the sizing runs |
 | Rust 1.95 with cargo | the `gatil` crate |
+| Python 3.11 with venv | the `analysis` package, with numpy, scipy and pytest from PyPI |
 | sky130A under `PDK_ROOT` | layers, rules and device models |
 
-These come with the machine image. `.ci/run` stops with a list of whatever is missing, and fetches the crates from crates.io into `build/cargo`.
+These come with the machine image. `.ci/run` stops with a list of whatever is missing, and fetches the crates from crates.io into `build/cargo`. `make` installs the Python packages pinned in `analysis/requirements.txt` into `build/venv`.
 
 `signoff` decides what is signed off, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason, and `SIGNOFF FAIL` fails CI. The specification is `signoff/tiles.limits.toml` and `signoff/transconductor.limits.toml`, equal copies of the locked files, which `signoff run` compares with the lock.
 
@@ -60,16 +62,24 @@ Each letter is one finger. Every unit's centroid must fall on the common centroi
 
 How the cells are drawn, and the cells of this release with their figures, are given in `doc/tiles.rst`.
 
+## Hand analysis and sizing
+
+The package `analysis` holds the two-tone relation and the intercepts (`analysis.intercept`), the cancellation condition and the composite predicted from two amplifiers (`analysis.cancellation`), the coherent FFT of a two-tone record (`analysis.spectrum`), and the fixed 3:1 slope fit and the odd polynomial fit (`analysis.fit`). pytest recomputes the three published results held in `tests/fixtures/published.toml`.
+
+`python -m analysis.sizing` writes schematic-level decks of the transconductor, runs them with ngspice, one thread and one folder a run, and chooses the sizes and bias from separate A1-only and A2-only runs and from the composite at the 11 corners. It writes `design/sizing.toml` and the study `doc/sizing.rst`. `python -m analysis.sizing --verify`, run by `make test`, runs the recorded design again at every corner and fails when a figure differs from the record by more than its tolerance.
+
 ## Repository
 
 | Folder | Contents |
 | --- | --- |
 | `src/` | the `gatil` crate and its binary |
+| `analysis/` | the Python hand analysis and the sizing search |
+| `design/` | `sizing.toml`, written by `python -m analysis.sizing` |
 | `tiles/` | cell descriptions |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
-| `doc/` | the design review table and the tile library manual |
-| `tests/` | cargo tests, `tests/cases/` for the project's own inputs |
+| `doc/` | the design review table, the tile library manual and the sizing study |
+| `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures |
 
 ## Status
 
-The common-centroid pair is built at three sizes and passes DRC, LVS, extraction and the LEF check. The rest of the plan (the other primitives, the hand analysis and sizing, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair is built at three sizes and passes DRC, LVS, extraction and the LEF check. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the other primitives, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
