@@ -170,3 +170,36 @@ The pair cells route their sources and drains on metal 1 straps up to metal 2 tr
      - None. The review's DC run put the input offset it causes at 0.034 mV, against the plan's 17 mV at 3 sigma.
      - The review's rc extraction at commit ac211b9.
      - known, inherent to a one-row pattern
+
+Findings of the sizing study
+----------------------------
+
+The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing`` at commit 3422b36, met every budget on the schematic but the offset stretch row. Two of its tables show weaknesses that the budgets do not, and they are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - S1
+     - The prediction error at tt is 1.39 dB at the chosen A2 current of 132.4 uA, inside the 2 dB budget, but 6.16 dB at 5% more A2 current and 13.28 dB at 5% less.
+       The one-pair runs put the null at 0.93 times the chosen current, and the composite is deepest at 1.00 to 1.05 times it, so the budget holds only where the predicted and simulated curves cross.
+       The L of 1 um taken for finding 4 has not made the one-pair runs follow the composite, since A1 alone sits 0.20 V higher at its drains than in the composite at tt (1.209 against 1.012 V).
+     - medium
+     - None in the sizing. The prediction row at tt is measured on the extracted layout, and a shift of the composite by a few percent of A2 current there takes the error past the row's 3 dB.
+     - The section Prediction against depth of ``doc/sizing.rst``, and the prediction row at tt.
+     - open: pending row transconductor:spec:prediction (the two-tone bench and the layout are not built)
+   * - S2
+     - The improvement at the hot corners falls fast with the load value, because the output common mode moves with it.
+       At 7.5% more load the improvement is 11.4 dB at ff_hot and 10.9 dB at sf_hot, and at 15% more it is 3.5 and 2.9 dB.
+       At 7.5% less load the gain at ss_hot is 6.21 dB, under the 6.5 dB budget.
+       The specification's corners hold the resistors at their typical value, so no row sees a spread of the sheet resistance.
+     - medium
+     - None in this release. The next release's tuning bias, made from the PNP and resistor primitives, can set the tail currents against the load's own sheet resistance.
+     - The section Load at the hot corners of ``doc/sizing.rst``.
+     - Recorded for the next release. No row of this release's specification covers it, so it has no pending row.
