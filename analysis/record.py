@@ -104,8 +104,8 @@ def read(path):
             raise RecordError(f"{path}: the pairs or the tails differ in a size that the schematic shares")
         design = Design(l=a1["l_um"], w1=a1["w_um"], fingers1=a1["fingers"], w2=a2["w_um"], fingers2=a2["fingers"],
                         tail_w=tail1["w_um"], tail_l=tail1["l_um"], tail_fingers1=tail1["reference_fingers"],
-                        tail_fingers2=tail2["reference_fingers"], ratio=bias["ratio"], i1=bias["tail1_ua"] * 1e-6,
-                        i2=bias["tail2_ua"] * 1e-6, load_w=load["w_um"], load_l=load["l_um"],
+                        tail_fingers2=tail2["reference_fingers"], ratio=bias["ratio"], i1=bias["tail1_ua"] / 1e6,
+                        i2=bias["tail2_ua"] / 1e6, load_w=load["w_um"], load_l=load["l_um"],
                         vcm=bias["input_common_mode_v"], dummies=a1["dummies"])
         figures = {corner.name: {key: _number(data["corner"][corner.name][key], f"{corner.name} {key}", path)
                                  for key in FIGURES} for corner in CORNERS}

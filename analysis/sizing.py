@@ -140,6 +140,13 @@ class Pool:
             return list(pool.map(execute, work))
 
 
+def by_design(designs, names, readings):
+    """Each design's runs, keyed by corner, from a pool's readings in job order, with any reasons they cannot be used."""
+    for index, design in enumerate(designs):
+        block = readings[index * len(names):(index + 1) * len(names)]
+        yield design, dict(zip(names, block)), [text for entry in block for text in problems(entry)]
+
+
 # figures of one composite reading
 
 def improvement(a1, composite):
@@ -241,12 +248,7 @@ def stage_two(candidates, pool, work):
         for corner in CORNERS:
             jobs.append(Job(str(work / corner.name / label(design)), design, corner.name,
                             composite_cases(design, currents, corner.name == "tt")))
-    readings = pool.map(jobs)
-    per_design = []
-    for index, design in enumerate(candidates):
-        block = readings[index * len(CORNERS):(index + 1) * len(CORNERS)]
-        per_design.append((design, {corner.name: block[k] for k, corner in enumerate(CORNERS)}))
-    return per_design
+    return [(design, runs) for design, runs, _ in by_design(candidates, [c.name for c in CORNERS], pool.map(jobs))]
 
 
 def _fit(x, values):
@@ -362,16 +364,12 @@ def verify(designs, pool, work):
         cases = (Case("composite", design.i1, design.i2), Case("a1", design.i1, 0.0), Case("a2", 0.0, design.i2))
         for corner in CORNERS:
             jobs.append(Job(str(work / corner.name / label(design)), design, corner.name, cases))
-    readings = pool.map(jobs)
     results = []
-    for index, design in enumerate(designs):
-        block = readings[index * len(CORNERS):(index + 1) * len(CORNERS)]
-        reasons = [text for entry in block for text in problems(entry)]
+    for design, runs, reasons in by_design(designs, [c.name for c in CORNERS], pool.map(jobs)):
         if reasons:
             results.append((design, None, reasons))
             continue
-        results.append((design, {corner.name: corner_figures(design, block[k]) for k, corner in enumerate(CORNERS)},
-                        []))
+        results.append((design, {name: corner_figures(design, entry) for name, entry in runs.items()}, []))
     return results
 
 
@@ -431,15 +429,12 @@ def screen(solved, pool, work):
     """Operating point and gain of each composite at its cancelling current, at the corners that bound gain and headroom."""
     jobs = [Job(str(work / name / label(design)), design, name, (Case("composite", design.i1, design.i2, tran=False),))
             for design in solved for name in SCREEN_CORNERS]
-    readings = pool.map(jobs)
     results = []
-    for index, design in enumerate(solved):
-        block = readings[index * len(SCREEN_CORNERS):(index + 1) * len(SCREEN_CORNERS)]
-        reasons = [text for entry in block for text in problems(entry)]
+    for design, runs, reasons in by_design(solved, SCREEN_CORNERS, pool.map(jobs)):
         if reasons:
             results.append((design, -math.inf, reasons))
             continue
-        rows = {name: block[k]["composite"] for k, name in enumerate(SCREEN_CORNERS)}
+        rows = {name: entry["composite"] for name, entry in runs.items()}
         gain = min(rows[name]["gain_db"] for name in ("ss_hot", "fs_hot"))
         broken = []
         if not gain >= GAIN_TARGET_DB:
