@@ -174,7 +174,7 @@ The pair cells route their sources and drains on metal 1 straps up to metal 2 tr
 Findings of the sizing study
 ----------------------------
 
-The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing`` at commit 3422b36, met every budget on the schematic but the offset stretch row. Two of its tables show weaknesses that the budgets do not, and they are kept here.
+The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing`` at commit 44fabcb (a run at 3422b36 gave the same ``design/sizing.toml``), met every budget on the schematic but the offset stretch row. Two of its tables show weaknesses that the budgets do not, and they are kept here.
 
 .. list-table::
    :header-rows: 1

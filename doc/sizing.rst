@@ -3,7 +3,7 @@ Sizing study
 
 The transconductor is two nfet_01v8 differential pairs on one pair of res_high_po loads. A1 runs at the higher overdrive, and A2, with its drains crossed onto the loads, cancels A1's third-order product. Each tail is a mirror of N times a reference unit fed from ``ibias1`` or ``ibias2``. The study chooses the sizes of both pairs, the tail currents, the mirror, the load and the input common mode from schematic-level ngspice runs with the kit models, 1.8 V and 100 fF on each output. The worst-case improvement of the chosen design is 19.7 dB, at ss_hot.
 
-This page and ``design/sizing.toml`` are written by ``python -m analysis.sizing`` at commit 3422b36, with ngspice 45 and 8 runs in parallel, one thread each. Every figure on this page comes from that run.
+This page and ``design/sizing.toml`` are written by ``python -m analysis.sizing`` at commit 44fabcb, with ngspice 45 and 8 runs in parallel, one thread each. Every figure on this page comes from that run.
 
 Chosen design
 -------------
