@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from analysis import decks, sizing
@@ -31,7 +32,7 @@ def budgets(design, figures, study):
     rows.append(["Differential gain", f"{sizing.GAIN_TARGET_DB:g} dB at least", f"{gain:.2f} dB", gain_corner,
                  "met" if gain >= sizing.GAIN_TARGET_DB else "not met"])
     supply, supply_corner = sizing.worst_of(figures, "idd_ma", least=False)
-    rows.append(["Supply current", f"{sizing.SUPPLY_PLANNED_MA:g} mA planned, 2.2 mA allowed", f"{supply:.3f} mA",
+    rows.append(["Supply current", f"{sizing.SUPPLY_PLANNED_MA:g} mA planned, {sizing.SPEC['supply_current']['max']:g} mA allowed", f"{supply:.3f} mA",
                  supply_corner, "met" if supply <= sizing.SUPPLY_PLANNED_MA else "not met"])
     for which in (1, 2):
         value = figures[sizing.HEADROOM_CORNER][f"headroom{which}_v"]
@@ -41,7 +42,7 @@ def budgets(design, figures, study):
     rows.append(["A1 Vds less Vdsat at peak swing", f"{1e3 * sizing.A1_MARGIN_V:.0f} mV", f"{1e3 * margin:.0f} mV",
                  margin_corner, "met" if margin >= sizing.A1_MARGIN_V else "not met"])
     hot = max((figures[name]["load_kohm"], name) for name in sizing.HOT)
-    bandwidth = 1e-6 / (2 * 3.141592653589793 * hot[0] * 1e3 * sizing.BUDGET_CAPACITANCE_FF * 1e-15)
+    bandwidth = 1e-6 / (2 * math.pi * hot[0] * 1e3 * sizing.BUDGET_CAPACITANCE_FF * 1e-15)
     rows.append(["R at 125 C with 160 fF", f"{sizing.BANDWIDTH_MHZ:g} MHz at least", f"{bandwidth:.0f} MHz "
                  f"({hot[0]:.3f} kOhm)", hot[1], "met" if bandwidth >= sizing.BANDWIDTH_MHZ else "not met"])
     bw, bw_corner = sizing.worst_of(figures, "bw_mhz")
@@ -57,12 +58,14 @@ def budgets(design, figures, study):
     rows.append(["Prediction error", f"{sizing.PREDICTION_DB:g} dB at most at tt", f"{error:.2f} dB", "tt",
                  "met" if error <= sizing.PREDICTION_DB else "not met"])
     typical = figures["tt"]["improvement_db"]
-    rows.append(["Improvement at tt, stretch", "20 dB at least", f"{typical:.1f} dB", "tt",
-                 "met" if typical >= 20 else "not met"])
+    stretch = sizing.SPEC["improvement_typical"]["min"]
+    rows.append(["Improvement at tt, stretch", f"{stretch:g} dB at least", f"{typical:.1f} dB", "tt",
+                 "met" if typical >= stretch else "not met"])
     offset = study["offset"]
     worst = max(abs(offset["low_mv"]), abs(offset["high_mv"]))
-    rows.append(["Offset, mean and three sigma, stretch", "within 5 mV", f"{worst:.1f} mV", "tt",
-                 "met" if worst <= 5 else "not met"])
+    limit = sizing.SPEC["offset_3sigma"]["max"]
+    rows.append(["Offset, mean and three sigma, stretch", f"within {limit:g} mV", f"{worst:.1f} mV", "tt",
+                 "met" if worst <= limit else "not met"])
     return rows
 
 
@@ -241,7 +244,7 @@ def write(path, design, figures, study, run):
         + (f", of which {offset['unread']} could not be read," if offset["unread"] else "")
         + " give an input-referred offset of "
         f"{offset['mean_mv']:.2f} mV mean and {offset['sigma_mv']:.2f} mV sigma, so mean less and plus three sigma is "
-        f"{offset['low_mv']:.1f} to {offset['high_mv']:.1f} mV against the stretch row's 5 mV. "
+        f"{offset['low_mv']:.1f} to {offset['high_mv']:.1f} mV against the stretch row's {sizing.SPEC['offset_3sigma']['max']:g} mV. "
         f"The kit's threshold and sheet-resistance mismatch, referred through gm1 - gm2, give {offset['hand_mv']:.2f} mV "
         "sigma by hand. "
         + ("The stretch row is met at these areas." if offset["area_factor"] <= 1 else

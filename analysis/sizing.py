@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,17 +18,32 @@ from analysis.decks import CORNER, CORNERS, Case, Design
 PIN_DB = 20 * math.log10(decks.TONE_PEAK)
 PRODUCTS = (90e6, 120e6)
 
-# budgets of the sizing
+SPECIFICATION = Path(__file__).resolve().parent.parent / "signoff/transconductor.limits.toml"
+
+
+def specification(path=SPECIFICATION):
+    """The specification's rows by name, from the project's copy of the locked limits."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+    for name, bound in (("gain", "min"), ("bandwidth", "min"), ("improvement", "min"), ("imd3", "max"),
+                        ("supply_current", "max"), ("improvement_typical", "min"), ("offset_3sigma", "max")):
+        if not isinstance(rows.get(name, {}).get(bound), (int, float)):
+            raise ValueError(f"{path}: no {bound} for row {name}")
+    return rows
+
+
+SPEC = specification()
+
+# budgets of the sizing, where the architecture asks more than the specification
 SUPPLY_PLANNED_MA = 1.2
 HEADROOM_V = 0.05
 HEADROOM_CORNER = "ss_cold"
 A1_MARGIN_V = 0.1
 GAIN_TARGET_DB = 6.5
-BANDWIDTH_MHZ = 300.0
+BANDWIDTH_MHZ = float(SPEC["bandwidth"]["min"])
 BUDGET_CAPACITANCE_FF = 160.0
 PREDICTION_DB = 2.0
-IMD3_DBC = -50.0
-IMPROVEMENT_DB = 10.0
+IMD3_DBC = float(SPEC["imd3"]["max"])
+IMPROVEMENT_DB = float(SPEC["improvement"]["min"])
 HOT = ("tt_hot", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
 
 # search
@@ -538,7 +554,7 @@ def study_of(design, figures, pool, work):
     results = {"depth": study.depth(design, pool, work), "common_mode": study.common_mode(design, pool, work),
                "load": study.load(design, pool, work)}
     rows = study.input_window(design, pool, work)
-    results["window"] = study.window(rows, gain_db=6.0, bw_mhz=BANDWIDTH_MHZ, imd3_dbc=IMD3_DBC,
+    results["window"] = study.window(rows, gain_db=float(SPEC["gain"]["min"]), bw_mhz=BANDWIDTH_MHZ, imd3_dbc=IMD3_DBC,
                                      improvement_db=IMPROVEMENT_DB)
     results["input"] = study.window_table(rows)
     results["offset"] = study.offset(design, pool, work, figures["tt"]["gain_db"])

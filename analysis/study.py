@@ -5,7 +5,7 @@ import numpy as np
 
 from analysis import decks, fit, intercept
 from analysis.decks import CORNER, CORNERS, Case
-from analysis.sizing import (HOT, PIN_DB, PRODUCTS, Job, a1_margin, execute, improvement, label, prediction,
+from analysis.sizing import (HOT, PIN_DB, PRODUCTS, SPEC, Job, a1_margin, improvement, label, prediction,
                              residual)
 
 DEPTH_SHARES = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30)
@@ -14,7 +14,7 @@ COMMON_MODE_CORNERS = ("ff_hot", "sf_hot")
 LOAD_SHARES = (0.85, 0.925, 1.0, 1.075, 1.15)
 INPUT_COMMON_MODES = (1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30, 1.35, 1.40)
 OFFSET_SAMPLES = 40
-OFFSET_LIMIT_MV = 5.0
+OFFSET_LIMIT_MV = float(SPEC["offset_3sigma"]["max"])
 
 
 def _read(readings, *names):

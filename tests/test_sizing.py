@@ -192,3 +192,29 @@ def test_choose_with_no_point_inside_every_budget():
     best, least = choose(DESIGN, corners(1.05, 0.95, "tt"))
     assert best is None
     assert least is not None and least.broken
+
+
+# specification read from the project's copy of the locked limits
+
+def test_specification_gives_the_limits_the_search_uses():
+    assert (sizing.BANDWIDTH_MHZ, sizing.IMD3_DBC, sizing.IMPROVEMENT_DB) == (300.0, -50.0, 10.0)
+    SPEC = sizing.SPEC
+    assert SPEC["gain"]["min"] == 6 and SPEC["offset_3sigma"]["max"] == 5
+
+
+def test_specification_without_a_row_is_refused(tmp_path):
+    from analysis.sizing import SPECIFICATION, specification
+    text = SPECIFICATION.read_text().replace('name = "imd3"', 'name = "imd3_renamed"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="row imd3"):
+        specification(path)
+
+
+def test_missing_or_garbled_specification_is_refused(tmp_path):
+    from analysis.sizing import specification
+    with pytest.raises(FileNotFoundError):
+        specification(tmp_path / "none.toml")
+    (tmp_path / "garbled.toml").write_text("[[spec]\nname = \n")
+    with pytest.raises(Exception, match="(?i)invalid|expected"):
+        specification(tmp_path / "garbled.toml")
