@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views test cargo-test pytest sizing sizing-verify lef-read signoff clean
+.PHONY: all venv views test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs signoff clean
 
 all: venv views
 
@@ -25,12 +25,12 @@ $(GATIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 views: $(GATIL) $(TILES)
 	$(GATIL) build --out build $(TILES)
 
-test: cargo-test pytest sizing-verify lef-read signoff
+test: cargo-test pytest sizing-verify lef-read rings ring-lvs signoff
 
 cargo-test:
 	$(CARGO) test --release --locked
 
-pytest: venv
+pytest: venv views
 	$(VENV)/bin/python -m pytest -q
 
 # the whole search and study, which rewrites design/sizing.toml and doc/sizing.rst
@@ -43,6 +43,21 @@ sizing-verify: venv
 
 lef-read: views
 	LEF_FILES="$(CELLS:%=build/lef/%.lef)" openroad -no_init -no_splash -exit tests/read_lef.tcl
+
+# every built cell, so that a ring removed from any description fails here
+rings: views
+	@status=0; for cell in $(CELLS); do \
+		$(GATIL) rings build/gds/$$cell.gds $$cell || status=1; \
+	done; \
+	exit $$status
+
+# sign-off's lvs refuses a schematic without a device, so the ring cells' extractions are
+# compared with their netlists here
+RING_CELLS := $(filter %_ring_small %_ring_medium %_ring_large,$(CELLS))
+ring-lvs: views venv
+	rm -f $(RING_CELLS:%=build/extracted/%.spice)
+	signoff extract signoff/tiles.toml $(RING_CELLS)
+	$(VENV)/bin/python -m analysis.netlists --extracted build/extracted --schematic build/spice $(RING_CELLS)
 
 # both configurations run, either verdict can fail the target, and both verdicts close the output
 signoff: views

@@ -29,7 +29,7 @@ fn layer_geometries(layer: Layer, rects: Vec<&Rect>) -> LefLayerGeometries {
 }
 
 // port metal as pins, all other metal as obstruction
-pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
+pub fn abstract_view(layout: &Layout, ground: Option<&str>, power: Option<&str>) -> LefLibrary {
     let bounds = layout.bounds().unwrap_or(Rect::new(0, 0, 0, 0));
     let ports: Vec<&str> = layout
         .labels
@@ -72,6 +72,8 @@ pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
         pin.direction = Some(LefPinDirection::Inout);
         pin.use_ = Some(if Some(*port) == ground {
             LefPinUse::Ground
+        } else if Some(*port) == power {
+            LefPinUse::Power
         } else {
             LefPinUse::Signal
         });
@@ -102,8 +104,8 @@ pub fn abstract_view(layout: &Layout, ground: Option<&str>) -> LefLibrary {
     library
 }
 
-pub fn text(layout: &Layout, ground: Option<&str>) -> Result<String, String> {
-    let text = abstract_view(layout, ground)
+pub fn text(layout: &Layout, ground: Option<&str>, power: Option<&str>) -> Result<String, String> {
+    let text = abstract_view(layout, ground, power)
         .to_string()
         .map_err(|error| format!("cannot write LEF: {error:?}"))?;
 
@@ -122,7 +124,12 @@ pub fn text(layout: &Layout, ground: Option<&str>) -> Result<String, String> {
     Ok(lines.join("\n") + "\n")
 }
 
-pub fn write(layout: &Layout, ground: Option<&str>, path: &Path) -> Result<(), String> {
-    let text = text(layout, ground)?;
+pub fn write(
+    layout: &Layout,
+    ground: Option<&str>,
+    power: Option<&str>,
+    path: &Path,
+) -> Result<(), String> {
+    let text = text(layout, ground, power)?;
     std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }

@@ -1,12 +1,13 @@
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: gatil build [--out DIR] TILE...";
+const USAGE: &str = "usage: gatil build [--out DIR] TILE...\n       gatil rings GDS CELL";
 
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     match arguments.first().map(String::as_str) {
         Some("build") => build(&arguments[1..]),
+        Some("rings") => rings(&arguments[1..]),
         _ => {
             eprintln!("{USAGE}");
             ExitCode::from(2)
@@ -49,5 +50,30 @@ fn build(arguments: &[String]) -> ExitCode {
         ExitCode::FAILURE
     } else {
         ExitCode::SUCCESS
+    }
+}
+
+fn rings(arguments: &[String]) -> ExitCode {
+    let [gds, cell] = arguments else {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    };
+    match gatil::rings::check_file(Path::new(gds), cell) {
+        Ok(report) => {
+            for fault in &report.faults {
+                println!("{fault}");
+            }
+            println!("{}", report.last_line());
+            if report.passed() {
+                ExitCode::SUCCESS
+            } else {
+                ExitCode::FAILURE
+            }
+        }
+        Err(message) => {
+            eprintln!("gatil: {message}");
+            println!("{cell}: fail (cannot check)");
+            ExitCode::FAILURE
+        }
     }
 }

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use crate::geometry::{bounding, snap_down, snap_up, Nm, Rect};
 use crate::layout::{ContactArray, Layout};
-use crate::pattern::{Description, RingKind, Site};
+use crate::pattern::{Description, Site};
 use crate::tech::*;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -28,8 +28,7 @@ const JUMPER_SPACE_EXTRA: Nm = 60;
 // metal 2 past the diffusion, so that the outer vias keep m2.5
 const TRACK_END: Nm = 30;
 const RING_CLEARANCE: Nm = 400;
-const RING_WIDTH: Nm = LICON_1 + 2 * LICON_7;
-const TAP_IMPLANT: Nm = PSD_5B;
+const RING_WIDTH: Nm = crate::ring::WIDTH;
 
 // diffusion beyond the outer gate: contact, enclosure and gap to the gate
 const SD_END: Nm = LICON_5C + LICON_1 + LICON_11;
@@ -481,9 +480,7 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     }
 
     if let Some(ring) = &description.ring {
-        match ring.kind {
-            RingKind::Ptap => draw_ptap_ring(&mut layout, ring_outer, &ring.net),
-        }
+        crate::ring::draw(&mut layout, ring.kind, ring_inner, &ring.net);
     }
 
     // one label a port: metal 2 for diffusion nets, so that a drain's current enters on its
@@ -695,59 +692,5 @@ fn draw_row(
     }
     if let Some(all) = bounding(heads.iter().copied()) {
         layout.add(Layer::Npc, all.grow(LICON_15 - LICON_8A));
-    }
-}
-
-fn draw_ptap_ring(layout: &mut Layout, outer: Rect, net: &str) {
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH),
-        Rect::new(outer.x0, outer.y1 - RING_WIDTH, outer.x1, outer.y1),
-        Rect::new(outer.x0, outer.y0, outer.x0 + RING_WIDTH, outer.y1),
-        Rect::new(outer.x1 - RING_WIDTH, outer.y0, outer.x1, outer.y1),
-    ];
-    for side in sides {
-        layout.add(Layer::Tap, side);
-        layout.add(Layer::Psdm, side.grow(TAP_IMPLANT));
-        layout.add_net(Layer::Li, side, net);
-        layout.add_net(Layer::Met1, side, net);
-    }
-
-    for (layer, pitch) in [
-        (Layer::Licon, LICON_1 + LICON_2),
-        (Layer::Mcon, CT_1 + CT_2),
-    ] {
-        let inset = (RING_WIDTH - LICON_1) / 2;
-        let space = pitch - LICON_1;
-
-        // full rows along the bottom and top, then the sides between them
-        let length = outer.width() - 2 * inset;
-        let count = (length + space) / pitch;
-        let start = outer.x0 + inset + snap_down((length - (count * pitch - space)) / 2);
-        for y in [outer.y0 + inset, outer.y1 - inset - LICON_1] {
-            layout.contacts.push(ContactArray {
-                layer,
-                x: start,
-                y,
-                columns: count,
-                rows: 1,
-                pitch_x: pitch,
-                pitch_y: 0,
-            });
-        }
-        let length = outer.height() - 2 * (inset + LICON_1 + space);
-        let count = (length + space) / pitch;
-        let start =
-            outer.y0 + inset + LICON_1 + space + snap_down((length - (count * pitch - space)) / 2);
-        for x in [outer.x0 + inset, outer.x1 - inset - LICON_1] {
-            layout.contacts.push(ContactArray {
-                layer,
-                x,
-                y: start,
-                columns: 1,
-                rows: count,
-                pitch_x: 0,
-                pitch_y: pitch,
-            });
-        }
     }
 }

@@ -1,6 +1,6 @@
 use crate::geometry::format_um;
 use crate::mos::Finger;
-use crate::pattern::Description;
+use crate::pattern::{Description, RingCell};
 
 pub fn subcircuit(description: &Description, fingers: &[Finger]) -> String {
     let mut text = String::new();
@@ -23,4 +23,12 @@ pub fn subcircuit(description: &Description, fingers: &[Finger]) -> String {
     }
     text.push_str(&format!(".ends {}\n", description.cell));
     text
+}
+
+// a ring joins its one net and holds no device
+pub fn ring_subcircuit(ring: &RingCell) -> String {
+    format!(
+        "* {} drawn by gatil from {}\n.subckt {} {}\n.ends {}\n",
+        ring.cell, ring.file, ring.cell, ring.ring.net, ring.cell
+    )
 }

@@ -41,9 +41,10 @@ pub enum Site {
     Unit(usize),
 }
 
-#[derive(Clone, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum RingKind {
     Ptap,
+    Nwell,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -64,6 +65,32 @@ pub struct Description {
     pub dummy: Option<Terminals>,
     pub rows: Vec<Vec<Site>>,
     pub ring: Option<Ring>,
+}
+
+// a guard ring drawn as a cell of its own, around an empty inner area
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct RingCell {
+    pub file: String,
+    pub kit: String,
+    pub cell: String,
+    pub ring: Ring,
+    pub inner_w: Nm,
+    pub inner_h: Nm,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Tile {
+    Array(Description),
+    Ring(RingCell),
+}
+
+impl Tile {
+    pub fn cell(&self) -> &str {
+        match self {
+            Tile::Array(description) => &description.cell,
+            Tile::Ring(ring) => &ring.cell,
+        }
+    }
 }
 
 impl Description {
@@ -98,14 +125,36 @@ impl Description {
     }
 }
 
-pub fn read(path: &Path) -> Result<Description, ParseError> {
+pub fn read_tile(path: &Path) -> Result<Tile, ParseError> {
     let file = path.display().to_string();
     let text = std::fs::read_to_string(path).map_err(|error| ParseError {
         file: file.clone(),
         line: 0,
         message: format!("cannot read: {error}"),
     })?;
-    parse(&file, &text)
+    parse_tile(&file, &text)
+}
+
+pub fn read(path: &Path) -> Result<Description, ParseError> {
+    match read_tile(path)? {
+        Tile::Array(description) => Ok(description),
+        Tile::Ring(ring) => Err(ParseError {
+            file: ring.file,
+            line: 0,
+            message: format!("{} is a ring cell, not a device array", ring.cell),
+        }),
+    }
+}
+
+pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
+    match parse_tile(file, text)? {
+        Tile::Array(description) => Ok(description),
+        Tile::Ring(ring) => Err(ParseError {
+            file: file.to_string(),
+            line: 0,
+            message: format!("{} is a ring cell, not a device array", ring.cell),
+        }),
+    }
 }
 
 struct Parser<'a> {
@@ -182,6 +231,18 @@ impl Parser<'_> {
         Ok(value)
     }
 
+    // WIDTHxHEIGHT in um, such as 30x20
+    fn inner(&self, text: &str) -> Result<(Nm, Nm), ParseError> {
+        let Some((width, height)) = text.split_once('x') else {
+            return self.fail(format!("garbled line: inner={text} is not WIDTHxHEIGHT"));
+        };
+        let minimum = crate::ring::MIN_INNER;
+        Ok((
+            self.length("inner width", width, minimum, "a ring")?,
+            self.length("inner height", height, minimum, "a ring")?,
+        ))
+    }
+
     fn terminals(
         &self,
         directive: &str,
@@ -210,7 +271,7 @@ impl Parser<'_> {
     }
 }
 
-pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
+pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     let mut parser = Parser { file, line: 0 };
     let mut kit = None;
     let mut cell = None;
@@ -220,6 +281,8 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
     let mut rows: Vec<(String, usize)> = Vec::new();
     let mut rows_line = None;
     let mut ring = None;
+    let mut inner = None;
+    let mut ring_line = 0;
     let mut in_rows = false;
 
     for (index, raw) in text.lines().enumerate() {
@@ -319,13 +382,18 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
                 }
                 let kind = match words[1] {
                     "ptap" => RingKind::Ptap,
+                    "nwell" => RingKind::Nwell,
                     other => return parser.fail(format!("unknown ring kind '{other}'")),
                 };
-                let pairs = parser.pairs("ring", &words[2..], &["net"], &["net"])?;
+                let pairs = parser.pairs("ring", &words[2..], &["net", "inner"], &["net"])?;
                 let net = parser.name("net", &pairs["net"])?;
+                if let Some(size) = pairs.get("inner") {
+                    inner = Some((parser.inner(size)?, parser.line));
+                }
                 if ring.replace(Ring { kind, net }).is_some() {
                     return parser.fail("garbled line: ring given twice");
                 }
+                ring_line = parser.line;
             }
             other => return parser.fail(format!("unknown key '{other}'")),
         }
@@ -335,6 +403,30 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
     let Some(cell) = cell else {
         return parser.fail("no cell line");
     };
+
+    // a ring with an inner size is a cell of its own and holds nothing else
+    if let Some(((inner_w, inner_h), line)) = inner {
+        parser.line = line;
+        if device.is_some() || !units.is_empty() || dummy.is_some() || rows_line.is_some() {
+            return parser.fail(
+                "a ring with an inner size is a ring cell, which takes no device, unit, dummy or rows",
+            );
+        }
+        return Ok(Tile::Ring(RingCell {
+            file: file.to_string(),
+            kit: kit.unwrap_or_else(|| KIT.to_string()),
+            cell,
+            ring: ring.unwrap(),
+            inner_w,
+            inner_h,
+        }));
+    }
+    if let Some(ring) = &ring {
+        if ring.kind != RingKind::Ptap {
+            parser.line = ring_line;
+            return parser.fail("a device array takes a ptap ring");
+        }
+    }
     let Some((device, w, l)) = device else {
         return parser.fail("no device line");
     };
@@ -396,7 +488,7 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
         ));
     }
 
-    Ok(Description {
+    Ok(Tile::Array(Description {
         file: file.to_string(),
         kit: kit.unwrap_or_else(|| KIT.to_string()),
         cell,
@@ -407,7 +499,7 @@ pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
         dummy,
         rows: sites,
         ring,
-    })
+    }))
 }
 
 // the unit farthest from the common centroid, with its offset in sites

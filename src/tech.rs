@@ -5,6 +5,7 @@ pub const GRID: Nm = 5;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
+    Nwell,
     Diff,
     Tap,
     Poly,
@@ -22,6 +23,7 @@ pub enum Layer {
 impl Layer {
     pub fn gds(self) -> (i16, i16) {
         match self {
+            Layer::Nwell => (64, 20),
             Layer::Diff => (65, 20),
             Layer::Tap => (65, 44),
             Layer::Poly => (66, 20),
@@ -67,6 +69,7 @@ impl Layer {
 
 // rules of the kit's periodic rule table, in nm, under their rule names
 pub const DIFFTAP_3: Nm = 270;
+pub const DIFFTAP_10: Nm = 180;
 pub const POLY_2: Nm = 210;
 pub const POLY_7: Nm = 250;
 pub const POLY_8: Nm = 130;
@@ -81,6 +84,7 @@ pub const LICON_15: Nm = 100;
 pub const NPC_4: Nm = 90;
 pub const NSD_1: Nm = 380;
 pub const NSD_5A: Nm = 125;
+pub const NSD_5B: Nm = 125;
 pub const PSD_5B: Nm = 125;
 pub const LI_1: Nm = 170;
 pub const LI_3: Nm = 170;

@@ -1,6 +1,6 @@
 use std::path::{Path, PathBuf};
 
-use gatil::pattern::{self, ParseError};
+use gatil::pattern::{self, ParseError, RingKind, Tile};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -114,11 +114,11 @@ fn library_tiles_parse() {
     for entry in std::fs::read_dir(tiles).unwrap() {
         let path = entry.unwrap().path();
         if path.extension().is_some_and(|e| e == "tile") {
-            pattern::read(&path).unwrap_or_else(|error| panic!("{error}"));
+            pattern::read_tile(&path).unwrap_or_else(|error| panic!("{error}"));
             count += 1;
         }
     }
-    assert!(count >= 3);
+    assert!(count >= 12);
 }
 
 #[test]
@@ -126,4 +126,59 @@ fn a_line_given_twice_is_refused() {
     let error = refused("device_twice");
     assert_eq!(error.line, 5, "{error}");
     assert!(error.message.contains("device given twice"), "{error}");
+}
+
+fn refused_tile(name: &str) -> ParseError {
+    match pattern::read_tile(&case(name)) {
+        Ok(_) => panic!("{name} was accepted"),
+        Err(error) => {
+            assert!(
+                error.file.ends_with(&format!("tests/cases/{name}.tile")),
+                "{error}"
+            );
+            error
+        }
+    }
+}
+
+#[test]
+fn a_ring_with_an_inner_size_is_a_cell_of_its_own() {
+    let tile = pattern::read_tile(&case("ring_inner_minimum")).unwrap();
+    let Tile::Ring(ring) = tile else {
+        panic!("{tile:?} is not a ring cell")
+    };
+    assert_eq!((ring.inner_w, ring.inner_h), (270, 270));
+    assert_eq!(ring.ring.kind, RingKind::Nwell);
+    assert_eq!(ring.ring.net, "vdd");
+
+    let error = pattern::read(&case("ring_inner_minimum")).unwrap_err();
+    assert!(error.message.contains("is a ring cell"), "{error}");
+}
+
+#[test]
+fn ring_inner_sizes_off_grid_under_minimum_or_garbled_fail() {
+    let error = refused_tile("ring_inner_off_grid");
+    assert_eq!(error.line, 2, "{error}");
+    assert!(error.message.contains("off the 5 nm grid"), "{error}");
+
+    let error = refused_tile("ring_inner_under_minimum");
+    assert_eq!(error.line, 2, "{error}");
+    assert!(
+        error.message.contains("inner height=0.265 is under"),
+        "{error}"
+    );
+
+    let error = refused_tile("ring_inner_garbled");
+    assert!(error.message.contains("not WIDTHxHEIGHT"), "{error}");
+}
+
+#[test]
+fn a_ring_cell_takes_no_devices_and_an_array_no_nwell_ring() {
+    let error = refused_tile("ring_cell_with_device");
+    assert_eq!(error.line, 8, "{error}");
+    assert!(error.message.contains("takes no device"), "{error}");
+
+    let error = refused_tile("nwell_ring_around_nfet");
+    assert_eq!(error.line, 8, "{error}");
+    assert!(error.message.contains("takes a ptap ring"), "{error}");
 }

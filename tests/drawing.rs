@@ -6,7 +6,8 @@ use gatil::geometry::Rect;
 use gatil::layout::Layout;
 use gatil::mos;
 use gatil::netlist;
-use gatil::pattern;
+use gatil::pattern::{self, Tile};
+use gatil::ring;
 use gatil::tech::Layer;
 
 fn case(name: &str) -> PathBuf {
@@ -19,6 +20,26 @@ fn tile(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tiles")
         .join(format!("{name}.tile"))
+}
+
+// every description under tiles/, by cell name
+fn library() -> Vec<String> {
+    let mut names: Vec<String> =
+        std::fs::read_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles"))
+            .unwrap()
+            .map(|entry| entry.unwrap().path())
+            .filter(|path| path.extension().is_some_and(|e| e == "tile"))
+            .map(|path| path.file_stem().unwrap().to_string_lossy().into_owned())
+            .collect();
+    names.sort();
+    names
+}
+
+fn drawn(name: &str) -> Layout {
+    match pattern::read_tile(&tile(name)).unwrap() {
+        Tile::Array(description) => mos::draw(&description).unwrap(),
+        Tile::Ring(cell) => ring::cell(&cell),
+    }
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -87,9 +108,8 @@ fn an_empty_site_builds() {
 
 #[test]
 fn drawing_stays_on_grid() {
-    for name in ["pair_small", "pair_medium", "pair_large"] {
-        let description = pattern::read(&tile(name)).unwrap();
-        let layout = mos::draw(&description).unwrap();
+    for name in library() {
+        let layout = drawn(&name);
         for shape in &layout.shapes {
             assert!(shape.rect.on_grid(), "{name}: {shape:?}");
             assert!(
@@ -180,7 +200,9 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 #[test]
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
-    for name in ["pair_small", "pair_medium", "pair_large"] {
+    let names = library();
+    assert_eq!(names.len(), 12, "{names:?}");
+    for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
         let bytes = std::fs::metadata(folder.join("gds").join(format!("{name}.gds")))
@@ -292,7 +314,14 @@ fn assert_each_net_in_one_piece(name: &str, layout: &Layout, ports: &[String]) {
 
 #[test]
 fn every_net_is_one_piece_and_no_two_nets_touch() {
-    for name in ["pair_small", "pair_medium", "pair_large"] {
+    for name in [
+        "pair_small",
+        "pair_medium",
+        "pair_large",
+        "mirror_small",
+        "mirror_medium",
+        "mirror_large",
+    ] {
         let description = pattern::read(&tile(name)).unwrap();
         let layout = mos::draw(&description).unwrap();
         assert_each_net_in_one_piece(name, &layout, &description.ports());
@@ -333,4 +362,91 @@ fn odd_rows_take_their_tracks_in_reverse() {
     // the upper row has outn nearest its diffusion, the lower row outp
     assert!(outn[1] < outp[1] && outp[0] < outn[0], "{outn:?} {outp:?}");
     assert!(inp[1] > inn[1] && inn[0] > inp[0], "{inp:?} {inn:?}");
+}
+
+#[test]
+fn mirror_outputs_are_four_times_the_reference_with_dummies_on_drains() {
+    for (name, fingers, reference) in [
+        ("mirror_small", 12, 2),
+        ("mirror_medium", 20, 2),
+        ("mirror_large", 40, 4),
+    ] {
+        let description = pattern::read(&tile(name)).unwrap();
+        let fingers_drawn = mos::fingers(&description).unwrap();
+        assert_eq!(fingers_drawn.len(), fingers, "{name}");
+        let count = |drain: &str| {
+            fingers_drawn
+                .iter()
+                .filter(|f| f.d == drain && f.g == "bias" && !f.name.starts_with('D'))
+                .count()
+        };
+        assert_eq!(count("bias"), reference, "{name}");
+        let ratio = if name == "mirror_small" { 2 } else { 4 };
+        assert_eq!(count("outa"), ratio * reference, "{name}");
+        assert_eq!(count("outb"), ratio * reference, "{name}");
+        for finger in &fingers_drawn {
+            assert_eq!(finger.s, "vss", "{name}: {finger:?}");
+            if finger.name.starts_with('D') {
+                assert_eq!(
+                    (finger.d.as_str(), finger.g.as_str()),
+                    ("bias", "vss"),
+                    "{name}"
+                );
+            }
+        }
+        let text = netlist::subcircuit(&description, &fingers_drawn);
+        assert!(
+            text.contains(&format!(".subckt {name} bias vss outa outb\n")),
+            "{text}"
+        );
+        assert!(!text.to_lowercase().contains(" m="), "{text}");
+    }
+}
+
+#[test]
+fn the_largest_ring_and_a_far_larger_one_stay_under_the_limit() {
+    let folder = scratch("rings");
+    for name in ["ptap_ring_large", "nwell_ring_large"] {
+        let Tile::Ring(cell) = pattern::read_tile(&tile(name)).unwrap() else {
+            panic!("{name} is not a ring cell")
+        };
+        assert!(cell.inner_w >= 60_000 && cell.inner_h >= 60_000, "{name}");
+        let layout = ring::cell(&cell);
+        assert_eq!(
+            layout.contacts.len(),
+            8,
+            "{name}: contacts are one array a side and layer"
+        );
+        let bytes = gds::write(&layout, &folder.join(format!("{name}.gds"))).unwrap();
+        assert!(bytes < 4_000, "{name}: {bytes}");
+    }
+
+    // a ring around a square millimetre writes the same number of records
+    let text = "cell ring_square_mm\nring ptap net=vss inner=1000x1000\n";
+    let Tile::Ring(cell) = pattern::parse_tile("square_mm.tile", text).unwrap() else {
+        panic!("not a ring cell")
+    };
+    let bytes = gds::write(&ring::cell(&cell), &folder.join("ring_square_mm.gds")).unwrap();
+    assert!(bytes < 4_000, "{bytes}");
+}
+
+#[test]
+fn an_nwell_ring_sits_in_a_well_that_covers_its_inner_area() {
+    let layout = drawn("nwell_ring_small");
+    let wells: Vec<&Rect> = layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Nwell)
+        .map(|s| &s.rect)
+        .collect();
+    assert_eq!(wells.len(), 1);
+    for shape in layout.shapes.iter().filter(|s| s.layer == Layer::Tap) {
+        assert!(contains(wells[0], &shape.rect.grow(180)), "{shape:?}");
+    }
+    assert!(layout.shapes.iter().all(|s| s.layer != Layer::Psdm));
+    assert_eq!(layout.labels.len(), 1);
+    assert_eq!(
+        (layout.labels[0].text.as_str(), layout.labels[0].layer),
+        ("vdd", Layer::Met1)
+    );
 }
