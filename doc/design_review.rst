@@ -60,8 +60,8 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - high
      - The check finds what needs a ring from the layout itself.
        Every MOS diffusion must lie inside a closed p-tap ring, and a cell with devices and no ring fails.
-     - The ``ring_removed`` fault through ``make rings``, and unit cases of a cell without a ring and of a ring with a 5 nm gap.
-     - open: pending row gatil:review:6 (the closed-ring check, its unit cases and the fault are not built)
+     - The ``ring_removed`` fault of ``signoff/tiles.toml`` through ``make rings``, and the cases ``device_without_a_ring_fails``, ``five_nm_gap_in_one_side_opens_the_ring`` and ``built_pair_passes_and_fails_once_its_ring_is_removed`` of ``tests/rings.rs``.
+     - closed: the fault and the cases pass in the sign-off run and ``cargo test`` at commit 85fa61d
    * - 7
      - The ``dummy_dropped`` fault could not be planted.
        Every edit that drops a dummy finger breaks a parser rule (unequal rows, no end column, a letter with no unit), and the build crash that follows is no catch.
@@ -101,8 +101,8 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
        A ring around the whole transconductor would therefore break the limit for each cell.
      - medium
      - Contact rows are arrays (AREF) of a one-contact cell, and the ring check expands arrays and references.
-     - Size test on the largest ring, and tiles sign-off of the ring cells.
-     - open: pending row gatil:review:11 (the ring cells, the size test and the ring check are not built)
+     - ``the_largest_ring_and_a_far_larger_one_stay_under_the_limit`` of ``tests/drawing.rs`` (1,942 bytes for the 60 by 60 um ring and under 4,000 for a ring around 1 mm square), and the ring cells in ``signoff/tiles.toml``.
+     - closed for size: the test passes at commit 85fa61d, and the ring cells pass DRC, extraction and LEF there; their LVS stands in the 'tool:' rows ``tiles:lvs:ptap_ring_*`` and ``tiles:lvs:nwell_ring_*``
    * - 12
      - W2 = 6 um written as a single nf = 4 instance at L = 0.5 um stops ngspice 45, because Pclm falls below zero in one model bin.
      - low

@@ -1,7 +1,7 @@
 Tile library
 ============
 
-The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair at three sizes.
+The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the p-tap guard ring and the n-well guard ring, each at three sizes.
 
 Common-centroid pair
 --------------------
@@ -78,7 +78,209 @@ The sizes and GDS bytes come from ``make views`` at commit b569faa, and the area
 
 The two halves are not perfectly balanced in capacitance. Summed from ``signoff extract signoff/tiles.toml pair_medium pair_large`` at commit b569faa, the wiring capacitance is 5.29 fF on ``outn`` and 5.85 fF on ``outp`` in ``pair_medium``, and 11.55 and 12.12 fF in ``pair_large``, because the ``outp`` jumper lies outermost on the left, beside the ring. The gates are within 0.06 fF of each other (4.95 and 5.01 fF in ``pair_medium``). The one-row ``pair_small`` cannot reverse its tracks, so its ``inn`` poly runs one track pitch further than its ``inp`` poly, and its single ``outp`` strip serves two fingers where ``outn`` has two strips. An rc extraction of ``pair_small`` as drawn now (commit ac211b9) gave 44 and 79 Ohm of effective drain resistance on ``outn`` and ``outp``, and an ngspice DC run of that netlist at tt and 27 C, with 3 kOhm loads and a 0.3 mA tail, put the input offset it causes at 0.034 mV.
 
+Current mirror
+--------------
+
+A mirror cell is drawn by the same generator as the pair. The reference unit R is diode-connected on ``bias``, and the output units A and B take their gates from it, with every source on ``vss``. Since neighbouring fingers of different units can share only their source, each unit's fingers sit in pairs around a shared drain, and the single R fingers at the row ends turn their drains outward. The dummies at both ends therefore share ``bias`` and have their far side on ``vss``, so LVS counts them. R, A and B have their centroid at the middle of the cell, and the second row of ``mirror_large`` swaps A and B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - ``bias``
+     - metal 2
+     - reference drain and every gate, fed with the reference current
+   * - ``outa``, ``outb``
+     - metal 2
+     - output drains
+   * - ``vss``
+     - metal 1
+     - sources, body, dummies and the p-tap ring
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - W (um)
+     - L (um)
+     - Pattern
+     - Fingers R, A, B, D
+     - Size (um)
+     - GDS (bytes)
+     - Area (um\ :sup:`2`)
+     - Wiring (fF)
+   * - ``mirror_small``
+     - 2.0
+     - 0.5
+     - ``DRAABBBBAARD``
+     - 2, 4, 4, 2
+     - 12.19 by 6.79
+     - 9,216
+     - 82.77
+     - 13.08
+   * - ``mirror_medium``
+     - 4.0
+     - 1.0
+     - ``DRAABBAABBBBAABBAARD``
+     - 2, 8, 8, 2
+     - 28.43 by 8.71
+     - 13,042
+     - 247.6
+     - 33.75
+   * - ``mirror_large``
+     - 4.0
+     - 2.0
+     - the medium row over ``DRBBAABBAAAABBAABBRD``
+     - 4, 16, 16, 4
+     - 49.785 by 15.9
+     - 24,052
+     - 791.6
+     - 96.71
+
+The mirror cells are extracted with wire resistance (``parasitics = "rc"``), because their ratio depends on the drop along the source wiring. Sizes and GDS bytes come from ``make views`` at commit 85fa61d, and the rest from ``signoff run signoff/tiles.toml`` on the same build, in which each mirror passes DRC, LVS, extraction and the LEF check.
+
+Mirror ratio
+~~~~~~~~~~~~
+
+``benches/mirror.sp`` feeds 25 uA into ``bias`` of ``mirror_medium`` from the supply, holds ``outa`` and ``outb`` at the voltage of ``bias`` and reads their currents. It prints ``ratio_error_pct``, the larger in magnitude of the two outputs' errors against 4 times the reference, beside the currents and ``vbias_v``. The density, 12.5 uA a 4/1 um finger, is that of the transconductor's A1 tail. After extraction, in the sign-off run at commit 85fa61d, the outputs read low at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``bias`` (V)
+     - ``outa`` (uA)
+     - ``outb`` (uA)
+     - Ratio error (%)
+   * - tt
+     - 0.7414
+     - 99.810
+     - 99.723
+     - 0.277
+   * - tt_cold
+     - 0.7686
+     - 99.779
+     - 99.677
+     - 0.323
+   * - tt_hot
+     - 0.7084
+     - 99.838
+     - 99.764
+     - 0.236
+   * - ss_cold
+     - 0.7861
+     - 99.781
+     - 99.680
+     - 0.320
+   * - ss_hot
+     - 0.7265
+     - 99.840
+     - 99.766
+     - 0.234
+   * - ff_cold
+     - 0.7512
+     - 99.777
+     - 99.675
+     - 0.325
+   * - ff_hot
+     - 0.6903
+     - 99.836
+     - 99.761
+     - 0.239
+   * - sf_cold
+     - 0.7394
+     - 99.779
+     - 99.677
+     - 0.323
+   * - sf_hot
+     - 0.6787
+     - 99.838
+     - 99.763
+     - 0.237
+   * - fs_cold
+     - 0.7979
+     - 99.779
+     - 99.677
+     - 0.323
+   * - fs_hot
+     - 0.7381
+     - 99.839
+     - 99.764
+     - 0.236
+
+The bench was checked once by hand on the compiler netlist at tt and 27 C (``tests/test_mirror_bench.py``). With each output at the reference voltage, every finger carries the reference finger's 12.5 uA, so each output should carry 8 times that, 100 uA. The run gives 100.000 uA on both and a ratio error of 0.00001%. With ``outa`` held 100 mV above ``bias`` instead, the sum of its fingers' gds at that point (7.76 uS) predicts an error of +0.77%, and the bench prints +0.80%, so the error has the sign of the output current. On the same netlist the reference finger has a gm over drain current of 11.7 per volt, so the errors after extraction at tt correspond to output sources 0.16 and 0.24 mV above the reference's on average.
+
+Guard rings
+-----------
+
+A ring cell is a closed ring of tap around an empty inner area of the given size, 0.41 um wide, with one row of contacts under local interconnect and one row of mcon under metal 1 along its whole length. Each row of cuts is one array reference of a one-cut cell, so a ring of any size writes eight arrays. The p-tap ring has its tap in p+ implant. The n-well ring has its tap in n+ implant, and its n-well covers the ring and the whole inner area, so that a device drawn inside sits in the well that the ring contacts. The pair and mirror cells draw their p-tap ring with the same code, 0.4 um outside their content.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ring
+     - Net
+     - Inner area (um)
+     - Size (um)
+     - GDS (bytes)
+   * - ``ptap_ring_small``
+     - p-tap
+     - ``vss``
+     - 10 by 10
+     - 11.07 by 11.07
+     - 1,942
+   * - ``ptap_ring_medium``
+     - p-tap
+     - ``vss``
+     - 30 by 20
+     - 31.07 by 21.07
+     - 1,942
+   * - ``ptap_ring_large``
+     - p-tap
+     - ``vss``
+     - 60 by 60
+     - 61.07 by 61.07
+     - 1,942
+   * - ``nwell_ring_small``
+     - n-well
+     - ``vdd``
+     - 10 by 10
+     - 11.18 by 11.18
+     - 2,006
+   * - ``nwell_ring_medium``
+     - n-well
+     - ``vdd``
+     - 30 by 20
+     - 31.18 by 21.18
+     - 2,008
+   * - ``nwell_ring_large``
+     - n-well
+     - ``vdd``
+     - 60 by 60
+     - 61.18 by 61.18
+     - 2,006
+
+The port is the ring's own net on metal 1. In the sign-off run at commit 85fa61d every ring cell passes DRC, extraction and the LEF check. Sign-off's LVS fails each of them with "the schematic holds no device", because a ring holds none, so those items stay open in ``signoff/pending`` with a 'tool:' reason. ``make ring-lvs`` stands in: it extracts each ring cell with ``signoff extract`` and compares the extraction with the compiler netlist, which must have the same ports and no device on either side. The n-well rings extract with their well capacitance to the substrate, 18.7 fF for the small and 470 fF for the large.
+
+Closed-ring check
+-----------------
+
+``gatil rings GDS CELL`` reads a GDS file back, expands every reference and array, and decides from the layout alone what needs a ring.
+
+* A p-tap is tap under p+ implant outside n-well, and an n-tap is tap under n+ implant in n-well. Tap in neither class fails.
+* Every connected piece of tap must be a closed loop, that is, it must enclose an area. Pieces that touch only at a corner are not joined, so a gap of one 5 nm step opens a ring.
+* Along every ring, local interconnect and metal 1 cover the whole tap, and every point of it lies within 0.5 um of a licon cut and of an mcon cut that land on the tap.
+* Every piece of diffusion must lie inside a closed p-tap ring. A cell with diffusion and no p-tap ring fails with "holds N device diffusions and no ring".
+* Every diffusion in an n-well must also lie inside a closed n-tap ring in the same well.
+
+A missing file, an unknown cell, a GDS that gds21 cannot parse, a reference with a magnification or a rotation off 90 degrees, and a slanted shape on a checked layer each fail. The check prints one line for each fault and a last line with the verdict, and exits with 1 on any fault. ``make rings`` runs it on every built cell, and ``make test`` runs ``make rings``. The cases of ``tests/rings.rs`` draw their layouts from the text files ``tests/cases/rings_*.txt``.
+
+The ``ring_removed`` fault of ``signoff/tiles.toml`` removes the ring line from ``tiles/pair_medium.tile``, rebuilds with ``make views`` and expects ``make rings`` to fail. In the sign-off run at commit 85fa61d it fails with "pair_medium holds 2 device diffusions and no ring".
+
 Limits
 ------
 
-A GDS file over 50,000 bytes is refused. The finger pitch grows where the gate is shorter than a poly contact head, so that heads on neighbouring fingers keep their spacing, and a pattern with an empty site keeps the diffusion spacing across the gap. A dummy between two dummies would have both sides on ``vss``, so such a pattern is refused, and so is a pattern in which two neighbouring units share no net.
+A GDS file over 50,000 bytes is refused. The finger pitch grows where the gate is shorter than a poly contact head, so that heads on neighbouring fingers keep their spacing, and a pattern with an empty site keeps the diffusion spacing across the gap. A dummy between two dummies would have both sides on ``vss``, so such a pattern is refused, and so is a pattern in which two neighbouring units share no net. A ring cell's inner area is at least 0.27 um on each side, the tap spacing, and a device array takes only a p-tap ring.

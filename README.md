@@ -6,7 +6,8 @@ Gatil (Generated Analog Tiles Library) is a Rust library and array compiler that
 
 ```
 make        # installs the Python packages into build/venv, builds the compiler and every cell's GDS, SPICE and LEF under build/
-make test   # cargo tests, pytest, the sizing record run again, the LEF read-back, and both sign-off runs
+make test   # cargo tests, pytest, the sizing record run again, the LEF read-back, the ring checks, and both sign-off runs
+make rings  # the closed-ring check on every built cell
 make sizing # the whole sizing search and study, which rewrites design/sizing.toml and doc/sizing.rst
 ```
 
@@ -57,10 +58,15 @@ ring ptap net=vss
 | `dummy g= s= [b=]` | gate and far side of every `D` finger |
 | `rows` | the pattern, one indented line a row, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
+| `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; the n-well ring's well covers its inner area |
 
-Each letter is one finger. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line.
+A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line.
 
 How the cells are drawn, and the cells of this release with their figures, are given in `doc/tiles.rst`.
+
+## Rings
+
+`gatil rings GDS CELL` reads a built cell back and fails when a diffusion lies outside a closed p-tap ring, a diffusion in an n-well lies outside a closed n-tap ring, a ring is open by any gap, or a ring lacks contacts, local interconnect or metal 1 along its length. `make rings` runs it on every cell. Sign-off's LVS refuses a cell whose schematic holds no device, which every ring cell is, so `make ring-lvs` compares the ring cells' extractions with their netlists instead, and those LVS items stand in `signoff/pending` with a 'tool:' reason.
 
 ## Hand analysis and sizing
 
@@ -76,10 +82,11 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 | `analysis/` | the Python hand analysis and the sizing search |
 | `design/` | `sizing.toml`, written by `python -m analysis.sizing` |
 | `tiles/` | cell descriptions |
+| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
 | `doc/` | the design review table, the tile library manual and the sizing study |
-| `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures |
+| `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures, `tests/faults/` for the patches of the sign-off faults |
 
 ## Status
 
-The common-centroid pair is built at three sizes and passes DRC, LVS, extraction and the LEF check. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the other primitives, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair and the current mirror are built at three sizes each and pass DRC, LVS, extraction and the LEF check, and the mirror ratio row passes at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the resistor, capacitor and PNP arrays, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
