@@ -9,7 +9,7 @@ fn case(name: &str) -> PathBuf {
 }
 
 fn refused(name: &str) -> ParseError {
-    match pattern::read(&case(name)) {
+    match pattern::read_tile(&case(name)) {
         Ok(_) => panic!("{name} was accepted"),
         Err(error) => {
             assert!(
@@ -128,19 +128,6 @@ fn a_line_given_twice_is_refused() {
     assert!(error.message.contains("device given twice"), "{error}");
 }
 
-fn refused_tile(name: &str) -> ParseError {
-    match pattern::read_tile(&case(name)) {
-        Ok(_) => panic!("{name} was accepted"),
-        Err(error) => {
-            assert!(
-                error.file.ends_with(&format!("tests/cases/{name}.tile")),
-                "{error}"
-            );
-            error
-        }
-    }
-}
-
 #[test]
 fn a_ring_with_an_inner_size_is_a_cell_of_its_own() {
     let tile = pattern::read_tile(&case("ring_inner_minimum")).unwrap();
@@ -157,28 +144,28 @@ fn a_ring_with_an_inner_size_is_a_cell_of_its_own() {
 
 #[test]
 fn ring_inner_sizes_off_grid_under_minimum_or_garbled_fail() {
-    let error = refused_tile("ring_inner_off_grid");
+    let error = refused("ring_inner_off_grid");
     assert_eq!(error.line, 2, "{error}");
     assert!(error.message.contains("off the 5 nm grid"), "{error}");
 
-    let error = refused_tile("ring_inner_under_minimum");
+    let error = refused("ring_inner_under_minimum");
     assert_eq!(error.line, 2, "{error}");
     assert!(
         error.message.contains("inner height=0.265 is under"),
         "{error}"
     );
 
-    let error = refused_tile("ring_inner_garbled");
+    let error = refused("ring_inner_garbled");
     assert!(error.message.contains("not WIDTHxHEIGHT"), "{error}");
 }
 
 #[test]
 fn a_ring_cell_takes_no_devices_and_an_array_no_nwell_ring() {
-    let error = refused_tile("ring_cell_with_device");
+    let error = refused("ring_cell_with_device");
     assert_eq!(error.line, 8, "{error}");
     assert!(error.message.contains("takes no device"), "{error}");
 
-    let error = refused_tile("nwell_ring_around_nfet");
+    let error = refused("nwell_ring_around_nfet");
     assert_eq!(error.line, 8, "{error}");
     assert!(error.message.contains("takes a ptap ring"), "{error}");
 }
