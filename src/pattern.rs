@@ -136,23 +136,20 @@ pub fn read_tile(path: &Path) -> Result<Tile, ParseError> {
 }
 
 pub fn read(path: &Path) -> Result<Description, ParseError> {
-    match read_tile(path)? {
-        Tile::Array(description) => Ok(description),
-        Tile::Ring(ring) => Err(ParseError {
-            file: ring.file,
-            line: 0,
-            message: format!("{} is a ring cell, not a device array", ring.cell),
-        }),
-    }
+    array(read_tile(path)?)
 }
 
 pub fn parse(file: &str, text: &str) -> Result<Description, ParseError> {
-    match parse_tile(file, text)? {
+    array(parse_tile(file, text)?)
+}
+
+fn array(tile: Tile) -> Result<Description, ParseError> {
+    match tile {
         Tile::Array(description) => Ok(description),
         Tile::Ring(ring) => Err(ParseError {
-            file: file.to_string(),
-            line: 0,
             message: format!("{} is a ring cell, not a device array", ring.cell),
+            file: ring.file,
+            line: 0,
         }),
     }
 }
@@ -388,7 +385,7 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                 let pairs = parser.pairs("ring", &words[2..], &["net", "inner"], &["net"])?;
                 let net = parser.name("net", &pairs["net"])?;
                 if let Some(size) = pairs.get("inner") {
-                    inner = Some((parser.inner(size)?, parser.line));
+                    inner = Some(parser.inner(size)?);
                 }
                 if ring.replace(Ring { kind, net }).is_some() {
                     return parser.fail("garbled line: ring given twice");
@@ -405,8 +402,8 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     };
 
     // a ring with an inner size is a cell of its own and holds nothing else
-    if let Some(((inner_w, inner_h), line)) = inner {
-        parser.line = line;
+    if let Some((inner_w, inner_h)) = inner {
+        parser.line = ring_line;
         if device.is_some() || !units.is_empty() || dummy.is_some() || rows_line.is_some() {
             return parser.fail(
                 "a ring with an inner size is a ring cell, which takes no device, unit, dummy or rows",

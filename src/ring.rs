@@ -1,4 +1,4 @@
-use crate::geometry::{Nm, Rect};
+use crate::geometry::{snap_down, Nm, Rect};
 use crate::layout::{ContactArray, Label, Layout};
 use crate::pattern::{RingCell, RingKind};
 use crate::tech::*;
@@ -44,8 +44,7 @@ pub fn draw(layout: &mut Layout, kind: RingKind, inner: Rect, net: &str) -> Rect
         // full rows along the bottom and top, then the sides between them
         let length = outer.width() - 2 * inset;
         let count = (length + space) / pitch;
-        let start =
-            outer.x0 + inset + crate::geometry::snap_down((length - (count * pitch - space)) / 2);
+        let start = outer.x0 + inset + snap_down((length - (count * pitch - space)) / 2);
         for y in [outer.y0 + inset, outer.y1 - inset - LICON_1] {
             layout.contacts.push(ContactArray {
                 layer,
@@ -59,11 +58,8 @@ pub fn draw(layout: &mut Layout, kind: RingKind, inner: Rect, net: &str) -> Rect
         }
         let length = outer.height() - 2 * (inset + LICON_1 + space);
         let count = (length + space) / pitch;
-        let start = outer.y0
-            + inset
-            + LICON_1
-            + space
-            + crate::geometry::snap_down((length - (count * pitch - space)) / 2);
+        let start =
+            outer.y0 + inset + LICON_1 + space + snap_down((length - (count * pitch - space)) / 2);
         for x in [outer.x0 + inset, outer.x1 - inset - LICON_1] {
             layout.contacts.push(ContactArray {
                 layer,

@@ -250,6 +250,23 @@ impl<'a> Reader<'a> {
         (point.x as Nm * self.scale, point.y as Nm * self.scale)
     }
 
+    fn points(&self, xy: &[GdsPoint]) -> Vec<(Nm, Nm)> {
+        xy.iter().map(|point| self.point(point)).collect()
+    }
+
+    fn add_all(
+        &self,
+        layer: Layer,
+        rects: Vec<Rect>,
+        transform: &Transform,
+        shapes: &mut Shapes,
+    ) -> Result<(), String> {
+        for rect in rects {
+            shapes.add(layer, transform.rect(&rect));
+        }
+        self.within_limit(shapes)
+    }
+
     fn expand(
         &mut self,
         name: &'a str,
@@ -271,30 +288,21 @@ impl<'a> Reader<'a> {
             match element {
                 GdsElement::GdsBoundary(boundary) => {
                     if let Some(layer) = checked_layer(boundary.layer, boundary.datatype) {
-                        let points: Vec<(Nm, Nm)> =
-                            boundary.xy.iter().map(|point| self.point(point)).collect();
-                        let rects = decompose(&points).map_err(|message| {
+                        let rects = decompose(&self.points(&boundary.xy)).map_err(|message| {
                             format!("cannot check a boundary on {layer:?} in {name}: {message}")
                         })?;
-                        for rect in rects {
-                            shapes.add(layer, transform.rect(&rect));
-                        }
-                        self.within_limit(shapes)?;
+                        self.add_all(layer, rects, transform, shapes)?;
                     }
                 }
                 GdsElement::GdsPath(path) => {
                     if let Some(layer) = checked_layer(path.layer, path.datatype) {
-                        let points: Vec<(Nm, Nm)> =
-                            path.xy.iter().map(|point| self.point(point)).collect();
                         let width = path.width.unwrap_or(0) as Nm * self.scale;
-                        let rects = path_rects(&points, width, path.path_type.unwrap_or(0))
-                            .map_err(|message| {
-                                format!("cannot check a path on {layer:?} in {name}: {message}")
-                            })?;
-                        for rect in rects {
-                            shapes.add(layer, transform.rect(&rect));
-                        }
-                        self.within_limit(shapes)?;
+                        let rects =
+                            path_rects(&self.points(&path.xy), width, path.path_type.unwrap_or(0))
+                                .map_err(|message| {
+                                    format!("cannot check a path on {layer:?} in {name}: {message}")
+                                })?;
+                        self.add_all(layer, rects, transform, shapes)?;
                     }
                 }
                 GdsElement::GdsBox(shape) => {
