@@ -283,4 +283,4 @@ The ``ring_removed`` fault of ``signoff/tiles.toml`` removes the ring line from 
 Limits
 ------
 
-A GDS file over 50,000 bytes is refused. The finger pitch grows where the gate is shorter than a poly contact head, so that heads on neighbouring fingers keep their spacing, and a pattern with an empty site keeps the diffusion spacing across the gap. A dummy between two dummies would have both sides on ``vss``, so such a pattern is refused, and so is a pattern in which two neighbouring units share no net. A ring cell's inner area is at least 0.27 um on each side, the tap spacing, and a device array takes only a p-tap ring.
+The size limits of a description are given in the README. The finger maxima lie a round step inside the upper edges of the kit's nfet_01v8 model bins, 1010 um wide and 20.2 um long, because ngspice finds no model at those edges with ``ngbehavior=hsa``, which the project's decks and the sign-off benches set. ``tests/test_device_bounds.py`` runs ngspice at the minima, the maxima and the edges against the kit. The finger pitch grows where the gate is shorter than a poly contact head, so that heads on neighbouring fingers keep their spacing, and a pattern with an empty site keeps the diffusion spacing across the gap. A dummy between two dummies would have both sides on ``vss``, so such a pattern is refused, and so is a pattern in which two neighbouring units share no net. A ring cell's inner area is at least 0.27 um on each side, the tap spacing, and a device array takes only a p-tap ring.

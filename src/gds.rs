@@ -1,5 +1,3 @@
-use std::path::Path;
-
 use chrono::NaiveDate;
 use gds21::{
     GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct,
@@ -11,6 +9,9 @@ use crate::layout::Layout;
 use crate::tech::{Layer, CT_1, LICON_1, VIA_1A};
 
 pub const SIZE_LIMIT: u64 = 50_000;
+
+// BOUNDARY, LAYER, DATATYPE, five points and ENDEL records of one rectangle
+pub const BOUNDARY_BYTES: u64 = 64;
 
 pub fn check_size(bytes: u64) -> Result<(), String> {
     if bytes > SIZE_LIMIT {
@@ -34,23 +35,33 @@ fn fixed_dates() -> GdsDateTimes {
     }
 }
 
-fn point(x: i64, y: i64) -> GdsPoint {
-    GdsPoint::new(x as i32, y as i32)
+fn point(x: i64, y: i64) -> Result<GdsPoint, String> {
+    match (i32::try_from(x), i32::try_from(y)) {
+        (Ok(x), Ok(y)) => Ok(GdsPoint::new(x, y)),
+        _ => Err(format!(
+            "point ({x}, {y}) nm is outside the GDS 32-bit range"
+        )),
+    }
 }
 
-fn boundary(layer: (i16, i16), rect: Rect) -> GdsElement {
-    GdsElement::GdsBoundary(GdsBoundary {
+fn boundary(layer: (i16, i16), rect: Rect) -> Result<GdsElement, String> {
+    Ok(GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.0,
         datatype: layer.1,
         xy: vec![
-            point(rect.x0, rect.y0),
-            point(rect.x1, rect.y0),
-            point(rect.x1, rect.y1),
-            point(rect.x0, rect.y1),
-            point(rect.x0, rect.y0),
+            point(rect.x0, rect.y0)?,
+            point(rect.x1, rect.y0)?,
+            point(rect.x1, rect.y1)?,
+            point(rect.x0, rect.y1)?,
+            point(rect.x0, rect.y0)?,
         ],
         ..Default::default()
-    })
+    }))
+}
+
+fn count(value: i64) -> Result<i16, String> {
+    i16::try_from(value)
+        .map_err(|_| format!("an array of {value} contacts passes the GDS 16-bit count"))
 }
 
 pub fn contact_cell_name(layer: Layer) -> &'static str {
@@ -70,7 +81,7 @@ pub fn contact_size(layer: Layer) -> i64 {
     }
 }
 
-pub fn library(layout: &Layout) -> GdsLibrary {
+pub fn library(layout: &Layout) -> Result<GdsLibrary, String> {
     let mut library = GdsLibrary::new("gatil");
     library.units = GdsUnits::new(1e-3, 1e-9);
     library.dates = fixed_dates();
@@ -83,14 +94,14 @@ pub fn library(layout: &Layout) -> GdsLibrary {
         let mut cell = GdsStruct::new(contact_cell_name(layer));
         cell.dates = fixed_dates();
         cell.elems
-            .push(boundary(layer.gds(), Rect::new(0, 0, size, size)));
+            .push(boundary(layer.gds(), Rect::new(0, 0, size, size))?);
         library.structs.push(cell);
     }
 
     let mut top = GdsStruct::new(layout.name.clone());
     top.dates = fixed_dates();
     for shape in &layout.shapes {
-        top.elems.push(boundary(shape.layer.gds(), shape.rect));
+        top.elems.push(boundary(shape.layer.gds(), shape.rect)?);
     }
     for array in &layout.contacts {
         let name = contact_cell_name(array.layer).to_string();
@@ -98,26 +109,26 @@ pub fn library(layout: &Layout) -> GdsLibrary {
             top.elems
                 .push(GdsElement::GdsStructRef(gds21::GdsStructRef {
                     name,
-                    xy: point(array.x, array.y),
+                    xy: point(array.x, array.y)?,
                     ..Default::default()
                 }));
         } else {
             top.elems.push(GdsElement::GdsArrayRef(GdsArrayRef {
                 name,
                 xy: [
-                    point(array.x, array.y),
-                    point(array.x + array.columns * array.pitch_x.max(1), array.y),
-                    point(array.x, array.y + array.rows * array.pitch_y.max(1)),
+                    point(array.x, array.y)?,
+                    point(array.x + array.columns * array.pitch_x.max(1), array.y)?,
+                    point(array.x, array.y + array.rows * array.pitch_y.max(1))?,
                 ],
-                cols: array.columns as i16,
-                rows: array.rows as i16,
+                cols: count(array.columns)?,
+                rows: count(array.rows)?,
                 ..Default::default()
             }));
         }
     }
     for label in &layout.labels {
         if let Some(pin) = label.layer.pin() {
-            top.elems.push(boundary(pin, label.pin));
+            top.elems.push(boundary(pin, label.pin)?);
         }
         let text = label.layer.label().expect("labels sit on metal");
         top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
@@ -127,22 +138,69 @@ pub fn library(layout: &Layout) -> GdsLibrary {
             xy: point(
                 (label.pin.x0 + label.pin.x1) / 2,
                 (label.pin.y0 + label.pin.y1) / 2,
-            ),
+            )?,
             ..Default::default()
         }));
     }
     library.structs.push(top);
-    library
+    Ok(library)
 }
 
-pub fn write(layout: &Layout, path: &Path) -> Result<u64, String> {
-    let library = library(layout);
-    library
-        .save(path)
-        .map_err(|error| format!("{}: cannot write GDS: {error:?}", path.display()))?;
-    let bytes = std::fs::metadata(path)
-        .map_err(|error| format!("{}: {error}", path.display()))?
-        .len();
-    check_size(bytes).map_err(|message| format!("{}: {message}", path.display()))?;
-    Ok(bytes)
+// the stream in memory, refused before any file is written when it passes the limit
+pub fn encode(layout: &Layout) -> Result<Vec<u8>, String> {
+    let mut stream = Vec::new();
+    library(layout)?
+        .write(&mut stream)
+        .map_err(|error| format!("cannot encode GDS: {error:?}"))?;
+    check_size(stream.len() as u64)?;
+    Ok(stream)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layout::ContactArray;
+
+    fn one_shape(x: i64) -> Layout {
+        let mut layout = Layout::new("edge");
+        layout.add(Layer::Met1, Rect::new(x - 300, 0, x, 300));
+        layout
+    }
+
+    fn one_array(columns: i64) -> Layout {
+        let mut layout = Layout::new("cuts");
+        layout.contacts.push(ContactArray {
+            layer: Layer::Mcon,
+            x: 0,
+            y: 0,
+            columns,
+            rows: 1,
+            pitch_x: 340,
+            pitch_y: 340,
+        });
+        layout
+    }
+
+    #[test]
+    fn a_rectangle_writes_its_boundary_bytes() {
+        let mut two = one_shape(300);
+        two.add(Layer::Met1, Rect::new(0, 500, 300, 800));
+        let one = encode(&one_shape(300)).unwrap().len() as u64;
+        let two = encode(&two).unwrap().len() as u64;
+        assert_eq!(two - one, BOUNDARY_BYTES);
+    }
+
+    #[test]
+    fn coordinates_past_the_32_bit_range_are_refused() {
+        assert!(encode(&one_shape(i32::MAX as i64)).is_ok());
+        let error = encode(&one_shape(i32::MAX as i64 + 1)).unwrap_err();
+        assert!(error.contains("outside the GDS 32-bit range"), "{error}");
+    }
+
+    #[test]
+    fn arrays_past_the_16_bit_count_are_refused() {
+        assert!(encode(&one_array(i16::MAX as i64)).is_ok());
+        let error = encode(&one_array(i16::MAX as i64 + 1)).unwrap_err();
+        assert!(error.contains("an array of 32768 contacts"), "{error}");
+    }
 }

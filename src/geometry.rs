@@ -77,18 +77,20 @@ pub fn parse_um(text: &str) -> Result<Nm, String> {
     if fraction.trim_end_matches('0').len() > 3 {
         return Err(format!("{text} um is finer than 1 nm"));
     }
+    let out_of_range = || format!("'{text}' is out of range");
     let whole: Nm = if whole.is_empty() {
         0
     } else {
-        whole
-            .parse()
-            .map_err(|_| format!("'{text}' is out of range"))?
+        whole.parse().map_err(|_| out_of_range())?
     };
     let mut fraction_nm: Nm = 0;
     for (place, digit) in fraction.chars().take(3).enumerate() {
         fraction_nm += (digit as Nm - '0' as Nm) * [100, 10, 1][place];
     }
-    Ok(whole * 1000 + fraction_nm)
+    whole
+        .checked_mul(1000)
+        .and_then(|nm| nm.checked_add(fraction_nm))
+        .ok_or_else(out_of_range)
 }
 
 pub fn format_um(value: Nm) -> String {
@@ -118,6 +120,10 @@ mod tests {
         assert!(parse_um("1e3").is_err());
         assert!(parse_um("").is_err());
         assert!(parse_um("-1").is_err());
+        assert_eq!(parse_um("9223372036854775.807"), Ok(Nm::MAX));
+        assert!(parse_um("9223372036854775.808").is_err());
+        assert!(parse_um("9223372036854776").is_err());
+        assert!(parse_um("99999999999999999999").is_err());
     }
 
     #[test]

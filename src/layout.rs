@@ -1,5 +1,8 @@
-use crate::geometry::{bounding, Nm, Rect};
+use crate::geometry::{bounding, format_um, Nm, Rect};
 use crate::tech::Layer;
+
+// no side of a cell passes 10 mm, so that every coordinate stays far inside the GDS 32-bit range
+pub const EXTENT_LIMIT: Nm = 10_000_000;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Shape {
@@ -77,6 +80,59 @@ impl Layout {
         bounding(self.shapes.iter().map(|shape| shape.rect))
     }
 
+    // shapes, contact cuts and pins
+    pub fn extent(&self) -> Option<Rect> {
+        let cuts = self.contacts.iter().flat_map(|array| {
+            let size = crate::gds::contact_size(array.layer);
+            let last = Rect::new(
+                array.x + (array.columns - 1) * array.pitch_x,
+                array.y + (array.rows - 1) * array.pitch_y,
+                array.x + (array.columns - 1) * array.pitch_x + size,
+                array.y + (array.rows - 1) * array.pitch_y + size,
+            );
+            [
+                Rect::new(array.x, array.y, array.x + size, array.y + size),
+                last,
+            ]
+        });
+        let pins = self.labels.iter().map(|label| label.pin);
+        bounding(
+            self.shapes
+                .iter()
+                .map(|shape| shape.rect)
+                .chain(cuts)
+                .chain(pins),
+        )
+    }
+
+    pub fn check_extent(&self) -> Result<(), String> {
+        let Some(extent) = self.extent() else {
+            return Err(format!("{} draws nothing", self.name));
+        };
+        let limit = format_um(EXTENT_LIMIT);
+        if extent.width() > EXTENT_LIMIT || extent.height() > EXTENT_LIMIT {
+            return Err(format!(
+                "{} is {} by {} um, over the {limit} um bound on a cell's side",
+                self.name,
+                format_um(extent.width()),
+                format_um(extent.height())
+            ));
+        }
+        let far = [extent.x0, extent.y0, extent.x1, extent.y1]
+            .into_iter()
+            .map(Nm::abs)
+            .max()
+            .unwrap();
+        if far > EXTENT_LIMIT {
+            return Err(format!(
+                "{} reaches {} um from its origin, over the {limit} um bound",
+                self.name,
+                format_um(far)
+            ));
+        }
+        Ok(())
+    }
+
     pub fn shift(&mut self, dx: Nm, dy: Nm) {
         for shape in &mut self.shapes {
             shape.rect = shape.rect.shift(dx, dy);
@@ -88,5 +144,67 @@ impl Layout {
         for label in &mut self.labels {
             label.pin = label.pin.shift(dx, dy);
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn one_shape(rect: Rect) -> Layout {
+        let mut layout = Layout::new("edge");
+        layout.add(Layer::Met1, rect);
+        layout
+    }
+
+    #[test]
+    fn extent_is_bounded_on_each_side_and_from_the_origin() {
+        assert!(one_shape(Rect::new(0, 0, EXTENT_LIMIT, 300))
+            .check_extent()
+            .is_ok());
+        let error = one_shape(Rect::new(0, 0, 300, EXTENT_LIMIT + 5))
+            .check_extent()
+            .unwrap_err();
+        assert!(
+            error.starts_with("edge is 0.3 by 10000.005 um, over"),
+            "{error}"
+        );
+
+        assert!(
+            one_shape(Rect::new(-EXTENT_LIMIT, 0, -EXTENT_LIMIT + 300, 300))
+                .check_extent()
+                .is_ok()
+        );
+        let error = one_shape(Rect::new(-EXTENT_LIMIT - 5, 0, -EXTENT_LIMIT + 300, 300))
+            .check_extent()
+            .unwrap_err();
+        assert!(
+            error.starts_with("edge reaches 10000.005 um from its origin"),
+            "{error}"
+        );
+
+        let error = Layout::new("blank").check_extent().unwrap_err();
+        assert_eq!(error, "blank draws nothing");
+    }
+
+    #[test]
+    fn extent_takes_in_contact_cuts_and_pins() {
+        let mut layout = one_shape(Rect::new(0, 0, 300, 300));
+        layout.contacts.push(ContactArray {
+            layer: Layer::Mcon,
+            x: 0,
+            y: 0,
+            columns: 3,
+            rows: 2,
+            pitch_x: 340,
+            pitch_y: 400,
+        });
+        assert_eq!(layout.extent(), Some(Rect::new(0, 0, 850, 570)));
+        layout.labels.push(Label {
+            layer: Layer::Met1,
+            text: "vss".to_string(),
+            pin: Rect::new(-100, 0, 0, 100),
+        });
+        assert_eq!(layout.extent(), Some(Rect::new(-100, 0, 850, 570)));
     }
 }

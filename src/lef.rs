@@ -1,5 +1,3 @@
-use std::path::Path;
-
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
     LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
@@ -122,14 +120,4 @@ pub fn text(layout: &Layout, ground: Option<&str>, power: Option<&str>) -> Resul
         })
         .collect();
     Ok(lines.join("\n") + "\n")
-}
-
-pub fn write(
-    layout: &Layout,
-    ground: Option<&str>,
-    power: Option<&str>,
-    path: &Path,
-) -> Result<(), String> {
-    let text = text(layout, ground, power)?;
-    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
 }

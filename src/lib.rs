@@ -9,15 +9,95 @@ pub mod ring;
 pub mod rings;
 pub mod tech;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
+
+// each view in a folder of its own name, with the same extension
+const VIEWS: [&str; 3] = ["gds", "spice", "lef"];
+
+fn view_path(out: &Path, view: &str, cell: &str) -> PathBuf {
+    out.join(view).join(format!("{cell}.{view}"))
+}
+
+// a refused cell keeps no view, so that no later step reads one from an earlier build
+fn remove_views(out: &Path, cell: &str) -> Vec<String> {
+    let mut errors = Vec::new();
+    for view in VIEWS {
+        let path = view_path(out, view, cell);
+        match std::fs::remove_file(&path) {
+            Ok(()) => {}
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+            Err(error) => errors.push(format!("{}: cannot remove: {error}", path.display())),
+        }
+    }
+    errors
+}
+
+// read without regard to encoding, so that a description refused as text still names its cell
+fn cell_line(description_path: &Path) -> Option<(String, usize)> {
+    let bytes = std::fs::read(description_path).ok()?;
+    pattern::cell_line(&String::from_utf8_lossy(&bytes))
+}
+
+fn refuse(description_path: &Path, out: &Path, message: String) -> String {
+    let mut lines = vec![message];
+    if let Some((cell, _)) = cell_line(description_path) {
+        lines.extend(remove_views(out, &cell));
+    }
+    lines.join("\n")
+}
 
 pub fn build(description_path: &Path, out: &Path) -> Result<String, String> {
+    draw_and_write(description_path, out).map_err(|message| refuse(description_path, out, message))
+}
+
+// every description once, with a cell name given by two of them refused for both; names are
+// compared without case, as ngspice reads them
+pub fn build_all(description_paths: &[PathBuf], out: &Path) -> Vec<Result<String, String>> {
+    let mut descriptions: Vec<(&PathBuf, PathBuf)> = Vec::new();
+    for path in description_paths {
+        let same = std::fs::canonicalize(path).unwrap_or_else(|_| path.clone());
+        if !descriptions.iter().any(|(_, other)| *other == same) {
+            descriptions.push((path, same));
+        }
+    }
+    let cells: Vec<Option<(String, usize)>> = descriptions
+        .iter()
+        .map(|(path, _)| cell_line(path))
+        .collect();
+
+    let mut results = Vec::new();
+    for (index, (path, _)) in descriptions.iter().enumerate() {
+        let mut others = Vec::new();
+        if let Some((cell, line)) = &cells[index] {
+            for (other_index, other) in cells.iter().enumerate() {
+                let Some((other_cell, other_line)) = other else {
+                    continue;
+                };
+                if other_index != index && other_cell.eq_ignore_ascii_case(cell) {
+                    others.push(format!(
+                        "{}:{line}: cell {cell} is also given by {}:{other_line}",
+                        path.display(),
+                        descriptions[other_index].0.display()
+                    ));
+                }
+            }
+        }
+        if others.is_empty() {
+            results.push(build(path, out));
+        } else {
+            results.push(Err(refuse(path, out, others.join("\n"))));
+        }
+    }
+    results
+}
+
+fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String> {
     let tile = pattern::read_tile(description_path).map_err(|error| error.to_string())?;
     let (layout, spice, ground, power, summary) = match &tile {
         pattern::Tile::Array(description) => {
-            let fail = |message: String| format!("{}: {message}", description.file);
-            let fingers = mos::fingers(description).map_err(fail)?;
-            let layout = mos::draw(description).map_err(fail)?;
+            mos::check_before_drawing(description)?;
+            let fingers = mos::fingers(description)?;
+            let layout = mos::draw(description)?;
             let ground = description.ring.as_ref().map(|ring| ring.net.clone());
             let summary = format!("{} fingers", fingers.len());
             let spice = netlist::subcircuit(description, &fingers);
@@ -35,19 +115,20 @@ pub fn build(description_path: &Path, out: &Path) -> Result<String, String> {
         }
     };
     let name = tile.cell();
-    for folder in ["gds", "spice", "lef"] {
-        std::fs::create_dir_all(out.join(folder))
-            .map_err(|error| format!("{}: {error}", out.join(folder).display()))?;
+    let fail = |message: String| format!("{}:{}: {message}", tile.file(), tile.cell_line());
+
+    // all three views made in memory before any is written
+    layout.check_extent().map_err(fail)?;
+    let stream = gds::encode(&layout).map_err(|message| fail(format!("{name}: {message}")))?;
+    let abstract_text = lef::text(&layout, ground.as_deref(), power.as_deref()).map_err(fail)?;
+    let bytes = stream.len();
+
+    let contents: [&[u8]; 3] = [&stream, spice.as_bytes(), abstract_text.as_bytes()];
+    for (view, contents) in VIEWS.into_iter().zip(contents) {
+        let path = view_path(out, view, name);
+        std::fs::create_dir_all(out.join(view))
+            .and_then(|()| std::fs::write(&path, contents))
+            .map_err(|error| format!("{}: {error}", path.display()))?;
     }
-    let bytes = gds::write(&layout, &out.join("gds").join(format!("{name}.gds")))?;
-    let spice_path = out.join("spice").join(format!("{name}.spice"));
-    std::fs::write(&spice_path, spice)
-        .map_err(|error| format!("{}: {error}", spice_path.display()))?;
-    lef::write(
-        &layout,
-        ground.as_deref(),
-        power.as_deref(),
-        &out.join("lef").join(format!("{name}.lef")),
-    )?;
     Ok(format!("{name}: {summary}, GDS {bytes} bytes"))
 }

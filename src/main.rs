@@ -1,11 +1,13 @@
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: gatil build [--out DIR] TILE...\n       gatil rings GDS CELL";
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    match arguments.first().map(String::as_str) {
+    // paths are taken as the system gives them, which need not be UTF-8
+    let arguments: Vec<OsString> = std::env::args_os().skip(1).collect();
+    match arguments.first().and_then(|word| word.to_str()) {
         Some("build") => build(&arguments[1..]),
         Some("rings") => rings(&arguments[1..]),
         _ => {
@@ -15,7 +17,7 @@ fn main() -> ExitCode {
     }
 }
 
-fn build(arguments: &[String]) -> ExitCode {
+fn build(arguments: &[OsString]) -> ExitCode {
     let mut out = PathBuf::from("build");
     let mut tiles = Vec::new();
     let mut words = arguments.iter();
@@ -37,11 +39,13 @@ fn build(arguments: &[String]) -> ExitCode {
         return ExitCode::from(2);
     }
     let mut failed = false;
-    for tile in &tiles {
-        match gatil::build(tile, &out) {
+    for result in gatil::build_all(&tiles, &out) {
+        match result {
             Ok(summary) => println!("{summary}"),
             Err(message) => {
-                eprintln!("gatil: {message}");
+                for line in message.lines() {
+                    eprintln!("gatil: {line}");
+                }
                 failed = true;
             }
         }
@@ -53,9 +57,16 @@ fn build(arguments: &[String]) -> ExitCode {
     }
 }
 
-fn rings(arguments: &[String]) -> ExitCode {
+fn rings(arguments: &[OsString]) -> ExitCode {
     let [gds, cell] = arguments else {
         eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    };
+    let Some(cell) = cell.to_str() else {
+        eprintln!(
+            "gatil: the cell name {} is not UTF-8",
+            cell.to_string_lossy()
+        );
         return ExitCode::from(2);
     };
     match gatil::rings::check_file(Path::new(gds), cell) {

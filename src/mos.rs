@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
-use crate::geometry::{bounding, snap_down, snap_up, Nm, Rect};
-use crate::layout::{ContactArray, Layout};
+use crate::geometry::{bounding, format_um, snap_down, snap_up, Nm, Rect};
+use crate::layout::{ContactArray, Layout, EXTENT_LIMIT};
 use crate::pattern::{Description, Site};
 use crate::tech::*;
 
@@ -138,11 +138,14 @@ fn place_segment(
             }
         }
         let Some(run) = chosen else {
-            return Err(format!(
-                "row {} sites {}..{}: neighbouring units share no diffusion net",
-                row + 1,
-                run_start + 1,
-                column
+            return Err(description.at(
+                description.row_lines[row],
+                format!(
+                    "row {} sites {}..{}: neighbouring units share no diffusion net",
+                    row + 1,
+                    run_start + 1,
+                    column
+                ),
             ));
         };
         for (offset, site) in run.into_iter().enumerate() {
@@ -167,10 +170,13 @@ fn place_segment(
             dummy.s.clone()
         };
         if left == right {
-            return Err(format!(
-                "row {} site {}: the dummy would have both sides on {left}",
-                row + 1,
-                column + 1
+            return Err(description.at(
+                description.row_lines[row],
+                format!(
+                    "row {} site {}: the dummy would have both sides on {left}",
+                    row + 1,
+                    column + 1
+                ),
             ));
         }
         placed[column] = Some(Placed { left, right });
@@ -271,6 +277,41 @@ fn ordered(nets: impl IntoIterator<Item = String>, ports: &[String]) -> Vec<Stri
     });
     nets.dedup();
     nets
+}
+
+// every finger writes its gate as one boundary, and every site is at least a gate long and a
+// finger wide, so a pattern past these bounds is refused before any of it is drawn
+pub fn check_before_drawing(description: &Description) -> Result<(), String> {
+    let fail = |message: String| Err(description.at(description.row_lines[0], message));
+    let fingers = description
+        .rows
+        .iter()
+        .flatten()
+        .filter(|site| **site != Site::Empty)
+        .count() as u64;
+    let least_bytes = fingers.saturating_mul(crate::gds::BOUNDARY_BYTES);
+    if least_bytes > crate::gds::SIZE_LIMIT {
+        return fail(format!(
+            "{fingers} fingers write at least {least_bytes} bytes of GDS, over the {}-byte limit",
+            crate::gds::SIZE_LIMIT
+        ));
+    }
+    let columns = description.rows[0].len() as Nm;
+    let rows = description.rows.len() as Nm;
+    for (count, what, size) in [
+        (columns, "sites in a row", description.l),
+        (rows, "rows", description.w),
+    ] {
+        let least = count.saturating_mul(size);
+        if least > EXTENT_LIMIT {
+            return fail(format!(
+                "{count} {what} span at least {} um, over the {} um bound on a cell's side",
+                format_um(least),
+                format_um(EXTENT_LIMIT)
+            ));
+        }
+    }
+    Ok(())
 }
 
 pub fn draw(description: &Description) -> Result<Layout, String> {
@@ -503,7 +544,10 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
             .map(|shape| shape.rect)
             .find(|rect| track.is_none_or(|centre| rect.y0 < centre && centre < rect.y1));
         let Some(pin) = pin else {
-            return Err(format!("net {net} has no track to label"));
+            return Err(description.at(
+                description.cell_line,
+                format!("net {net} has no track to label"),
+            ));
         };
         layout.labels.push(crate::layout::Label {
             layer,

@@ -3,6 +3,7 @@ use std::fmt;
 use std::path::Path;
 
 use crate::geometry::{format_um, parse_um, Nm};
+use crate::layout::EXTENT_LIMIT;
 use crate::tech::{self, GRID, KIT};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -58,12 +59,14 @@ pub struct Description {
     pub file: String,
     pub kit: String,
     pub cell: String,
+    pub cell_line: usize,
     pub device: &'static tech::Device,
     pub w: Nm,
     pub l: Nm,
     pub units: Vec<Unit>,
     pub dummy: Option<Terminals>,
     pub rows: Vec<Vec<Site>>,
+    pub row_lines: Vec<usize>,
     pub ring: Option<Ring>,
 }
 
@@ -73,6 +76,7 @@ pub struct RingCell {
     pub file: String,
     pub kit: String,
     pub cell: String,
+    pub cell_line: usize,
     pub ring: Ring,
     pub inner_w: Nm,
     pub inner_h: Nm,
@@ -91,9 +95,27 @@ impl Tile {
             Tile::Ring(ring) => &ring.cell,
         }
     }
+
+    pub fn file(&self) -> &str {
+        match self {
+            Tile::Array(description) => &description.file,
+            Tile::Ring(ring) => &ring.file,
+        }
+    }
+
+    pub fn cell_line(&self) -> usize {
+        match self {
+            Tile::Array(description) => description.cell_line,
+            Tile::Ring(ring) => ring.cell_line,
+        }
+    }
 }
 
 impl Description {
+    pub fn at(&self, line: usize, message: String) -> String {
+        format!("{}:{line}: {message}", self.file)
+    }
+
     // in the order their nets first appear
     pub fn ports(&self) -> Vec<String> {
         let mut ports: Vec<String> = Vec::new();
@@ -199,19 +221,22 @@ impl Parser<'_> {
     }
 
     fn name(&self, what: &str, text: &str) -> Result<String, ParseError> {
-        let mut chars = text.chars();
-        let good = chars
-            .next()
-            .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
-            && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
-        if good {
-            Ok(text.to_string())
-        } else {
-            self.fail(format!("garbled line: '{text}' is not a {what} name"))
+        if !is_name(text) {
+            return self.fail(format!("garbled line: '{text}' is not a {what} name"));
         }
+        if let Some(reason) = reserved(what, text) {
+            return self.fail(format!("{what} name {text} is {reason}"));
+        }
+        Ok(text.to_string())
     }
 
-    fn length(&self, key: &str, text: &str, minimum: Nm, device: &str) -> Result<Nm, ParseError> {
+    fn length(
+        &self,
+        key: &str,
+        text: &str,
+        (minimum, maximum): (Nm, Nm),
+        device: &str,
+    ) -> Result<Nm, ParseError> {
         let value = match parse_um(text) {
             Ok(value) => value,
             Err(message) => return self.fail(format!("garbled line: {key}: {message}")),
@@ -225,6 +250,12 @@ impl Parser<'_> {
                 format_um(minimum)
             ));
         }
+        if value > maximum {
+            return self.fail(format!(
+                "{key}={text} is over the maximum of {} um for {device}",
+                format_um(maximum)
+            ));
+        }
         Ok(value)
     }
 
@@ -233,11 +264,16 @@ impl Parser<'_> {
         let Some((width, height)) = text.split_once('x') else {
             return self.fail(format!("garbled line: inner={text} is not WIDTHxHEIGHT"));
         };
-        let minimum = crate::ring::MIN_INNER;
-        Ok((
-            self.length("inner width", width, minimum, "a ring")?,
-            self.length("inner height", height, minimum, "a ring")?,
-        ))
+        let range = (crate::ring::MIN_INNER, Nm::MAX);
+        let width = self.length("inner width", width, range, "a ring")?;
+        let height = self.length("inner height", height, range, "a ring")?;
+        if width.max(height) > EXTENT_LIMIT {
+            return self.fail(format!(
+                "inner={text} is over the {} um bound on a cell's side",
+                format_um(EXTENT_LIMIT)
+            ));
+        }
+        Ok((width, height))
     }
 
     fn terminals(
@@ -268,6 +304,65 @@ impl Parser<'_> {
     }
 }
 
+fn is_name(text: &str) -> bool {
+    let mut chars = text.chars();
+    chars
+        .next()
+        .is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+enum Line<'a> {
+    Row(&'a str),
+    Words(Vec<&'a str>),
+}
+
+// numbered lines without comments and blanks; indented lines after a rows line are rows
+fn lines(text: &str) -> Vec<(usize, Line<'_>)> {
+    let text = text.strip_prefix('\u{feff}').unwrap_or(text);
+    let mut lines = Vec::new();
+    let mut in_rows = false;
+    for (index, raw) in text.lines().enumerate() {
+        let content = raw.split('#').next().unwrap_or("");
+        if content.trim().is_empty() {
+            continue;
+        }
+        let indented = content.starts_with(' ') || content.starts_with('\t');
+        if in_rows && indented {
+            lines.push((index + 1, Line::Row(content.trim())));
+            continue;
+        }
+        let words: Vec<&str> = content.split_whitespace().collect();
+        in_rows = words[0] == "rows";
+        lines.push((index + 1, Line::Words(words)));
+    }
+    lines
+}
+
+// the cell a description gives, read even from one that is refused, so that its views can go
+pub fn cell_line(text: &str) -> Option<(String, usize)> {
+    lines(text)
+        .into_iter()
+        .find_map(|(number, line)| match line {
+            Line::Words(words) if words[0] == "cell" && words.len() > 1 && is_name(words[1]) => {
+                Some((words[1].to_string(), number))
+            }
+            _ => None,
+        })
+}
+
+// names that ngspice or the GDS file would take for another
+fn reserved(what: &str, name: &str) -> Option<&'static str> {
+    let lower = name.to_ascii_lowercase();
+    match what {
+        "net" if lower == "gnd" => Some("ngspice's ground node"),
+        "cell" if ["gatil_licon", "gatil_mcon", "gatil_via"].contains(&lower.as_str()) => {
+            Some("taken by a contact cell of every GDS file")
+        }
+        _ => None,
+    }
+}
+
 pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     let mut parser = Parser { file, line: 0 };
     let mut kit = None;
@@ -280,27 +375,23 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     let mut ring = None;
     let mut inner = None;
     let mut ring_line = 0;
-    let mut in_rows = false;
+    let mut cell_line = 0;
+    let mut dummy_line = 0;
 
-    for (index, raw) in text.lines().enumerate() {
-        parser.line = index + 1;
-        let content = raw.split('#').next().unwrap_or("");
-        if content.trim().is_empty() {
-            continue;
-        }
-        let indented = content.starts_with(' ') || content.starts_with('\t');
-        if in_rows && indented {
-            let row = content.trim();
-            if !row.chars().all(|c| c.is_ascii_uppercase() || c == '.') {
-                return parser.fail(format!(
-                    "garbled line: row '{row}' holds a character that is neither a capital letter nor '.'"
-                ));
+    for (number, line) in lines(text) {
+        parser.line = number;
+        let words = match line {
+            Line::Words(words) => words,
+            Line::Row(row) => {
+                if !row.chars().all(|c| c.is_ascii_uppercase() || c == '.') {
+                    return parser.fail(format!(
+                        "garbled line: row '{row}' holds a character that is neither a capital letter nor '.'"
+                    ));
+                }
+                rows.push((row.to_string(), number));
+                continue;
             }
-            rows.push((row.to_string(), parser.line));
-            continue;
-        }
-        in_rows = false;
-        let words: Vec<&str> = content.split_whitespace().collect();
+        };
         match words[0] {
             "kit" => {
                 if words.len() != 2 {
@@ -323,6 +414,7 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                 if cell.replace(parser.name("cell", words[1])?).is_some() {
                     return parser.fail("garbled line: cell given twice");
                 }
+                cell_line = parser.line;
             }
             "device" => {
                 if words.len() < 2 {
@@ -332,8 +424,8 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                     return parser.fail(format!("unknown device '{}'", words[1]));
                 };
                 let pairs = parser.pairs("device", &words[2..], &["w", "l"], &["w", "l"])?;
-                let w = parser.length("w", &pairs["w"], kind.min_w, kind.name)?;
-                let l = parser.length("l", &pairs["l"], kind.min_l, kind.name)?;
+                let w = parser.length("w", &pairs["w"], (kind.min_w, kind.max_w), kind.name)?;
+                let l = parser.length("l", &pairs["l"], (kind.min_l, kind.max_l), kind.name)?;
                 if device.replace((kind, w, l)).is_some() {
                     return parser.fail("garbled line: device given twice");
                 }
@@ -362,6 +454,7 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                 {
                     return parser.fail("garbled line: dummy given twice");
                 }
+                dummy_line = parser.line;
             }
             "rows" => {
                 if words.len() != 1 {
@@ -371,7 +464,6 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                     return parser.fail("garbled line: rows given twice");
                 }
                 rows_line = Some(parser.line);
-                in_rows = true;
             }
             "ring" => {
                 if words.len() < 2 {
@@ -413,6 +505,7 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
             file: file.to_string(),
             kit: kit.unwrap_or_else(|| KIT.to_string()),
             cell,
+            cell_line,
             ring: ring.unwrap(),
             inner_w,
             inner_h,
@@ -429,6 +522,52 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     };
     if units.is_empty() {
         return parser.fail("no unit line");
+    }
+
+    let mut terminals: Vec<(String, &Terminals, usize)> = units
+        .iter()
+        .map(|(unit, line)| (format!("unit {}", unit.letter), &unit.nets, *line))
+        .collect();
+    if let Some(dummy) = &dummy {
+        terminals.push(("dummy".to_string(), dummy, dummy_line));
+    }
+    terminals.sort_by_key(|(_, _, line)| *line);
+
+    // every body is the substrate, which the ring ties to its net
+    if let Some(ring) = &ring {
+        for (what, nets, line) in &terminals {
+            if nets.b != ring.net {
+                parser.line = *line;
+                return parser.fail(format!(
+                    "{what} has its body on {}, but the ring ties the substrate to {}",
+                    nets.b, ring.net
+                ));
+            }
+        }
+    }
+
+    // ngspice reads names without case
+    let mut named: Vec<(&str, usize)> = Vec::new();
+    for (_, nets, line) in &terminals {
+        for net in [&nets.d, &nets.g, &nets.s, &nets.b] {
+            if !net.is_empty() {
+                named.push((net, *line));
+            }
+        }
+    }
+    if let Some(ring) = &ring {
+        named.push((&ring.net, ring_line));
+    }
+    named.sort_by_key(|(_, line)| *line);
+    let mut seen: BTreeMap<String, (&str, usize)> = BTreeMap::new();
+    for (net, line) in named {
+        let (first, first_line) = *seen.entry(net.to_ascii_lowercase()).or_insert((net, line));
+        if first != net {
+            parser.line = line;
+            return parser.fail(format!(
+                "net {net} differs from net {first} of line {first_line} only in case, and ngspice reads them as one node"
+            ));
+        }
     }
     let Some(rows_line) = rows_line else {
         return parser.fail("no rows");
@@ -489,12 +628,14 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         file: file.to_string(),
         kit: kit.unwrap_or_else(|| KIT.to_string()),
         cell,
+        cell_line,
         device,
         w,
         l,
         units,
         dummy,
         rows: sites,
+        row_lines: rows.iter().map(|(_, line)| *line).collect(),
         ring,
     }))
 }

@@ -109,6 +109,8 @@ pub struct Device {
     pub model: &'static str,
     pub min_w: Nm,
     pub min_l: Nm,
+    pub max_w: Nm,
+    pub max_l: Nm,
 }
 
 pub const DEVICES: &[Device] = &[Device {
@@ -116,6 +118,8 @@ pub const DEVICES: &[Device] = &[Device {
     model: "sky130_fd_pr__nfet_01v8",
     min_w: 420,
     min_l: 150,
+    max_w: 1_000_000,
+    max_l: 20_000,
 }];
 
 pub fn device(name: &str) -> Option<&'static Device> {

@@ -169,3 +169,50 @@ fn a_ring_cell_takes_no_devices_and_an_array_no_nwell_ring() {
     assert_eq!(error.line, 8, "{error}");
     assert!(error.message.contains("takes a ptap ring"), "{error}");
 }
+
+#[test]
+fn a_body_off_the_ring_net_is_refused() {
+    let error = refused("body_on_source");
+    assert_eq!(error.line, 4, "{error}");
+    assert_eq!(
+        error.message,
+        "unit A has its body on tail1, but the ring ties the substrate to vss"
+    );
+
+    let error = refused("body_not_ring_net");
+    assert_eq!(error.line, 3, "{error}");
+    assert_eq!(
+        error.message,
+        "unit A has its body on vss, but the ring ties the substrate to sub"
+    );
+}
+
+#[test]
+fn names_that_ngspice_or_the_gds_file_reads_as_another_are_refused() {
+    let error = refused("nets_differ_in_case");
+    assert_eq!(error.line, 5, "{error}");
+    assert!(
+        error
+            .message
+            .starts_with("net out differs from net OUT of line 4 only in case"),
+        "{error}"
+    );
+
+    let error = refused("net_named_gnd");
+    assert_eq!(error.line, 3, "{error}");
+    assert_eq!(error.message, "net name gnd is ngspice's ground node");
+
+    let error = refused("cell_named_like_contact");
+    assert_eq!(error.line, 1, "{error}");
+    assert_eq!(
+        error.message,
+        "cell name gatil_mcon is taken by a contact cell of every GDS file"
+    );
+}
+
+#[test]
+fn a_byte_order_mark_is_read_past() {
+    let tile = pattern::read_tile(&case("byte_order_mark")).unwrap();
+    assert_eq!(tile.cell(), "byte_order_mark");
+    assert_eq!(tile.cell_line(), 1);
+}

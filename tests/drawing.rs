@@ -82,14 +82,24 @@ fn dummies_sit_on_their_neighbours_net_and_are_never_shorted() {
 fn dummy_between_dummies_is_refused() {
     let description = pattern::read(&case("shorted_dummy")).unwrap();
     let error = mos::fingers(&description).unwrap_err();
-    assert!(error.contains("both sides on vss"), "{error}");
+    assert!(
+        error.ends_with(
+            "shorted_dummy.tile:7: row 1 site 1: the dummy would have both sides on vss"
+        ),
+        "{error}"
+    );
 }
 
 #[test]
 fn neighbours_without_a_shared_net_are_refused() {
     let description = pattern::read(&case("no_shared_net")).unwrap();
     let error = mos::draw(&description).unwrap_err();
-    assert!(error.contains("share no diffusion net"), "{error}");
+    assert!(
+        error.ends_with(
+            "no_shared_net.tile:6: row 1 sites 1..4: neighbouring units share no diffusion net"
+        ),
+        "{error}"
+    );
 }
 
 #[test]
@@ -166,28 +176,25 @@ fn filler(shapes: usize) -> Layout {
 
 #[test]
 fn size_check_refuses_a_cell_just_over_the_limit() {
-    let folder = scratch("size_check");
-    let path = folder.join("filler.gds");
-
-    // boundaries until the file passes the limit
+    // boundaries until the stream passes the limit
     let mut shapes = 500;
-    loop {
-        match gds::write(&filler(shapes), &path) {
+    let error = loop {
+        match gds::encode(&filler(shapes)) {
             Ok(_) => shapes += 1,
-            Err(error) => {
-                assert!(error.contains("over the 50000-byte limit"), "{error}");
-                break;
-            }
+            Err(error) => break error,
         }
-        assert!(shapes < 5000, "no file grew past the limit");
-    }
-    let over = std::fs::metadata(&path).unwrap().len();
+        assert!(shapes < 5000, "no stream grew past the limit");
+    };
+    assert!(error.contains("over the 50000-byte limit"), "{error}");
+    let over: u64 = error.split_whitespace().nth(2).unwrap().parse().unwrap();
     assert!(
         over > gds::SIZE_LIMIT && over < gds::SIZE_LIMIT + 100,
         "{over}"
     );
 
-    let bytes = gds::write(&filler(shapes - 1), &path).expect("one shape fewer is under the limit");
+    let bytes = gds::encode(&filler(shapes - 1))
+        .expect("one shape fewer is under the limit")
+        .len() as u64;
     assert!(
         bytes <= gds::SIZE_LIMIT && bytes > gds::SIZE_LIMIT - 100,
         "{bytes}"
@@ -405,7 +412,6 @@ fn mirror_outputs_are_four_times_the_reference_with_dummies_on_drains() {
 
 #[test]
 fn the_largest_ring_and_a_far_larger_one_stay_under_the_limit() {
-    let folder = scratch("rings");
     for name in ["ptap_ring_large", "nwell_ring_large"] {
         let Tile::Ring(cell) = pattern::read_tile(&tile(name)).unwrap() else {
             panic!("{name} is not a ring cell")
@@ -417,7 +423,7 @@ fn the_largest_ring_and_a_far_larger_one_stay_under_the_limit() {
             8,
             "{name}: contacts are one array a side and layer"
         );
-        let bytes = gds::write(&layout, &folder.join(format!("{name}.gds"))).unwrap();
+        let bytes = gds::encode(&layout).unwrap().len();
         assert!(bytes < 4_000, "{name}: {bytes}");
     }
 
@@ -426,7 +432,7 @@ fn the_largest_ring_and_a_far_larger_one_stay_under_the_limit() {
     let Tile::Ring(cell) = pattern::parse_tile("square_mm.tile", text).unwrap() else {
         panic!("not a ring cell")
     };
-    let bytes = gds::write(&ring::cell(&cell), &folder.join("ring_square_mm.gds")).unwrap();
+    let bytes = gds::encode(&ring::cell(&cell)).unwrap().len();
     assert!(bytes < 4_000, "{bytes}");
 }
 

@@ -11,7 +11,7 @@ make rings  # the closed-ring check on every built cell
 make sizing # the whole sizing search and study, which rewrites design/sizing.toml and doc/sizing.rst
 ```
 
-`bash .ci/run` does the same from a fresh clone, with an empty `HOME`, and prints `signoff/pending` before the tests.
+`bash .ci/run` does the same from a fresh clone, with an empty `HOME`, and prints `signoff/pending` before the tests. The kit is found only through `PDK_ROOT`, so the script stops at once when `PDK_ROOT` is unset or holds no `sky130A`.
 
 ## Tools the project needs
 
@@ -52,15 +52,20 @@ ring ptap net=vss
 | Line | Meaning |
 | --- | --- |
 | `kit sky130` | optional; any other kit is refused |
-| `cell NAME` | cell name, also the GDS top cell and the LEF macro |
-| `device nfet_01v8 w=W l=L` | finger width and length in um, on the 5 nm grid and not under the kit's minimum (0.42 and 0.15 um) |
-| `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body defaults to `vss` |
-| `dummy g= s= [b=]` | gate and far side of every `D` finger |
+| `cell NAME` | cell name, also the GDS top cell and the LEF macro; `gatil_licon`, `gatil_mcon` and `gatil_via` are taken by the contact cells |
+| `device nfet_01v8 w=W l=L` | finger width and length in um, on the 5 nm grid, not under the kit's minimum (0.42 and 0.15 um) and not over the compiler's maximum (1000 and 20 um) |
+| `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body defaults to `vss` and must be the ring's net, since both are the substrate |
+| `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit |
 | `rows` | the pattern, one indented line a row, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
 | `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; the n-well ring's well covers its inner area |
+| (any cell) | at most 10,000 um on each side, rings and well included, and under 50,000 bytes of GDS |
 
-A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line.
+A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line, an error found while drawing the line of its row, and one of the whole cell the `cell` line.
+
+The maximum finger size lies inside the bins of the kit's nfet_01v8 model (`doc/tiles.rst`, Limits), and the cell bound keeps every coordinate far inside the signed 32-bit range of GDS. A pattern whose finger count alone passes the GDS limit, or whose site and row counts alone pass the cell bound, is refused before it is drawn. Names are compared without case, as ngspice reads them, so two nets of one description that differ only in case are refused, and so is a net named `gnd`, which ngspice takes for ground.
+
+A refused description leaves no GDS, netlist or LEF of the cell on its first `cell` line, not even those of an earlier build. `gatil build` refuses a cell name given by two descriptions in one call, naming both files and lines, and builds a file named twice once. The exit status is 1 when any description is refused.
 
 How the cells are drawn, and the cells of this release with their figures, are given in `doc/tiles.rst`.
 
