@@ -32,10 +32,21 @@ fn remove_views(out: &Path, cell: &str) -> Vec<String> {
     errors
 }
 
-// read without regard to encoding, so that a description refused as text still names its cell
+// read past bad bytes, so that a description refused as text still names its cell
 fn cell_line(description_path: &Path) -> Option<(String, usize)> {
     let bytes = std::fs::read(description_path).ok()?;
-    pattern::cell_line(&String::from_utf8_lossy(&bytes))
+    let text =
+        pattern::decode(&bytes).unwrap_or_else(|_| String::from_utf8_lossy(&bytes).into_owned());
+    pattern::cell_line(&text)
+}
+
+// the file itself, so that a link or another spelling of its path names the same one
+fn identity(path: &Path) -> (u64, u64, PathBuf) {
+    use std::os::unix::fs::MetadataExt;
+    match std::fs::metadata(path) {
+        Ok(metadata) => (metadata.dev(), metadata.ino(), PathBuf::new()),
+        Err(_) => (0, 0, path.to_path_buf()),
+    }
 }
 
 fn refuse(description_path: &Path, out: &Path, message: String) -> String {
@@ -53,9 +64,9 @@ pub fn build(description_path: &Path, out: &Path) -> Result<String, String> {
 // every description once, with a cell name given by two of them refused for both; names are
 // compared without case, as ngspice reads them
 pub fn build_all(description_paths: &[PathBuf], out: &Path) -> Vec<Result<String, String>> {
-    let mut descriptions: Vec<(&PathBuf, PathBuf)> = Vec::new();
+    let mut descriptions: Vec<(&PathBuf, (u64, u64, PathBuf))> = Vec::new();
     for path in description_paths {
-        let same = std::fs::canonicalize(path).unwrap_or_else(|_| path.clone());
+        let same = identity(path);
         if !descriptions.iter().any(|(_, other)| *other == same) {
             descriptions.push((path, same));
         }

@@ -282,7 +282,7 @@ fn ordered(nets: impl IntoIterator<Item = String>, ports: &[String]) -> Vec<Stri
 // every finger writes its gate as one boundary, and every site is at least a gate long and a
 // finger wide, so a pattern past these bounds is refused before any of it is drawn
 pub fn check_before_drawing(description: &Description) -> Result<(), String> {
-    let fail = |message: String| Err(description.at(description.row_lines[0], message));
+    let fail = |message: String| Err(description.at(description.cell_line, message));
     let fingers = description
         .rows
         .iter()
@@ -544,9 +544,14 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
             .map(|shape| shape.rect)
             .find(|rect| track.is_none_or(|centre| rect.y0 < centre && centre < rect.y1));
         let Some(pin) = pin else {
+            let line = description
+                .net_lines
+                .get(net.as_str())
+                .copied()
+                .unwrap_or(description.cell_line);
             return Err(description.at(
-                description.cell_line,
-                format!("net {net} has no track to label"),
+                line,
+                format!("net {net} is on no finger or ring, so the cell has no pin for it"),
             ));
         };
         layout.labels.push(crate::layout::Label {

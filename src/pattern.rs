@@ -67,6 +67,7 @@ pub struct Description {
     pub dummy: Option<Terminals>,
     pub rows: Vec<Vec<Site>>,
     pub row_lines: Vec<usize>,
+    pub net_lines: BTreeMap<String, usize>,
     pub ring: Option<Ring>,
 }
 
@@ -149,12 +150,45 @@ impl Description {
 
 pub fn read_tile(path: &Path) -> Result<Tile, ParseError> {
     let file = path.display().to_string();
-    let text = std::fs::read_to_string(path).map_err(|error| ParseError {
+    let refuse = |line: usize, message: String| ParseError {
         file: file.clone(),
-        line: 0,
-        message: format!("cannot read: {error}"),
-    })?;
+        line,
+        message,
+    };
+    let bytes = std::fs::read(path).map_err(|error| refuse(0, format!("cannot read: {error}")))?;
+    let text = decode(&bytes).map_err(|(line, message)| refuse(line, message))?;
     parse_tile(&file, &text)
+}
+
+// UTF-8, or UTF-16 after its byte-order mark, as editors save text
+pub fn decode(bytes: &[u8]) -> Result<String, (usize, String)> {
+    let units = |pair: fn([u8; 2]) -> u16| -> Vec<u16> {
+        bytes[2..]
+            .chunks_exact(2)
+            .map(|c| pair([c[0], c[1]]))
+            .collect()
+    };
+    let utf16 = match bytes {
+        [0xff, 0xfe, ..] => Some(units(u16::from_le_bytes)),
+        [0xfe, 0xff, ..] => Some(units(u16::from_be_bytes)),
+        _ => None,
+    };
+    if let Some(units) = utf16 {
+        if bytes.len() % 2 != 0 {
+            return Err((0, "UTF-16 text with an odd number of bytes".to_string()));
+        }
+        return String::from_utf16(&units).map_err(|_| (0, "garbled UTF-16 text".to_string()));
+    }
+    match std::str::from_utf8(bytes) {
+        Ok(text) => Ok(text.to_string()),
+        Err(error) => {
+            let line = 1 + bytes[..error.valid_up_to()]
+                .iter()
+                .filter(|b| **b == b'\n')
+                .count();
+            Err((line, "a byte that is not UTF-8 text".to_string()))
+        }
+    }
 }
 
 pub fn read(path: &Path) -> Result<Description, ParseError> {
@@ -292,10 +326,7 @@ impl Parser<'_> {
             d: if drain { net("d")? } else { String::new() },
             g: net("g")?,
             s: net("s")?,
-            b: match pairs.get("b") {
-                Some(_) => net("b")?,
-                None => "vss".to_string(),
-            },
+            b: net("b")?,
         };
         if drain && terminals.d == terminals.s {
             return self.fail(format!("{directive} has its drain and source on one net"));
@@ -341,14 +372,14 @@ fn lines(text: &str) -> Vec<(usize, Line<'_>)> {
 
 // the cell a description gives, read even from one that is refused, so that its views can go
 pub fn cell_line(text: &str) -> Option<(String, usize)> {
-    lines(text)
+    let (number, words) = lines(text)
         .into_iter()
         .find_map(|(number, line)| match line {
-            Line::Words(words) if words[0] == "cell" && words.len() > 1 && is_name(words[1]) => {
-                Some((words[1].to_string(), number))
-            }
+            Line::Words(words) if words[0] == "cell" => Some((number, words)),
             _ => None,
-        })
+        })?;
+    let name = words.get(1).filter(|name| is_name(name))?;
+    Some((name.to_string(), number))
 }
 
 // names that ngspice or the GDS file would take for another
@@ -359,6 +390,7 @@ fn reserved(what: &str, name: &str) -> Option<&'static str> {
         "cell" if ["gatil_licon", "gatil_mcon", "gatil_via"].contains(&lower.as_str()) => {
             Some("taken by a contact cell of every GDS file")
         }
+        "cell" if lower.starts_with("sky130_") => Some("in the kit's own name space"),
         _ => None,
     }
 }
@@ -524,6 +556,25 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         return parser.fail("no unit line");
     }
 
+    // an unwritten body is the substrate, which the ring ties to its net
+    let substrate = ring
+        .as_ref()
+        .map_or("vss", |ring| ring.net.as_str())
+        .to_string();
+    let mut defaults = Vec::new();
+    for (unit, line) in units.iter_mut() {
+        if unit.nets.b.is_empty() {
+            unit.nets.b = substrate.clone();
+            defaults.push(*line);
+        }
+    }
+    if let Some(dummy) = dummy.as_mut() {
+        if dummy.b.is_empty() {
+            dummy.b = substrate.clone();
+            defaults.push(dummy_line);
+        }
+    }
+
     let mut terminals: Vec<(String, &Terminals, usize)> = units
         .iter()
         .map(|(unit, line)| (format!("unit {}", unit.letter), &unit.nets, *line))
@@ -533,39 +584,61 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     }
     terminals.sort_by_key(|(_, _, line)| *line);
 
-    // every body is the substrate, which the ring ties to its net
-    if let Some(ring) = &ring {
-        for (what, nets, line) in &terminals {
-            if nets.b != ring.net {
-                parser.line = *line;
+    // every body is the one substrate
+    let (first_what, first_nets, _) = &terminals[0];
+    for (what, nets, line) in &terminals {
+        parser.line = *line;
+        match &ring {
+            Some(ring) if nets.b != ring.net => {
                 return parser.fail(format!(
                     "{what} has its body on {}, but the ring ties the substrate to {}",
                     nets.b, ring.net
                 ));
             }
+            None if nets.b != first_nets.b => {
+                return parser.fail(format!(
+                    "{what} has its body on {}, but {first_what} has it on {}, and both are the substrate",
+                    nets.b, first_nets.b
+                ));
+            }
+            _ => {}
         }
     }
 
     // ngspice reads names without case
-    let mut named: Vec<(&str, usize)> = Vec::new();
+    let mut named: Vec<(&str, usize, &str)> = Vec::new();
     for (_, nets, line) in &terminals {
-        for net in [&nets.d, &nets.g, &nets.s, &nets.b] {
+        for net in [&nets.d, &nets.g, &nets.s] {
             if !net.is_empty() {
-                named.push((net, *line));
+                named.push((net, *line, ""));
             }
         }
+        let default = defaults.contains(line);
+        named.push((
+            &nets.b,
+            *line,
+            if default {
+                " (the body by default)"
+            } else {
+                ""
+            },
+        ));
     }
     if let Some(ring) = &ring {
-        named.push((&ring.net, ring_line));
+        named.push((&ring.net, ring_line, ""));
     }
-    named.sort_by_key(|(_, line)| *line);
-    let mut seen: BTreeMap<String, (&str, usize)> = BTreeMap::new();
-    for (net, line) in named {
-        let (first, first_line) = *seen.entry(net.to_ascii_lowercase()).or_insert((net, line));
+    named.sort_by_key(|(_, line, _)| *line);
+    let mut net_lines: BTreeMap<String, usize> = BTreeMap::new();
+    let mut seen: BTreeMap<String, (&str, usize, &str)> = BTreeMap::new();
+    for (net, line, how) in named {
+        net_lines.entry(net.to_string()).or_insert(line);
+        let (first, first_line, first_how) = *seen
+            .entry(net.to_ascii_lowercase())
+            .or_insert((net, line, how));
         if first != net {
             parser.line = line;
             return parser.fail(format!(
-                "net {net} differs from net {first} of line {first_line} only in case, and ngspice reads them as one node"
+                "net {net}{how} differs from net {first}{first_how} of line {first_line} only in case, and ngspice reads them as one node"
             ));
         }
     }
@@ -636,6 +709,7 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         dummy,
         rows: sites,
         row_lines: rows.iter().map(|(_, line)| *line).collect(),
+        net_lines,
         ring,
     }))
 }
@@ -681,4 +755,63 @@ pub fn worst_centroid(units: &[Unit], sites: &[Vec<Site>]) -> Option<(char, f64,
     }
     worst
         .map(|(letter, dx, dy, scale)| (letter, dx as f64 / scale as f64, dy as f64 / scale as f64))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn utf16(text: &str, big_endian: bool) -> Vec<u8> {
+        let mut bytes = if big_endian {
+            vec![0xfe, 0xff]
+        } else {
+            vec![0xff, 0xfe]
+        };
+        for unit in text.encode_utf16() {
+            bytes.extend(if big_endian {
+                unit.to_be_bytes()
+            } else {
+                unit.to_le_bytes()
+            });
+        }
+        bytes
+    }
+
+    #[test]
+    fn text_decodes_from_utf8_and_either_utf16() {
+        let text = "cell a\ndevice nfet_01v8 w=1 l=0.15\n";
+        assert_eq!(decode(text.as_bytes()).unwrap(), text);
+        assert_eq!(decode(&utf16(text, false)).unwrap(), text);
+        assert_eq!(decode(&utf16(text, true)).unwrap(), text);
+    }
+
+    #[test]
+    fn garbled_text_is_refused_at_its_line() {
+        assert_eq!(
+            decode(b"cell a\n# \xb5m\n").unwrap_err(),
+            (2, "a byte that is not UTF-8 text".to_string())
+        );
+        let mut odd = utf16("cell a\n", false);
+        odd.push(b'x');
+        assert_eq!(
+            decode(&odd).unwrap_err().1,
+            "UTF-16 text with an odd number of bytes"
+        );
+        let lone_surrogate = [0xff, 0xfe, 0x00, 0xd8];
+        assert_eq!(
+            decode(&lone_surrogate).unwrap_err().1,
+            "garbled UTF-16 text"
+        );
+    }
+
+    #[test]
+    fn the_first_cell_line_names_the_cell() {
+        assert_eq!(
+            cell_line("# pair\ncell a\ncell b\n"),
+            Some(("a".to_string(), 2))
+        );
+        assert_eq!(cell_line("cell a-b\ncell b\n"), None);
+        assert_eq!(cell_line("\u{feff}cell a\n"), Some(("a".to_string(), 1)));
+        assert_eq!(cell_line("rows\n  cell a\n"), None);
+    }
 }

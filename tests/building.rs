@@ -285,6 +285,26 @@ fn a_refused_description_removes_the_views_of_its_first_cell_line_only() {
 }
 
 #[test]
+fn a_garbled_first_cell_line_names_no_cell() {
+    let out = scratch("garbled_cell_line");
+    let pair_small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles/pair_small.tile");
+    gatil::build(&pair_small, &out).unwrap();
+    let message = refused(&out, "garbled_cell_line_above_copy");
+    assert!(
+        message.ends_with(":1: garbled line: 'pair-copy' is not a cell name"),
+        "{message}"
+    );
+    assert_all_views(&out, "pair_small");
+
+    let output = gatil_paths(&out, &[case("garbled_cell_line_above_copy"), pair_small]);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(String::from_utf8(output.stdout)
+        .unwrap()
+        .starts_with("pair_small: "));
+    assert_all_views(&out, "pair_small");
+}
+
+#[test]
 fn a_description_refused_before_its_cell_is_read_still_removes_that_cell() {
     for (name, cell, ending) in [
         (
@@ -295,7 +315,7 @@ fn a_description_refused_before_its_cell_is_read_still_removes_that_cell() {
         (
             "latin1_comment",
             "latin1_comment",
-            "stream did not contain valid UTF-8",
+            "latin1_comment.tile:2: a byte that is not UTF-8 text",
         ),
     ] {
         let out = scratch(name);
@@ -341,9 +361,9 @@ fn patterns_past_the_bounds_are_refused_before_they_are_drawn() {
     tall[0] = "A".to_string();
     tall[69_999] = "A".to_string();
     for (cell, w, rows, ending) in [
-        ("square", "1", &square, ":5: 90000 fingers write at least 5760000 bytes of GDS, over the 50000-byte limit"),
-        ("long_row", "1", &long_row, ":5: 1000000 sites in a row span at least 150000 um, over the 10000 um bound on a cell's side"),
-        ("tall", "0.42", &tall, ":5: 70000 rows span at least 29400 um, over the 10000 um bound on a cell's side"),
+        ("square", "1", &square, ":1: 90000 fingers write at least 5760000 bytes of GDS, over the 50000-byte limit"),
+        ("long_row", "1", &long_row, ":1: 1000000 sites in a row span at least 150000 um, over the 10000 um bound on a cell's side"),
+        ("tall", "0.42", &tall, ":1: 70000 rows span at least 29400 um, over the 10000 um bound on a cell's side"),
     ] {
         let path = out.join(format!("{cell}.tile"));
         std::fs::write(&path, pattern_text(cell, w, rows)).unwrap();
@@ -361,7 +381,9 @@ fn a_file_named_twice_is_built_once() {
     let out = scratch("named_twice");
     let path = case("minimum");
     let written_again = path.parent().unwrap().join(".").join("minimum.tile");
-    let output = gatil_paths(&out, &[path.clone(), written_again, path]);
+    let linked = out.join("linked.tile");
+    std::fs::hard_link(&path, &linked).unwrap();
+    let output = gatil_paths(&out, &[path.clone(), written_again, linked, path]);
     assert_eq!(output.status.code(), Some(0), "{output:?}");
     let summaries = String::from_utf8(output.stdout).unwrap();
     assert_eq!(summaries.lines().count(), 1, "{summaries}");

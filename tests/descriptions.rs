@@ -171,7 +171,7 @@ fn a_ring_cell_takes_no_devices_and_an_array_no_nwell_ring() {
 }
 
 #[test]
-fn a_body_off_the_ring_net_is_refused() {
+fn a_body_off_the_substrate_net_is_refused() {
     let error = refused("body_on_source");
     assert_eq!(error.line, 4, "{error}");
     assert_eq!(
@@ -179,11 +179,32 @@ fn a_body_off_the_ring_net_is_refused() {
         "unit A has its body on tail1, but the ring ties the substrate to vss"
     );
 
-    let error = refused("body_not_ring_net");
-    assert_eq!(error.line, 3, "{error}");
+    let error = refused("mixed_bodies_without_ring");
+    assert_eq!(error.line, 4, "{error}");
     assert_eq!(
         error.message,
-        "unit A has its body on vss, but the ring ties the substrate to sub"
+        "unit B has its body on vss, but unit A has it on tail1, and both are the substrate"
+    );
+}
+
+#[test]
+fn an_unwritten_body_takes_the_ring_net() {
+    let description = pattern::read(&case("body_by_default")).unwrap();
+    for unit in &description.units {
+        assert_eq!(unit.nets.b, "sub");
+    }
+    assert_eq!(description.dummy.unwrap().b, "sub");
+
+    let description = pattern::read(&case("upper_vss_ring")).unwrap();
+    assert_eq!(description.units[0].nets.b, "VSS");
+
+    let error = refused("upper_vss_no_ring");
+    assert_eq!(error.line, 5, "{error}");
+    assert!(
+        error.message.starts_with(
+            "net VSS differs from net vss (the body by default) of line 3 only in case"
+        ),
+        "{error}"
     );
 }
 
@@ -202,6 +223,13 @@ fn names_that_ngspice_or_the_gds_file_reads_as_another_are_refused() {
     assert_eq!(error.line, 3, "{error}");
     assert_eq!(error.message, "net name gnd is ngspice's ground node");
 
+    let error = refused("cell_named_like_model");
+    assert_eq!(error.line, 1, "{error}");
+    assert_eq!(
+        error.message,
+        "cell name sky130_fd_pr__nfet_01v8 is in the kit's own name space"
+    );
+
     let error = refused("cell_named_like_contact");
     assert_eq!(error.line, 1, "{error}");
     assert_eq!(
@@ -215,4 +243,10 @@ fn a_byte_order_mark_is_read_past() {
     let tile = pattern::read_tile(&case("byte_order_mark")).unwrap();
     assert_eq!(tile.cell(), "byte_order_mark");
     assert_eq!(tile.cell_line(), 1);
+}
+
+#[test]
+fn utf16_text_after_its_byte_order_mark_is_read() {
+    let tile = pattern::read_tile(&case("utf16_description")).unwrap();
+    assert_eq!(tile.cell(), "utf16_pair");
 }

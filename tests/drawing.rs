@@ -103,6 +103,18 @@ fn neighbours_without_a_shared_net_are_refused() {
 }
 
 #[test]
+fn a_net_without_a_finger_or_ring_is_refused_at_its_line() {
+    for (name, ending) in [
+        ("dummy_source_unused", "dummy_source_unused.tile:5: net dsrc is on no finger or ring, so the cell has no pin for it"),
+        ("plain_array_no_ring", "plain_array_no_ring.tile:3: net vss is on no finger or ring, so the cell has no pin for it"),
+    ] {
+        let description = pattern::read(&case(name)).unwrap();
+        let error = mos::draw(&description).unwrap_err();
+        assert!(error.ends_with(ending), "{error}");
+    }
+}
+
+#[test]
 fn an_empty_site_builds() {
     let description = pattern::read(&case("empty_site")).unwrap();
     let fingers = mos::fingers(&description).unwrap();

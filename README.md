@@ -52,10 +52,10 @@ ring ptap net=vss
 | Line | Meaning |
 | --- | --- |
 | `kit sky130` | optional; any other kit is refused |
-| `cell NAME` | cell name, also the GDS top cell and the LEF macro; `gatil_licon`, `gatil_mcon` and `gatil_via` are taken by the contact cells |
+| `cell NAME` | cell name, also the GDS top cell and the LEF macro; `gatil_licon`, `gatil_mcon` and `gatil_via` are taken by the contact cells, and names beginning `sky130_` by the kit |
 | `device nfet_01v8 w=W l=L` | finger width and length in um, on the 5 nm grid, not under the kit's minimum (0.42 and 0.15 um) and not over the compiler's maximum (1000 and 20 um) |
-| `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body defaults to `vss` and must be the ring's net, since both are the substrate |
-| `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit |
+| `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body is the substrate, so it defaults to the ring's net (`vss` without a ring) and every body must be that one net |
+| `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit; a net that no finger or ring carries is refused |
 | `rows` | the pattern, one indented line a row, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
 | `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; the n-well ring's well covers its inner area |
@@ -65,7 +65,7 @@ A mirror is a description of the same kind, with a diode-connected reference uni
 
 The maximum finger size lies inside the bins of the kit's nfet_01v8 model (`doc/tiles.rst`, Limits), and the cell bound keeps every coordinate far inside the signed 32-bit range of GDS. A pattern whose finger count alone passes the GDS limit, or whose site and row counts alone pass the cell bound, is refused before it is drawn. Names are compared without case, as ngspice reads them, so two nets of one description that differ only in case are refused, and so is a net named `gnd`, which ngspice takes for ground.
 
-A refused description leaves no GDS, netlist or LEF of the cell on its first `cell` line, not even those of an earlier build. `gatil build` refuses a cell name given by two descriptions in one call, naming both files and lines, and builds a file named twice once. The exit status is 1 when any description is refused.
+A description is UTF-8 text, or UTF-16 after a byte-order mark. A refused description leaves no GDS, netlist or LEF of the cell on its first `cell` line, not even those of an earlier build. `gatil build` refuses a cell name given by two descriptions in one call, naming both files and lines, and builds a file named twice, by any path or link, once. The exit status is 1 when any description is refused.
 
 How the cells are drawn, and the cells of this release with their figures, are given in `doc/tiles.rst`.
 
