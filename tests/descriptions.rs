@@ -21,6 +21,13 @@ fn refused(name: &str) -> ParseError {
     }
 }
 
+// refused at the line given, with a message that starts as given
+fn refused_at(name: &str, line: usize, start: &str) {
+    let error = refused(name);
+    assert_eq!(error.line, line, "{error}");
+    assert!(error.message.starts_with(start), "{error}");
+}
+
 #[test]
 fn letter_without_unit_names_its_row() {
     let error = refused("letter_without_unit");
@@ -172,18 +179,15 @@ fn a_ring_cell_takes_no_devices_and_an_array_no_nwell_ring() {
 
 #[test]
 fn a_body_off_the_substrate_net_is_refused() {
-    let error = refused("body_on_source");
-    assert_eq!(error.line, 4, "{error}");
-    assert_eq!(
-        error.message,
-        "unit A has its body on tail1, but the ring ties the substrate to vss"
+    refused_at(
+        "body_on_source",
+        4,
+        "unit A has its body on tail1, but the ring ties the substrate to vss",
     );
-
-    let error = refused("mixed_bodies_without_ring");
-    assert_eq!(error.line, 4, "{error}");
-    assert_eq!(
-        error.message,
-        "unit B has its body on vss, but unit A has it on tail1, and both are the substrate"
+    refused_at(
+        "mixed_bodies_without_ring",
+        4,
+        "unit B has its body on vss, but unit A has it on tail1, and both are the substrate",
     );
 }
 
@@ -198,43 +202,30 @@ fn an_unwritten_body_takes_the_ring_net() {
     let description = pattern::read(&case("upper_vss_ring")).unwrap();
     assert_eq!(description.units[0].nets.b, "VSS");
 
-    let error = refused("upper_vss_no_ring");
-    assert_eq!(error.line, 5, "{error}");
-    assert!(
-        error.message.starts_with(
-            "net VSS differs from net vss (the body by default) of line 3 only in case"
-        ),
-        "{error}"
+    refused_at(
+        "upper_vss_no_ring",
+        5,
+        "net VSS differs from net vss (the body by default) of line 3 only in case",
     );
 }
 
 #[test]
 fn names_that_ngspice_or_the_gds_file_reads_as_another_are_refused() {
-    let error = refused("nets_differ_in_case");
-    assert_eq!(error.line, 5, "{error}");
-    assert!(
-        error
-            .message
-            .starts_with("net out differs from net OUT of line 4 only in case"),
-        "{error}"
+    refused_at(
+        "nets_differ_in_case",
+        5,
+        "net out differs from net OUT of line 4 only in case",
     );
-
-    let error = refused("net_named_gnd");
-    assert_eq!(error.line, 3, "{error}");
-    assert_eq!(error.message, "net name gnd is ngspice's ground node");
-
-    let error = refused("cell_named_like_model");
-    assert_eq!(error.line, 1, "{error}");
-    assert_eq!(
-        error.message,
-        "cell name sky130_fd_pr__nfet_01v8 is in the kit's own name space"
+    refused_at("net_named_gnd", 3, "net name gnd is ngspice's ground node");
+    refused_at(
+        "cell_named_like_model",
+        1,
+        "cell name sky130_fd_pr__nfet_01v8 is in the kit's own name space",
     );
-
-    let error = refused("cell_named_like_contact");
-    assert_eq!(error.line, 1, "{error}");
-    assert_eq!(
-        error.message,
-        "cell name gatil_mcon is taken by a contact cell of every GDS file"
+    refused_at(
+        "cell_named_like_contact",
+        1,
+        "cell name gatil_mcon is taken by a contact cell of every GDS file",
     );
 }
 
