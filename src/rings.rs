@@ -413,6 +413,18 @@ pub fn decompose(points: &[(Nm, Nm)]) -> Result<Vec<Rect>, String> {
     Ok(rects)
 }
 
+// one rectangle into a grid of corner counts, whose running sums give the cover of each grid cell
+fn add_corners(counts: &mut [i32], xs: &[i64], ys: &[i64], rect: &Rect) {
+    let columns = xs.len();
+    let i0 = xs.binary_search(&rect.x0).unwrap();
+    let i1 = xs.binary_search(&rect.x1).unwrap();
+    let j0 = ys.binary_search(&rect.y0).unwrap();
+    let j1 = ys.binary_search(&rect.y1).unwrap();
+    counts[j0 * columns + i0] += 1;
+    counts[j0 * columns + i1] -= 1;
+    counts[j1 * columns + i0] -= 1;
+    counts[j1 * columns + i1] += 1;
+}
 pub fn path_rects(points: &[(Nm, Nm)], width: Nm, path_type: i16) -> Result<Vec<Rect>, String> {
     if path_type != 0 && path_type != 2 {
         return Err(format!("path type {path_type}"));
@@ -520,14 +532,7 @@ impl Grid {
         for (layer, bit) in layers {
             let mut counts = vec![0i32; (width + 1) * (height + 1)];
             for rect in shapes.on(layer) {
-                let i0 = xs.binary_search(&rect.x0).unwrap();
-                let i1 = xs.binary_search(&rect.x1).unwrap();
-                let j0 = ys.binary_search(&rect.y0).unwrap();
-                let j1 = ys.binary_search(&rect.y1).unwrap();
-                counts[j0 * (width + 1) + i0] += 1;
-                counts[j0 * (width + 1) + i1] -= 1;
-                counts[j1 * (width + 1) + i0] -= 1;
-                counts[j1 * (width + 1) + i1] += 1;
+                add_corners(&mut counts, &xs, &ys, rect);
             }
             for j in 0..height {
                 for i in 0..width {
@@ -761,14 +766,7 @@ pub fn first_uncovered(target: &Rect, covers: &[Rect]) -> Option<Rect> {
     let height = ys.len() - 1;
     let mut counts = vec![0i32; (width + 1) * (height + 1)];
     for rect in &clipped {
-        let i0 = xs.binary_search(&rect.x0).unwrap();
-        let i1 = xs.binary_search(&rect.x1).unwrap();
-        let j0 = ys.binary_search(&rect.y0).unwrap();
-        let j1 = ys.binary_search(&rect.y1).unwrap();
-        counts[j0 * (width + 1) + i0] += 1;
-        counts[j0 * (width + 1) + i1] -= 1;
-        counts[j1 * (width + 1) + i0] -= 1;
-        counts[j1 * (width + 1) + i1] += 1;
+        add_corners(&mut counts, &xs, &ys, rect);
     }
     let mut covered = vec![false; width * height];
     let mut row = vec![0i32; width];
@@ -1020,32 +1018,23 @@ mod tests {
         assert!(path_rects(&[(0, 0), (100, 0), (50, 0)], 20, 0).is_err());
     }
 
+    fn oriented(reflected: bool, angle: f64) -> Transform {
+        let strans = GdsStrans {
+            reflected,
+            angle: Some(angle),
+            ..Default::default()
+        };
+        Transform {
+            matrix: orientation(Some(&strans), "cell").unwrap(),
+            offset: (0, 0),
+        }
+    }
+
     #[test]
     fn rotation_and_reflection_compose_in_order() {
-        let turn = Transform {
-            matrix: orientation(
-                Some(&GdsStrans {
-                    angle: Some(90.0),
-                    ..Default::default()
-                }),
-                "cell",
-            )
-            .unwrap(),
-            offset: (0, 0),
-        };
+        let turn = oriented(false, 90.0);
         assert_eq!(turn.apply((1, 0)), (0, 1));
-        let mirror_then_turn = Transform {
-            matrix: orientation(
-                Some(&GdsStrans {
-                    reflected: true,
-                    angle: Some(90.0),
-                    ..Default::default()
-                }),
-                "cell",
-            )
-            .unwrap(),
-            offset: (0, 0),
-        };
+        let mirror_then_turn = oriented(true, 90.0);
         assert_eq!(mirror_then_turn.apply((0, 1)), (1, 0));
         assert_eq!(mirror_then_turn.apply((1, 0)), (0, 1));
         let shift = Transform {

@@ -67,11 +67,21 @@ fn pattern_text(cell: &str, w: &str, rows: &[String]) -> String {
     text
 }
 
-fn refused(out: &Path, name: &str) -> String {
-    match gatil::build(&case(name), out) {
-        Ok(summary) => panic!("{name} was built: {summary}"),
+fn refused_path(out: &Path, path: &Path) -> String {
+    match gatil::build(path, out) {
+        Ok(summary) => panic!("{} was built: {summary}", path.display()),
         Err(message) => message,
     }
+}
+
+fn refused(out: &Path, name: &str) -> String {
+    refused_path(out, &case(name))
+}
+
+fn library_tile(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tiles")
+        .join(format!("{name}.tile"))
 }
 
 // the case at a bound builds all three views, and the case one step past leaves none of them
@@ -271,7 +281,7 @@ fn a_duplicate_behind_a_line_that_is_not_utf8_is_refused() {
 #[test]
 fn a_refused_description_removes_the_views_of_its_first_cell_line_only() {
     let out = scratch("two_cell_lines");
-    let pair_small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles/pair_small.tile");
+    let pair_small = library_tile("pair_small");
     gatil::build(&pair_small, &out).unwrap();
     earlier_views(&out, "copied_pair");
 
@@ -287,7 +297,7 @@ fn a_refused_description_removes_the_views_of_its_first_cell_line_only() {
 #[test]
 fn a_garbled_first_cell_line_names_no_cell() {
     let out = scratch("garbled_cell_line");
-    let pair_small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles/pair_small.tile");
+    let pair_small = library_tile("pair_small");
     gatil::build(&pair_small, &out).unwrap();
     let message = refused(&out, "garbled_cell_line_above_copy");
     assert!(
@@ -367,10 +377,7 @@ fn patterns_past_the_bounds_are_refused_before_they_are_drawn() {
     ] {
         let path = out.join(format!("{cell}.tile"));
         std::fs::write(&path, pattern_text(cell, w, rows)).unwrap();
-        let message = match gatil::build(&path, &out) {
-            Ok(summary) => panic!("{cell} was built: {summary}"),
-            Err(message) => message,
-        };
+        let message = refused_path(&out, &path);
         assert!(message.ends_with(ending), "{cell}: {message}");
         assert_no_views(&out, cell);
     }
