@@ -18,15 +18,44 @@ fn view_path(out: &Path, view: &str, cell: &str) -> PathBuf {
     out.join(view).join(format!("{cell}.{view}"))
 }
 
-// a refused cell keeps no view, so that no later step reads one from an earlier build
-fn remove_views(out: &Path, cell: &str) -> Vec<String> {
+// a refused cell keeps no view, so that no later step reads one from an earlier build; a view
+// whose name differs only in case goes too, since ngspice and some file systems take the two
+// for one cell
+fn remove_views(out: &Path, cell: &str, keep_exact: bool) -> Vec<String> {
     let mut errors = Vec::new();
     for view in VIEWS {
-        let path = view_path(out, view, cell);
-        match std::fs::remove_file(&path) {
-            Ok(()) => {}
+        let exact = view_path(out, view, cell);
+        let wanted = format!("{cell}.{view}");
+        let mut paths = Vec::new();
+        match std::fs::read_dir(out.join(view)) {
+            Ok(entries) => {
+                for entry in entries.flatten() {
+                    let same = entry
+                        .file_name()
+                        .to_str()
+                        .is_some_and(|name| name.eq_ignore_ascii_case(&wanted));
+                    if same && !(keep_exact && entry.path() == exact) {
+                        paths.push(entry.path());
+                    }
+                }
+            }
             Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
-            Err(error) => errors.push(format!("{}: cannot remove: {error}", path.display())),
+            Err(error) => {
+                errors.push(format!(
+                    "{}: cannot list: {error}",
+                    out.join(view).display()
+                ));
+                if !keep_exact {
+                    paths.push(exact);
+                }
+            }
+        }
+        for path in paths {
+            match std::fs::remove_file(&path) {
+                Ok(()) => {}
+                Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+                Err(error) => errors.push(format!("{}: cannot remove: {error}", path.display())),
+            }
         }
     }
     errors
@@ -52,7 +81,7 @@ fn identity(path: &Path) -> (u64, u64, PathBuf) {
 fn refuse(description_path: &Path, out: &Path, message: String) -> String {
     let mut lines = vec![message];
     if let Some((cell, _)) = cell_line(description_path) {
-        lines.extend(remove_views(out, &cell));
+        lines.extend(remove_views(out, &cell, false));
     }
     lines.join("\n")
 }
@@ -134,6 +163,10 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
     let abstract_text = lef::text(&layout, ground.as_deref(), power.as_deref()).map_err(fail)?;
     let bytes = stream.len();
 
+    let stale = remove_views(out, name, true);
+    if !stale.is_empty() {
+        return Err(stale.join("\n"));
+    }
     let contents: [&[u8]; 3] = [&stream, spice.as_bytes(), abstract_text.as_bytes()];
     for (view, contents) in VIEWS.into_iter().zip(contents) {
         let path = view_path(out, view, name);

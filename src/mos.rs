@@ -169,16 +169,6 @@ fn place_segment(
         } else {
             dummy.s.clone()
         };
-        if left == right {
-            return Err(description.at(
-                description.row_lines[row],
-                format!(
-                    "row {} site {}: the dummy would have both sides on {left}",
-                    row + 1,
-                    column + 1
-                ),
-            ));
-        }
         placed[column] = Some(Placed { left, right });
     }
     Ok(())

@@ -6,6 +6,10 @@ use crate::geometry::{format_um, parse_um, Nm};
 use crate::layout::EXTENT_LIMIT;
 use crate::tech::{self, GRID, KIT};
 
+// the GDSII stream format's bound on a structure name, which is also the LEF macro and the
+// subcircuit, and which keeps every view's file name short
+pub const CELL_NAME_LIMIT: usize = 32;
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ParseError {
     pub file: String,
@@ -257,6 +261,12 @@ impl Parser<'_> {
     fn name(&self, what: &str, text: &str) -> Result<String, ParseError> {
         if !is_name(text) {
             return self.fail(format!("garbled line: '{text}' is not a {what} name"));
+        }
+        if what == "cell" && text.len() > CELL_NAME_LIMIT {
+            return self.fail(format!(
+                "cell name {text} is {} characters, over the {CELL_NAME_LIMIT} of a GDS structure name",
+                text.len()
+            ));
         }
         if let Some(reason) = reserved(what, text) {
             return self.fail(format!("{what} name {text} is {reason}"));

@@ -5,10 +5,33 @@ use crate::tech::*;
 
 pub const WIDTH: Nm = LICON_1 + 2 * LICON_7;
 
-// opposite sides of a ring keep the tap spacing
-pub const MIN_INNER: Nm = DIFFTAP_3;
+// the implants of opposite sides reach into the inner area and must keep their spacing there
+pub const MIN_INNER: Nm = max(PSD_1 + 2 * PSD_5B, NSD_1 + 2 * NSD_5B);
 
-const _: () = assert!(MIN_INNER >= LI_3 && MIN_INNER >= M1_2);
+const LICON_PITCH: Nm = LICON_1 + LICON_2;
+const MCON_PITCH: Nm = CT_1 + CT_2;
+
+const _: () = assert!(MIN_INNER >= DIFFTAP_3 && MIN_INNER >= LI_3 && MIN_INNER >= M1_2);
+const _: () = assert!(MIN_INNER * MIN_INNER >= M1_7);
+const _: () =
+    assert!(side_cuts(MIN_INNER, LICON_PITCH).1 >= 1 && side_cuts(MIN_INNER, MCON_PITCH).1 >= 1);
+
+const fn max(a: Nm, b: Nm) -> Nm {
+    if a > b {
+        a
+    } else {
+        b
+    }
+}
+
+// the length left for the cuts of a side between the full rows of the bottom and top, and how
+// many cuts fit
+const fn side_cuts(inner: Nm, pitch: Nm) -> (Nm, Nm) {
+    let inset = (WIDTH - LICON_1) / 2;
+    let space = pitch - LICON_1;
+    let length = inner + 2 * WIDTH - 2 * (inset + LICON_1 + space);
+    (length, (length + space) / pitch)
+}
 
 // a closed ring of tap just outside inner, with contacts along its whole length and local
 // interconnect and metal 1 over it; the outer edge of the tap is returned
@@ -34,10 +57,7 @@ pub fn draw(layout: &mut Layout, kind: RingKind, inner: Rect, net: &str) -> Rect
         layout.add_net(Layer::Met1, side, net);
     }
 
-    for (layer, pitch) in [
-        (Layer::Licon, LICON_1 + LICON_2),
-        (Layer::Mcon, CT_1 + CT_2),
-    ] {
+    for (layer, pitch) in [(Layer::Licon, LICON_PITCH), (Layer::Mcon, MCON_PITCH)] {
         let inset = (WIDTH - LICON_1) / 2;
         let space = pitch - LICON_1;
 
@@ -56,8 +76,7 @@ pub fn draw(layout: &mut Layout, kind: RingKind, inner: Rect, net: &str) -> Rect
                 pitch_y: 0,
             });
         }
-        let length = outer.height() - 2 * (inset + LICON_1 + space);
-        let count = (length + space) / pitch;
+        let (length, count) = side_cuts(inner.height(), pitch);
         let start =
             outer.y0 + inset + LICON_1 + space + snap_down((length - (count * pitch - space)) / 2);
         for x in [outer.x0 + inset, outer.x1 - inset - LICON_1] {

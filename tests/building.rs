@@ -396,3 +396,114 @@ fn a_file_named_twice_is_built_once() {
     assert_eq!(summaries.lines().count(), 1, "{summaries}");
     assert_all_views(&out, "case_minimum");
 }
+
+#[test]
+fn a_ring_one_step_under_the_least_inner_size_is_refused_and_the_least_builds() {
+    for (kind, ending) in [
+        (
+            "ptap",
+            "inner width=0.625 is under the kit's minimum of 0.63 um for a ring",
+        ),
+        (
+            "nwell",
+            "inner height=0.625 is under the kit's minimum of 0.63 um for a ring",
+        ),
+    ] {
+        at_and_past(
+            &format!("least_{kind}"),
+            &format!("{kind}_least"),
+            &format!("{kind}_ring_minimum"),
+            &format!("{kind}_ring_under_minimum"),
+            &format!("{kind}_ring_under_minimum.tile:2: {ending}"),
+        );
+    }
+}
+
+#[test]
+fn the_rings_at_the_least_inner_size_are_closed() {
+    let out = scratch("least_closed");
+    for kind in ["ptap", "nwell"] {
+        gatil::build(&case(&format!("{kind}_ring_minimum")), &out).unwrap();
+        let cell = format!("{kind}_least");
+        let report = gatil::rings::check_file(&out.join(format!("gds/{cell}.gds")), &cell).unwrap();
+        assert!(report.passed(), "{}", report.last_line());
+    }
+}
+
+#[test]
+fn a_cell_name_past_the_bound_is_refused_at_its_line_and_the_bound_builds() {
+    let out = scratch("name_length");
+    gatil::build(&case("cell_name_at_bound"), &out).unwrap();
+    assert_all_views(&out, &"a".repeat(32));
+
+    for (name, letter, length) in [
+        ("cell_name_past_bound", "b", 33),
+        ("cell_name_too_long_for_a_file", "c", 250),
+    ] {
+        let message = refused(&out, name);
+        let ending = format!(
+            "{name}.tile:1: cell name {} is {length} characters, over the 32 of a GDS structure name",
+            letter.repeat(length)
+        );
+        assert!(message.ends_with(&ending), "{message}");
+        assert_eq!(message.lines().count(), 1, "{message}");
+    }
+}
+
+#[test]
+fn a_rebuilt_cell_removes_views_whose_names_differ_only_in_case() {
+    for (first, second, gone, kept) in [
+        (
+            "cell_case_upper",
+            "cell_case_lower",
+            "Pair_case",
+            "pair_case",
+        ),
+        (
+            "cell_case_lower",
+            "cell_case_upper",
+            "pair_case",
+            "Pair_case",
+        ),
+    ] {
+        let out = scratch(&format!("rebuilt_{first}"));
+        gatil::build(&case(first), &out).unwrap();
+        assert_all_views(&out, gone);
+        gatil::build(&case(second), &out).unwrap();
+        assert_no_views(&out, gone);
+        assert_all_views(&out, kept);
+    }
+}
+
+#[test]
+fn a_refused_cell_removes_views_whose_names_differ_only_in_case() {
+    let out = scratch("refused_case");
+    gatil::build(&case("cell_case_upper"), &out).unwrap();
+    assert_all_views(&out, "Pair_case");
+
+    let message = refused(&out, "cell_case_lower_refused");
+    assert!(
+        message.ends_with(":6: letter C has no unit line"),
+        "{message}"
+    );
+    assert_no_views(&out, "Pair_case");
+    assert_no_views(&out, "pair_case");
+}
+
+#[test]
+fn a_mirror_with_shorted_end_dummies_builds_with_both_dummies_in_its_netlist() {
+    let out = scratch("mirror_shorted");
+    let summary = gatil::build(&case("mirror_shorted_dummies"), &out).unwrap();
+    assert!(
+        summary.starts_with("mirror_shorted: 12 fingers"),
+        "{summary}"
+    );
+    let netlist = std::fs::read_to_string(out.join("spice/mirror_shorted.spice")).unwrap();
+    for name in ["XD1", "XD2"] {
+        let line = format!("{name} vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5\n");
+        assert!(netlist.contains(&line), "{netlist}");
+    }
+    let report =
+        gatil::rings::check_file(&out.join("gds/mirror_shorted.gds"), "mirror_shorted").unwrap();
+    assert!(report.passed(), "{}", report.last_line());
+}

@@ -141,7 +141,7 @@ fn a_ring_with_an_inner_size_is_a_cell_of_its_own() {
     let Tile::Ring(ring) = tile else {
         panic!("{tile:?} is not a ring cell")
     };
-    assert_eq!((ring.inner_w, ring.inner_h), (270, 270));
+    assert_eq!((ring.inner_w, ring.inner_h), (630, 630));
     assert_eq!(ring.ring.kind, RingKind::Nwell);
     assert_eq!(ring.ring.net, "vdd");
 
@@ -158,7 +158,9 @@ fn ring_inner_sizes_off_grid_under_minimum_or_garbled_fail() {
     let error = refused("ring_inner_under_minimum");
     assert_eq!(error.line, 2, "{error}");
     assert!(
-        error.message.contains("inner height=0.265 is under"),
+        error
+            .message
+            .contains("inner height=0.625 is under the kit's minimum of 0.63 um"),
         "{error}"
     );
 

@@ -65,7 +65,7 @@ fn netlist_has_one_instance_a_finger_and_no_multiplier() {
 }
 
 #[test]
-fn dummies_sit_on_their_neighbours_net_and_are_never_shorted() {
+fn pair_dummies_sit_on_their_neighbours_drain_net() {
     let description = pattern::read(&tile("pair_medium")).unwrap();
     let fingers = mos::fingers(&description).unwrap();
     let dummies: Vec<_> = fingers.iter().filter(|f| f.name.starts_with('D')).collect();
@@ -79,15 +79,24 @@ fn dummies_sit_on_their_neighbours_net_and_are_never_shorted() {
 }
 
 #[test]
-fn dummy_between_dummies_is_refused() {
+fn dummies_with_both_sides_on_one_net_are_drawn_shorted() {
     let description = pattern::read(&case("shorted_dummy")).unwrap();
-    let error = mos::fingers(&description).unwrap_err();
-    assert!(
-        error.ends_with(
-            "shorted_dummy.tile:7: row 1 site 1: the dummy would have both sides on vss"
-        ),
-        "{error}"
+    let fingers = mos::fingers(&description).unwrap();
+    let sides: Vec<(&str, &str)> = fingers
+        .iter()
+        .filter(|f| f.name.starts_with('D'))
+        .map(|f| (f.d.as_str(), f.s.as_str()))
+        .collect();
+    assert_eq!(
+        sides,
+        [
+            ("vss", "vss"),
+            ("outn", "vss"),
+            ("outn", "vss"),
+            ("vss", "vss")
+        ]
     );
+    mos::draw(&description).unwrap();
 }
 
 #[test]
