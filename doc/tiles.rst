@@ -1,7 +1,7 @@
 Tile library
 ============
 
-The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the p-tap guard ring and the n-well guard ring, each at three sizes.
+The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the p-tap guard ring and the n-well guard ring, each at three sizes, and each guard ring also at the least inner area that the rules allow.
 
 Common-centroid pair
 --------------------
@@ -82,6 +82,8 @@ Current mirror
 --------------
 
 A mirror cell is drawn by the same generator as the pair. The reference unit R is diode-connected on ``bias``, and the output units A and B take their gates from it, with every source on ``vss``. Since neighbouring fingers of different units can share only their source, each unit's fingers sit in pairs around a shared drain, and the single R fingers at the row ends turn their drains outward. The dummies at both ends therefore share ``bias`` and have their far side on ``vss``, so LVS counts them. R, A and B have their centroid at the middle of the cell, and the second row of ``mirror_large`` swaps A and B.
+
+A row whose outer fingers are sources on ``vss``, such as ``DAAAARRAAAAD`` with R's drains shared in the middle, leaves each end dummy with both sides on ``vss``. Such a dummy is drawn and netlisted as a shorted device, and sign-off's LVS drops shorted devices from both the layout and the netlist, so it is not counted. ``tests/cases/mirror_shorted_dummies.tile`` is such a mirror, built by a cargo test. A sign-off run of a scratch configuration that listed only that cell, at commit 9b639a6, passed its DRC, LVS, extraction with wire resistance and LEF check, and Netgen's summary held the merged R and A devices and no dummy.
 
 .. list-table::
    :header-rows: 1
@@ -226,6 +228,12 @@ A ring cell is a closed ring of tap around an empty inner area of the given size
      - Inner area (um)
      - Size (um)
      - GDS (bytes)
+   * - ``ptap_ring_min``
+     - p-tap
+     - ``vss``
+     - 0.63 by 0.63
+     - 1.7 by 1.7
+     - 1,892
    * - ``ptap_ring_small``
      - p-tap
      - ``vss``
@@ -244,6 +252,12 @@ A ring cell is a closed ring of tap around an empty inner area of the given size
      - 60 by 60
      - 61.07 by 61.07
      - 1,942
+   * - ``nwell_ring_min``
+     - n-well
+     - ``vdd``
+     - 0.63 by 0.63
+     - 1.81 by 1.81
+     - 1,956
    * - ``nwell_ring_small``
      - n-well
      - ``vdd``
@@ -263,7 +277,9 @@ A ring cell is a closed ring of tap around an empty inner area of the given size
      - 61.18 by 61.18
      - 2,006
 
-The port is the ring's own net on metal 1. In the sign-off run at commit 85fa61d every ring cell passes DRC, extraction and the LEF check. Sign-off's LVS fails each of them with "the schematic holds no device", because a ring holds none, so those items stay open in ``signoff/pending`` with a 'tool:' reason. ``make ring-lvs`` stands in: it extracts each ring cell with ``signoff extract`` and compares the extraction with the compiler netlist, which must have the same ports and no device on either side. The n-well rings extract with their well capacitance to the substrate, 18.7 fF for the small and 470 fF for the large.
+The inner area is at least 0.63 um on each side. The implant of each side reaches 0.125 um past the tap into the inner area (psd.5b, nsd.5b), and the implants of opposite sides must keep the 0.38 um spacing of psd.1 and nsd.1 across it. At that size each side still holds a licon and an mcon cut between the corner rows, and the hole in the metal 1 is larger than the 0.14 um\ :sup:`2` of m1.7. ``ptap_ring_min`` and ``nwell_ring_min`` are drawn at it. In a DRC run of a scratch configuration on rings built by the compiler at commit 761a40d, which still took 0.27 um, inner areas of 0.5, 0.6 and 0.625 um square failed psdm.1 or nsdm.1 in the kit's KLayout deck, while 0.63 and 0.8 um square, 0.63 by 20 um and 20 by 0.63 um passed.
+
+The port is the ring's own net on metal 1. In the sign-off run at commit 85fa61d every ring cell passes DRC, extraction and the LEF check, and so do the two cells at the least size in the run at commit 9b639a6. Sign-off's LVS fails each of them with "the schematic holds no device", because a ring holds none, so those items stay open in ``signoff/pending`` with a 'tool:' reason. ``make ring-lvs`` stands in: it extracts each ring cell with ``signoff extract`` and compares the extraction with the compiler netlist, which must have the same ports and no device on either side. The n-well rings extract with their well capacitance to the substrate, 18.7 fF for the small and 470 fF for the large.
 
 Closed-ring check
 -----------------
@@ -283,4 +299,4 @@ The ``ring_removed`` fault of ``signoff/tiles.toml`` removes the ring line from 
 Limits
 ------
 
-The size limits of a description are given in the README. The finger maxima lie a round step inside the upper edges of the kit's nfet_01v8 model bins, 1010 um wide and 20.2 um long, because ngspice finds no model at those edges with ``ngbehavior=hsa``, which the project's decks and the sign-off benches set. ``tests/test_device_bounds.py`` runs ngspice at the minima, the maxima and the edges against the kit. The finger pitch grows where the gate is shorter than a poly contact head, so that heads on neighbouring fingers keep their spacing, and a pattern with an empty site keeps the diffusion spacing across the gap. A dummy between two dummies would have both sides on ``vss``, so such a pattern is refused, and so is a pattern in which two neighbouring units share no net. A ring cell's inner area is at least 0.27 um on each side, the tap spacing, and a device array takes only a p-tap ring.
+The size limits of a description are given in the README. The finger maxima lie a round step inside the upper edges of the kit's nfet_01v8 model bins, 1010 um wide and 20.2 um long, because ngspice finds no model at those edges with ``ngbehavior=hsa``, which the project's decks and the sign-off benches set. ``tests/test_device_bounds.py`` runs ngspice at the minima, the maxima and the edges against the kit. The finger pitch grows where the gate is shorter than a poly contact head, so that heads on neighbouring fingers keep their spacing, and a pattern with an empty site keeps the diffusion spacing across the gap. A pattern in which two neighbouring units share no net is refused, and a device array takes only a p-tap ring. A cell name is at most 32 characters, the bound of a GDS structure name, so that the name stays legal in every view and every view's file name stays short.

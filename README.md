@@ -22,16 +22,16 @@ make sizing # the whole sizing search and study, which rewrites design/sizing.to
 | OpenROAD | reads every built LEF back (`make lef-read`) |
 | ngspice | the benches, run by `signoff`, and the sizing runs |
 | Rust 1.95 with cargo | the `gatil` crate |
-| Python 3.11 with venv | the `analysis` package, with numpy, scipy and pytest from PyPI |
+| Python 3.11 with venv | the `analysis` package, with numpy, scipy and pytest from the Python package index |
 | sky130A under `PDK_ROOT` | layers, rules and device models |
 
-These come with the machine image. `.ci/run` stops with a list of whatever is missing, and fetches the crates from crates.io into `build/cargo`. `make` installs the Python packages pinned in `analysis/requirements.txt` into `build/venv`.
+These come with the machine image. `.ci/run` stops with a list of whatever is missing, and fetches the crates from the crate registry into `build/cargo`. `make` installs the Python packages pinned in `analysis/requirements.txt` into `build/venv`.
 
 `signoff` decides what is signed off, and its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason, and `SIGNOFF FAIL` fails CI. The specification is `signoff/tiles.limits.toml` and `signoff/transconductor.limits.toml`, equal copies of the locked files, which `signoff run` compares with the lock.
 
 ## Crates
 
-The plan names gds21 and lef21. crates.io serves both at 0.2.0 as the latest stable release and at 3.0.0-pre.2 as a pre-release, so the crate pins the stable 0.2.0 of each. Both versions of lef21 write a semicolon after the macro name (`MACRO pair_small ;`), which OpenROAD's LEF reader refuses, so `gatil` writes that line without it. The case `tests/cases/macro_semicolon.lef` keeps the refused form.
+The plan names gds21 and lef21. The crate registry serves both at 0.2.0 as the latest stable release and at 3.0.0-pre.2 as a pre-release, so the crate pins the stable 0.2.0 of each. Both versions of lef21 write a semicolon after the macro name (`MACRO pair_small ;`), which OpenROAD's LEF reader refuses, so `gatil` writes that line without it. The case `tests/cases/macro_semicolon.lef` keeps the refused form.
 
 ## Descriptions
 
@@ -52,20 +52,20 @@ ring ptap net=vss
 | Line | Meaning |
 | --- | --- |
 | `kit sky130` | optional; any other kit is refused |
-| `cell NAME` | cell name, also the GDS top cell and the LEF macro; `gatil_licon`, `gatil_mcon` and `gatil_via` are taken by the contact cells, and names beginning `sky130_` by the kit |
+| `cell NAME` | cell name, also the GDS top cell and the LEF macro, at most 32 characters as a GDS structure name allows; `gatil_licon`, `gatil_mcon` and `gatil_via` are taken by the contact cells, and names beginning `sky130_` by the kit |
 | `device nfet_01v8 w=W l=L` | finger width and length in um, on the 5 nm grid, not under the kit's minimum (0.42 and 0.15 um) and not over the compiler's maximum (1000 and 20 um) |
 | `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body is the substrate, so it defaults to the ring's net (`vss` without a ring) and every body must be that one net |
-| `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit; a net that no finger or ring carries is refused |
+| `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit; a net that no finger or ring carries is refused; a dummy whose near side lands on its far side's net is drawn and netlisted shorted |
 | `rows` | the pattern, one indented line a row, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
-| `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; the n-well ring's well covers its inner area |
+| `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; W and H are at least 0.63 um, where the implants of opposite sides keep their 0.38 um spacing (psd.1, nsd.1); the n-well ring's well covers its inner area |
 | (any cell) | at most 10,000 um on each side, rings and well included, and under 50,000 bytes of GDS |
 
-A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line, an error found while drawing the line of its row, and one of the whole cell the `cell` line.
+A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. A dummy takes the net of its neighbour's near side, so one beside a unit's drain, as in the pair, is a device between that drain and `vss`, which LVS counts. A dummy with both sides on one net, such as the end dummies of a row whose outer sources are on `vss` (`tests/cases/mirror_shorted_dummies.tile`), is drawn and netlisted shorted, and sign-off's LVS drops it from both the layout and the netlist. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line, an error found while drawing the line of its row, and one of the whole cell the `cell` line.
 
 The maximum finger size lies inside the bins of the kit's nfet_01v8 model (`doc/tiles.rst`, Limits), and the cell bound keeps every coordinate far inside the signed 32-bit range of GDS. A pattern whose finger count alone passes the GDS limit, or whose site and row counts alone pass the cell bound, is refused before it is drawn. Names are compared without case, as ngspice reads them, so two nets of one description that differ only in case are refused, and so is a net named `gnd`, which ngspice takes for ground.
 
-A description is UTF-8 text, or UTF-16 after a byte-order mark. A refused description leaves no GDS, netlist or LEF of the cell on its first `cell` line, not even those of an earlier build. `gatil build` refuses a cell name given by two descriptions in one call, naming both files and lines, and builds a file named twice, by any path or link, once. The exit status is 1 when any description is refused.
+A description is UTF-8 text, or UTF-16 after a byte-order mark. A refused description leaves no GDS, netlist or LEF of the cell on its first `cell` line, not even those of an earlier build, and a built one replaces the views of an earlier cell whose name differs from it only in case. `gatil build` refuses a cell name given by two descriptions in one call, naming both files and lines, and builds a file named twice, by any path or link, once. The exit status is 1 when any description is refused.
 
 How the cells are drawn, and the cells of this release with their figures, are given in `doc/tiles.rst`.
 
@@ -94,4 +94,4 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 
 ## Status
 
-The common-centroid pair and the current mirror are built at three sizes each and pass DRC, LVS, extraction and the LEF check, and the mirror ratio row passes at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the resistor, capacitor and PNP arrays, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair and the current mirror are built at three sizes each and pass DRC, LVS, extraction and the LEF check, and the mirror ratio row passes at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the resistor, capacitor and PNP arrays, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
