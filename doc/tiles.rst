@@ -277,7 +277,7 @@ A ring cell is a closed ring of tap around an empty inner area of the given size
      - 61.18 by 61.18
      - 2,006
 
-The inner area is at least 0.63 um on each side. The implant of each side reaches 0.125 um past the tap into the inner area (psd.5b, nsd.5b), and the implants of opposite sides must keep the 0.38 um spacing of psd.1 and nsd.1 across it. At that size each side still holds a licon and an mcon cut between the corner rows, and the hole in the metal 1 is larger than the 0.14 um\ :sup:`2` of m1.7. ``ptap_ring_min`` and ``nwell_ring_min`` are drawn at it. In a DRC run of a scratch configuration on rings built by the compiler at commit 761a40d, which still took 0.27 um, inner areas of 0.5, 0.6 and 0.625 um square failed psdm.1 or nsdm.1 in the kit's KLayout deck, while 0.63 and 0.8 um square, 0.63 by 20 um and 20 by 0.63 um passed.
+The inner area is at least 0.63 um on each side. The implant of each side reaches 0.125 um past the tap into the inner area (psd.5b, nsd.5b), and the implants of opposite sides must keep the 0.38 um spacing of psd.1 and nsd.1 across it. At that size each side still holds a licon and an mcon cut between the corner rows, and the hole in the metal 1 is larger than the 0.14 um\ :sup:`2` of m1.7. ``ptap_ring_min`` and ``nwell_ring_min`` are drawn at it. In a DRC run of a scratch configuration on rings built by the compiler at commit 761a40d, which still took 0.27 um, inner areas of 0.5, 0.6 and 0.625 um square failed psdm.1 or nsdm.1 in the kit's KLayout deck, while 0.63 and 0.8 um square, 0.63 by 20 um and 20 by 0.63 um passed. The number of cuts on a side changes every 0.34 um for licon and 0.36 um for mcon, so every square inner area from 0.63 to 1.4 um in 5 nm steps, 155 of each kind built at commit 9b639a6, was run through DRC in the same way, and all 310 passed.
 
 The port is the ring's own net on metal 1. In the sign-off run at commit 85fa61d every ring cell passes DRC, extraction and the LEF check, and so do the two cells at the least size in the run at commit 9b639a6. Sign-off's LVS fails each of them with "the schematic holds no device", because a ring holds none, so those items stay open in ``signoff/pending`` with a 'tool:' reason. ``make ring-lvs`` stands in: it extracts each ring cell with ``signoff extract`` and compares the extraction with the compiler netlist, which must have the same ports and no device on either side. The n-well rings extract with their well capacitance to the substrate, 18.7 fF for the small and 470 fF for the large.
 
