@@ -73,26 +73,6 @@ def odd_fit(x, y, order=3, offset=True):
     return {p: float(c) / scale**p for p, c in zip(powers, solution)}
 
 
-def corner_table(rows, columns, corners):
-    """An RST list-table with one row a corner, in the order of `corners`.
-
-    rows maps a corner name to its figures; columns is a list of (heading, key, format).
-    """
-    missing = [corner for corner in corners if corner not in rows]
-    if missing:
-        raise FitError(f"no figures for corner {', '.join(missing)}")
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - Corner")
-    lines += [f"     - {heading}" for heading, _, _ in columns]
-    for corner in corners:
-        lines.append(f"   * - {corner}")
-        for heading, key, form in columns:
-            if key not in rows[corner]:
-                raise FitError(f"corner {corner} has no figure {key}")
-            lines.append(f"     - {format(rows[corner][key], form)}")
-    return "\n".join(lines) + "\n"
-
-
 def _levels(values, name):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or not np.all(np.isfinite(array)):

@@ -1,8 +1,9 @@
 import math
 from pathlib import Path
 
-from analysis import decks, sizing
+from analysis import budgets, decks, grid, study
 from analysis.decks import CORNERS
+from analysis.runs import worst_of
 
 
 def table(headings, rows, widths=None):
@@ -26,44 +27,44 @@ def corner_rows(figures, columns):
     return [[corner.name] + [_f(figures[corner.name][key], places) for key, places in columns] for corner in CORNERS]
 
 
-def budgets(design, figures, study):
+def budget_rows(design, figures, results):
     rows = []
-    gain, gain_corner = sizing.worst_of(figures, "gain_db")
-    rows.append(["Differential gain", f"{sizing.GAIN_TARGET_DB:g} dB at least", f"{gain:.2f} dB", gain_corner,
-                 "met" if gain >= sizing.GAIN_TARGET_DB else "not met"])
-    supply, supply_corner = sizing.worst_of(figures, "idd_ma", least=False)
-    rows.append(["Supply current", f"{sizing.SUPPLY_PLANNED_MA:g} mA planned, {sizing.SPEC['supply_current']['max']:g} mA allowed", f"{supply:.3f} mA",
-                 supply_corner, "met" if supply <= sizing.SUPPLY_PLANNED_MA else "not met"])
+    gain, gain_corner = worst_of(figures, "gain_db")
+    rows.append(["Differential gain", f"{budgets.GAIN_TARGET_DB:g} dB at least", f"{gain:.2f} dB", gain_corner,
+                 "met" if gain >= budgets.GAIN_TARGET_DB else "not met"])
+    supply, supply_corner = worst_of(figures, "idd_ma", least=False)
+    rows.append(["Supply current", f"{budgets.SUPPLY_PLANNED_MA:g} mA planned, {budgets.SPEC['supply_current']['max']:g} mA allowed", f"{supply:.3f} mA",
+                 supply_corner, "met" if supply <= budgets.SUPPLY_PLANNED_MA else "not met"])
     for which in (1, 2):
-        value = figures[sizing.HEADROOM_CORNER][f"headroom{which}_v"]
-        rows.append([f"Tail {which} headroom, Vds less Vdsat", f"{1e3 * sizing.HEADROOM_V:.0f} mV at ss_cold",
-                     f"{1e3 * value:.0f} mV", sizing.HEADROOM_CORNER, "met" if value >= sizing.HEADROOM_V else "not met"])
-    margin, margin_corner = sizing.worst_of(figures, "a1_margin_v")
-    rows.append(["A1 Vds less Vdsat at peak swing", f"{1e3 * sizing.A1_MARGIN_V:.0f} mV", f"{1e3 * margin:.0f} mV",
-                 margin_corner, "met" if margin >= sizing.A1_MARGIN_V else "not met"])
-    hot = max((figures[name]["load_kohm"], name) for name in sizing.HOT)
-    bandwidth = 1e-6 / (2 * math.pi * hot[0] * 1e3 * sizing.BUDGET_CAPACITANCE_FF * 1e-15)
-    rows.append(["R at 125 C with 160 fF", f"{sizing.BANDWIDTH_MHZ:g} MHz at least", f"{bandwidth:.0f} MHz "
-                 f"({hot[0]:.3f} kOhm)", hot[1], "met" if bandwidth >= sizing.BANDWIDTH_MHZ else "not met"])
-    bw, bw_corner = sizing.worst_of(figures, "bw_mhz")
-    rows.append(["Bandwidth with 100 fF, schematic", f"{sizing.BANDWIDTH_MHZ:g} MHz at least", f"{bw:.0f} MHz",
-                 bw_corner, "met" if bw >= sizing.BANDWIDTH_MHZ else "not met"])
-    improvement, improvement_corner = sizing.worst_of(figures, "improvement_db")
-    rows.append(["Improvement", f"{sizing.IMPROVEMENT_DB:g} dB at least", f"{improvement:.1f} dB", improvement_corner,
-                 "met" if improvement >= sizing.IMPROVEMENT_DB else "not met"])
-    imd3, imd3_corner = sizing.worst_of(figures, "imd3_dbc", least=False)
-    rows.append(["Composite IMD3", f"{sizing.IMD3_DBC:g} dBc at most", f"{imd3:.1f} dBc", imd3_corner,
-                 "met" if imd3 <= sizing.IMD3_DBC else "not met"])
+        value = figures[budgets.HEADROOM_CORNER][f"headroom{which}_v"]
+        rows.append([f"Tail {which} headroom, Vds less Vdsat", f"{1e3 * budgets.HEADROOM_V:.0f} mV at ss_cold",
+                     f"{1e3 * value:.0f} mV", budgets.HEADROOM_CORNER, "met" if value >= budgets.HEADROOM_V else "not met"])
+    margin, margin_corner = worst_of(figures, "a1_margin_v")
+    rows.append(["A1 Vds less Vdsat at peak swing", f"{1e3 * budgets.A1_MARGIN_V:.0f} mV", f"{1e3 * margin:.0f} mV",
+                 margin_corner, "met" if margin >= budgets.A1_MARGIN_V else "not met"])
+    hot = max((figures[name]["load_kohm"], name) for name in budgets.HOT)
+    bandwidth = 1e-6 / (2 * math.pi * hot[0] * 1e3 * budgets.BUDGET_CAPACITANCE_FF * 1e-15)
+    rows.append(["R at 125 C with 160 fF", f"{budgets.BANDWIDTH_MHZ:g} MHz at least", f"{bandwidth:.0f} MHz "
+                 f"({hot[0]:.3f} kOhm)", hot[1], "met" if bandwidth >= budgets.BANDWIDTH_MHZ else "not met"])
+    bw, bw_corner = worst_of(figures, "bw_mhz")
+    rows.append(["Bandwidth with 100 fF, schematic", f"{budgets.BANDWIDTH_MHZ:g} MHz at least", f"{bw:.0f} MHz",
+                 bw_corner, "met" if bw >= budgets.BANDWIDTH_MHZ else "not met"])
+    improvement, improvement_corner = worst_of(figures, "improvement_db")
+    rows.append(["Improvement", f"{budgets.IMPROVEMENT_DB:g} dB at least", f"{improvement:.1f} dB", improvement_corner,
+                 "met" if improvement >= budgets.IMPROVEMENT_DB else "not met"])
+    imd3, imd3_corner = worst_of(figures, "imd3_dbc", least=False)
+    rows.append(["Composite IMD3", f"{budgets.IMD3_DBC:g} dBc at most", f"{imd3:.1f} dBc", imd3_corner,
+                 "met" if imd3 <= budgets.IMD3_DBC else "not met"])
     error = figures["tt"]["prediction_error_db"]
-    rows.append(["Prediction error", f"{sizing.PREDICTION_DB:g} dB at most at tt", f"{error:.2f} dB", "tt",
-                 "met" if error <= sizing.PREDICTION_DB else "not met"])
+    rows.append(["Prediction error", f"{budgets.PREDICTION_DB:g} dB at most at tt", f"{error:.2f} dB", "tt",
+                 "met" if error <= budgets.PREDICTION_DB else "not met"])
     typical = figures["tt"]["improvement_db"]
-    stretch = sizing.SPEC["improvement_typical"]["min"]
+    stretch = budgets.SPEC["improvement_typical"]["min"]
     rows.append(["Improvement at tt, stretch", f"{stretch:g} dB at least", f"{typical:.1f} dB", "tt",
                  "met" if typical >= stretch else "not met"])
-    offset = study["offset"]
+    offset = results["offset"]
     worst = max(abs(offset["low_mv"]), abs(offset["high_mv"]))
-    limit = sizing.SPEC["offset_3sigma"]["max"]
+    limit = budgets.SPEC["offset_3sigma"]["max"]
     rows.append(["Offset, mean and three sigma, stretch", f"within {limit:g} mV", f"{worst:.1f} mV", "tt",
                  "met" if worst <= limit else "not met"])
     return rows
@@ -88,22 +89,22 @@ def depth_summary(rows):
         text += f", while the one-pair runs put the null at {predicted:.2f} times it"
     text += (f". The prediction error is {chosen['error_db']:.2f} dB at the chosen current and from "
              f"{min(others):.2f} to {max(others):.2f} dB at the other currents of the ladder. ")
-    if chosen["error_db"] <= sizing.PREDICTION_DB and min(others) > sizing.PREDICTION_DB:
+    if chosen["error_db"] <= budgets.PREDICTION_DB and min(others) > budgets.PREDICTION_DB:
         text += ("The 2 dB budget therefore holds only where the predicted and simulated curves cross, and a shift of "
                  "the composite by a few percent of A2 current, from extraction for example, takes the error past it.")
     return text
 
 
-def write(path, design, figures, study, run):
-    depth = study["depth"]
-    common = study["common_mode"]
-    loads = study["load"]
-    window_rows = study["input"]
-    offset = study["offset"]
-    checks = study["hand"]
-    search = study["search"]
-    worst, worst_corner = sizing.worst_of(figures, "improvement_db")
-    inside = study["window"]
+def write(path, design, figures, results, run):
+    depth = results["depth"]
+    common = results["common_mode"]
+    loads = results["load"]
+    window_rows = results["input"]
+    offset = results["offset"]
+    checks = results["hand"]
+    search = results["search"]
+    worst, worst_corner = worst_of(figures, "improvement_db")
+    inside = results["window"]
     text = []
 
     text.append("Sizing study\n============\n")
@@ -146,27 +147,27 @@ def write(path, design, figures, study, run):
     text.append(
         "The search runs in four steps, each bounded by a count of candidates. "
         "First, every candidate of the grid below runs at tt with A1 alone and with A2 alone, the latter at "
-        f"{len(sizing.LADDER)} A2 currents from {sizing.LADDER[0]:g} to {sizing.LADDER[-1]:g} times the A1 current. "
+        f"{len(grid.LADDER)} A2 currents from {grid.LADDER[0]:g} to {grid.LADDER[-1]:g} times the A1 current. "
         "Gain and OIP3 of each run give the residual of the cancellation condition 3(G1 - G2) = 2(OIP3_1 - OIP3_2), "
         "and the A2 current where it crosses zero is interpolated. "
         "A candidate whose residual does not cross zero on the ladder is dropped. "
         "The operating point and gain of each composite are then screened at ss_cold, ss_hot and fs_hot for gain, "
         "tail headroom and A1 margin. "
-        f"Up to {sizing.CORNER_CANDIDATES} survivors, those of greatest screened gain first, run the composite at every corner "
-        f"at {len(sizing.SPREAD)} A2 currents from {sizing.SPREAD[0]:g} to {sizing.SPREAD[-1]:g} times the cancelling one, "
+        f"Up to {grid.CORNER_CANDIDATES} survivors, those of greatest screened gain first, run the composite at every corner "
+        f"at {len(grid.SPREAD)} A2 currents from {grid.SPREAD[0]:g} to {grid.SPREAD[-1]:g} times the cancelling one, "
         "with A1 alone at each corner. "
         "Tone and product phasors are fitted as quadratics in the A2 current, and the current with the greatest "
         "worst-case improvement that meets every budget is taken. "
-        f"The best {sizing.VERIFIED_CANDIDATES} are run again at that current, and the corner tables below are those runs.\n")
+        f"The best {grid.VERIFIED_CANDIDATES} are run again at that current, and the corner tables below are those runs.\n")
     text.append(table(["Variable", "Values"], [
-        ["Channel length of both pairs", ", ".join(f"{v:g}" for v in sizing.LENGTHS) + " um"],
-        ["A1 fingers of 2 um", ", ".join(str(v) for v in sizing.FINGERS1)],
-        ["A2 fingers against A1", ", ".join(f"{v:g}" for v in sizing.A2_SHARE)],
-        ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in sizing.TAIL_CURRENTS) + " mA"],
-        ["Load at 27 C", ", ".join(f"{v:g}" for v in sizing.LOADS_KOHM) + " kOhm, res_high_po 1.41 um wide"],
-        ["Input common mode", ", ".join(f"{v:g}" for v in sizing.INPUT_COMMON_MODES) + " V"],
-        ["Mirror", f"N = {sizing.RATIO}, fingers of {sizing.TAIL_FINGER_W:g} by {sizing.TAIL_FINGER_L:g} um at "
-                   f"{sizing.TAIL_FINGER_CURRENT * 1e6:g} uA each"],
+        ["Channel length of both pairs", ", ".join(f"{v:g}" for v in grid.LENGTHS) + " um"],
+        ["A1 fingers of 2 um", ", ".join(str(v) for v in grid.FINGERS1)],
+        ["A2 fingers against A1", ", ".join(f"{v:g}" for v in grid.A2_SHARE)],
+        ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in grid.TAIL_CURRENTS) + " mA"],
+        ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.LOADS_KOHM) + " kOhm, res_high_po 1.41 um wide"],
+        ["Input common mode", ", ".join(f"{v:g}" for v in grid.INPUT_COMMON_MODES) + " V"],
+        ["Mirror", f"N = {grid.RATIO}, fingers of {grid.TAIL_FINGER_W:g} by {grid.TAIL_FINGER_L:g} um at "
+                   f"{grid.TAIL_FINGER_CURRENT * 1e6:g} uA each"],
     ]))
     text.append("\n" + table(["Stage", "Candidates in", "Candidates out", "Runs"], [
         [name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search]))
@@ -196,7 +197,7 @@ def write(path, design, figures, study, run):
                                             ("improvement_db", 1), ("residual_db", 2), ("a1_out_v", 3)])))
 
     text.append("\nBudgets\n-------\n")
-    text.append(table(["Budget", "Value", "Worst figure", "Corner", "Status"], budgets(design, figures, study)))
+    text.append(table(["Budget", "Value", "Worst figure", "Corner", "Status"], budget_rows(design, figures, results)))
 
     text.append("\nPrediction against depth\n------------------------\n")
     text.append(
@@ -226,9 +227,8 @@ def write(path, design, figures, study, run):
 
     text.append("\nInput common-mode window\n------------------------\n")
     if inside:
-        from analysis import study as sweeps
-        low = f"{min(inside):.2f} V" + (", the lowest value swept," if min(inside) == sweeps.INPUT_COMMON_MODES[0] else "")
-        high = f"{max(inside):.2f} V" + (", the highest value swept" if max(inside) == sweeps.INPUT_COMMON_MODES[-1] else "")
+        low = f"{min(inside):.2f} V" + (", the lowest value swept," if min(inside) == study.INPUT_COMMON_MODES[0] else "")
+        high = f"{max(inside):.2f} V" + (", the highest value swept" if max(inside) == study.INPUT_COMMON_MODES[-1] else "")
         text.append(f"Every corner meets the gain, bandwidth, IMD3 and improvement rows of the specification "
                     f"from {low} to {high} of input common mode. "
                     "The table gives the worst corner's figure at each value, and the tail 1 headroom at ss_cold.\n")
@@ -244,7 +244,7 @@ def write(path, design, figures, study, run):
         + (f", of which {offset['unread']} could not be read," if offset["unread"] else "")
         + " give an input-referred offset of "
         f"{offset['mean_mv']:.2f} mV mean and {offset['sigma_mv']:.2f} mV sigma, so mean less and plus three sigma is "
-        f"{offset['low_mv']:.1f} to {offset['high_mv']:.1f} mV against the stretch row's {sizing.SPEC['offset_3sigma']['max']:g} mV. "
+        f"{offset['low_mv']:.1f} to {offset['high_mv']:.1f} mV against the stretch row's {budgets.SPEC['offset_3sigma']['max']:g} mV. "
         f"The kit's threshold and sheet-resistance mismatch, referred through gm1 - gm2, give {offset['hand_mv']:.2f} mV "
         "sigma by hand. "
         + ("The stretch row is met at these areas." if offset["area_factor"] <= 1 else
@@ -259,3 +259,4 @@ def write(path, design, figures, study, run):
                        for name, unit, hand, simulated, difference, method in checks]))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text))
+

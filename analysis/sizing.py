@@ -1,219 +1,21 @@
 import argparse
-import itertools
 import math
 import os
 import shutil
 import subprocess
 import sys
-import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from analysis import cancellation, decks, intercept, spectrum
-from analysis.decks import CORNER, CORNERS, Case, Design
-
-PIN_DB = 20 * math.log10(decks.TONE_PEAK)
-PRODUCTS = (90e6, 120e6)
-
-SPECIFICATION = Path(__file__).resolve().parent.parent / "signoff/transconductor.limits.toml"
-
-
-def specification(path=SPECIFICATION):
-    """The specification's rows by name, from the project's copy of the locked limits."""
-    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
-    for name, bound in (("gain", "min"), ("bandwidth", "min"), ("improvement", "min"), ("imd3", "max"),
-                        ("supply_current", "max"), ("improvement_typical", "min"), ("offset_3sigma", "max")):
-        if not isinstance(rows.get(name, {}).get(bound), (int, float)):
-            raise ValueError(f"{path}: no {bound} for row {name}")
-    return rows
-
-
-SPEC = specification()
-
-# budgets of the sizing, where the architecture asks more than the specification
-SUPPLY_PLANNED_MA = 1.2
-HEADROOM_V = 0.05
-HEADROOM_CORNER = "ss_cold"
-A1_MARGIN_V = 0.1
-GAIN_TARGET_DB = 6.5
-BANDWIDTH_MHZ = float(SPEC["bandwidth"]["min"])
-BUDGET_CAPACITANCE_FF = 160.0
-PREDICTION_DB = 2.0
-IMD3_DBC = float(SPEC["imd3"]["max"])
-IMPROVEMENT_DB = float(SPEC["improvement"]["min"])
-HOT = ("tt_hot", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
-
-# search
-LENGTHS = (1.0, 1.5)
-FINGER_WIDTH = 2.0
-FINGERS1 = (13, 16, 20)
-A2_SHARE = (0.5, 0.6, 0.7)
-TAIL_CURRENTS = (0.40e-3, 0.50e-3)
-LOADS_KOHM = (2.8, 3.1)
-INPUT_COMMON_MODES = (1.1, 1.2)
-LADDER = (0.12, 0.18, 0.27, 0.40)
-SPREAD = (0.8, 0.9, 1.0, 1.1, 1.2)
-FINE_STEPS = 81
-CORNER_CANDIDATES = 32
-VERIFIED_CANDIDATES = 3
-
-TAIL_FINGER_W = 4.0
-TAIL_FINGER_L = 1.0
-TAIL_FINGER_CURRENT = 12.5e-6
-RATIO = 4
-LOAD_W = 1.41
-
-
-def load_length(kohm, width=LOAD_W):
-    """Length of a res_high_po load of the given value at 27 C, from the kit model's head and body terms."""
-    head = 345.8312 / (width - 0.001 + 0.1558)
-    body = 325.0 / (width - 0.001)
-    return round((kohm * 1e3 - head) / body - 0.247, 2)
-
-
-def tail_fingers(current):
-    return max(1, math.ceil(current / (RATIO * TAIL_FINGER_CURRENT)))
-
-
-def grid():
-    for l, fingers1, share, i1, kohm, vcm in itertools.product(
-            LENGTHS, FINGERS1, A2_SHARE, TAIL_CURRENTS, LOADS_KOHM, INPUT_COMMON_MODES):
-        yield Design(l=l, w1=FINGER_WIDTH, fingers1=fingers1, w2=FINGER_WIDTH, fingers2=max(1, round(share * fingers1)),
-                     tail_w=TAIL_FINGER_W, tail_l=TAIL_FINGER_L, tail_fingers1=tail_fingers(i1),
-                     tail_fingers2=tail_fingers(0.2 * i1), ratio=RATIO, i1=i1, i2=0.2 * i1,
-                     load_w=LOAD_W, load_l=load_length(kohm), vcm=vcm)
-
-
-def label(design):
-    return (f"l{design.l:g}_a{design.fingers1}_b{design.fingers2}_i{design.i1 * 1e6:.0f}"
-            f"_r{design.load_l:g}_v{design.vcm:g}").replace(".", "p")
-
-
-# one run of the pool
-
-@dataclass
-class Job:
-    folder: str
-    design: Design
-    corner: str
-    cases: tuple = ()
-    load_top: bool = False
-    seed: int = None
-    transfer: tuple = None
-
-
-def reading(folder, case, figures):
-    """The figures of one case; a record that cannot be read leaves its reason under "refused"."""
-    entry = {"op": figures.get(case.name, {})}
-    try:
-        if case.op and not entry["op"]:
-            raise decks.RunError(f"{folder}: no operating point of case {case.name}")
-        if case.ac:
-            entry["gain_db"], entry["bw_mhz"] = decks.ac_figures(Path(folder, f"ac_{case.name}.txt"))
-        if case.tran:
-            tone = spectrum.measure(Path(folder, f"tran_{case.name}.txt"), *decks.TONES, decks.PERIOD, decks.POINTS,
-                                    start=decks.SETTLE)
-            entry.update(pout_db=tone.fundamental_db, p3_db=tone.mean_product_db, imd3=dict(tone.imd3_dbc),
-                         imd3_dbc=tone.worst_imd3_dbc, floor_dbc=tone.floor_dbc, phasors=dict(tone.phasors),
-                         products_db=dict(tone.products_db))
-    except (decks.RunError, spectrum.SpectrumError, spectrum.RecordError) as error:
-        entry["refused"] = f"case {case.name}: {error}"
-    return entry
-
-
-def execute(job):
-    corner = CORNER[job.corner]
-    try:
-        if job.transfer is not None:
-            decks.run(decks.transfer_bench(job.design, corner, *job.transfer), job.folder)
-            return np.loadtxt(Path(job.folder, "transfer.txt"))
-        deck = decks.bench(job.design, corner, job.cases, load_top=job.load_top, seed=job.seed)
-        figures = decks.run(deck, job.folder)
-    except decks.RunError as error:
-        return {"refused": str(error)}
-    return {case.name: reading(job.folder, case, figures) for case in job.cases}
-
-
-def problems(readings):
-    """Reasons why a job's readings, or any of its cases, cannot be used."""
-    if "refused" in readings:
-        return [readings["refused"]]
-    return [entry["refused"] for entry in readings.values() if "refused" in entry]
-
-
-class Pool:
-    def __init__(self, jobs):
-        self.jobs = jobs
-
-    def map(self, work):
-        work = list(work)
-        if self.jobs == 1:
-            return [execute(job) for job in work]
-        with ProcessPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(execute, work))
-
-
-def by_design(designs, names, readings):
-    """Each design's runs, keyed by corner, from a pool's readings in job order, with any reasons they cannot be used."""
-    for index, design in enumerate(designs):
-        block = readings[index * len(names):(index + 1) * len(names)]
-        yield design, dict(zip(names, block)), [text for entry in block for text in problems(entry)]
-
-
-# figures of one composite reading
-
-def improvement(a1, composite):
-    return min(a1["imd3"][f] - composite["imd3"][f] for f in PRODUCTS)
-
-
-def tail_ratio(entry, design, which):
-    fingers = design.tail_fingers1 if which == 1 else design.tail_fingers2
-    reference = (design.i1 if which == 1 else design.i2) / design.ratio
-    current = entry["op"][f"tail{which}.id"] * fingers * design.ratio
-    return current / (design.ratio * reference)
-
-
-def a1_margin(entry):
-    """Vds less Vdsat of an A1 device at the peak of the two-tone swing.
-
-    At the peak its gate is up by half the differential input and its drain down by half the
-    differential output, and Vdsat follows the gate.
-    """
-    op = entry["op"]
-    gain = 10 ** (entry["gain_db"] / 20)
-    gate = decks.TONE_PEAK
-    return op["a1.vds"] - op["a1.vdsat"] - gain * gate - gate
-
-
-def headroom(entry, which):
-    op = entry["op"]
-    return op[f"tail{which}.vds"] - op[f"tail{which}.vdsat"]
-
-
-def prediction(a1, a2, composite):
-    """Prediction error of the one-pair figures against the composite, the larger over both products."""
-    g1 = a1["pout_db"] - PIN_DB
-    g2 = a2["pout_db"] - PIN_DB
-    errors = []
-    predicted = {}
-    for f in PRODUCTS:
-        oip3_1 = intercept.oip3_from_tones(a1["pout_db"], a1["products_db"][f])
-        oip3_2 = intercept.oip3_from_tones(a2["pout_db"], a2["products_db"][f])
-        result = cancellation.predict(g1, oip3_1, g2, oip3_2, PIN_DB)
-        predicted[f] = result["imd3_dbc"]
-        errors.append(abs(result["imd3_dbc"] - composite["imd3"][f]))
-    return max(errors), predicted
-
-
-def residual(a1, a2):
-    g1 = a1["pout_db"] - PIN_DB
-    g2 = a2["pout_db"] - PIN_DB
-    return cancellation.residual(g1, intercept.oip3_from_tones(a1["pout_db"], a1["p3_db"]),
-                                 g2, intercept.oip3_from_tones(a2["pout_db"], a2["p3_db"]))
-
+from analysis import decks, grid, record, report, study
+from analysis.budgets import (A1_MARGIN_V, BANDWIDTH_MHZ, BUDGET_CAPACITANCE_FF, GAIN_TARGET_DB, HEADROOM_CORNER,
+                              HEADROOM_V, HOT, IMD3_DBC, IMPROVEMENT_DB, PREDICTION_DB, SPEC, SUPPLY_PLANNED_MA)
+from analysis.decks import CORNERS, Case, Design
+from analysis.grid import CORNER_CANDIDATES, FINE_STEPS, LADDER, SPREAD, VERIFIED_CANDIDATES, tail_fingers
+from analysis.runs import (PRODUCTS, Job, Pool, a1_margin, by_design, headroom, improvement, label, prediction,
+                           problems, residual, tail_ratio, worst_of)
 
 # stage 1: the a2 current that cancels at tt
 
@@ -432,12 +234,6 @@ def verified_violations(figures):
     return broken
 
 
-def worst_of(figures, key, least=True):
-    pick = min if least else max
-    corner = pick(figures, key=lambda name: figures[name][key])
-    return figures[corner][key], corner
-
-
 SCREEN_CORNERS = ("ss_cold", "ss_hot", "fs_hot")
 
 
@@ -466,7 +262,7 @@ def screen(solved, pool, work):
 
 
 def search(pool, work, log=print):
-    designs = list(grid())
+    designs = list(grid.designs())
     log(f"stage 1: {len(designs)} candidates, A1-only and A2-only two-tone runs at tt")
     first = stage_one(designs, pool, work / "stage1")
     solved = [design.with_(i2=current, tail_fingers2=tail_fingers(current)) for design, current, _ in first
@@ -549,8 +345,6 @@ def ngspice_version():
 
 
 def study_of(design, figures, pool, work):
-    from analysis import study
-
     results = {"depth": study.depth(design, pool, work), "common_mode": study.common_mode(design, pool, work),
                "load": study.load(design, pool, work)}
     rows = study.input_window(design, pool, work)
@@ -571,8 +365,6 @@ def study_of(design, figures, pool, work):
 
 
 def verify_record(path, pool, work):
-    from analysis import record
-
     design, recorded = record.read(path)
     (_, figures, reasons), = verify([design], pool, work)
     if figures is None:
@@ -589,8 +381,6 @@ def verify_record(path, pool, work):
 
 
 def main(argv=None):
-    from analysis import record, report
-
     parser = argparse.ArgumentParser(prog="python -m analysis.sizing")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
     parser.add_argument("--work", default="build/sizing")

@@ -1,12 +1,11 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
 from analysis import decks, fit, intercept
-from analysis.decks import CORNER, CORNERS, Case
-from analysis.sizing import (HOT, PIN_DB, PRODUCTS, SPEC, Job, a1_margin, improvement, label, prediction,
-                             residual)
+from analysis.budgets import HOT, SPEC
+from analysis.decks import CORNERS, Case
+from analysis.runs import Job, a1_margin, improvement, label, prediction, residual
 
 DEPTH_SHARES = (0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20, 1.25, 1.30)
 COMMON_MODE_SHIFTS = (-0.15, -0.10, -0.05, 0.0, 0.05, 0.10)

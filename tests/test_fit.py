@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from analysis.fit import FitError, corner_table, odd_fit, slope_fit
+from analysis.fit import FitError, odd_fit, slope_fit
 
 INPUTS = np.arange(-30.0, -9.0, 5.0)
 
@@ -105,23 +105,3 @@ def test_odd_fit_faults():
     with pytest.raises(FitError, match="every coefficient"):
         odd_fit(np.array([-1.0, 1.0] * 4), np.zeros(8))
 
-
-# corner table
-
-ROWS = {"tt": {"gain": 10.04, "oip3": 20.0}, "ss": {"gain": 9.1, "oip3": 18.24}}
-COLUMNS = [("Gain (dB)", "gain", ".1f"), ("OIP3 (dBm)", "oip3", ".1f")]
-
-
-@pytest.mark.parametrize("corners", [["tt", "ss"], ["ss", "tt"]])
-def test_corner_table_order(corners):
-    table = corner_table(ROWS, COLUMNS, corners)
-    names = [line.split("- ")[1] for line in table.splitlines() if line.startswith("   * - ")]
-    assert names == ["Corner"] + corners
-    assert "     - 18.2" in table.splitlines()
-
-
-def test_corner_table_faults():
-    with pytest.raises(FitError, match="no figures for corner ff"):
-        corner_table(ROWS, COLUMNS, ["tt", "ff"])
-    with pytest.raises(FitError, match="no figure iip3"):
-        corner_table(ROWS, COLUMNS + [("IIP3 (dBm)", "iip3", ".1f")], ["tt"])

@@ -6,10 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis import decks, sizing
+from analysis import budgets, decks, grid
+from analysis.budgets import HOT, SPECIFICATION, specification
 from analysis.decks import CORNERS, Design
-from analysis.sizing import (HOT, PRODUCTS, cancelling_current, choose, improvement, load_length, residual,
-                             violations, worst_of)
+from analysis.grid import load_length
+from analysis.runs import PRODUCTS, improvement, residual, worst_of
+from analysis.sizing import cancelling_current, choose, violations
 
 CASES = Path(__file__).parent / "cases"
 
@@ -24,7 +26,7 @@ def test_load_length_against_the_kit(tmp_path):
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     assert library.is_file(), f"no model library at {library}"
     length = load_length(3.1)
-    deck = (CASES / "res_high_po.sp").read_text().format(library=library, width=sizing.LOAD_W, length=length)
+    deck = (CASES / "res_high_po.sp").read_text().format(library=library, width=grid.LOAD_W, length=length)
     ohm = decks.run(deck, tmp_path)["load"]["ohm"]
     assert ohm == pytest.approx(3.1e3, rel=0.01)
 
@@ -155,7 +157,7 @@ def corner_runs(low, high, worse):
     a1_imd3 = 20 * math.log10(A1_PRODUCT / 2.0) - (1.0 if worse else 0.0)
     entry = {"a1": {"imd3": {f: a1_imd3 for f in PRODUCTS}, "pout_db": 20 * math.log10(2.0),
                     "products_db": {f: 20 * math.log10(A1_PRODUCT) for f in PRODUCTS}}}
-    for k, share in enumerate(sizing.SPREAD):
+    for k, share in enumerate(grid.SPREAD):
         phasors = {f: 1.0 + 0j for f in decks.TONES}
         phasors.update({f: product(share) for f in PRODUCTS})
         op = {"outp": 1.2, "vdd_current": 1e-3 * (1.1975 + 2.0 * (share - high)), "tail1.vds": 0.3,
@@ -197,13 +199,12 @@ def test_choose_with_no_point_inside_every_budget():
 # specification read from the project's copy of the locked limits
 
 def test_specification_gives_the_limits_the_search_uses():
-    assert (sizing.BANDWIDTH_MHZ, sizing.IMD3_DBC, sizing.IMPROVEMENT_DB) == (300.0, -50.0, 10.0)
-    SPEC = sizing.SPEC
+    assert (budgets.BANDWIDTH_MHZ, budgets.IMD3_DBC, budgets.IMPROVEMENT_DB) == (300.0, -50.0, 10.0)
+    SPEC = budgets.SPEC
     assert SPEC["gain"]["min"] == 6 and SPEC["offset_3sigma"]["max"] == 5
 
 
 def test_specification_without_a_row_is_refused(tmp_path):
-    from analysis.sizing import SPECIFICATION, specification
     text = SPECIFICATION.read_text().replace('name = "imd3"', 'name = "imd3_renamed"')
     path = tmp_path / "limits.toml"
     path.write_text(text)
@@ -212,7 +213,6 @@ def test_specification_without_a_row_is_refused(tmp_path):
 
 
 def test_missing_or_garbled_specification_is_refused(tmp_path):
-    from analysis.sizing import specification
     with pytest.raises(FileNotFoundError):
         specification(tmp_path / "none.toml")
     (tmp_path / "garbled.toml").write_text("[[spec]\nname = \n")

@@ -1,0 +1,45 @@
+import itertools
+import math
+
+from analysis.decks import Design
+
+LENGTHS = (1.0, 1.5)
+FINGER_WIDTH = 2.0
+FINGERS1 = (13, 16, 20)
+A2_SHARE = (0.5, 0.6, 0.7)
+TAIL_CURRENTS = (0.40e-3, 0.50e-3)
+LOADS_KOHM = (2.8, 3.1)
+INPUT_COMMON_MODES = (1.1, 1.2)
+
+TAIL_FINGER_W = 4.0
+TAIL_FINGER_L = 1.0
+TAIL_FINGER_CURRENT = 12.5e-6
+RATIO = 4
+LOAD_W = 1.41
+
+# steps of the search
+LADDER = (0.12, 0.18, 0.27, 0.40)
+SPREAD = (0.8, 0.9, 1.0, 1.1, 1.2)
+FINE_STEPS = 81
+CORNER_CANDIDATES = 32
+VERIFIED_CANDIDATES = 3
+
+
+def load_length(kohm, width=LOAD_W):
+    """Length of a res_high_po load of the given value at 27 C, from the kit model's head and body terms."""
+    head = 345.8312 / (width - 0.001 + 0.1558)
+    body = 325.0 / (width - 0.001)
+    return round((kohm * 1e3 - head) / body - 0.247, 2)
+
+
+def tail_fingers(current):
+    return max(1, math.ceil(current / (RATIO * TAIL_FINGER_CURRENT)))
+
+
+def designs():
+    for l, fingers1, share, i1, kohm, vcm in itertools.product(
+            LENGTHS, FINGERS1, A2_SHARE, TAIL_CURRENTS, LOADS_KOHM, INPUT_COMMON_MODES):
+        yield Design(l=l, w1=FINGER_WIDTH, fingers1=fingers1, w2=FINGER_WIDTH, fingers2=max(1, round(share * fingers1)),
+                     tail_w=TAIL_FINGER_W, tail_l=TAIL_FINGER_L, tail_fingers1=tail_fingers(i1),
+                     tail_fingers2=tail_fingers(0.2 * i1), ratio=RATIO, i1=i1, i2=0.2 * i1,
+                     load_w=LOAD_W, load_l=load_length(kohm), vcm=vcm)
