@@ -1,9 +1,19 @@
+import json
 import math
 from pathlib import Path
 
+import numpy as np
+
 from analysis import budgets, decks, grid, study
-from analysis.decks import CORNERS
+from analysis.decks import CORNERS, Design
 from analysis.runs import worst_of
+
+GENERATOR = "python -m analysis.sizing --study-inputs (analysis/sizing.py), from the runs of the sizing search"
+INPUTS = ("generator", "design", "figures", "results", "run")
+
+
+class ReportError(Exception):
+    pass
 
 
 def table(headings, rows, widths=None):
@@ -260,3 +270,35 @@ def write(path, design, figures, results, run):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(text))
 
+
+def _number(value):
+    # numpy scalars of the readings and fits are saved as the Python numbers they equal
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"a {type(value).__name__} cannot be saved as a study input")
+
+
+def save_inputs(path, design, figures, results, run):
+    """The arguments of write, as JSON, so that the page can be written again without the runs."""
+    inputs = {"generator": GENERATOR, "design": design.record(), "figures": figures, "results": results, "run": run}
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(inputs, indent=1, default=_number) + "\n")
+
+
+def read_inputs(path):
+    try:
+        inputs = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ReportError(f"{path}: {error}") from None
+    if not isinstance(inputs, dict) or any(key not in inputs for key in INPUTS):
+        raise ReportError(f"{path}: the study inputs need the keys {', '.join(INPUTS)}")
+    try:
+        design = Design(**inputs["design"])
+    except TypeError as error:
+        raise ReportError(f"{path}: design: {error}") from None
+    return design, inputs["figures"], inputs["results"], inputs["run"]
+
+
+def write_saved(inputs, path):
+    """The study page written from study inputs saved by save_inputs."""
+    write(path, *read_inputs(inputs))

@@ -387,6 +387,7 @@ def main(argv=None):
     parser.add_argument("--record", default="design/sizing.toml")
     parser.add_argument("--study", default="doc/sizing.rst")
     parser.add_argument("--verify", action="store_true", help="run the recorded design again and compare")
+    parser.add_argument("--study-inputs", metavar="FILE", help="also save the study writer's inputs as JSON")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs takes 1 or more")
@@ -410,6 +411,8 @@ def main(argv=None):
              "corner_candidates": counts[2][1], "verified": counts[3][1], "budgets_broken": len(broken)}
     record.write(arguments.record, design, figures, notes)
     report.write(arguments.study, design, figures, results, run)
+    if arguments.study_inputs:
+        report.save_inputs(arguments.study_inputs, design, figures, results, run)
     print(f"sizing: chose {label(design)}, A2 current {design.i2 * 1e6:.1f} uA, worst improvement {worst:.1f} dB "
           f"at {corner}; wrote {arguments.record} and {arguments.study}")
     if broken:
