@@ -17,6 +17,7 @@ from analysis.grid import CORNER_CANDIDATES, FINE_STEPS, LADDER, SPREAD, VERIFIE
 from analysis.runs import (PRODUCTS, Job, Pool, a1_margin, by_design, headroom, improvement, label, prediction,
                            problems, residual, tail_ratio, worst_of)
 
+
 # stage 1: the a2 current that cancels at tt
 
 def cancelling_current(design, a1, ladder):
