@@ -77,7 +77,7 @@ How the cells are drawn, and the cells of this release with their figures, are g
 
 The package `analysis` holds the two-tone relation and the intercepts (`analysis.intercept`), the cancellation condition and the composite predicted from two amplifiers (`analysis.cancellation`), the coherent FFT of a two-tone record (`analysis.spectrum`), and the fixed 3:1 slope fit and the odd polynomial fit (`analysis.fit`). pytest recomputes the three published results held in `tests/fixtures/published.toml`.
 
-`python -m analysis.sizing` writes schematic-level decks of the transconductor, runs them with ngspice, one thread and one folder a run, and chooses the sizes and bias from separate A1-only and A2-only runs and from the composite at the 11 corners. It writes `design/sizing.toml` and the study `doc/sizing.rst`. `python -m analysis.sizing --verify`, run by `make test`, runs the recorded design again at every corner and fails when a figure differs from the record by more than its tolerance.
+`python -m analysis.sizing` writes schematic-level decks of the transconductor, runs them with ngspice, one thread and one folder a run, and chooses the sizes and bias from separate A1-only and A2-only runs and from the composite at the 11 corners. It writes `design/sizing.toml` and the study `doc/sizing.rst`, and with `--study-inputs FILE` it also saves the study's inputs as JSON, from which `analysis.report.write_saved` writes the page again without the runs. The specification's rows and the sizing budgets live in `analysis.budgets`, the search grid in `analysis.grid`, and the run pool and the figures of one reading in `analysis.runs`, which `analysis.sizing`, `analysis.study` and `analysis.report` import without a circle. `tests/cases/sizing_study.json` holds the inputs saved by a whole sizing run at commit 7b84947, and pytest writes `tests/cases/sizing_study.rst` from them again byte for byte. `python -m analysis.sizing --verify`, run by `make test`, runs the recorded design again at every corner and fails when a figure differs from the record by more than its tolerance.
 
 ## Repository
 
