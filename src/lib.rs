@@ -1,3 +1,5 @@
+pub mod array;
+pub mod capacitor;
 pub mod gds;
 pub mod geometry;
 pub mod layout;
@@ -5,6 +7,7 @@ pub mod lef;
 pub mod mos;
 pub mod netlist;
 pub mod pattern;
+pub mod resistor;
 pub mod ring;
 pub mod rings;
 pub mod tech;
@@ -141,6 +144,22 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let ground = description.ring.as_ref().map(|ring| ring.net.clone());
             let summary = format!("{} fingers", fingers.len());
             let spice = netlist::subcircuit(description, &fingers);
+            (layout, spice, ground, None, summary)
+        }
+        pattern::Tile::Resistors(array) => {
+            let segments = resistor::segments(array);
+            let layout = resistor::draw(array, &segments)?;
+            let ground = array.ring.as_ref().map(|ring| ring.net.clone());
+            let summary = format!("{} segments", segments.len());
+            let spice = netlist::passive_subcircuit(array, &segments);
+            (layout, spice, ground, None, summary)
+        }
+        pattern::Tile::Capacitors(array) => {
+            let units = capacitor::units(array);
+            let layout = capacitor::draw(array, &units)?;
+            let ground = array.ring.as_ref().map(|ring| ring.net.clone());
+            let summary = format!("{} units", units.len());
+            let spice = netlist::passive_subcircuit(array, &units);
             (layout, spice, ground, None, summary)
         }
         pattern::Tile::Ring(ring_cell) => {

@@ -1,5 +1,6 @@
 use std::collections::BTreeMap;
 
+use crate::array::*;
 use crate::geometry::{bounding, format_um, snap_down, snap_up, Nm, Rect};
 use crate::layout::{ContactArray, Layout, EXTENT_LIMIT};
 use crate::pattern::{Description, Site};
@@ -14,33 +15,17 @@ pub struct Finger {
     pub b: String,
 }
 
-const M1_TRACK_WIDTH: Nm = CT_1 + 2 * M1_5;
-const M2_TRACK_WIDTH: Nm = VIA_1A + 2 * M2_4;
-const STRAP_WIDTH: Nm = VIA_1A + 2 * VIA_4A;
-const TRACK_PITCH: Nm = 480;
 const TOP_TRACK_OFFSET: Nm = 300;
 const PAD_HALF: Nm = LICON_1 / 2 + LI_5 + 5;
 const ROW_GAP: Nm = 400;
 const JUMPER_WIDTH: Nm = 230;
-const JUMPER_CLEARANCE: Nm = 300;
-const JUMPER_SPACE_EXTRA: Nm = 60;
-
-// metal 2 past the diffusion, so that the outer vias keep m2.5
-const TRACK_END: Nm = 30;
-const RING_CLEARANCE: Nm = 400;
-const RING_WIDTH: Nm = crate::ring::WIDTH;
 
 // diffusion beyond the outer gate: contact, enclosure and gap to the gate
 const SD_END: Nm = LICON_5C + LICON_1 + LICON_11;
 
 const _: () = assert!(SD_END >= POLY_7);
-const _: () = assert!((STRAP_WIDTH - CT_1) / 2 >= M1_4);
-const _: () = assert!(TRACK_PITCH - M1_TRACK_WIDTH >= M1_2 && TRACK_PITCH - M2_TRACK_WIDTH >= M2_2);
-const _: () = assert!(TRACK_PITCH >= VIA_1A + VIA_2);
 const _: () = assert!(LICON_1 * 2 * PAD_HALF >= LI_6);
-const _: () = assert!(JUMPER_WIDTH >= LI_1 && JUMPER_CLEARANCE >= LI_3);
-const _: () =
-    assert!(RING_CLEARANCE >= PSD_5B && RING_CLEARANCE >= DIFFTAP_3 && RING_CLEARANCE >= LI_3);
+const _: () = assert!(JUMPER_WIDTH >= LI_1);
 
 struct Plan {
     pitch: Nm,
@@ -257,18 +242,6 @@ pub fn fingers(description: &Description) -> Result<Vec<Finger>, String> {
     Ok(fingers)
 }
 
-fn ordered(nets: impl IntoIterator<Item = String>, ports: &[String]) -> Vec<String> {
-    let mut nets: Vec<String> = nets.into_iter().collect();
-    nets.sort_by_key(|net| {
-        ports
-            .iter()
-            .position(|port| port == net)
-            .unwrap_or(usize::MAX)
-    });
-    nets.dedup();
-    nets
-}
-
 // every finger writes its gate as one boundary, and every site is at least a gate long and a
 // finger wide, so a pattern past these bounds is refused before any of it is drawn
 pub fn check_before_drawing(description: &Description) -> Result<(), String> {
@@ -372,37 +345,13 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
     }
 
     // metal 1 jumpers on the left join the metal 2 tracks of a net in several rows
-    let mut top_left: BTreeMap<String, Nm> = BTreeMap::new();
-    let mut jumper_x1 = diffusion_left - JUMPER_CLEARANCE;
-    for net in &ports {
-        let Some(centres) = top_spans.get(net) else {
-            continue;
-        };
-        if centres.len() < 2 || is_ring(net) {
-            continue;
-        }
-        let jumper_x0 = jumper_x1 - STRAP_WIDTH;
-        let low = *centres.iter().min().unwrap();
-        let high = *centres.iter().max().unwrap();
-        layout.add_net(
-            Layer::Met1,
-            Rect::new(
-                jumper_x0,
-                low - VIA_1A / 2 - VIA_5A,
-                jumper_x1,
-                high + VIA_1A / 2 + VIA_5A,
-            ),
-            net,
-        );
-        let via_x = jumper_x0 + VIA_4A;
-        for centre in centres {
-            layout
-                .contacts
-                .push(single(Layer::Via, via_x, centre - VIA_1A / 2));
-        }
-        top_left.insert(net.clone(), via_x - M2_5);
-        jumper_x1 = jumper_x0 - M1_2 - JUMPER_SPACE_EXTRA;
-    }
+    let top_left = join_left(
+        &mut layout,
+        &ports,
+        &top_spans,
+        diffusion_left - JUMPER_CLEARANCE,
+        ring_net.as_deref(),
+    );
 
     // local interconnect jumpers on the right join the gate tracks of a net in several rows,
     // and a gate net to its own metal 2 tracks where it is a drain too
@@ -463,37 +412,18 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         diffusion_right + NSD_5A,
         row_top,
     );
-    let content = layout.bounds().unwrap().union(&row_extent);
-    let ring_inner = content.grow(RING_CLEARANCE);
-    let ring_outer = ring_inner.grow(RING_WIDTH);
-    let ring_via_x = ring_outer.x1 - RING_WIDTH / 2 - VIA_1A / 2;
+    let ring_inner = ring_inner(&layout, row_extent);
 
     // tracks, drawn once the jumpers and the ring have their places
-    for (net, centres) in &top_spans {
-        for centre in centres {
-            let x0 = top_left
-                .get(net)
-                .copied()
-                .unwrap_or(diffusion_left - TRACK_END);
-            let x1 = if is_ring(net) {
-                layout
-                    .contacts
-                    .push(single(Layer::Via, ring_via_x, centre - VIA_1A / 2));
-                ring_via_x + VIA_1A + M2_5
-            } else {
-                top_right
-                    .get(net)
-                    .copied()
-                    .unwrap_or(diffusion_right + TRACK_END)
-            };
-            let half = M2_TRACK_WIDTH / 2;
-            layout.add_net(
-                Layer::Met2,
-                Rect::new(x0, centre - half, x1, centre + half),
-                net,
-            );
-        }
+    Tracks {
+        left: &top_left,
+        right: &top_right,
+        x0: diffusion_left - TRACK_END,
+        x1: diffusion_right + TRACK_END,
+        ring_net: ring_net.as_deref(),
+        ring_inner,
     }
+    .draw(&mut layout, &top_spans);
     for (net, centres) in &gate_spans {
         for centre in centres {
             let x1 = if is_ring(net) {
@@ -510,9 +440,7 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         }
     }
 
-    if let Some(ring) = &description.ring {
-        crate::ring::draw(&mut layout, ring.kind, ring_inner, &ring.net);
-    }
+    draw_ring(&mut layout, description.ring.as_ref(), ring_inner);
 
     // one label a port: metal 2 for diffusion nets, so that a drain's current enters on its
     // own track, metal 1 for gates and the ring
@@ -527,13 +455,7 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         } else {
             gate_spans.get(net).map(|c| c[0])
         };
-        let pin = layout
-            .shapes
-            .iter()
-            .filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(net))
-            .map(|shape| shape.rect)
-            .find(|rect| track.is_none_or(|centre| rect.y0 < centre && centre < rect.y1));
-        let Some(pin) = pin else {
+        let Some(pin) = pin(&layout, net, layer, track) else {
             let line = description
                 .net_lines
                 .get(net.as_str())
@@ -544,63 +466,11 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
                 format!("net {net} is on no finger or ring, so the cell has no pin for it"),
             ));
         };
-        layout.labels.push(crate::layout::Label {
-            layer,
-            text: net.clone(),
-            pin,
-        });
+        label(&mut layout, layer, net, pin);
     }
 
-    let bounds = layout.bounds().unwrap();
-    layout.shift(-bounds.x0, -bounds.y0);
+    to_origin(&mut layout);
     Ok(layout)
-}
-
-// odd rows take the tracks in reverse, the ring net kept in place, so that over a pair of
-// rows each net has the same strap and poly lengths and the same neighbours
-fn alternate(nets: &[String], row: usize, ring: Option<&str>) -> Vec<String> {
-    if row.is_multiple_of(2) {
-        return nets.to_vec();
-    }
-    let mut others: Vec<&String> = nets
-        .iter()
-        .filter(|net| Some(net.as_str()) != ring)
-        .collect();
-    others.reverse();
-    let mut others = others.into_iter();
-    nets.iter()
-        .map(|net| {
-            if Some(net.as_str()) == ring {
-                net.clone()
-            } else {
-                others.next().unwrap().clone()
-            }
-        })
-        .collect()
-}
-
-// metal 1 from bottom up to a via on the metal 2 track at centre
-fn via_up(layout: &mut Layout, x0: Nm, bottom: Nm, centre: Nm, net: &str) {
-    layout.add_net(
-        Layer::Met1,
-        Rect::new(x0, bottom, x0 + STRAP_WIDTH, centre + VIA_1A / 2 + VIA_5A),
-        net,
-    );
-    layout
-        .contacts
-        .push(single(Layer::Via, x0 + VIA_4A, centre - VIA_1A / 2));
-}
-
-fn single(layer: Layer, x: Nm, y: Nm) -> ContactArray {
-    ContactArray {
-        layer,
-        x,
-        y,
-        columns: 1,
-        rows: 1,
-        pitch_x: 0,
-        pitch_y: 0,
-    }
 }
 
 #[allow(clippy::too_many_arguments)]

@@ -87,9 +87,39 @@ pub struct RingCell {
     pub inner_h: Nm,
 }
 
+// a resistor or capacitor unit between two nets: a resistor's ends p and n, a capacitor's
+// top and bottom plates
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct TwoEnds {
+    pub letter: char,
+    pub ends: [String; 2],
+    pub series: usize,
+    pub parallel: usize,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Passive {
+    pub file: String,
+    pub kit: String,
+    pub cell: String,
+    pub cell_line: usize,
+    pub device: &'static tech::Device,
+    pub w: Nm,
+    pub l: Nm,
+    pub units: Vec<TwoEnds>,
+    pub unit_lines: Vec<usize>,
+    pub dummy: Option<String>,
+    pub rows: Vec<Vec<Site>>,
+    pub row_lines: Vec<usize>,
+    pub net_lines: BTreeMap<String, usize>,
+    pub ring: Option<Ring>,
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Tile {
     Array(Description),
+    Resistors(Passive),
+    Capacitors(Passive),
     Ring(RingCell),
 }
 
@@ -97,6 +127,7 @@ impl Tile {
     pub fn cell(&self) -> &str {
         match self {
             Tile::Array(description) => &description.cell,
+            Tile::Resistors(array) | Tile::Capacitors(array) => &array.cell,
             Tile::Ring(ring) => &ring.cell,
         }
     }
@@ -104,6 +135,7 @@ impl Tile {
     pub fn file(&self) -> &str {
         match self {
             Tile::Array(description) => &description.file,
+            Tile::Resistors(array) | Tile::Capacitors(array) => &array.file,
             Tile::Ring(ring) => &ring.file,
         }
     }
@@ -111,8 +143,37 @@ impl Tile {
     pub fn cell_line(&self) -> usize {
         match self {
             Tile::Array(description) => description.cell_line,
+            Tile::Resistors(array) | Tile::Capacitors(array) => array.cell_line,
             Tile::Ring(ring) => ring.cell_line,
         }
+    }
+}
+
+impl Passive {
+    pub fn at(&self, line: usize, message: String) -> String {
+        format!("{}:{line}: {message}", self.file)
+    }
+
+    // in the order their nets first appear
+    pub fn ports(&self) -> Vec<String> {
+        let mut ports: Vec<String> = Vec::new();
+        let nets = self
+            .units
+            .iter()
+            .flat_map(|unit| unit.ends.iter())
+            .chain(self.dummy.iter())
+            .chain(self.ring.iter().map(|ring| &ring.net));
+        for net in nets {
+            if !ports.contains(net) {
+                ports.push(net.clone());
+            }
+        }
+        ports
+    }
+
+    // the substrate, which the ring ties to its net
+    pub fn substrate(&self) -> &str {
+        self.ring.as_ref().map_or("vss", |ring| ring.net.as_str())
     }
 }
 
@@ -209,6 +270,11 @@ fn array(tile: Tile) -> Result<Description, ParseError> {
         Tile::Ring(ring) => Err(ParseError {
             message: format!("{} is a ring cell, not a device array", ring.cell),
             file: ring.file,
+            line: 0,
+        }),
+        Tile::Resistors(array) | Tile::Capacitors(array) => Err(ParseError {
+            message: format!("{} is a {} array, not a transistor array", array.cell, array.device.name),
+            file: array.file,
             line: 0,
         }),
     }
@@ -410,8 +476,8 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     let mut kit = None;
     let mut cell = None;
     let mut device = None;
-    let mut units: Vec<(Unit, usize)> = Vec::new();
-    let mut dummy = None;
+    let mut unit_lines: Vec<(char, Vec<&str>, usize)> = Vec::new();
+    let mut dummy_words: Option<Vec<&str>> = None;
     let mut rows: Vec<(String, usize)> = Vec::new();
     let mut rows_line = None;
     let mut ring = None;
@@ -468,6 +534,16 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                 let pairs = parser.pairs("device", &words[2..], &["w", "l"], &["w", "l"])?;
                 let w = parser.length("w", &pairs["w"], (kind.min_w, kind.max_w), kind.name)?;
                 let l = parser.length("l", &pairs["l"], (kind.min_l, kind.max_l), kind.name)?;
+                if kind.model_at(w).is_none() {
+                    let widths: Vec<String> =
+                        kind.widths.iter().map(|(width, _)| format_um(*width)).collect();
+                    return parser.fail(format!(
+                        "w={} is not one of the kit's {} widths, {} um",
+                        pairs["w"],
+                        kind.name,
+                        widths.join(", ")
+                    ));
+                }
                 if device.replace((kind, w, l)).is_some() {
                     return parser.fail("garbled line: device given twice");
                 }
@@ -480,20 +556,13 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                 if letter == 'D' {
                     return parser.fail("garbled line: D is kept for dummies");
                 }
-                if units.iter().any(|(unit, _)| unit.letter == letter) {
+                if unit_lines.iter().any(|(other, _, _)| *other == letter) {
                     return parser.fail(format!("garbled line: unit {letter} given twice"));
                 }
-                let pairs =
-                    parser.pairs("unit", &words[2..], &["d", "g", "s", "b"], &["d", "g", "s"])?;
-                let nets = parser.terminals(&format!("unit {letter}"), &pairs, true)?;
-                units.push((Unit { letter, nets }, parser.line));
+                unit_lines.push((letter, words[2..].to_vec(), parser.line));
             }
             "dummy" => {
-                let pairs = parser.pairs("dummy", &words[1..], &["g", "s", "b"], &["g", "s"])?;
-                if dummy
-                    .replace(parser.terminals("dummy", &pairs, false)?)
-                    .is_some()
-                {
+                if dummy_words.replace(words[1..].to_vec()).is_some() {
                     return parser.fail("garbled line: dummy given twice");
                 }
                 dummy_line = parser.line;
@@ -538,7 +607,11 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     // a ring with an inner size is a cell of its own and holds nothing else
     if let Some((inner_w, inner_h)) = inner {
         parser.line = ring_line;
-        if device.is_some() || !units.is_empty() || dummy.is_some() || rows_line.is_some() {
+        if device.is_some()
+            || !unit_lines.is_empty()
+            || dummy_words.is_some()
+            || rows_line.is_some()
+        {
             return parser.fail(
                 "a ring with an inner size is a ring cell, which takes no device, unit, dummy or rows",
             );
@@ -562,8 +635,57 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
     let Some((device, w, l)) = device else {
         return parser.fail("no device line");
     };
-    if units.is_empty() {
+    if unit_lines.is_empty() {
         return parser.fail("no unit line");
+    }
+    let rows = Rows {
+        rows,
+        line: rows_line,
+    };
+    if device.kind != tech::Kind::Mos {
+        let cell = Cell {
+            file,
+            kit,
+            cell,
+            cell_line,
+        };
+        let dummy = dummy_words.map(|words| (words, dummy_line));
+        return passive(
+            &mut parser,
+            cell,
+            (device, w, l),
+            unit_lines,
+            dummy,
+            rows,
+            ring.map(|ring| (ring, ring_line)),
+        );
+    }
+
+    // units and dummy in the order of their lines
+    let mut units: Vec<(Unit, usize)> = Vec::new();
+    let mut dummy = None;
+    let mut lines: Vec<(Option<char>, &Vec<&str>, usize)> = unit_lines
+        .iter()
+        .map(|(letter, words, line)| (Some(*letter), words, *line))
+        .collect();
+    if let Some(words) = &dummy_words {
+        lines.push((None, words, dummy_line));
+    }
+    lines.sort_by_key(|(_, _, line)| *line);
+    for (letter, words, line) in lines {
+        parser.line = line;
+        match letter {
+            Some(letter) => {
+                let pairs =
+                    parser.pairs("unit", words, &["d", "g", "s", "b"], &["d", "g", "s"])?;
+                let nets = parser.terminals(&format!("unit {letter}"), &pairs, true)?;
+                units.push((Unit { letter, nets }, line));
+            }
+            None => {
+                let pairs = parser.pairs("dummy", words, &["g", "s", "b"], &["g", "s"])?;
+                dummy = Some(parser.terminals("dummy", &pairs, false)?);
+            }
+        }
     }
 
     // an unwritten body is the substrate, which the ring ties to its net
@@ -652,60 +774,9 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
             ));
         }
     }
-    let Some(rows_line) = rows_line else {
-        return parser.fail("no rows");
-    };
-    if rows.is_empty() {
-        parser.line = rows_line;
-        return parser.fail("rows has no row under it");
-    }
-
-    let width = rows[0].0.chars().count();
-    let mut sites = Vec::new();
-    for (row, line) in &rows {
-        parser.line = *line;
-        if row.chars().count() != width {
-            return parser.fail(format!(
-                "row '{row}' has {} sites where the first row has {width}",
-                row.chars().count()
-            ));
-        }
-        let mut parsed = Vec::new();
-        for letter in row.chars() {
-            parsed.push(match letter {
-                '.' => Site::Empty,
-                'D' if dummy.is_some() => Site::Dummy,
-                _ => match units.iter().position(|(unit, _)| unit.letter == letter) {
-                    Some(index) => Site::Unit(index),
-                    None => {
-                        return parser.fail(format!(
-                            "letter {letter} has no {} line",
-                            if letter == 'D' { "dummy" } else { "unit" }
-                        ))
-                    }
-                },
-            });
-        }
-        sites.push(parsed);
-    }
-
+    let letters: Vec<char> = units.iter().map(|(unit, _)| unit.letter).collect();
+    let sites = rows.sites(&mut parser, &letters, dummy.is_some())?;
     let units: Vec<Unit> = units.into_iter().map(|(unit, _)| unit).collect();
-    for (index, unit) in units.iter().enumerate() {
-        if !sites
-            .iter()
-            .flatten()
-            .any(|site| *site == Site::Unit(index))
-        {
-            parser.line = rows_line;
-            return parser.fail(format!("unit {} has no site in the rows", unit.letter));
-        }
-    }
-    if let Some((letter, dx, dy)) = worst_centroid(&units, &sites) {
-        parser.line = rows_line;
-        return parser.fail(format!(
-            "unit {letter} has its centroid {dx:+.3} sites across and {dy:+.3} sites down from the common centroid"
-        ));
-    }
 
     Ok(Tile::Array(Description {
         file: file.to_string(),
@@ -718,15 +789,227 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         units,
         dummy,
         rows: sites,
-        row_lines: rows.iter().map(|(_, line)| *line).collect(),
+        row_lines: rows.rows.iter().map(|(_, line)| *line).collect(),
         net_lines,
         ring,
     }))
 }
 
+struct Cell<'a> {
+    file: &'a str,
+    kit: Option<String>,
+    cell: String,
+    cell_line: usize,
+}
+
+struct Rows {
+    rows: Vec<(String, usize)>,
+    line: Option<usize>,
+}
+
+impl Rows {
+    // the sites of every row, each letter a unit or the dummy, with every unit placed and the
+    // centroids of all units on one point
+    fn sites(
+        &self,
+        parser: &mut Parser,
+        letters: &[char],
+        dummy: bool,
+    ) -> Result<Vec<Vec<Site>>, ParseError> {
+        let Some(rows_line) = self.line else {
+            parser.line = 0;
+            return parser.fail("no rows");
+        };
+        if self.rows.is_empty() {
+            parser.line = rows_line;
+            return parser.fail("rows has no row under it");
+        }
+
+        let width = self.rows[0].0.chars().count();
+        let mut sites = Vec::new();
+        for (row, line) in &self.rows {
+            parser.line = *line;
+            if row.chars().count() != width {
+                return parser.fail(format!(
+                    "row '{row}' has {} sites where the first row has {width}",
+                    row.chars().count()
+                ));
+            }
+            let mut parsed = Vec::new();
+            for letter in row.chars() {
+                parsed.push(match letter {
+                    '.' => Site::Empty,
+                    'D' if dummy => Site::Dummy,
+                    _ => match letters.iter().position(|unit| *unit == letter) {
+                        Some(index) => Site::Unit(index),
+                        None => {
+                            return parser.fail(format!(
+                                "letter {letter} has no {} line",
+                                if letter == 'D' { "dummy" } else { "unit" }
+                            ))
+                        }
+                    },
+                });
+            }
+            sites.push(parsed);
+        }
+
+        for (index, letter) in letters.iter().enumerate() {
+            if !sites
+                .iter()
+                .flatten()
+                .any(|site| *site == Site::Unit(index))
+            {
+                parser.line = rows_line;
+                return parser.fail(format!("unit {letter} has no site in the rows"));
+            }
+        }
+        if let Some((letter, dx, dy)) = worst_centroid_of(letters, &sites) {
+            parser.line = rows_line;
+            return parser.fail(format!(
+                "unit {letter} has its centroid {dx:+.3} sites across and {dy:+.3} sites down from the common centroid"
+            ));
+        }
+        Ok(sites)
+    }
+}
+
+// a resistor or capacitor array: two ends a unit, a dummy tied to one net
+fn passive(
+    parser: &mut Parser,
+    cell: Cell,
+    (device, w, l): (&'static tech::Device, Nm, Nm),
+    unit_lines: Vec<(char, Vec<&str>, usize)>,
+    dummy: Option<(Vec<&str>, usize)>,
+    rows: Rows,
+    ring: Option<(Ring, usize)>,
+) -> Result<Tile, ParseError> {
+    let resistor = device.kind == tech::Kind::Resistor;
+    let (end_keys, allowed): ([&str; 2], &[&str]) = if resistor {
+        (["p", "n"], &["p", "n", "series", "parallel"])
+    } else {
+        (["top", "bottom"], &["top", "bottom"])
+    };
+    if let Some((ring, line)) = &ring {
+        if ring.kind != RingKind::Ptap {
+            parser.line = *line;
+            return parser.fail("a device array takes a ptap ring");
+        }
+    }
+
+    let mut units = Vec::new();
+    let mut named: Vec<(String, usize)> = Vec::new();
+    for (letter, words, line) in &unit_lines {
+        parser.line = *line;
+        let pairs = parser.pairs("unit", words, allowed, &end_keys)?;
+        let first = parser.name("net", &pairs[end_keys[0]])?;
+        let second = parser.name("net", &pairs[end_keys[1]])?;
+        if first == second {
+            return parser.fail(format!("unit {letter} has both ends on net {first}"));
+        }
+        let count = |key: &str| -> Result<usize, ParseError> {
+            let Some(text) = pairs.get(key) else {
+                return Ok(1);
+            };
+            match text.parse::<usize>() {
+                Ok(value) if (1..=10_000).contains(&value) => Ok(value),
+                _ => parser.fail(format!(
+                    "garbled line: {key}={text} is not a count from 1 to 10000"
+                )),
+            }
+        };
+        let series = count("series")?;
+        let parallel = count("parallel")?;
+        named.push((first.clone(), *line));
+        named.push((second.clone(), *line));
+        units.push(TwoEnds {
+            letter: *letter,
+            ends: [first, second],
+            series,
+            parallel,
+        });
+    }
+    let mut dummy_net = None;
+    if let Some((words, line)) = &dummy {
+        parser.line = *line;
+        let pairs = parser.pairs("dummy", words, &["net"], &["net"])?;
+        let net = parser.name("net", &pairs["net"])?;
+        named.push((net.clone(), *line));
+        dummy_net = Some(net);
+    }
+    if let Some((ring, line)) = &ring {
+        named.push((ring.net.clone(), *line));
+    }
+
+    // ngspice reads names without case
+    named.sort_by_key(|(_, line)| *line);
+    let mut net_lines: BTreeMap<String, usize> = BTreeMap::new();
+    let mut seen: BTreeMap<String, (String, usize)> = BTreeMap::new();
+    for (net, line) in &named {
+        net_lines.entry(net.clone()).or_insert(*line);
+        let (first, first_line) = seen
+            .entry(net.to_ascii_lowercase())
+            .or_insert((net.clone(), *line))
+            .clone();
+        if first != *net {
+            parser.line = *line;
+            return parser.fail(format!(
+                "net {net} differs from net {first} of line {first_line} only in case, and ngspice reads them as one node"
+            ));
+        }
+    }
+
+    let letters: Vec<char> = units.iter().map(|unit| unit.letter).collect();
+    let sites = rows.sites(parser, &letters, dummy_net.is_some())?;
+
+    // each unit's segments make up its series and parallel groups exactly
+    for (index, (unit, (_, _, line))) in units.iter().zip(&unit_lines).enumerate() {
+        let placed = sites
+            .iter()
+            .flatten()
+            .filter(|site| **site == Site::Unit(index))
+            .count();
+        let wanted = unit.series * unit.parallel;
+        if placed != wanted {
+            parser.line = *line;
+            return parser.fail(format!(
+                "unit {} is {} in series by {} in parallel, {wanted} segments, but the rows hold {placed}",
+                unit.letter, unit.series, unit.parallel
+            ));
+        }
+    }
+
+    let array = Passive {
+        file: cell.file.to_string(),
+        kit: cell.kit.unwrap_or_else(|| KIT.to_string()),
+        cell: cell.cell,
+        cell_line: cell.cell_line,
+        device,
+        w,
+        l,
+        units,
+        unit_lines: unit_lines.iter().map(|(_, _, line)| *line).collect(),
+        dummy: dummy_net,
+        rows: sites,
+        row_lines: rows.rows.iter().map(|(_, line)| *line).collect(),
+        net_lines,
+        ring: ring.map(|(ring, _)| ring),
+    };
+    Ok(if resistor {
+        Tile::Resistors(array)
+    } else {
+        Tile::Capacitors(array)
+    })
+}
+
 // the unit farthest from the common centroid, with its offset in sites
 pub fn worst_centroid(units: &[Unit], sites: &[Vec<Site>]) -> Option<(char, f64, f64)> {
-    let mut sums = vec![(0i128, 0i128, 0i128); units.len()];
+    let letters: Vec<char> = units.iter().map(|unit| unit.letter).collect();
+    worst_centroid_of(&letters, sites)
+}
+
+fn worst_centroid_of(letters: &[char], sites: &[Vec<Site>]) -> Option<(char, f64, f64)> {
+    let mut sums = vec![(0i128, 0i128, 0i128); letters.len()];
     for (row, line) in sites.iter().enumerate() {
         for (column, site) in line.iter().enumerate() {
             if let Site::Unit(index) = site {
@@ -742,7 +1025,7 @@ pub fn worst_centroid(units: &[Unit], sites: &[Vec<Site>]) -> Option<(char, f64,
 
     // offsets kept as integers over count times total count, so that equality is exact
     let mut worst: Option<(char, i128, i128, i128)> = None;
-    for (unit, (x, y, count)) in units.iter().zip(&sums) {
+    for (letter, (x, y, count)) in letters.iter().zip(&sums) {
         if *count == 0 {
             continue;
         }
@@ -760,7 +1043,7 @@ pub fn worst_centroid(units: &[Unit], sites: &[Vec<Site>]) -> Option<(char, f64,
             }
         };
         if farther {
-            worst = Some((unit.letter, dx, dy, scale));
+            worst = Some((*letter, dx, dy, scale));
         }
     }
     worst

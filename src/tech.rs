@@ -18,6 +18,13 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
+    Via3,
+    Met4,
+    Capm,
+    Rpm,
+    PolyRes,
 }
 
 impl Layer {
@@ -36,6 +43,13 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
+            Layer::Capm => (89, 44),
+            Layer::Rpm => (86, 20),
+            Layer::PolyRes => (66, 13),
         }
     }
 
@@ -44,6 +58,8 @@ impl Layer {
             Layer::Li => "li1",
             Layer::Met1 => "met1",
             Layer::Met2 => "met2",
+            Layer::Met3 => "met3",
+            Layer::Met4 => "met4",
             _ => "",
         }
     }
@@ -53,6 +69,8 @@ impl Layer {
             Layer::Li => Some((67, 5)),
             Layer::Met1 => Some((68, 5)),
             Layer::Met2 => Some((69, 5)),
+            Layer::Met3 => Some((70, 5)),
+            Layer::Met4 => Some((71, 5)),
             _ => None,
         }
     }
@@ -62,6 +80,8 @@ impl Layer {
             Layer::Li => Some((67, 16)),
             Layer::Met1 => Some((68, 16)),
             Layer::Met2 => Some((69, 16)),
+            Layer::Met3 => Some((70, 16)),
+            Layer::Met4 => Some((71, 16)),
             _ => None,
         }
     }
@@ -105,24 +125,78 @@ pub const M2_2: Nm = 140;
 pub const M2_4: Nm = 55;
 pub const M2_5: Nm = 85;
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Kind {
+    Mos,
+    Resistor,
+    Capacitor,
+}
+
 #[derive(Debug, PartialEq, Eq)]
 pub struct Device {
     pub name: &'static str,
     pub model: &'static str,
+    pub kind: Kind,
     pub min_w: Nm,
     pub min_l: Nm,
     pub max_w: Nm,
     pub max_l: Nm,
+    // the only widths the kit models, each with its own subcircuit; empty where any width is
+    pub widths: &'static [(Nm, &'static str)],
 }
 
-pub const DEVICES: &[Device] = &[Device {
-    name: "nfet_01v8",
-    model: "sky130_fd_pr__nfet_01v8",
-    min_w: 420,
-    min_l: 150,
-    max_w: 1_000_000,
-    max_l: 20_000,
-}];
+// bounds of the kit's device generators, where the rules give no tighter one
+pub const DEVICES: &[Device] = &[
+    Device {
+        name: "nfet_01v8",
+        model: "sky130_fd_pr__nfet_01v8",
+        kind: Kind::Mos,
+        min_w: 420,
+        min_l: 150,
+        max_w: 1_000_000,
+        max_l: 20_000,
+        widths: &[],
+    },
+    Device {
+        name: "res_high_po",
+        model: "sky130_fd_pr__res_high_po",
+        kind: Kind::Resistor,
+        min_w: 350,
+        min_l: 500,
+        max_w: 5_730,
+        max_l: 1_000_000,
+        widths: &[
+            (350, "sky130_fd_pr__res_high_po_0p35"),
+            (690, "sky130_fd_pr__res_high_po_0p69"),
+            (1_410, "sky130_fd_pr__res_high_po_1p41"),
+            (2_850, "sky130_fd_pr__res_high_po_2p85"),
+            (5_730, "sky130_fd_pr__res_high_po_5p73"),
+        ],
+    },
+    Device {
+        name: "cap_mim_m3_1",
+        model: "sky130_fd_pr__cap_mim_m3_1",
+        kind: Kind::Capacitor,
+        min_w: 2_000,
+        min_l: 2_000,
+        max_w: 30_000,
+        max_l: 30_000,
+        widths: &[],
+    },
+];
+
+impl Device {
+    // the subcircuit of a drawn width
+    pub fn model_at(&self, w: Nm) -> Option<&'static str> {
+        if self.widths.is_empty() {
+            return Some(self.model);
+        }
+        self.widths
+            .iter()
+            .find(|(width, _)| *width == w)
+            .map(|(_, model)| *model)
+    }
+}
 
 pub fn device(name: &str) -> Option<&'static Device> {
     DEVICES.iter().find(|device| device.name == name)

@@ -1,5 +1,6 @@
 use std::path::{Path, PathBuf};
 
+use gatil::capacitor;
 use gatil::gds;
 use gatil::geometry::Nm;
 use gatil::geometry::Rect;
@@ -7,6 +8,7 @@ use gatil::layout::Layout;
 use gatil::mos;
 use gatil::netlist;
 use gatil::pattern::{self, Tile};
+use gatil::resistor;
 use gatil::ring;
 use gatil::tech::Layer;
 
@@ -38,6 +40,8 @@ fn library() -> Vec<String> {
 fn drawn(name: &str) -> Layout {
     match pattern::read_tile(&tile(name)).unwrap() {
         Tile::Array(description) => mos::draw(&description).unwrap(),
+        Tile::Resistors(array) => resistor::draw(&array, &resistor::segments(&array)).unwrap(),
+        Tile::Capacitors(array) => capacitor::draw(&array, &capacitor::units(&array)).unwrap(),
         Tile::Ring(cell) => ring::cell(&cell),
     }
 }
