@@ -463,7 +463,7 @@ fn reserved(what: &str, name: &str) -> Option<&'static str> {
     let lower = name.to_ascii_lowercase();
     match what {
         "net" if lower == "gnd" => Some("ngspice's ground node"),
-        "cell" if ["gatil_licon", "gatil_mcon", "gatil_via"].contains(&lower.as_str()) => {
+        "cell" if ["gatil_licon", "gatil_mcon", "gatil_via", "gatil_via3"].contains(&lower.as_str()) => {
             Some("taken by a contact cell of every GDS file")
         }
         "cell" if lower.starts_with("sky130_") => Some("in the kit's own name space"),

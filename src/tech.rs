@@ -125,6 +125,39 @@ pub const M2_2: Nm = 140;
 pub const M2_4: Nm = 55;
 pub const M2_5: Nm = 85;
 
+// high-resistance poly heads, as the kit's device is drawn: a 0.19 by 2.0 um contact slot
+// (licon.1b, licon.1c) from the end of the body, poly and li 0.08 um past it, and the p+
+// implant, npc and rpm marker around the whole poly
+pub const LICON_1B: Nm = 190;
+pub const LICON_1C: Nm = 2_000;
+pub const POLY_9: Nm = 480;
+pub const RPM_1A: Nm = 1_270;
+pub const RPM_2: Nm = 840;
+pub const RPM_3: Nm = 200;
+pub const RES_PSDM_ENCLOSURE: Nm = 110;
+pub const RES_NPC_ENCLOSURE: Nm = 95;
+
+// mim capacitor and the metals around it
+pub const CAPM_1: Nm = 1_000;
+pub const CAPM_2A: Nm = 840;
+pub const CAPM_2B: Nm = 1_200;
+pub const CAPM_3: Nm = 140;
+pub const CAPM_4: Nm = 140;
+pub const CAPM_5: Nm = 140;
+pub const CAPM_8: Nm = 100;
+pub const CAPM_11: Nm = 500;
+pub const VIA3_1: Nm = 200;
+pub const VIA3_2: Nm = 200;
+pub const VIA3_4: Nm = 60;
+pub const VIA3_5: Nm = 90;
+pub const M3_1: Nm = 300;
+pub const M3_2: Nm = 300;
+pub const M3_6: i64 = 240_000;
+pub const M4_1: Nm = 300;
+pub const M4_2: Nm = 300;
+pub const M4_3: Nm = 65;
+pub const M4_4A: i64 = 240_000;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Kind {
     Mos,
