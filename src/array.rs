@@ -96,14 +96,49 @@ pub fn via_down(layout: &mut Layout, x0: Nm, top: Nm, centre: Nm, net: &str) {
         .push(single(Layer::Via, x0 + VIA_4A, centre - VIA_1A / 2));
 }
 
+// metal 1 from the pad edge at from to a row of vias on the metal 2 track at centre, as many
+// as the strap's width holds, so that a low-ohm head is not read through one via
+pub fn wide_strap(layout: &mut Layout, x0: Nm, x1: Nm, from: Nm, centre: Nm, net: &str) {
+    let reach = if centre > from {
+        centre + VIA_1A / 2 + VIA_5A
+    } else {
+        centre - VIA_1A / 2 - VIA_5A
+    };
+    layout.add_net(Layer::Met1, Rect::new(x0, from, x1, reach), net);
+    let pitch = VIA_1A + VIA_2;
+    let room = x1 - x0 - 2 * VIA_4A;
+    let count = ((room + VIA_2) / pitch).max(1);
+    layout.contacts.push(ContactArray {
+        layer: Layer::Via,
+        x: x0 + VIA_4A + crate::geometry::snap_down((room - (count * pitch - VIA_2)) / 2),
+        y: centre - VIA_1A / 2,
+        columns: count,
+        rows: 1,
+        pitch_x: pitch,
+        pitch_y: 0,
+    });
+}
+
 // metal 1 jumpers left of jumper_x1 join the metal 2 tracks of a net in several rows; each
 // joined net gets the left end of its tracks
 pub fn join_left(
     layout: &mut Layout,
     ports: &[String],
     spans: &BTreeMap<String, Vec<Nm>>,
+    jumper_x1: Nm,
+    ring_net: Option<&str>,
+) -> BTreeMap<String, Nm> {
+    join_left_wide(layout, ports, spans, jumper_x1, ring_net, STRAP_WIDTH)
+}
+
+// the same with jumpers of the given width, each with a row of vias on every track it joins
+pub fn join_left_wide(
+    layout: &mut Layout,
+    ports: &[String],
+    spans: &BTreeMap<String, Vec<Nm>>,
     mut jumper_x1: Nm,
     ring_net: Option<&str>,
+    width: Nm,
 ) -> BTreeMap<String, Nm> {
     let mut left = BTreeMap::new();
     for net in ports {
@@ -113,7 +148,7 @@ pub fn join_left(
         if centres.len() < 2 || ring_net == Some(net.as_str()) {
             continue;
         }
-        let jumper_x0 = jumper_x1 - STRAP_WIDTH;
+        let jumper_x0 = jumper_x1 - width;
         let low = *centres.iter().min().unwrap();
         let high = *centres.iter().max().unwrap();
         layout.add_net(
@@ -127,10 +162,14 @@ pub fn join_left(
             net,
         );
         let via_x = jumper_x0 + VIA_4A;
+        let pitch = VIA_1A + VIA_2;
+        let vias = ((width - 2 * VIA_4A + VIA_2) / pitch).max(1);
         for centre in centres {
-            layout
-                .contacts
-                .push(single(Layer::Via, via_x, centre - VIA_1A / 2));
+            layout.contacts.push(ContactArray {
+                columns: vias,
+                pitch_x: if vias > 1 { pitch } else { 0 },
+                ..single(Layer::Via, via_x, centre - VIA_1A / 2)
+            });
         }
         left.insert(net.clone(), via_x - M2_5);
         jumper_x1 = jumper_x0 - M1_2 - JUMPER_SPACE_EXTRA;
@@ -151,6 +190,7 @@ pub fn ring_via_x(inner: Rect) -> Nm {
 // metal 2 tracks, each from its jumper or default left end to its jumper, its default right
 // end, or for the ring net a via onto the ring
 pub struct Tracks<'a> {
+    pub width: Nm,
     pub left: &'a BTreeMap<String, Nm>,
     pub right: &'a BTreeMap<String, Nm>,
     pub x0: Nm,
@@ -173,7 +213,7 @@ impl Tracks<'_> {
                 } else {
                     self.right.get(net).copied().unwrap_or(self.x1)
                 };
-                let half = M2_TRACK_WIDTH / 2;
+                let half = self.width / 2;
                 layout.add_net(
                     Layer::Met2,
                     Rect::new(x0, centre - half, x1, centre + half),

@@ -416,6 +416,7 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
 
     // tracks, drawn once the jumpers and the ring have their places
     Tracks {
+        width: M2_TRACK_WIDTH,
         left: &top_left,
         right: &top_right,
         x0: diffusion_left - TRACK_END,
