@@ -1,7 +1,7 @@
 Tile library
 ============
 
-The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the p-tap guard ring and the n-well guard ring, each at three sizes, and each guard ring also at the least inner area that the rules allow.
+The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the res_high_po resistor array, the p-tap guard ring and the n-well guard ring, each at three sizes, and each guard ring also at the least inner area that the rules allow.
 
 Common-centroid pair
 --------------------
@@ -213,6 +213,136 @@ Mirror ratio
      - 0.236
 
 The bench was checked once by hand on the compiler netlist at tt and 27 C (``tests/test_mirror_bench.py``). With each output at the reference voltage, every finger carries the reference finger's 12.5 uA, so each output should carry 8 times that, 100 uA. The run gives 100.000 uA on both and a ratio error of 0.00001%. With ``outa`` held 100 mV above ``bias`` instead, the sum of its fingers' gds at that point (7.76 uS) predicts an error of +0.77%, and the bench prints +0.80%, so the error has the sign of the output current. On the same netlist the reference finger has a gm over drain current of 11.7 per volt, so the errors after extraction at tt correspond to output sources 0.16 and 0.24 mV above the reference's on average.
+
+Resistor array
+--------------
+
+A resistor cell is one or more rows of res_high_po segments. Each letter of the pattern is one segment, a p+ poly body of the drawn width and length between two contact heads drawn as the kit draws its device: a 0.19 by 2.0 um contact slot from each end of the body, several side by side where the width holds them, with poly and local interconnect 0.08 um past the slot. The body is marked on the poly resistor layer (66/13), and the p+ implant, the nitride poly cut and the rpm marker cover each row as one shape. Segments sit 0.5 um apart. The segments of a letter, taken in reading order, make its parallel branches of ``series`` segments each, and the segments of a branch run alternately up and down, so that each inner node joins two heads on the same side of the row. A dummy segment at each row end has both heads on ``vss``, so it is a shorted device that sign-off's LVS drops from both sides.
+
+Each head carries a metal 1 pad over an array of mcon, and a metal 1 strap as wide as the pad runs from it to a row of vias on its net's metal 2 track, above the row for upper heads and below it for lower heads. The tracks are 0.46 um wide and a row has one for each net on its heads. A net on several tracks is joined by a metal 1 jumper 0.8 um wide on the left of the rows, with a row of vias on each track, and the ``vss`` tracks land on the ring. A closed p-tap ring, tied to ``vss``, surrounds the cell 0.4 um outside its content and the rpm markers, and the resistor bodies sit on the substrate that it contacts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - ``ra``, ``rb``
+     - metal 2
+     - ends of unit A
+   * - ``rc``, ``rd``
+     - metal 2
+     - ends of unit B
+   * - ``vss``
+     - metal 1
+     - dummies, body and the p-tap ring
+
+The netlist has one kit device for each segment, named by its fixed width (``sky130_fd_pr__res_high_po_1p41``) with its drawn width and length, and its body on the ring's net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - W (um)
+     - L (um)
+     - Pattern
+     - Unit A and B
+     - Size (um)
+     - GDS (bytes)
+     - Area (um\ :sup:`2`)
+     - Wiring (fF)
+   * - ``resistors_small``
+     - 0.69
+     - 4
+     - ``DABBAD``
+     - 2 in series
+     - 9.11 by 15.95
+     - 8,464
+     - 145.3
+     - 12.48
+   * - ``resistors_medium``
+     - 1.41
+     - 12
+     - ``DABBAD`` over ``DBAABD``
+     - 2 in series, 2 in parallel
+     - 17.43 by 46.57
+     - 18,260
+     - 811.7
+     - 52.58
+   * - ``resistors_large``
+     - 2.85
+     - 10
+     - ``DABBAABBAD`` over ``DBAABBAABD``
+     - 8 in series
+     - 37.47 by 48.97
+     - 37,676
+     - 1834.9
+     - 162.1
+
+The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each resistor cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``resistors_large`` chains each unit across both rows, so its fifth segment joins the fourth through a jumper. ``resistors_medium`` is extracted with wire resistance (``parasitics = "rc"``), since its value takes in the drop across the heads, straps and tracks.
+
+Resistor value
+~~~~~~~~~~~~~~
+
+``benches/resistors.sp`` holds each unit of ``resistors_medium`` at 0.9 V from end to end and reads its current, and does the same for four kit devices of the drawn segments, 1.41 by 12 um, two in series and two in parallel, in the same deck. It prints ``value_error_pct``, the larger in magnitude of the two units' errors against the kit devices, beside the three resistances. In the sign-off run at commit 0c38e11 both units read high at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit A (Ohm)
+     - Unit B (Ohm)
+     - Kit devices (Ohm)
+     - Error (%)
+   * - tt
+     - 3062.45
+     - 3062.55
+     - 3041.58
+     - 0.689
+   * - tt_cold
+     - 2982.02
+     - 2982.12
+     - 2961.15
+     - 0.708
+   * - tt_hot
+     - 3235.82
+     - 3235.92
+     - 3214.94
+     - 0.652
+   * - ss_cold
+     - 2959.25
+     - 2959.35
+     - 2938.38
+     - 0.714
+   * - ss_hot
+     - 3211.08
+     - 3211.18
+     - 3190.21
+     - 0.657
+   * - ff_cold
+     - 3005.14
+     - 3005.24
+     - 2984.27
+     - 0.703
+   * - ff_hot
+     - 3260.94
+     - 3261.04
+     - 3240.07
+     - 0.647
+   * - sf_cold, fs_cold
+     - 2982.02
+     - 2982.12
+     - 2961.15
+     - 0.708
+   * - sf_hot, fs_hot
+     - 3235.82
+     - 3235.92
+     - 3214.94
+     - 0.652
+
+By hand, a 1.41 um segment of the kit's model is its head term ``rcon`` of 254.77 Ohm and its body term ``rsheet`` of 230.05 Ohm for each um of length, so a 12 um segment is 3015.4 Ohm, and two in series twice in parallel are the same 3015.4 Ohm. The bench on the compiler netlist at tt and 27 C (``tests/test_resistor_bench.py``) gives 3041.6 Ohm for the kit devices and for both units, 0.9% above the hand value, the rest being the model's voltage and temperature terms. The same width and length swapped would give 579 Ohm, and a factor of 2 would be 100% off. The test also draws one segment of a unit twice as long and checks that the bench reports that unit, in either order, by the hand value of +18.6%.
+
+About 20 Ohm of the 21 Ohm that extraction adds at tt lies in the heads. An rc extraction by ``signoff extract`` of a scratch configuration holding one 1.41 by 6 um segment, built at commit 0c38e11, gives 2.1 Ohm between the lower head's device terminal and its port and 11.8 Ohm at the upper head, because the node list of that extraction places the upper terminal at the inner edge of its head and the lower one at its middle. The same extraction gives 4.1 and 24.1 Ohm for a 0.69 um segment and 1.0 and 5.8 Ohm for a 2.85 um one. A unit of short or narrow segments therefore reads further above its kit devices, and the medium cell's 12 um segments keep the error under 0.72% at every corner.
 
 Guard rings
 -----------

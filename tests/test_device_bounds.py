@@ -12,7 +12,12 @@ GRID_UM = 0.005
 
 
 def bounds(path=TECH):
+    """The nfet_01v8 bounds of the compiler's device table, in um."""
     text = path.read_text()
+    block = re.search(r'name: "nfet_01v8",(.*?)\n    \}', text, re.S)
+    if not block:
+        raise ValueError(f"{path}: no nfet_01v8 device")
+    text = block[1]
     values = {}
     for key in ("min_w", "min_l", "max_w", "max_l"):
         found = re.findall(rf"\b{key}: ([0-9_]+),", text)
@@ -89,9 +94,16 @@ def test_the_kit_model_covers_the_allowed_sizes(tmp_path, case):
 
 def test_a_missing_bound_fails(tmp_path):
     stripped = tmp_path / "tech.rs"
-    stripped.write_text(re.sub(r"max_l: [0-9_]+,", "", TECH.read_text()))
+    stripped.write_text(re.sub(r"max_l: 20_000,", "", TECH.read_text()))
     with pytest.raises(ValueError, match="max_l is given 0 times"):
         bounds(stripped)
+
+
+def test_a_table_without_the_nfet_fails(tmp_path):
+    renamed = tmp_path / "tech.rs"
+    renamed.write_text(TECH.read_text().replace('name: "nfet_01v8"', 'name: "nokit_nfet"'))
+    with pytest.raises(ValueError, match="no nfet_01v8 device"):
+        bounds(renamed)
 
 
 def test_a_model_file_without_bins_fails(tmp_path):

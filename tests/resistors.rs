@@ -1,0 +1,206 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use gatil::geometry::{bounding, Rect};
+use gatil::layout::Layout;
+use gatil::pattern::{self, Tile};
+use gatil::resistor;
+use gatil::tech::Layer;
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tests/cases")
+        .join(format!("{name}.tile"))
+}
+
+fn tile(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("tiles")
+        .join(format!("{name}.tile"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
+        .join("resistors")
+        .join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// the gatil binary's message for a refused description
+fn refusal(path: &Path, name: &str) -> String {
+    let out = scratch(name);
+    let output = Command::new(env!("CARGO_BIN_EXE_gatil"))
+        .arg("build")
+        .arg("--out")
+        .arg(&out)
+        .arg(path)
+        .output()
+        .unwrap();
+    assert!(!output.status.success(), "{name} was built");
+    assert!(!out.join("gds").join(format!("{name}.gds")).exists());
+    String::from_utf8(output.stderr).unwrap()
+}
+
+fn drawn(path: &Path) -> (pattern::Passive, Layout) {
+    match pattern::read_tile(path).unwrap() {
+        Tile::Resistors(array) => {
+            let layout = resistor::draw(&array, &resistor::segments(&array)).unwrap();
+            (array, layout)
+        }
+        other => panic!("{} is not a resistor array: {other:?}", path.display()),
+    }
+}
+
+#[test]
+fn a_width_the_kit_does_not_model_is_refused_at_its_line() {
+    let error = refusal(&case("resistors_width_off_kit"), "resistors_width_off_kit");
+    assert!(
+        error.contains("tests/cases/resistors_width_off_kit.tile:2: w=1.0 is not one of the kit's res_high_po widths, 0.35, 0.69, 1.41, 2.85, 5.73 um"),
+        "{error}"
+    );
+}
+
+#[test]
+fn a_series_group_with_a_missing_segment_is_refused_at_its_line() {
+    let error = refusal(&case("resistors_series_missing"), "resistors_series_missing");
+    assert!(
+        error.contains("tests/cases/resistors_series_missing.tile:3: unit A is 3 in series by 1 in parallel, 3 segments, but the rows hold 2"),
+        "{error}"
+    );
+}
+
+#[test]
+fn a_parallel_group_with_a_segment_too_many_is_refused_at_its_line() {
+    let error = refusal(&case("resistors_parallel_extra"), "resistors_parallel_extra");
+    assert!(
+        error.contains("tests/cases/resistors_parallel_extra.tile:3: unit A is 2 in series by 1 in parallel, 2 segments, but the rows hold 4"),
+        "{error}"
+    );
+}
+
+#[test]
+fn the_least_length_builds_and_one_grid_step_under_it_is_refused() {
+    let out = scratch("resistors_length_minimum");
+    gatil::build(&case("resistors_length_minimum"), &out).unwrap();
+    let netlist =
+        std::fs::read_to_string(out.join("spice/resistors_length_minimum.spice")).unwrap();
+    assert!(
+        netlist.contains("XA1 ra rb vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=0.5\n"),
+        "{netlist}"
+    );
+
+    let error = refusal(
+        &case("resistors_length_under_minimum"),
+        "resistors_length_under_minimum",
+    );
+    assert!(
+        error.contains("resistors_length_under_minimum.tile:2: l=0.495 is under the kit's minimum of 0.5 um for res_high_po"),
+        "{error}"
+    );
+}
+
+#[test]
+fn a_unit_with_both_ends_on_one_net_is_refused() {
+    let error = refusal(&case("resistors_ends_on_one_net"), "resistors_ends_on_one_net");
+    assert!(
+        error.contains("resistors_ends_on_one_net.tile:3: unit A has both ends on net ra"),
+        "{error}"
+    );
+}
+
+#[test]
+fn transistor_terminals_are_refused_on_a_resistor() {
+    let error = refusal(&case("resistors_mos_key"), "resistors_mos_key");
+    assert!(
+        error.contains("resistors_mos_key.tile:3: unknown key 'd' in unit"),
+        "{error}"
+    );
+}
+
+#[test]
+fn netlist_has_one_kit_device_a_segment_chained_into_its_groups() {
+    let out = scratch("resistors_medium");
+    gatil::build(&tile("resistors_medium"), &out).unwrap();
+    let text = std::fs::read_to_string(out.join("spice/resistors_medium.spice")).unwrap();
+    let instances: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
+    assert_eq!(instances.len(), 12, "{text}");
+    assert!(!text.to_lowercase().contains(" m="), "{text}");
+    assert!(text.contains(".subckt resistors_medium ra rb rc rd vss\n"));
+    for line in [
+        "XA1 ra a1_1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=12",
+        "XA2 a1_1 rb vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=12",
+        "XA3 ra a2_1 vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=12",
+        "XA4 a2_1 rb vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=12",
+        "XD1 vss vss vss sky130_fd_pr__res_high_po_1p41 w=1.41 l=12",
+    ] {
+        assert!(instances.contains(&line), "{line} is missing from\n{text}");
+    }
+}
+
+#[test]
+fn inner_nodes_keep_clear_of_port_names() {
+    let (array, _) = drawn(&case("resistors_port_named_like_node"));
+    let segments = resistor::segments(&array);
+    let first = &segments[1];
+    assert_eq!(first.name, "A1");
+    assert_eq!(first.ends, ["a1_1".to_string(), "a1_1_".to_string()]);
+}
+
+#[test]
+fn a_ring_is_drawn_closed_around_each_resistor_cell() {
+    let out = scratch("rings");
+    for name in ["resistors_small", "resistors_medium", "resistors_large"] {
+        gatil::build(&tile(name), &out).unwrap();
+        let report = gatil::rings::check_file(&out.join(format!("gds/{name}.gds")), name).unwrap();
+        assert!(report.passed(), "{name}: {:?}", report.faults);
+        assert_eq!(report.ptap_rings, 1, "{name}");
+
+        // the ring's inner edge holds every piece of the resistors
+        let (_, layout) = drawn(&tile(name));
+        let tap: Vec<Rect> = layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Tap)
+            .map(|s| s.rect)
+            .collect();
+        assert_eq!(tap.len(), 4, "{name}");
+        let inner = bounding(tap).unwrap().grow(-gatil::ring::WIDTH);
+        for shape in &layout.shapes {
+            if matches!(
+                shape.layer,
+                Layer::Poly | Layer::PolyRes | Layer::Rpm | Layer::Licon
+            ) {
+                let rect = shape.rect;
+                assert!(
+                    inner.x0 < rect.x0
+                        && rect.x1 < inner.x1
+                        && inner.y0 < rect.y0
+                        && rect.y1 < inner.y1,
+                    "{name}: {shape:?} reaches the ring at {inner:?}"
+                );
+            }
+        }
+    }
+}
+
+#[test]
+fn every_segment_has_the_drawn_body_and_two_heads() {
+    for name in ["resistors_small", "resistors_medium", "resistors_large"] {
+        let (array, layout) = drawn(&tile(name));
+        let bodies: Vec<Rect> = layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::PolyRes)
+            .map(|s| s.rect)
+            .collect();
+        let sites = array.rows.iter().flatten().filter(|s| **s != pattern::Site::Empty);
+        assert_eq!(bodies.len(), sites.count(), "{name}");
+        for body in &bodies {
+            assert_eq!((body.width(), body.height()), (array.w, array.l), "{name}");
+        }
+        let slots = layout.shapes.iter().filter(|s| s.layer == Layer::Licon).count();
+        assert!(slots >= 2 * bodies.len(), "{name}: {slots} slots");
+    }
+}
