@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 
-use crate::geometry::{Nm, Rect};
-use crate::layout::{ContactArray, Label, Layout};
-use crate::pattern::Ring;
+use crate::geometry::{format_um, Nm, Rect};
+use crate::layout::{ContactArray, Label, Layout, EXTENT_LIMIT};
+use crate::pattern::{Ring, Site};
 use crate::tech::*;
 
 pub const M1_TRACK_WIDTH: Nm = CT_1 + 2 * M1_5;
@@ -23,6 +23,43 @@ const _: () = assert!(TRACK_PITCH >= VIA_1A + VIA_2);
 const _: () = assert!(JUMPER_CLEARANCE >= LI_3);
 const _: () =
     assert!(RING_CLEARANCE >= PSD_5B && RING_CLEARANCE >= DIFFTAP_3 && RING_CLEARANCE >= LI_3);
+
+// every device writes at least bytes_each of GDS, and every site is at least site wide and
+// high, so a pattern past these bounds is refused before any of it is drawn
+pub fn check_sites(
+    rows: &[Vec<Site>],
+    noun: &str,
+    bytes_each: u64,
+    (site_w, site_h): (Nm, Nm),
+) -> Result<(), String> {
+    let devices = rows
+        .iter()
+        .flatten()
+        .filter(|site| **site != Site::Empty)
+        .count() as u64;
+    let least_bytes = devices.saturating_mul(bytes_each);
+    if least_bytes > crate::gds::SIZE_LIMIT {
+        return Err(format!(
+            "{devices} {noun} write at least {least_bytes} bytes of GDS, over the {}-byte limit",
+            crate::gds::SIZE_LIMIT
+        ));
+    }
+    let columns = rows[0].len() as Nm;
+    for (count, what, size) in [
+        (columns, "sites in a row", site_w),
+        (rows.len() as Nm, "rows", site_h),
+    ] {
+        let least = count.saturating_mul(size);
+        if least > EXTENT_LIMIT {
+            return Err(format!(
+                "{count} {what} span at least {} um, over the {} um bound on a cell's side",
+                format_um(least),
+                format_um(EXTENT_LIMIT)
+            ));
+        }
+    }
+    Ok(())
+}
 
 pub fn single(layer: Layer, x: Nm, y: Nm) -> ContactArray {
     ContactArray {

@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 
 use crate::array::*;
-use crate::geometry::{bounding, format_um, snap_down, snap_up, Nm, Rect};
-use crate::layout::{ContactArray, Layout, EXTENT_LIMIT};
+use crate::geometry::{bounding, snap_down, snap_up, Nm, Rect};
+use crate::layout::{ContactArray, Layout};
 use crate::pattern::{Description, Site};
 use crate::tech::*;
 
@@ -243,38 +243,15 @@ pub fn fingers(description: &Description) -> Result<Vec<Finger>, String> {
 }
 
 // every finger writes its gate as one boundary, and every site is at least a gate long and a
-// finger wide, so a pattern past these bounds is refused before any of it is drawn
+// finger wide
 pub fn check_before_drawing(description: &Description) -> Result<(), String> {
-    let fail = |message: String| Err(description.at(description.cell_line, message));
-    let fingers = description
-        .rows
-        .iter()
-        .flatten()
-        .filter(|site| **site != Site::Empty)
-        .count() as u64;
-    let least_bytes = fingers.saturating_mul(crate::gds::BOUNDARY_BYTES);
-    if least_bytes > crate::gds::SIZE_LIMIT {
-        return fail(format!(
-            "{fingers} fingers write at least {least_bytes} bytes of GDS, over the {}-byte limit",
-            crate::gds::SIZE_LIMIT
-        ));
-    }
-    let columns = description.rows[0].len() as Nm;
-    let rows = description.rows.len() as Nm;
-    for (count, what, size) in [
-        (columns, "sites in a row", description.l),
-        (rows, "rows", description.w),
-    ] {
-        let least = count.saturating_mul(size);
-        if least > EXTENT_LIMIT {
-            return fail(format!(
-                "{count} {what} span at least {} um, over the {} um bound on a cell's side",
-                format_um(least),
-                format_um(EXTENT_LIMIT)
-            ));
-        }
-    }
-    Ok(())
+    check_sites(
+        &description.rows,
+        "fingers",
+        crate::gds::BOUNDARY_BYTES,
+        (description.l, description.w),
+    )
+    .map_err(|message| description.at(description.cell_line, message))
 }
 
 pub fn draw(description: &Description) -> Result<Layout, String> {

@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 
 use crate::array::*;
-use crate::geometry::{bounding, format_um, snap_down, Nm, Rect};
-use crate::layout::{ContactArray, Layout, EXTENT_LIMIT};
+use crate::geometry::{bounding, snap_down, Nm, Rect};
+use crate::layout::{ContactArray, Layout};
 use crate::netlist::Element;
 use crate::pattern::{Passive, Site};
 use crate::tech::*;
@@ -128,39 +128,16 @@ pub fn segments(array: &Passive) -> Vec<Element> {
         .collect()
 }
 
-// each segment writes at least a dozen boundaries, and every site is at least its width and
-// length, so a pattern past these bounds is refused before any of it is drawn
+// each segment writes at least a dozen boundaries, and takes its width and gap across and its
+// body and heads along
 fn check_before_drawing(array: &Passive) -> Result<(), String> {
-    let fail = |message: String| Err(array.at(array.cell_line, message));
-    let segments = array
-        .rows
-        .iter()
-        .flatten()
-        .filter(|site| **site != Site::Empty)
-        .count() as u64;
-    let least_bytes = segments.saturating_mul(12 * crate::gds::BOUNDARY_BYTES);
-    if least_bytes > crate::gds::SIZE_LIMIT {
-        return fail(format!(
-            "{segments} segments write at least {least_bytes} bytes of GDS, over the {}-byte limit",
-            crate::gds::SIZE_LIMIT
-        ));
-    }
-    let columns = array.rows[0].len() as Nm;
-    let rows = array.rows.len() as Nm;
-    for (count, what, size) in [
-        (columns, "sites in a row", array.w + SEGMENT_GAP),
-        (rows, "rows", array.l + 2 * HEAD),
-    ] {
-        let least = count.saturating_mul(size);
-        if least > EXTENT_LIMIT {
-            return fail(format!(
-                "{count} {what} span at least {} um, over the {} um bound on a cell's side",
-                format_um(least),
-                format_um(EXTENT_LIMIT)
-            ));
-        }
-    }
-    Ok(())
+    check_sites(
+        &array.rows,
+        "segments",
+        12 * crate::gds::BOUNDARY_BYTES,
+        (array.w + SEGMENT_GAP, array.l + 2 * HEAD),
+    )
+    .map_err(|message| array.at(array.cell_line, message))
 }
 
 pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {

@@ -186,8 +186,13 @@ fn library(name: &str) -> GdsLibrary {
     library
 }
 
+// each test writes its own copy, since tests run in parallel and several read one case
 fn gds(name: &str) -> PathBuf {
-    let path = scratch("cases").join(format!("{name}.gds"));
+    let test = std::thread::current()
+        .name()
+        .unwrap_or("main")
+        .replace("::", "_");
+    let path = scratch("cases").join(format!("{test}_{name}.gds"));
     library(name).save(&path).unwrap();
     path
 }
