@@ -34,7 +34,13 @@ pub fn abstract_view(layout: &Layout, ground: Option<&str>, power: Option<&str>)
         .iter()
         .map(|label| label.text.as_str())
         .collect();
-    let metals = [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4];
+    let metals = [
+        Layer::Li,
+        Layer::Met1,
+        Layer::Met2,
+        Layer::Met3,
+        Layer::Met4,
+    ];
 
     let mut cell = LefMacro::new(layout.name.clone());
     cell.class = Some(LefMacroClass::Block { tp: None });

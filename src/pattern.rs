@@ -273,7 +273,10 @@ fn array(tile: Tile) -> Result<Description, ParseError> {
             line: 0,
         }),
         Tile::Resistors(array) | Tile::Capacitors(array) => Err(ParseError {
-            message: format!("{} is a {} array, not a transistor array", array.cell, array.device.name),
+            message: format!(
+                "{} is a {} array, not a transistor array",
+                array.cell, array.device.name
+            ),
             file: array.file,
             line: 0,
         }),
@@ -463,7 +466,10 @@ fn reserved(what: &str, name: &str) -> Option<&'static str> {
     let lower = name.to_ascii_lowercase();
     match what {
         "net" if lower == "gnd" => Some("ngspice's ground node"),
-        "cell" if ["gatil_licon", "gatil_mcon", "gatil_via", "gatil_via3"].contains(&lower.as_str()) => {
+        "cell"
+            if ["gatil_licon", "gatil_mcon", "gatil_via", "gatil_via3"]
+                .contains(&lower.as_str()) =>
+        {
             Some("taken by a contact cell of every GDS file")
         }
         "cell" if lower.starts_with("sky130_") => Some("in the kit's own name space"),
@@ -535,8 +541,11 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                 let w = parser.length("w", &pairs["w"], (kind.min_w, kind.max_w), kind.name)?;
                 let l = parser.length("l", &pairs["l"], (kind.min_l, kind.max_l), kind.name)?;
                 if kind.model_at(w).is_none() {
-                    let widths: Vec<String> =
-                        kind.widths.iter().map(|(width, _)| format_um(*width)).collect();
+                    let widths: Vec<String> = kind
+                        .widths
+                        .iter()
+                        .map(|(width, _)| format_um(*width))
+                        .collect();
                     return parser.fail(format!(
                         "w={} is not one of the kit's {} widths, {} um",
                         pairs["w"],
@@ -676,8 +685,7 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         parser.line = line;
         match letter {
             Some(letter) => {
-                let pairs =
-                    parser.pairs("unit", words, &["d", "g", "s", "b"], &["d", "g", "s"])?;
+                let pairs = parser.pairs("unit", words, &["d", "g", "s", "b"], &["d", "g", "s"])?;
                 let nets = parser.terminals(&format!("unit {letter}"), &pairs, true)?;
                 units.push((Unit { letter, nets }, line));
             }

@@ -143,7 +143,10 @@ fn check_before_drawing(array: &Passive) -> Result<(), String> {
 pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {
     check_before_drawing(array)?;
     let placed = place(array);
-    debug_assert!(placed.iter().map(|(element, _)| element).eq(segments.iter()));
+    debug_assert!(placed
+        .iter()
+        .map(|(element, _)| element)
+        .eq(segments.iter()));
 
     let w = array.w;
     let l = array.l;
@@ -156,10 +159,13 @@ pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {
     let rows = array.rows.len();
     let row_nets = |row: usize, top: bool| {
         ordered_first(
-            placed
-                .iter()
-                .filter(|(_, p)| p.row == row)
-                .map(|(_, p)| if top { p.top.clone() } else { p.bottom.clone() }),
+            placed.iter().filter(|(_, p)| p.row == row).map(|(_, p)| {
+                if top {
+                    p.top.clone()
+                } else {
+                    p.bottom.clone()
+                }
+            }),
             &ports,
         )
     };
@@ -168,8 +174,8 @@ pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {
     let most = |sets: &Vec<Vec<String>>| sets.iter().map(Vec::len).max().unwrap_or(1) as Nm;
     let row_top = l + HEAD + TRACK_OFFSET + (most(&top_nets) - 1) * TRACK_PITCH;
     let row_bottom = -HEAD - TRACK_OFFSET - (most(&bottom_nets) - 1) * TRACK_PITCH;
-    let row_pitch = (row_top - row_bottom + TRACK_WIDTH + ROW_GAP)
-        .max(l + 2 * HEAD + 2 * RPM_3 + RPM_2);
+    let row_pitch =
+        (row_top - row_bottom + TRACK_WIDTH + ROW_GAP).max(l + 2 * HEAD + 2 * RPM_3 + RPM_2);
 
     let columns = array.rows[0].len() as Nm;
     let strap_width = (w - 2 * PAD_INSET).max(STRAP_WIDTH);
@@ -193,7 +199,10 @@ pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {
             spans.entry(net.clone()).or_default().push(top_track(net));
         }
         for net in row_bottom_nets {
-            spans.entry(net.clone()).or_default().push(bottom_track(net));
+            spans
+                .entry(net.clone())
+                .or_default()
+                .push(bottom_track(net));
         }
 
         let mut polys = Vec::new();

@@ -64,7 +64,10 @@ fn a_width_the_kit_does_not_model_is_refused_at_its_line() {
 
 #[test]
 fn a_series_group_with_a_missing_segment_is_refused_at_its_line() {
-    let error = refusal(&case("resistors_series_missing"), "resistors_series_missing");
+    let error = refusal(
+        &case("resistors_series_missing"),
+        "resistors_series_missing",
+    );
     assert!(
         error.contains("tests/cases/resistors_series_missing.tile:3: unit A is 3 in series by 1 in parallel, 3 segments, but the rows hold 2"),
         "{error}"
@@ -73,7 +76,10 @@ fn a_series_group_with_a_missing_segment_is_refused_at_its_line() {
 
 #[test]
 fn a_parallel_group_with_a_segment_too_many_is_refused_at_its_line() {
-    let error = refusal(&case("resistors_parallel_extra"), "resistors_parallel_extra");
+    let error = refusal(
+        &case("resistors_parallel_extra"),
+        "resistors_parallel_extra",
+    );
     assert!(
         error.contains("tests/cases/resistors_parallel_extra.tile:3: unit A is 2 in series by 1 in parallel, 2 segments, but the rows hold 4"),
         "{error}"
@@ -103,7 +109,10 @@ fn the_least_length_builds_and_one_grid_step_under_it_is_refused() {
 
 #[test]
 fn a_unit_with_both_ends_on_one_net_is_refused() {
-    let error = refusal(&case("resistors_ends_on_one_net"), "resistors_ends_on_one_net");
+    let error = refusal(
+        &case("resistors_ends_on_one_net"),
+        "resistors_ends_on_one_net",
+    );
     assert!(
         error.contains("resistors_ends_on_one_net.tile:3: unit A has both ends on net ra"),
         "{error}"
@@ -195,12 +204,20 @@ fn every_segment_has_the_drawn_body_and_two_heads() {
             .filter(|s| s.layer == Layer::PolyRes)
             .map(|s| s.rect)
             .collect();
-        let sites = array.rows.iter().flatten().filter(|s| **s != pattern::Site::Empty);
+        let sites = array
+            .rows
+            .iter()
+            .flatten()
+            .filter(|s| **s != pattern::Site::Empty);
         assert_eq!(bodies.len(), sites.count(), "{name}");
         for body in &bodies {
             assert_eq!((body.width(), body.height()), (array.w, array.l), "{name}");
         }
-        let slots = layout.shapes.iter().filter(|s| s.layer == Layer::Licon).count();
+        let slots = layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == Layer::Licon)
+            .count();
         assert!(slots >= 2 * bodies.len(), "{name}: {slots} slots");
     }
 }
