@@ -421,10 +421,11 @@ Closed-ring check
 * Along every ring, local interconnect and metal 1 cover the whole tap, and every point of it lies within 0.5 um of a licon cut and of an mcon cut that land on the tap.
 * Every piece of diffusion must lie inside a closed p-tap ring. A cell with diffusion and no p-tap ring fails with "holds N device diffusions and no ring".
 * Every diffusion in an n-well must also lie inside a closed n-tap ring in the same well.
+* Every poly resistor body (66/13) and every MIM capacitor (capm) must lie wholly inside a closed p-tap ring. A cell with such bodies and no p-tap ring fails with "holds N resistor or capacitor bodies and no ring".
 
 A missing file, an unknown cell, a GDS that gds21 cannot parse, a reference with a magnification or a rotation off 90 degrees, and a slanted shape on a checked layer each fail. The check prints one line for each fault and a last line with the verdict, and exits with 1 on any fault. ``make rings`` runs it on every built cell, and ``make test`` runs ``make rings``. The cases of ``tests/rings.rs`` draw their layouts from the text files ``tests/cases/rings_*.txt``.
 
-The ``ring_removed`` fault of ``signoff/tiles.toml`` removes the ring line from ``tiles/pair_medium.tile``, rebuilds with ``make views`` and expects ``make rings`` to fail. In the sign-off run at commit 85fa61d it fails with "pair_medium holds 2 device diffusions and no ring".
+The ``ring_removed`` fault of ``signoff/tiles.toml`` removes the ring line from ``tiles/pair_medium.tile``, rebuilds with ``make views`` and expects ``make rings`` to fail. In the sign-off run at commit 85fa61d it fails with "pair_medium holds 2 device diffusions and no ring". The ``resistor_ring_removed`` fault does the same to ``tiles/resistors_medium.tile``, whose cell holds no diffusion, and expects "resistors_medium holds 12 resistor or capacitor bodies and no ring".
 
 Limits
 ------

@@ -12,7 +12,7 @@ pub const CONTACT_REACH: Nm = 500;
 // a flattened cell past this count is refused rather than left to run on
 pub const SHAPE_LIMIT: usize = 2_000_000;
 
-pub const CHECKED: [Layer; 9] = [
+pub const CHECKED: [Layer; 11] = [
     Layer::Nwell,
     Layer::Diff,
     Layer::Tap,
@@ -22,6 +22,8 @@ pub const CHECKED: [Layer; 9] = [
     Layer::Li,
     Layer::Mcon,
     Layer::Met1,
+    Layer::PolyRes,
+    Layer::Capm,
 ];
 
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
@@ -53,6 +55,7 @@ pub struct Report {
     pub ntap_rings: usize,
     pub diffusions: usize,
     pub wells: usize,
+    pub bodies: usize,
 }
 
 impl Report {
@@ -66,14 +69,23 @@ impl Report {
             let noun = if count == 1 { "fault" } else { "faults" };
             return format!("{}: fail ({count} {noun})", self.cell);
         }
-        if self.diffusions == 0 && self.ptap_rings + self.ntap_rings == 0 {
+        if self.diffusions + self.bodies == 0 && self.ptap_rings + self.ntap_rings == 0 {
             return format!(
-                "{}: pass (no diffusion and no tap, so nothing needs a ring)",
+                "{}: pass (no diffusion, no resistor or capacitor body and no tap, so nothing needs a ring)",
                 self.cell
             );
         }
+        let bodies = if self.bodies == 0 {
+            String::new()
+        } else {
+            format!(
+                ", {} resistor or capacitor {}",
+                self.bodies,
+                plural(self.bodies, "body", "bodies")
+            )
+        };
         format!(
-            "{}: pass ({} p-tap {}, {} n-tap {}, {} device {}, {} n-{} with devices)",
+            "{}: pass ({} p-tap {}, {} n-tap {}, {} device {}, {} n-{} with devices{bodies})",
             self.cell,
             self.ptap_rings,
             plural(self.ptap_rings, "ring", "rings"),
@@ -493,6 +505,7 @@ const PSDM: u8 = 2;
 const NSDM: u8 = 4;
 const NWELL: u8 = 8;
 const DIFF: u8 = 16;
+const BODY: u8 = 32;
 
 struct Grid {
     xs: Vec<Nm>,
@@ -508,6 +521,8 @@ impl Grid {
             (Layer::Nsdm, NSDM),
             (Layer::Nwell, NWELL),
             (Layer::Diff, DIFF),
+            (Layer::PolyRes, BODY),
+            (Layer::Capm, BODY),
         ];
         let mut xs = Vec::new();
         let mut ys = Vec::new();
@@ -901,6 +916,28 @@ pub fn check(cell: &str, shapes: &Shapes) -> Report {
         }
     }
 
+    // a poly resistor body or a mim capacitor sits on the substrate that a p-tap ring contacts
+    let bodies = grid.pieces(|bits| bits & BODY != 0);
+    if !bodies.is_empty() && ptap_rings.is_empty() {
+        faults.push(format!(
+            "{cell} holds {} resistor or capacitor {} and no ring",
+            bodies.len(),
+            plural(bodies.len(), "body", "bodies")
+        ));
+    } else {
+        for body in &bodies {
+            if !ptap_rings
+                .iter()
+                .any(|(_, _, holes)| holes.holds_all(&grid, body))
+            {
+                faults.push(format!(
+                    "resistor or capacitor body at {} lies outside every closed p-tap ring",
+                    place(&body.bounds)
+                ));
+            }
+        }
+    }
+
     // wells
     let wells = grid.pieces(|bits| bits & NWELL != 0);
     let mut well_of = vec![usize::MAX; grid.cells.len()];
@@ -945,6 +982,7 @@ pub fn check(cell: &str, shapes: &Shapes) -> Report {
         ntap_rings: ntap_rings.len(),
         diffusions: diffusions.len(),
         wells: wells_with_devices,
+        bodies: bodies.len(),
     }
 }
 

@@ -620,3 +620,40 @@ fn built_pair_passes_and_fails_once_its_ring_is_removed() {
         outcome.text
     );
 }
+
+// resistor and capacitor bodies
+
+#[test]
+fn resistor_and_capacitor_bodies_inside_a_closed_ring_pass() {
+    let outcome = rings(&gds("bodies_inside"), "top");
+    assert_eq!(outcome.status, 0, "{}", outcome.text);
+    assert_eq!(
+        outcome.text.trim(),
+        "top: pass (1 p-tap ring, 0 n-tap rings, 0 device diffusions, 0 n-wells with devices, 2 resistor or capacitor bodies)"
+    );
+}
+
+#[test]
+fn resistor_body_beside_a_closed_ring_fails() {
+    let text = fails(
+        "resistor_outside",
+        "resistor or capacitor body at 7,1..7.69,4 um lies outside every closed p-tap ring",
+    );
+    assert!(text.contains("top: fail (1 fault)"), "{text}");
+}
+
+#[test]
+fn capacitor_across_the_ring_fails() {
+    fails(
+        "capacitor_across",
+        "resistor or capacitor body at 5,1.5..7,3.5 um lies outside every closed p-tap ring",
+    );
+}
+
+#[test]
+fn capacitor_without_a_ring_fails() {
+    fails(
+        "capacitor_no_ring",
+        "top holds 1 resistor or capacitor body and no ring",
+    );
+}

@@ -78,7 +78,7 @@ How the cells are drawn, and the cells of this release with their figures, are g
 
 ## Rings
 
-`gatil rings GDS CELL` reads a built cell back and fails when a diffusion lies outside a closed p-tap ring, a diffusion in an n-well lies outside a closed n-tap ring, a ring is open by any gap, or a ring lacks contacts, local interconnect or metal 1 along its length. `make rings` runs it on every cell. Sign-off's LVS refuses a cell whose schematic holds no device, which every ring cell is, so `make ring-lvs` compares the ring cells' extractions with their netlists instead, and those LVS items stand in `signoff/pending` with a 'tool:' reason.
+`gatil rings GDS CELL` reads a built cell back and fails when a diffusion, a poly resistor body or a MIM capacitor lies outside a closed p-tap ring, a diffusion in an n-well lies outside a closed n-tap ring, a ring is open by any gap, or a ring lacks contacts, local interconnect or metal 1 along its length. `make rings` runs it on every cell. Sign-off's LVS refuses a cell whose schematic holds no device, which every ring cell is, so `make ring-lvs` compares the ring cells' extractions with their netlists instead, and those LVS items stand in `signoff/pending` with a 'tool:' reason.
 
 ## Hand analysis and sizing
 
