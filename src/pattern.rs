@@ -970,13 +970,18 @@ fn passive(
     let letters: Vec<char> = units.iter().map(|unit| unit.letter).collect();
     let sites = rows.sites(parser, &letters, dummy_net.is_some())?;
 
-    // each unit's segments make up its series and parallel groups exactly
-    for (index, (unit, (_, _, line))) in units.iter().zip(&unit_lines).enumerate() {
+    // each resistor unit's segments make up its series and parallel groups exactly, and a
+    // capacitor unit's sites are all in parallel
+    for (index, (unit, (_, _, line))) in units.iter_mut().zip(&unit_lines).enumerate() {
         let placed = sites
             .iter()
             .flatten()
             .filter(|site| **site == Site::Unit(index))
             .count();
+        if !resistor {
+            unit.parallel = placed;
+            continue;
+        }
         let wanted = unit.series * unit.parallel;
         if placed != wanted {
             parser.line = *line;
