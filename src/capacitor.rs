@@ -1,11 +1,383 @@
-use crate::layout::Layout;
-use crate::netlist::Element;
-use crate::pattern::Passive;
+use std::collections::BTreeMap;
 
-pub fn units(_array: &Passive) -> Vec<Element> {
-    Vec::new()
+use crate::array::*;
+use crate::geometry::{format_um, Nm, Rect};
+use crate::layout::{ContactArray, Layout, EXTENT_LIMIT};
+use crate::netlist::Element;
+use crate::pattern::{Passive, Site};
+use crate::tech::*;
+
+// kit rules that tech.rs does not hold, under their rule names: the via 2 of the ring landing,
+// and the 0.4 um spacing of metal 3 and metal 4 next to metal wider than 3 um, which every
+// plate is
+const VIA2_1A: Nm = 200;
+const VIA2_4A: Nm = 85;
+const M3_4: Nm = 65;
+const M3_3D: Nm = 400;
+const M4_5B: Nm = 400;
+
+// straps, plate pieces, tracks and jumpers on metal 3 and metal 4
+const WIRE: Nm = 400;
+const SPACE: Nm = max(M3_3D, M4_5B);
+const PITCH: Nm = WIRE + SPACE;
+const CUT_ENCLOSURE: Nm = (WIRE - VIA3_1) / 2;
+
+// metal 3 that is not a unit's own plate keeps capm.2b from every plate, which lies capm.3
+// outside its capm
+const PLATE_CLEARANCE: Nm = CAPM_2B + CAPM_3;
+const COLUMN_GAP: Nm = PLATE_CLEARANCE + CAPM_3;
+
+// the via 3 that drops a top plate to metal 3, below the row's capm
+const LANDING_TOP: Nm = PLATE_CLEARANCE + CUT_ENCLOSURE;
+const TONGUE_END: Nm = LANDING_TOP + VIA3_1 + CUT_ENCLOSURE;
+const FIRST_TRACK: Nm = TONGUE_END + SPACE + WIRE / 2;
+
+// Magic counts metal 4 over the bottom plate as wiring even where capm lies between, so the
+// top plate is contacted by one short column of vias rather than across its area
+const PLATE_VIAS: Nm = 3;
+const TONGUE_IN: Nm = CAPM_4 + PLATE_VIAS * (VIA3_1 + VIA3_2) - VIA3_2 + CUT_ENCLOSURE;
+
+// metal 3 and metal 2 pads of the via stack onto the ring's metal 1
+const RING_PAD_HEIGHT: Nm = 700;
+const M2_PAD: Nm = VIA2_1A + 2 * VIA2_4A;
+
+// boundaries a unit writes at least: capm, bottom plate, tongue, piece and strap
+const UNIT_BOUNDARIES: u64 = 5;
+
+const _: () = assert!(CUT_ENCLOSURE >= VIA3_5 && CUT_ENCLOSURE >= M4_3);
+const _: () = assert!(WIRE >= M3_1 && WIRE >= M4_1 && SPACE >= M3_2 && SPACE >= M4_2);
+const _: () = assert!(COLUMN_GAP - 2 * CAPM_3 >= CAPM_2B && COLUMN_GAP >= CAPM_2A);
+const _: () = assert!(LANDING_TOP - CUT_ENCLOSURE >= CAPM_5);
+const _: () = assert!(WIRE * (RING_PAD_HEIGHT - 5) > M3_6);
+const _: () = assert!((WIRE - VIA2_1A) / 2 >= M3_4);
+const _: () = assert!((M2_PAD - VIA_1A) / 2 >= M2_5 && (RING_WIDTH - VIA_1A) / 2 >= VIA_5A);
+
+const fn max(a: Nm, b: Nm) -> Nm {
+    if a > b {
+        a
+    } else {
+        b
+    }
 }
 
-pub fn draw(array: &Passive, _units: &[Element]) -> Result<Layout, String> {
-    Err(array.at(array.cell_line, "capacitor arrays are not drawn yet".to_string()))
+// one element a unit or dummy site, named by letter and count in reading order
+pub fn units(array: &Passive) -> Vec<Element> {
+    let mut elements = Vec::new();
+    let mut counts: BTreeMap<char, usize> = BTreeMap::new();
+    for site in array.rows.iter().flatten() {
+        let (letter, ends) = match site {
+            Site::Empty => continue,
+            Site::Unit(index) => {
+                let unit = &array.units[*index];
+                (unit.letter, unit.ends.clone())
+            }
+            Site::Dummy => {
+                let net = array.dummy.clone().expect("dummy sites need a dummy line");
+                ('D', [net.clone(), net])
+            }
+        };
+        let count = counts.entry(letter).or_insert(0);
+        *count += 1;
+        elements.push(Element {
+            name: format!("{letter}{count}"),
+            ends,
+        });
+    }
+    elements
+}
+
+// top plate nets ahead of the others and the ring net last, each group in the given order, so
+// that no unit's top plate track lies next to its bottom plate track
+fn top_plates_first(mut nets: Vec<String>, tops: &[String], ring: Option<&str>) -> Vec<String> {
+    nets.sort_by_key(|net| (Some(net.as_str()) == ring, !tops.contains(net)));
+    nets
+}
+
+// the nets of a site's top and bottom plate
+fn plates(array: &Passive, site: &Site) -> Option<[String; 2]> {
+    match site {
+        Site::Empty => None,
+        Site::Unit(index) => Some(array.units[*index].ends.clone()),
+        Site::Dummy => array.dummy.clone().map(|net| [net.clone(), net]),
+    }
+}
+
+// every site is at least a unit and a gap wide and writes its boundaries, so a pattern past
+// these bounds is refused before any of it is drawn
+fn check_before_drawing(array: &Passive) -> Result<(), String> {
+    let fail = |message: String| Err(array.at(array.cell_line, message));
+    let sites = array
+        .rows
+        .iter()
+        .flatten()
+        .filter(|site| **site != Site::Empty)
+        .count() as u64;
+    let least_bytes = sites
+        .saturating_mul(UNIT_BOUNDARIES)
+        .saturating_mul(crate::gds::BOUNDARY_BYTES);
+    if least_bytes > crate::gds::SIZE_LIMIT {
+        return fail(format!(
+            "{sites} units write at least {least_bytes} bytes of GDS, over the {}-byte limit",
+            crate::gds::SIZE_LIMIT
+        ));
+    }
+    let columns = array.rows[0].len() as Nm;
+    let rows = array.rows.len() as Nm;
+    for (count, what, size) in [
+        (columns, "sites in a row", array.w + COLUMN_GAP),
+        (rows, "rows", array.l + COLUMN_GAP),
+    ] {
+        let least = count.saturating_mul(size);
+        if least > EXTENT_LIMIT {
+            return fail(format!(
+                "{count} {what} span at least {} um, over the {} um bound on a cell's side",
+                format_um(least),
+                format_um(EXTENT_LIMIT)
+            ));
+        }
+    }
+    Ok(())
+}
+
+fn via3(layout: &mut Layout, x_centre: Nm, y_centre: Nm) {
+    layout.contacts.push(single(
+        Layer::Via3,
+        x_centre - VIA3_1 / 2,
+        y_centre - VIA3_1 / 2,
+    ));
+}
+
+pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
+    check_before_drawing(array)?;
+    let w = array.w;
+    let l = array.l;
+    let ports = array.ports();
+    let ring_net = array.ring.as_ref().map(|ring| ring.net.clone());
+    let is_ring = |net: &str| ring_net.as_deref() == Some(net);
+    let mut layout = Layout::new(&array.cell);
+
+    // every net of the pattern lies on a unit or the ring
+    for net in &ports {
+        let used = elements.iter().any(|element| element.ends.contains(net)) || is_ring(net);
+        if !used {
+            let line = array.net_lines.get(net).copied().unwrap_or(array.cell_line);
+            return Err(array.at(
+                line,
+                format!("net {net} is on no unit or ring, so the cell has no pin for it"),
+            ));
+        }
+    }
+
+    // each row has tracks for its own nets, in reverse order on odd rows
+    let tops: Vec<String> = array
+        .units
+        .iter()
+        .map(|unit| unit.ends[0].clone())
+        .collect();
+    let mut row_nets: Vec<Vec<String>> = Vec::new();
+    for (row, sites) in array.rows.iter().enumerate() {
+        let nets = sites
+            .iter()
+            .filter_map(|site| plates(array, site))
+            .flatten();
+        let nets = top_plates_first(ordered(nets, &ports), &tops, ring_net.as_deref());
+        row_nets.push(alternate(&nets, row, ring_net.as_deref()));
+    }
+
+    let column_pitch = w + COLUMN_GAP;
+    let columns = array.rows[0].len() as Nm;
+    let array_right = (columns - 1) * column_pitch + w;
+
+    let mut spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
+    let mut capm_top = 0;
+    let mut lowest = 0;
+    for (row, sites) in array.rows.iter().enumerate() {
+        let bottom = capm_top - l;
+        let nets = &row_nets[row];
+        let track = |net: &str| {
+            let index = nets.iter().position(|n| n == net).unwrap() as Nm;
+            bottom - FIRST_TRACK - index * PITCH
+        };
+        for net in nets {
+            spans.entry(net.clone()).or_default().push(track(net));
+        }
+
+        for (column, site) in sites.iter().enumerate() {
+            let Some([top, bottom_net]) = plates(array, site) else {
+                continue;
+            };
+            let x0 = column as Nm * column_pitch;
+            let capm = Rect::new(x0, bottom, x0 + w, capm_top);
+            draw_unit(&mut layout, capm, &bottom_net);
+
+            // odd columns are mirrored, so that a piece only faces a piece across a gap, and
+            // a strap a strap
+            let (piece_x, strap_x) = if column % 2 == 0 {
+                (WIRE, w - WIRE)
+            } else {
+                (w - WIRE, WIRE)
+            };
+
+            // top plate: a column of vias under a metal 4 tongue, a via down to a metal 3
+            // piece clear of every capm, and a via up to the track
+            let top_track = track(&top);
+            let x = x0 + piece_x;
+            layout.add_net(
+                Layer::Met4,
+                Rect::new(
+                    x - WIRE / 2,
+                    bottom - TONGUE_END,
+                    x + WIRE / 2,
+                    bottom + TONGUE_IN,
+                ),
+                &top,
+            );
+            layout.contacts.push(ContactArray {
+                layer: Layer::Via3,
+                x: x - VIA3_1 / 2,
+                y: bottom + CAPM_4,
+                columns: 1,
+                rows: PLATE_VIAS,
+                pitch_x: 0,
+                pitch_y: VIA3_1 + VIA3_2,
+            });
+            via3(&mut layout, x, bottom - LANDING_TOP - VIA3_1 / 2);
+            layout.add_net(
+                Layer::Met3,
+                Rect::new(
+                    x - WIRE / 2,
+                    top_track - WIRE / 2,
+                    x + WIRE / 2,
+                    bottom - PLATE_CLEARANCE,
+                ),
+                &top,
+            );
+            via3(&mut layout, x, top_track);
+
+            // bottom plate: a metal 3 strap from the plate down to a via on the track
+            let bottom_track = track(&bottom_net);
+            let x = x0 + strap_x;
+            layout.add_net(
+                Layer::Met3,
+                Rect::new(x - WIRE / 2, bottom_track - WIRE / 2, x + WIRE / 2, bottom),
+                &bottom_net,
+            );
+            via3(&mut layout, x, bottom_track);
+        }
+
+        let channel = FIRST_TRACK + (nets.len().max(1) as Nm - 1) * PITCH + WIRE / 2;
+        lowest = bottom - channel;
+        capm_top = lowest - PLATE_CLEARANCE;
+    }
+
+    // metal 3 jumpers on the left join the tracks of a net in several rows
+    let mut left: BTreeMap<String, Nm> = BTreeMap::new();
+    let mut jumper_x1 = -PLATE_CLEARANCE;
+    for net in &top_plates_first(ports.clone(), &tops, ring_net.as_deref()) {
+        let Some(centres) = spans.get(net) else {
+            continue;
+        };
+        if centres.len() < 2 || is_ring(net) {
+            continue;
+        }
+        let jumper_x0 = jumper_x1 - WIRE;
+        let low = *centres.iter().min().unwrap();
+        let high = *centres.iter().max().unwrap();
+        layout.add_net(
+            Layer::Met3,
+            Rect::new(jumper_x0, low - WIRE / 2, jumper_x1, high + WIRE / 2),
+            net,
+        );
+        for centre in centres {
+            via3(&mut layout, jumper_x0 + WIRE / 2, *centre);
+        }
+        left.insert(net.clone(), jumper_x0);
+        jumper_x1 = jumper_x0 - SPACE;
+    }
+
+    // the ring clears the stack pads by capm.2b on the right
+    let rows = Rect::new(0, lowest, array_right + PLATE_CLEARANCE, CAPM_3);
+    let inner = ring_inner(&layout, rows);
+    let stack_x = inner.x1 + RING_WIDTH / 2;
+
+    for (net, centres) in &spans {
+        for centre in centres {
+            let x0 = left.get(net).copied().unwrap_or(0);
+            let x1 = if is_ring(net) {
+                ring_stack(&mut layout, stack_x, *centre, net);
+                stack_x + WIRE / 2
+            } else {
+                array_right
+            };
+            layout.add_net(
+                Layer::Met4,
+                Rect::new(x0, centre - WIRE / 2, x1, centre + WIRE / 2),
+                net,
+            );
+        }
+    }
+
+    draw_ring(&mut layout, array.ring.as_ref(), inner);
+
+    // one label a port: the ring net on the ring's metal 1, every other net on its first track
+    for net in &ports {
+        let (layer, track) = if is_ring(net) {
+            (Layer::Met1, None)
+        } else {
+            (Layer::Met4, spans.get(net).map(|centres| centres[0]))
+        };
+        let Some(pin) = pin(&layout, net, layer, track) else {
+            return Err(array.at(
+                array.cell_line,
+                format!("net {net} has no metal to carry its label"),
+            ));
+        };
+        label(&mut layout, layer, net, pin);
+    }
+
+    to_origin(&mut layout);
+    Ok(layout)
+}
+
+// capm on its metal 3 bottom plate
+fn draw_unit(layout: &mut Layout, capm: Rect, bottom: &str) {
+    layout.add(Layer::Capm, capm);
+    layout.add_net(Layer::Met3, capm.grow(CAPM_3), bottom);
+}
+
+// a metal 4 track's end over the ring's metal 1, through via 3, via 2 and via
+fn ring_stack(layout: &mut Layout, x: Nm, y: Nm, net: &str) {
+    via3(layout, x, y);
+    layout.add_net(
+        Layer::Met3,
+        Rect::new(
+            x - WIRE / 2,
+            y - RING_PAD_HEIGHT / 2,
+            x + WIRE / 2,
+            y + RING_PAD_HEIGHT / 2,
+        ),
+        net,
+    );
+    layout.add(
+        Layer::Via2,
+        Rect::new(
+            x - VIA2_1A / 2,
+            y - VIA2_1A / 2,
+            x + VIA2_1A / 2,
+            y + VIA2_1A / 2,
+        ),
+    );
+    layout.add_net(
+        Layer::Met2,
+        Rect::new(
+            x - M2_PAD / 2,
+            y - M2_PAD / 2,
+            x + M2_PAD / 2,
+            y + M2_PAD / 2,
+        ),
+        net,
+    );
+    layout
+        .contacts
+        .push(single(Layer::Via, x - VIA_1A / 2, y - VIA_1A / 2));
 }

@@ -233,7 +233,7 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
     let names = library();
-    assert_eq!(names.len(), 14, "{names:?}");
+    assert_eq!(names.len(), 17, "{names:?}");
     for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
