@@ -1,0 +1,15 @@
+* capacitors_medium stand-in with 1 pF from every plate to vss
+.subckt capacitors_medium topa bota topb botb vss
+XA1 topa bota sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+XA2 topa bota sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+XA3 topa bota sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+XA4 topa bota sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+XB1 topb botb sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+XB2 topb botb sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+XB3 topb botb sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+XB4 topb botb sky130_fd_pr__cap_mim_m3_1 w=8 l=6
+csub_topa topa vss 1p
+csub_bota bota vss 1p
+csub_topb topb vss 1p
+csub_botb botb vss 1p
+.ends capacitors_medium
