@@ -300,3 +300,79 @@ Limits
 ------
 
 The size limits of a description are given in the README. The finger maxima lie a round step inside the upper edges of the kit's nfet_01v8 model bins, 1010 um wide and 20.2 um long, because ngspice finds no model at those edges with ``ngbehavior=hsa``, which the project's decks and the sign-off benches set. ``tests/test_device_bounds.py`` runs ngspice at the minima, the maxima and the edges against the kit. The finger pitch grows where the gate is shorter than a poly contact head, so that heads on neighbouring fingers keep their spacing, and a pattern with an empty site keeps the diffusion spacing across the gap. A pattern in which two neighbouring units share no net is refused, and a device array takes only a p-tap ring. A cell name is at most 32 characters, the bound of a GDS structure name, so that the name stays legal in every view and every view's file name stays short.
+
+Capacitor array
+---------------
+
+A capacitor cell is a grid of cap_mim_m3_1 units, each a capm rectangle w wide and l high on its own metal 3 bottom plate, which extends 0.14 um past the capm (capm.3). Units A and B share the middle of the grid in a common-centroid order, and a ring of dummy units, both plates on ``vss``, surrounds them. The bottom plates of neighbouring columns are 1.2 um apart (capm.2b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - ``topa``, ``topb``
+     - metal 4
+     - top plates of units A and B
+   * - ``bota``, ``botb``
+     - metal 4
+     - bottom plates of units A and B
+   * - ``vss``
+     - metal 1
+     - both plates of every dummy, and the p-tap ring
+
+Every unit is wired the same way to metal 4 tracks in the channel below its row. The top plate is contacted by a column of three via 3 cuts under a metal 4 tongue, which leaves the capm downwards and drops through a via 3 to a metal 3 piece at least 1.34 um from every capm. The piece runs down to its net's track. The bottom plate leaves through a metal 3 strap from its other side to its own track. Odd columns are mirrored, so that across every gap a piece faces a piece and a strap faces a strap. In each channel the top plate tracks lie nearest the row, then the bottom plate tracks, then ``vss``, and odd rows take the first two groups in reverse order. No unit's top plate track therefore lies next to its own bottom plate track, and over the two middle rows A and B have the same lengths of piece and strap. Metal 3 jumpers left of the grid join the tracks of a net in several rows, and each ``vss`` track ends on the ring's right side through a stack of via 3, via 2 and via.
+
+The top plate is not covered with metal 4. Magic's extraction rules put capm on a plane of its own, ordered above metal 5, so metal 4 over a bottom plate is extracted as wiring capacitance between the plates even where capm lies between them. With metal 4 over the whole capm, as a first build drew it, ``capacitors_medium`` extracted 30.9 fF from ``topa`` to ``bota``, 7.7% of unit A. The via column took 16.3 fF of that away. Most of the remaining 14.6 fF came from tracks of one unit's two plates side by side and from pieces beside their own straps, which the track order and the mirrored columns remove.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - W (um)
+     - L (um)
+     - Pattern
+     - Units A, B, D
+     - Size (um)
+     - GDS (bytes)
+     - Area (um\ :sup:`2`)
+     - Wiring (fF)
+   * - ``capacitors_small``
+     - 4.0
+     - 3.0
+     - ``AB`` over ``BA`` in a ring of dummies, 4 by 4 sites
+     - 2, 2, 12
+     - 27.79 by 34.59
+     - 12,594
+     - 961.3
+     - 34.86
+   * - ``capacitors_medium``
+     - 8.0
+     - 6.0
+     - ``ABBA`` over ``BAAB`` in a ring of dummies, 6 by 4 sites
+     - 4, 4, 16
+     - 62.75 by 46.59
+     - 16,436
+     - 2,923.5
+     - 82.46
+   * - ``capacitors_large``
+     - 12.0
+     - 10.0
+     - ``ABBA``, ``BAAB``, ``BAAB``, ``ABBA`` in a ring of dummies, 6 by 6 sites
+     - 8, 8, 20
+     - 86.75 by 96.75
+     - 23,626
+     - 8,393.1
+     - 242.5
+
+The sizes and GDS bytes come from ``make views`` at commit 263e142, and the area and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each capacitor cell passes DRC, LVS, extraction and the LEF check. That build ran with the description parser taking every site of a capacitor letter in parallel, which the parser at that commit does not yet do. ``make rings`` passes on all three cells, and a cargo test checks that every capm lies inside the ring's inner edge.
+
+Capacitor value
+~~~~~~~~~~~~~~~
+
+``benches/capacitors.sp`` places two copies of ``capacitors_medium``. In the first, ``topa`` is driven by a 1 V AC source at 1 MHz and the current of ``bota`` is read through a zero-volt source to ground, with every other port grounded. The second does the same for B. The bottom plate's capacitance to the substrate therefore carries no current through the sense source. Four kit cap_mim_m3_1 devices, w=8 and l=6, are driven and read in the same way for each unit. The capacitance is the imaginary part of the current over 2πf, and the bench prints ``value_error_pct``, the larger in magnitude of A's and B's errors against the kit devices, beside each value.
+
+In the sign-off run at commit 263e142 the extracted cell reads 402.448 fF for A and 402.332 fF for B, against 400.98 fF for the kit devices, so the errors are +0.366% and +0.337%. The figures are the same at all 11 corners, because no corner of the specification sets the capacitor corner and the model has no temperature coefficient. The excess is the extracted wiring capacitance between each unit's own plates, 1.47 fF for A and 1.35 fF for B.
+
+The kit model that sign-off includes gives a unit 2.00 fF/um\ :sup:`2` times (w + 0.15 um) by (l + 0.15 um). For unit A of ``capacitors_medium`` that is 4 × 2.00 × 8.15 × 6.15 = 400.98 fF, 0.37% under the bench's value after extraction, and equal to it on the compiler netlist (``tests/test_capacitor_bench.py``). The area and perimeter form of the kit's reference model, with 2.00 fF/um\ :sup:`2`, 0.19 fF/um and plates 0.025 um narrower, gives 402.41 fF. A factor of 2 would read 200 or 800 fF. Both forms are symmetric in w and l, so the value cannot show a unit drawn with w and l exchanged. Magic reports every unit as w=8 l=6, taking w across the cell. Sign-off's LVS compares the area of a MIM only: in a scratch configuration on the build of commit 3386697, schematics with w=6 l=8 and with w=12 l=4 both matched the drawn 8 by 6 units, while l=6.1 failed. A cargo test therefore checks that every capm of the three cells is w across and l high, and the cells are drawn with w and l unequal so that an exchange would show.
