@@ -205,3 +205,36 @@ fn every_capm_is_w_across_and_l_high() {
         }
     }
 }
+
+// over the rows, each unit's pieces and straps add up to the same length in A and B
+#[test]
+fn units_a_and_b_have_the_same_plate_wiring() {
+    for cell in ["capacitors_medium", "capacitors_large"] {
+        let array = array(&tile(cell));
+        let layout = capacitor::draw(&array, &capacitor::units(&array)).unwrap();
+        let grid_left = layout
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == gatil::tech::Layer::Capm)
+            .map(|shape| shape.rect.x0)
+            .min()
+            .unwrap();
+        let plate_height = array.l + 2 * gatil::tech::CAPM_3;
+        let length = |net: &str| -> Nm {
+            layout
+                .shapes
+                .iter()
+                .filter(|shape| {
+                    shape.layer == gatil::tech::Layer::Met3
+                        && shape.net.as_deref() == Some(net)
+                        && shape.rect.x0 >= grid_left
+                        && shape.rect.height() != plate_height
+                })
+                .map(|shape| shape.rect.height())
+                .sum()
+        };
+        assert!(length("topa") > 0 && length("bota") > 0, "{cell}");
+        assert_eq!(length("topa"), length("topb"), "{cell}");
+        assert_eq!(length("bota"), length("botb"), "{cell}");
+    }
+}
