@@ -94,11 +94,11 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 | `analysis/` | the Python hand analysis and the sizing search |
 | `design/` | `sizing.toml`, written by `python -m analysis.sizing` |
 | `tiles/` | cell descriptions |
-| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` for the resistor value |
+| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
 | `doc/` | the design review table, the tile library manual and the sizing study |
 | `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures, `tests/faults/` for the patches of the sign-off faults |
 
 ## Status
 
-The common-centroid pair, the current mirror and the res_high_po array are built at three sizes each and pass DRC, LVS, extraction and the LEF check, and the mirror ratio and resistor value rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the capacitor and PNP arrays, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair, the current mirror, the res_high_po array and the cap_mim_m3_1 array are built at three sizes each and pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value and capacitor value rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the PNP array, the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
