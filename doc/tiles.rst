@@ -409,14 +409,14 @@ The top plate is not covered with metal 4. Magic's extraction rules put capm on 
      - 8,393.1
      - 242.5
 
-The sizes and GDS bytes come from ``make views`` at commit 263e142, and the area and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each capacitor cell passes DRC, LVS, extraction and the LEF check. That build ran with the description parser taking every site of a capacitor letter in parallel, which the parser at that commit does not yet do. ``make rings`` passes on all three cells, and a cargo test checks that every capm lies inside the ring's inner edge.
+The sizes and GDS bytes come from ``make views`` at commit 1f9f9f1, and the area and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each capacitor cell passes DRC, LVS, extraction and the LEF check. ``make rings`` passes on all three cells, and a cargo test checks that every capm lies inside the ring's inner edge.
 
 Capacitor value
 ~~~~~~~~~~~~~~~
 
 ``benches/capacitors.sp`` places two copies of ``capacitors_medium``. In the first, ``topa`` is driven by a 1 V AC source at 1 MHz and the current of ``bota`` is read through a zero-volt source to ground, with every other port grounded. The second does the same for B. The bottom plate's capacitance to the substrate therefore carries no current through the sense source. Four kit cap_mim_m3_1 devices, w=8 and l=6, are driven and read in the same way for each unit. The capacitance is the imaginary part of the current over 2πf, and the bench prints ``value_error_pct``, the larger in magnitude of A's and B's errors against the kit devices, beside each value.
 
-In the sign-off run at commit 263e142 the extracted cell reads 402.448 fF for A and 402.332 fF for B, against 400.98 fF for the kit devices, so the errors are +0.366% and +0.337%. The figures are the same at all 11 corners, because no corner of the specification sets the capacitor corner and the model has no temperature coefficient. The excess is the extracted wiring capacitance between each unit's own plates, 1.47 fF for A and 1.35 fF for B.
+In the sign-off run at commit 1f9f9f1 the extracted cell reads 402.448 fF for A and 402.332 fF for B, against 400.98 fF for the kit devices, so the errors are +0.366% and +0.337%. The figures are the same at all 11 corners, because no corner of the specification sets the capacitor corner and the model has no temperature coefficient. The excess is the extracted wiring capacitance between each unit's own plates, 1.47 fF for A and 1.35 fF for B.
 
 The kit model that sign-off includes gives a unit 2.00 fF/um\ :sup:`2` times (w + 0.15 um) by (l + 0.15 um). For unit A of ``capacitors_medium`` that is 4 × 2.00 × 8.15 × 6.15 = 400.98 fF, 0.37% under the bench's value after extraction, and equal to it on the compiler netlist (``tests/test_capacitor_bench.py``). The area and perimeter form of the kit's reference model, with 2.00 fF/um\ :sup:`2`, 0.19 fF/um and plates 0.025 um narrower, gives 402.41 fF. A factor of 2 would read 200 or 800 fF. Both forms are symmetric in w and l, so the value cannot show a unit drawn with w and l exchanged. Magic reports every unit as w=8 l=6, taking w across the cell. Sign-off's LVS compares the area of a MIM only: in a scratch configuration on the build of commit 3386697, schematics with w=6 l=8 and with w=12 l=4 both matched the drawn 8 by 6 units, while l=6.1 failed. A cargo test therefore checks that every capm of the three cells is w across and l high, and the cells are drawn with w and l unequal so that an exchange would show.
 

@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 
 use crate::array::*;
-use crate::geometry::{format_um, Nm, Rect};
-use crate::layout::{ContactArray, Layout, EXTENT_LIMIT};
+use crate::geometry::{Nm, Rect};
+use crate::layout::{ContactArray, Layout};
 use crate::netlist::Element;
 use crate::pattern::{Passive, Site};
 use crate::tech::*;
@@ -102,41 +102,15 @@ fn plates(array: &Passive, site: &Site) -> Option<[String; 2]> {
     }
 }
 
-// every site is at least a unit and a gap wide and writes its boundaries, so a pattern past
-// these bounds is refused before any of it is drawn
+// every site is at least a unit and a gap wide and high, and writes its boundaries
 fn check_before_drawing(array: &Passive) -> Result<(), String> {
-    let fail = |message: String| Err(array.at(array.cell_line, message));
-    let sites = array
-        .rows
-        .iter()
-        .flatten()
-        .filter(|site| **site != Site::Empty)
-        .count() as u64;
-    let least_bytes = sites
-        .saturating_mul(UNIT_BOUNDARIES)
-        .saturating_mul(crate::gds::BOUNDARY_BYTES);
-    if least_bytes > crate::gds::SIZE_LIMIT {
-        return fail(format!(
-            "{sites} units write at least {least_bytes} bytes of GDS, over the {}-byte limit",
-            crate::gds::SIZE_LIMIT
-        ));
-    }
-    let columns = array.rows[0].len() as Nm;
-    let rows = array.rows.len() as Nm;
-    for (count, what, size) in [
-        (columns, "sites in a row", array.w + COLUMN_GAP),
-        (rows, "rows", array.l + COLUMN_GAP),
-    ] {
-        let least = count.saturating_mul(size);
-        if least > EXTENT_LIMIT {
-            return fail(format!(
-                "{count} {what} span at least {} um, over the {} um bound on a cell's side",
-                format_um(least),
-                format_um(EXTENT_LIMIT)
-            ));
-        }
-    }
-    Ok(())
+    check_sites(
+        &array.rows,
+        "units",
+        UNIT_BOUNDARIES * crate::gds::BOUNDARY_BYTES,
+        (array.w + COLUMN_GAP, array.l + COLUMN_GAP),
+    )
+    .map_err(|message| array.at(array.cell_line, message))
 }
 
 fn via3(layout: &mut Layout, x_centre: Nm, y_centre: Nm) {
