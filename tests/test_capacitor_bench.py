@@ -1,17 +1,12 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from analysis.decks import CORNERS, SPICEINIT, models
+from bench_runs import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/capacitors.sp"
 CASES = Path(__file__).resolve().parent / "cases"
-TT = next(corner for corner in CORNERS if corner.name == "tt")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 # the combined models that sign-off includes: sw_cap_mim_ca times (w + sw_cap_mim_dw) by
 # (l + sw_cap_mim_dw), nominal at every corner of signoff/tiles.toml
@@ -22,24 +17,8 @@ W_UM, L_UM = 8.0, 6.0
 
 
 def bench_run(folder, netlist):
-    """The bench on a netlist at tt, with the models and supply that sign-off would add."""
-    title, rest = BENCH.read_text().split("\n", 1)
-    include = f".include {netlist}\n" if netlist else ""
-    deck = f"{title}\n{models(TT)}\n.param vdd=1.8\n.temp 27\n{include}{rest}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env=environment)
-    log = result.stdout + result.stderr
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    failed = result.returncode != 0 or re.search(r"^\s*error\b|could not find", log, re.I | re.M)
-    return figures, bool(failed)
+    figures, _, failed = run_bench(folder, netlist, BENCH.read_text())
+    return figures, failed
 
 
 def by_hand_ff(units=UNITS, w=W_UM, l=L_UM):

@@ -1,44 +1,16 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from analysis.decks import CORNERS, SPICEINIT, models
+from bench_runs import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/mirror.sp"
 CASES = Path(__file__).resolve().parent / "cases"
-TT = next(corner for corner in CORNERS if corner.name == "tt")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def bench_run(folder, netlist, body=None, probes=()):
-    """The bench on a netlist at tt, with the models and supply that sign-off would add."""
-    body = body if body is not None else BENCH.read_text()
-    title, rest = body.split("\n", 1)
-    for probe in probes:
-        rest = rest.replace("\n.endc", f"\nlet probe = {probe}\necho \"probe = $&probe\"\n.endc", 1)
-    include = f".include {netlist}\n" if netlist else ""
-    deck = f"{title}\n{models(TT)}\n.param vdd=1.8\n.temp 27\n{include}{rest}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env=environment)
-    log = result.stdout + result.stderr
-    figures, probed = {}, []
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            if match[1] == "probe":
-                probed.append(float(match[2]))
-            else:
-                figures[match[1]] = float(match[2])
-    failed = result.returncode != 0 or re.search(r"^\s*error\b|could not find", log, re.I | re.M)
-    return figures, probed, bool(failed)
+    return run_bench(folder, netlist, body if body is not None else BENCH.read_text(), probes)
 
 
 def schematic():

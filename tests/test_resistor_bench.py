@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from test_mirror_bench import bench_run
+from bench_runs import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/resistors.sp"
@@ -55,7 +55,7 @@ def test_kit_devices_are_the_drawn_segments_of_one_unit():
 
 
 def test_unit_value_by_hand(tmp_path):
-    figures, _, failed = bench_run(tmp_path, schematic(), body())
+    figures, _, failed = run_bench(tmp_path, schematic(), body())
     assert not failed
 
     # a segment is its two heads and l squares of body per um; a unit is series segments in
@@ -74,7 +74,7 @@ def test_unit_value_by_hand(tmp_path):
 @pytest.mark.parametrize("case, worse, other", [("resistors_uneven_a", "a", "b"),
                                                 ("resistors_uneven_b", "b", "a")])
 def test_the_worse_unit_is_reported_in_either_order(tmp_path, case, worse, other):
-    figures, _, failed = bench_run(tmp_path, CASES / f"{case}.spice", body())
+    figures, _, failed = run_bench(tmp_path, CASES / f"{case}.spice", body())
     assert not failed
 
     # one branch of two segments has one drawn twice as long
@@ -89,12 +89,12 @@ def test_the_worse_unit_is_reported_in_either_order(tmp_path, case, worse, other
 
 
 def test_a_missing_cell_fails(tmp_path):
-    figures, _, failed = bench_run(tmp_path, None, body())
+    figures, _, failed = run_bench(tmp_path, None, body())
     assert failed
     assert "value_error_pct" not in figures
 
 
 def test_a_garbled_netlist_fails(tmp_path):
-    figures, _, failed = bench_run(tmp_path, CASES / "resistors_garbled.spice", body())
+    figures, _, failed = run_bench(tmp_path, CASES / "resistors_garbled.spice", body())
     assert failed
     assert "value_error_pct" not in figures
