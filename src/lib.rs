@@ -146,20 +146,22 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let spice = netlist::subcircuit(description, &fingers);
             (layout, spice, ground, None, summary)
         }
-        pattern::Tile::Resistors(array) => {
-            let segments = resistor::segments(array);
-            let layout = resistor::draw(array, &segments)?;
+        pattern::Tile::Resistors(array) | pattern::Tile::Capacitors(array) => {
+            let (elements, layout, noun) = match &tile {
+                pattern::Tile::Resistors(_) => {
+                    let segments = resistor::segments(array);
+                    let layout = resistor::draw(array, &segments)?;
+                    (segments, layout, "segments")
+                }
+                _ => {
+                    let units = capacitor::units(array);
+                    let layout = capacitor::draw(array, &units)?;
+                    (units, layout, "units")
+                }
+            };
             let ground = array.ring.as_ref().map(|ring| ring.net.clone());
-            let summary = format!("{} segments", segments.len());
-            let spice = netlist::passive_subcircuit(array, &segments);
-            (layout, spice, ground, None, summary)
-        }
-        pattern::Tile::Capacitors(array) => {
-            let units = capacitor::units(array);
-            let layout = capacitor::draw(array, &units)?;
-            let ground = array.ring.as_ref().map(|ring| ring.net.clone());
-            let summary = format!("{} units", units.len());
-            let spice = netlist::passive_subcircuit(array, &units);
+            let summary = format!("{} {noun}", elements.len());
+            let spice = netlist::passive_subcircuit(array, &elements);
             (layout, spice, ground, None, summary)
         }
         pattern::Tile::Ring(ring_cell) => {

@@ -894,45 +894,35 @@ pub fn check(cell: &str, shapes: &Shapes) -> Report {
     let ptap_rings = closed("p-tap");
     let ntap_rings = closed("n-tap");
 
-    // devices
+    // devices, and a poly resistor body or a mim capacitor, which sits on the substrate that a
+    // p-tap ring contacts
     let diffusions = grid.pieces(|bits| bits & DIFF != 0);
-    if !diffusions.is_empty() && ptap_rings.is_empty() {
-        faults.push(format!(
-            "{cell} holds {} device {} and no ring",
-            diffusions.len(),
-            plural(diffusions.len(), "diffusion", "diffusions")
-        ));
-    } else {
-        for diffusion in &diffusions {
-            if !ptap_rings
-                .iter()
-                .any(|(_, _, holes)| holes.holds_all(&grid, diffusion))
-            {
-                faults.push(format!(
-                    "diffusion at {} lies outside every closed p-tap ring",
-                    place(&diffusion.bounds)
-                ));
-            }
-        }
-    }
-
-    // a poly resistor body or a mim capacitor sits on the substrate that a p-tap ring contacts
     let bodies = grid.pieces(|bits| bits & BODY != 0);
-    if !bodies.is_empty() && ptap_rings.is_empty() {
-        faults.push(format!(
-            "{cell} holds {} resistor or capacitor {} and no ring",
-            bodies.len(),
-            plural(bodies.len(), "body", "bodies")
-        ));
-    } else {
-        for body in &bodies {
+    for (pieces, one, many) in [
+        (&diffusions, "device diffusion", "device diffusions"),
+        (
+            &bodies,
+            "resistor or capacitor body",
+            "resistor or capacitor bodies",
+        ),
+    ] {
+        if !pieces.is_empty() && ptap_rings.is_empty() {
+            faults.push(format!(
+                "{cell} holds {} {} and no ring",
+                pieces.len(),
+                plural(pieces.len(), one, many)
+            ));
+            continue;
+        }
+        for piece in pieces {
             if !ptap_rings
                 .iter()
-                .any(|(_, _, holes)| holes.holds_all(&grid, body))
+                .any(|(_, _, holes)| holes.holds_all(&grid, piece))
             {
+                let what = one.trim_start_matches("device ");
                 faults.push(format!(
-                    "resistor or capacitor body at {} lies outside every closed p-tap ring",
-                    place(&body.bounds)
+                    "{what} at {} lies outside every closed p-tap ring",
+                    place(&piece.bounds)
                 ));
             }
         }

@@ -1,5 +1,8 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 
+use common::tile;
 use gatil::capacitor;
 use gatil::gds;
 use gatil::geometry::{bounding, Nm, Rect};
@@ -12,23 +15,11 @@ use gds21::{GdsElement, GdsLibrary};
 const CELLS: [&str; 3] = ["capacitors_small", "capacitors_medium", "capacitors_large"];
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases")
-        .join(format!("capacitors_{name}.tile"))
-}
-
-fn tile(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tiles")
-        .join(format!("{name}.tile"))
+    common::case_file(&format!("capacitors_{name}.tile"))
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
-        .join("capacitors")
-        .join(name);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch("capacitors", name)
 }
 
 fn array(path: &Path) -> Passive {

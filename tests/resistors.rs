@@ -1,5 +1,9 @@
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
+
+use common::tile;
 
 use gatil::geometry::{bounding, Rect};
 use gatil::layout::Layout;
@@ -8,24 +12,11 @@ use gatil::resistor;
 use gatil::tech::Layer;
 
 fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tests/cases")
-        .join(format!("{name}.tile"))
-}
-
-fn tile(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-        .join("tiles")
-        .join(format!("{name}.tile"))
+    common::case_file(&format!("{name}.tile"))
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR"))
-        .join("resistors")
-        .join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch("resistors", name)
 }
 
 // the gatil binary's message for a refused description
