@@ -7,12 +7,8 @@ use crate::netlist::Element;
 use crate::pattern::{Passive, Site};
 use crate::tech::*;
 
-// kit rules that tech.rs does not hold, under their rule names: the via 2 of the ring landing,
-// and the 0.4 um spacing of metal 3 and metal 4 next to metal wider than 3 um, which every
-// plate is
-const VIA2_1A: Nm = 200;
-const VIA2_4A: Nm = 85;
-const M3_4: Nm = 65;
+// kit rules that tech.rs does not hold, under their rule names: the 0.4 um spacing of metal 3
+// and metal 4 next to metal wider than 3 um, which every plate is
 const M3_3D: Nm = 400;
 const M4_5B: Nm = 400;
 

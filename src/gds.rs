@@ -6,7 +6,7 @@ use gds21::{
 
 use crate::geometry::Rect;
 use crate::layout::Layout;
-use crate::tech::{Layer, CT_1, LICON_1, VIA3_1, VIA_1A};
+use crate::tech::{Layer, CT_1, LICON_1, VIA2_1A, VIA3_1, VIA_1A};
 
 pub const SIZE_LIMIT: u64 = 50_000;
 
@@ -69,6 +69,7 @@ pub fn contact_cell_name(layer: Layer) -> &'static str {
         Layer::Licon => "gatil_licon",
         Layer::Mcon => "gatil_mcon",
         Layer::Via => "gatil_via",
+        Layer::Via2 => "gatil_via2",
         Layer::Via3 => "gatil_via3",
         _ => panic!("{layer:?} is not a contact layer"),
     }
@@ -78,44 +79,37 @@ pub fn contact_size(layer: Layer) -> i64 {
     match layer {
         Layer::Licon => LICON_1,
         Layer::Via => VIA_1A,
+        Layer::Via2 => VIA2_1A,
         Layer::Via3 => VIA3_1,
         _ => CT_1,
     }
 }
 
-pub fn library(layout: &Layout) -> Result<GdsLibrary, String> {
-    let mut library = GdsLibrary::new("gatil");
-    library.units = GdsUnits::new(1e-3, 1e-9);
-    library.dates = fixed_dates();
-
-    let mut used: Vec<Layer> = layout.contacts.iter().map(|array| array.layer).collect();
-    used.sort();
-    used.dedup();
-    for layer in used {
-        let size = contact_size(layer);
-        let mut cell = GdsStruct::new(contact_cell_name(layer));
-        cell.dates = fixed_dates();
-        cell.elems
-            .push(boundary(layer.gds(), Rect::new(0, 0, size, size))?);
-        library.structs.push(cell);
+fn contact_layers(layout: &Layout, used: &mut Vec<Layer>) {
+    used.extend(layout.contacts.iter().map(|array| array.layer));
+    for child in &layout.children {
+        contact_layers(child, used);
     }
+}
 
-    let mut top = GdsStruct::new(layout.name.clone());
-    top.dates = fixed_dates();
+// shapes, then contacts, each array of cuts one reference
+fn drawn(layout: &Layout) -> Result<GdsStruct, String> {
+    let mut cell = GdsStruct::new(layout.name.clone());
+    cell.dates = fixed_dates();
     for shape in &layout.shapes {
-        top.elems.push(boundary(shape.layer.gds(), shape.rect)?);
+        cell.elems.push(boundary(shape.layer.gds(), shape.rect)?);
     }
     for array in &layout.contacts {
         let name = contact_cell_name(array.layer).to_string();
         if array.columns == 1 && array.rows == 1 {
-            top.elems
+            cell.elems
                 .push(GdsElement::GdsStructRef(gds21::GdsStructRef {
                     name,
                     xy: point(array.x, array.y)?,
                     ..Default::default()
                 }));
         } else {
-            top.elems.push(GdsElement::GdsArrayRef(GdsArrayRef {
+            cell.elems.push(GdsElement::GdsArrayRef(GdsArrayRef {
                 name,
                 xy: [
                     point(array.x, array.y)?,
@@ -127,6 +121,39 @@ pub fn library(layout: &Layout) -> Result<GdsLibrary, String> {
                 ..Default::default()
             }));
         }
+    }
+    Ok(cell)
+}
+
+pub fn library(layout: &Layout) -> Result<GdsLibrary, String> {
+    let mut library = GdsLibrary::new("gatil");
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.dates = fixed_dates();
+
+    let mut used = Vec::new();
+    contact_layers(layout, &mut used);
+    used.sort();
+    used.dedup();
+    for layer in used {
+        let size = contact_size(layer);
+        let mut cell = GdsStruct::new(contact_cell_name(layer));
+        cell.dates = fixed_dates();
+        cell.elems
+            .push(boundary(layer.gds(), Rect::new(0, 0, size, size))?);
+        library.structs.push(cell);
+    }
+    for child in &layout.children {
+        library.structs.push(drawn(child)?);
+    }
+
+    let mut top = drawn(layout)?;
+    for instance in &layout.instances {
+        top.elems
+            .push(GdsElement::GdsStructRef(gds21::GdsStructRef {
+                name: layout.children[instance.child].name.clone(),
+                xy: point(instance.x, instance.y)?,
+                ..Default::default()
+            }));
     }
     for label in &layout.labels {
         if let Some(pin) = label.layer.pin() {

@@ -44,12 +44,22 @@ pub struct Label {
     pub pin: Rect,
 }
 
+// a placed copy of one of the layout's own children, by index
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Instance {
+    pub child: usize,
+    pub x: Nm,
+    pub y: Nm,
+}
+
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
 pub struct Layout {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub contacts: Vec<ContactArray>,
     pub labels: Vec<Label>,
+    pub children: Vec<Layout>,
+    pub instances: Vec<Instance>,
 }
 
 impl Layout {
@@ -77,11 +87,42 @@ impl Layout {
     }
 
     pub fn bounds(&self) -> Option<Rect> {
-        bounding(self.shapes.iter().map(|shape| shape.rect))
+        let placed = self.instances.iter().filter_map(|instance| {
+            self.children[instance.child]
+                .bounds()
+                .map(|rect| rect.shift(instance.x, instance.y))
+        });
+        bounding(self.shapes.iter().map(|shape| shape.rect).chain(placed))
+    }
+
+    // every instance's shapes and cuts copied in place, its nets dropped
+    pub fn flat(&self) -> Layout {
+        let mut flat = Layout {
+            children: Vec::new(),
+            instances: Vec::new(),
+            ..self.clone()
+        };
+        for instance in &self.instances {
+            let mut child = self.children[instance.child].flat();
+            child.shift(instance.x, instance.y);
+            flat.shapes.extend(
+                child
+                    .shapes
+                    .into_iter()
+                    .map(|shape| Shape { net: None, ..shape }),
+            );
+            flat.contacts.extend(child.contacts);
+        }
+        flat
     }
 
     // shapes, contact cuts and pins
     pub fn extent(&self) -> Option<Rect> {
+        let placed = self.instances.iter().filter_map(|instance| {
+            self.children[instance.child]
+                .extent()
+                .map(|rect| rect.shift(instance.x, instance.y))
+        });
         let cuts = self.contacts.iter().flat_map(|array| {
             let size = crate::gds::contact_size(array.layer);
             let last = Rect::new(
@@ -101,7 +142,8 @@ impl Layout {
                 .iter()
                 .map(|shape| shape.rect)
                 .chain(cuts)
-                .chain(pins),
+                .chain(pins)
+                .chain(placed),
         )
     }
 
@@ -143,6 +185,10 @@ impl Layout {
         }
         for label in &mut self.labels {
             label.pin = label.pin.shift(dx, dy);
+        }
+        for instance in &mut self.instances {
+            instance.x += dx;
+            instance.y += dy;
         }
     }
 }

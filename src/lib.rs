@@ -181,7 +181,8 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
     // all three views made in memory before any is written
     layout.check_extent().map_err(fail)?;
     let stream = gds::encode(&layout).map_err(|message| fail(format!("{name}: {message}")))?;
-    let abstract_text = lef::text(&layout, ground.as_deref(), power.as_deref()).map_err(fail)?;
+    let abstract_text =
+        lef::text(&layout.flat(), ground.as_deref(), power.as_deref()).map_err(fail)?;
     let bytes = stream.len();
 
     let stale = remove_views(out, name, true);

@@ -36,13 +36,35 @@ const fn side_cuts(inner: Nm, pitch: Nm) -> (Nm, Nm) {
 // a closed ring of tap just outside inner, with contacts along its whole length and local
 // interconnect and metal 1 over it; the outer edge of the tap is returned
 pub fn draw(layout: &mut Layout, kind: RingKind, inner: Rect, net: &str) -> Rect {
-    let outer = inner.grow(WIDTH);
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + WIDTH),
-        Rect::new(outer.x0, outer.y1 - WIDTH, outer.x1, outer.y1),
-        Rect::new(outer.x0, outer.y0, outer.x0 + WIDTH, outer.y1),
-        Rect::new(outer.x1 - WIDTH, outer.y0, outer.x1, outer.y1),
-    ];
+    grid(layout, kind, inner, (1, 1), net)
+}
+
+// rings around columns by rows of openings the size of inner, each side shared with the next
+// opening, inner being the lower left one
+pub fn grid(
+    layout: &mut Layout,
+    kind: RingKind,
+    inner: Rect,
+    (columns, rows): (Nm, Nm),
+    net: &str,
+) -> Rect {
+    let pitch_x = inner.width() + WIDTH;
+    let pitch_y = inner.height() + WIDTH;
+    let outer = Rect::new(
+        inner.x0 - WIDTH,
+        inner.y0 - WIDTH,
+        inner.x0 + columns * pitch_x,
+        inner.y0 + rows * pitch_y,
+    );
+    let across = (0..=rows).map(|j| {
+        let y0 = outer.y0 + j * pitch_y;
+        Rect::new(outer.x0, y0, outer.x1, y0 + WIDTH)
+    });
+    let up = (0..=columns).map(|c| {
+        let x0 = outer.x0 + c * pitch_x;
+        Rect::new(x0, outer.y0, x0 + WIDTH, outer.y1)
+    });
+    let sides: Vec<Rect> = across.chain(up).collect();
     let (implant, enclosure) = match kind {
         RingKind::Ptap => (Layer::Psdm, PSD_5B),
         RingKind::Nwell => (Layer::Nsdm, NSD_5B),
@@ -61,15 +83,15 @@ pub fn draw(layout: &mut Layout, kind: RingKind, inner: Rect, net: &str) -> Rect
         let inset = (WIDTH - LICON_1) / 2;
         let space = pitch - LICON_1;
 
-        // full rows along the bottom and top, then the sides between them
+        // full rows along every horizontal side, then the vertical sides between them
         let length = outer.width() - 2 * inset;
         let count = (length + space) / pitch;
         let start = outer.x0 + inset + snap_down((length - (count * pitch - space)) / 2);
-        for y in [outer.y0 + inset, outer.y1 - inset - LICON_1] {
+        for j in 0..=rows {
             layout.contacts.push(ContactArray {
                 layer,
                 x: start,
-                y,
+                y: outer.y0 + j * pitch_y + inset,
                 columns: count,
                 rows: 1,
                 pitch_x: pitch,
@@ -77,18 +99,24 @@ pub fn draw(layout: &mut Layout, kind: RingKind, inner: Rect, net: &str) -> Rect
             });
         }
         let (length, count) = side_cuts(inner.height(), pitch);
-        let start =
-            outer.y0 + inset + LICON_1 + space + snap_down((length - (count * pitch - space)) / 2);
-        for x in [outer.x0 + inset, outer.x1 - inset - LICON_1] {
-            layout.contacts.push(ContactArray {
-                layer,
-                x,
-                y: start,
-                columns: 1,
-                rows: count,
-                pitch_x: 0,
-                pitch_y: pitch,
-            });
+        for j in 0..rows {
+            let start = outer.y0
+                + j * pitch_y
+                + inset
+                + LICON_1
+                + space
+                + snap_down((length - (count * pitch - space)) / 2);
+            for c in 0..=columns {
+                layout.contacts.push(ContactArray {
+                    layer,
+                    x: outer.x0 + c * pitch_x + inset,
+                    y: start,
+                    columns: 1,
+                    rows: count,
+                    pitch_x: 0,
+                    pitch_y: pitch,
+                });
+            }
         }
     }
     outer

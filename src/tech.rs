@@ -106,6 +106,7 @@ pub const NSD_1: Nm = 380;
 pub const NSD_5A: Nm = 125;
 pub const NSD_5B: Nm = 125;
 pub const PSD_1: Nm = 380;
+pub const PSD_5A: Nm = 125;
 pub const PSD_5B: Nm = 125;
 pub const LI_1: Nm = 170;
 pub const LI_3: Nm = 170;
@@ -124,6 +125,14 @@ pub const VIA_5A: Nm = 85;
 pub const M2_2: Nm = 140;
 pub const M2_4: Nm = 55;
 pub const M2_5: Nm = 85;
+pub const VIA2_1A: Nm = 200;
+pub const VIA2_2: Nm = 200;
+pub const VIA2_4: Nm = 40;
+pub const VIA2_4A: Nm = 85;
+pub const M3_4: Nm = 65;
+
+// n-wells of separate bases
+pub const NWELL_2A: Nm = 1_270;
 
 // high-resistance poly heads, as the kit's device is drawn: a 0.19 by 2.0 um contact slot
 // (licon.1b, licon.1c) from the end of the body, poly and li 0.08 um past it, and the p+
