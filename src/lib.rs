@@ -7,6 +7,7 @@ pub mod lef;
 pub mod mos;
 pub mod netlist;
 pub mod pattern;
+pub mod pnp;
 pub mod resistor;
 pub mod ring;
 pub mod rings;
@@ -162,6 +163,14 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let ground = array.ring.as_ref().map(|ring| ring.net.clone());
             let summary = format!("{} {noun}", elements.len());
             let spice = netlist::passive_subcircuit(array, &elements);
+            (layout, spice, ground, None, summary)
+        }
+        pattern::Tile::Pnps(array) => {
+            let units = pnp::units(array);
+            let layout = pnp::draw(array, &units)?;
+            let ground = array.ring.as_ref().map(|ring| ring.net.clone());
+            let summary = format!("{} units", units.len());
+            let spice = netlist::pnp_subcircuit(array, &units);
             (layout, spice, ground, None, summary)
         }
         pattern::Tile::Ring(ring_cell) => {

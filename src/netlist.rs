@@ -72,3 +72,32 @@ pub fn passive_subcircuit(array: &Passive, elements: &[Element]) -> String {
     text.push_str(&format!(".ends {}\n", array.cell));
     text
 }
+
+// the kit's pnp takes collector, base and emitter, and its collector is the substrate
+pub fn pnp_subcircuit(array: &Passive, elements: &[Element]) -> String {
+    let mut text = String::new();
+    text.push_str(&format!(
+        "* {} drawn by gatil from {}\n",
+        array.cell, array.file
+    ));
+    text.push_str(&format!(
+        ".subckt {} {}\n",
+        array.cell,
+        array.ports().join(" ")
+    ));
+    let model = array
+        .device
+        .model_at(array.w)
+        .expect("the parser takes only the kit's emitters");
+    for element in elements {
+        text.push_str(&format!(
+            "X{} {} {} {} {model}\n",
+            element.name,
+            array.substrate(),
+            element.ends[1],
+            element.ends[0]
+        ));
+    }
+    text.push_str(&format!(".ends {}\n", array.cell));
+    text
+}

@@ -120,6 +120,7 @@ pub enum Tile {
     Array(Description),
     Resistors(Passive),
     Capacitors(Passive),
+    Pnps(Passive),
     Ring(RingCell),
 }
 
@@ -127,7 +128,7 @@ impl Tile {
     pub fn cell(&self) -> &str {
         match self {
             Tile::Array(description) => &description.cell,
-            Tile::Resistors(array) | Tile::Capacitors(array) => &array.cell,
+            Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => &array.cell,
             Tile::Ring(ring) => &ring.cell,
         }
     }
@@ -135,7 +136,7 @@ impl Tile {
     pub fn file(&self) -> &str {
         match self {
             Tile::Array(description) => &description.file,
-            Tile::Resistors(array) | Tile::Capacitors(array) => &array.file,
+            Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => &array.file,
             Tile::Ring(ring) => &ring.file,
         }
     }
@@ -143,7 +144,7 @@ impl Tile {
     pub fn cell_line(&self) -> usize {
         match self {
             Tile::Array(description) => description.cell_line,
-            Tile::Resistors(array) | Tile::Capacitors(array) => array.cell_line,
+            Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => array.cell_line,
             Tile::Ring(ring) => ring.cell_line,
         }
     }
@@ -272,7 +273,7 @@ fn array(tile: Tile) -> Result<Description, ParseError> {
             file: ring.file,
             line: 0,
         }),
-        Tile::Resistors(array) | Tile::Capacitors(array) => Err(ParseError {
+        Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => Err(ParseError {
             message: format!(
                 "{} is a {} array, not a transistor array",
                 array.cell, array.device.name
@@ -546,11 +547,22 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                         .iter()
                         .map(|(width, _)| format_um(*width))
                         .collect();
+                    let noun = if kind.kind == tech::Kind::Bipolar {
+                        "emitter sizes"
+                    } else {
+                        "widths"
+                    };
                     return parser.fail(format!(
-                        "w={} is not one of the kit's {} widths, {} um",
+                        "w={} is not one of the kit's {} {noun}, {} um",
                         pairs["w"],
                         kind.name,
                         widths.join(", ")
+                    ));
+                }
+                if kind.kind == tech::Kind::Bipolar && l != w {
+                    return parser.fail(format!(
+                        "l={} differs from w={}, and the kit's {} emitters are square",
+                        pairs["l"], pairs["w"], kind.name
                     ));
                 }
                 if device.replace((kind, w, l)).is_some() {
@@ -893,16 +905,26 @@ fn passive(
     ring: Option<(Ring, usize)>,
 ) -> Result<Tile, ParseError> {
     let resistor = device.kind == tech::Kind::Resistor;
-    let (end_keys, allowed): ([&str; 2], &[&str]) = if resistor {
-        (["p", "n"], &["p", "n", "series", "parallel"])
-    } else {
-        (["top", "bottom"], &["top", "bottom"])
+    let bipolar = device.kind == tech::Kind::Bipolar;
+    let (end_keys, allowed): ([&str; 2], &[&str]) = match device.kind {
+        tech::Kind::Resistor => (["p", "n"], &["p", "n", "series", "parallel"]),
+        tech::Kind::Bipolar => (["e", "b"], &["e", "b"]),
+        _ => (["top", "bottom"], &["top", "bottom"]),
     };
     if let Some((ring, line)) = &ring {
         if ring.kind != RingKind::Ptap {
             parser.line = *line;
             return parser.fail("a device array takes a ptap ring");
         }
+    }
+
+    // the substrate is every pnp's collector, reached only through the ring
+    if bipolar && ring.is_none() {
+        parser.line = cell.cell_line;
+        return parser.fail(format!(
+            "a {} array needs a ptap ring, which is the collector of every unit",
+            device.name
+        ));
     }
 
     let mut units = Vec::new();
@@ -913,7 +935,11 @@ fn passive(
         let first = parser.name("net", &pairs[end_keys[0]])?;
         let second = parser.name("net", &pairs[end_keys[1]])?;
         if first == second {
-            return parser.fail(format!("unit {letter} has both ends on net {first}"));
+            return parser.fail(if bipolar {
+                format!("unit {letter} has its emitter and base both on net {first}")
+            } else {
+                format!("unit {letter} has both ends on net {first}")
+            });
         }
         let count = |key: &str| -> Result<usize, ParseError> {
             let Some(text) = pairs.get(key) else {
@@ -971,7 +997,7 @@ fn passive(
     let sites = rows.sites(parser, &letters, dummy_net.is_some())?;
 
     // each resistor unit's segments make up its series and parallel groups exactly, and a
-    // capacitor unit's sites are all in parallel
+    // capacitor or pnp unit's sites are all in parallel
     for (index, (unit, (_, _, line))) in units.iter_mut().zip(&unit_lines).enumerate() {
         let placed = sites
             .iter()
@@ -1008,10 +1034,10 @@ fn passive(
         net_lines,
         ring: ring.map(|(ring, _)| ring),
     };
-    Ok(if resistor {
-        Tile::Resistors(array)
-    } else {
-        Tile::Capacitors(array)
+    Ok(match device.kind {
+        tech::Kind::Resistor => Tile::Resistors(array),
+        tech::Kind::Bipolar => Tile::Pnps(array),
+        _ => Tile::Capacitors(array),
     })
 }
 

@@ -25,6 +25,7 @@ pub enum Layer {
     Capm,
     Rpm,
     PolyRes,
+    PnpId,
 }
 
 impl Layer {
@@ -50,6 +51,7 @@ impl Layer {
             Layer::Capm => (89, 44),
             Layer::Rpm => (86, 20),
             Layer::PolyRes => (66, 13),
+            Layer::PnpId => (82, 44),
         }
     }
 
@@ -172,6 +174,7 @@ pub enum Kind {
     Mos,
     Resistor,
     Capacitor,
+    Bipolar,
 }
 
 #[derive(Debug, PartialEq, Eq)]
@@ -224,6 +227,19 @@ pub const DEVICES: &[Device] = &[
         max_w: 30_000,
         max_l: 30_000,
         widths: &[],
+    },
+    Device {
+        name: "pnp_05v5",
+        model: "sky130_fd_pr__pnp_05v5",
+        kind: Kind::Bipolar,
+        min_w: 680,
+        min_l: 680,
+        max_w: 3_400,
+        max_l: 3_400,
+        widths: &[
+            (680, "sky130_fd_pr__pnp_05v5_W0p68L0p68"),
+            (3_400, "sky130_fd_pr__pnp_05v5_W3p40L3p40"),
+        ],
     },
 ];
 

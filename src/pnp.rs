@@ -1,0 +1,377 @@
+use std::collections::BTreeMap;
+
+use crate::array::*;
+use crate::geometry::{snap_down, Nm, Rect};
+use crate::layout::{ContactArray, Instance, Layout};
+use crate::netlist::Element;
+use crate::pattern::{Passive, RingKind, Site};
+use crate::tech::*;
+
+// emitter to base ring, and the n-well past the ring's tap
+const BASE_WELL: Nm = RING_CLEARANCE + RING_WIDTH + DIFFTAP_10;
+
+// the collector strip sits midway between the wells of neighbouring units
+const STRIP_GAP: Nm = (NWELL_2A - RING_WIDTH) / 2;
+const EMITTER_INSET: Nm = BASE_WELL + STRIP_GAP;
+
+// metal 2 stubs and jumpers carry via 2, metal 3 tracks run along the rows
+const STUB_WIDTH: Nm = VIA2_1A + 2 * VIA2_4;
+const STUB_REACH: Nm = VIA2_1A / 2 + VIA2_4A;
+const TRACK_WIDTH: Nm = VIA2_1A + 2 * M3_4;
+const TRACK_PITCH: Nm = TRACK_WIDTH + M3_2;
+const TRACK_LEAST: Nm = (M3_6 as Nm / TRACK_WIDTH / GRID + 1) * GRID;
+const BRIDGE_WIDTH: Nm = RING_WIDTH;
+
+// the base via sits on the middle of the ring's left side
+const BASE_X: Nm = -RING_CLEARANCE - RING_WIDTH / 2;
+
+const _: () = assert!(STRIP_GAP >= 130 && STRIP_GAP - PSD_5B >= 0);
+const _: () = assert!(RING_CLEARANCE - PSD_5A - NSD_5B > 0);
+const _: () = assert!((STUB_WIDTH - VIA_1A) / 2 >= M2_4 && STUB_REACH >= VIA_1A / 2 + M2_5);
+const _: () = assert!(TRACK_WIDTH >= M3_1 && (RING_WIDTH - VIA_1A) / 2 >= VIA_5A);
+
+pub fn site_pitch(w: Nm) -> Nm {
+    w + 2 * BASE_WELL + NWELL_2A
+}
+
+// track centres about the site's middle, none on it, so that no via 2 sits on a via 1
+fn offsets(count: usize) -> Vec<Nm> {
+    let half = (count / 2) as Nm;
+    (0..count as Nm)
+        .map(|k| TRACK_PITCH / 2 + (k - half) * TRACK_PITCH)
+        .collect()
+}
+
+// tracks of neighbouring rows keep the metal 3 space
+fn tracks_held(pitch: Nm) -> usize {
+    let mut count = 1;
+    while offsets(count + 1)
+        .iter()
+        .all(|offset| offset.abs() + TRACK_WIDTH / 2 + M3_2 / 2 <= pitch / 2)
+    {
+        count += 1;
+    }
+    count
+}
+
+fn emitter_cuts(w: Nm) -> (ContactArray, Rect) {
+    let pitch = LICON_1 + LICON_2;
+    let room = w - 2 * LICON_5C;
+    let count = (room + LICON_2) / pitch;
+    let start = LICON_5C + snap_down((room - (count * pitch - LICON_2)) / 2);
+    let span = count * pitch - LICON_2;
+    let cuts = ContactArray {
+        layer: Layer::Licon,
+        x: start,
+        y: start,
+        columns: count,
+        rows: count,
+        pitch_x: pitch,
+        pitch_y: pitch,
+    };
+    (cuts, Rect::new(start, start, start + span, start + span))
+}
+
+fn mcon_cuts(li: Rect) -> (ContactArray, Rect) {
+    let pitch = CT_1 + CT_2;
+    let count = (li.width() + CT_2) / pitch;
+    let start = li.x0 + snap_down((li.width() - (count * pitch - CT_2)) / 2);
+    let span = count * pitch - CT_2;
+    let cuts = ContactArray {
+        layer: Layer::Mcon,
+        x: start,
+        y: start,
+        columns: count,
+        rows: count,
+        pitch_x: pitch,
+        pitch_y: pitch,
+    };
+    (cuts, Rect::new(start, start, start + span, start + span))
+}
+
+// the emitter's metal 1 pad, in the unit's own frame
+fn emitter_pad(w: Nm) -> Rect {
+    let (_, licons) = emitter_cuts(w);
+    let (_, mcons) = mcon_cuts(licons.grow(LI_5));
+    mcons.grow(M1_5)
+}
+
+// one unit with its origin at the emitter's lower left corner: the p+ emitter, its contacts up
+// to metal 1, and the n-tap base ring in its own n-well
+fn unit_cell(name: &str, w: Nm) -> Layout {
+    let mut unit = Layout::new(name);
+    let emitter = Rect::new(0, 0, w, w);
+    unit.add(Layer::Diff, emitter);
+    unit.add(Layer::Psdm, emitter.grow(PSD_5A));
+
+    let (licons, licon_span) = emitter_cuts(w);
+    let li = licon_span.grow(LI_5);
+    let (mcons, _) = mcon_cuts(li);
+    unit.add(Layer::Li, li);
+    unit.add(Layer::Met1, emitter_pad(w));
+    unit.contacts.push(licons);
+    unit.contacts.push(mcons);
+
+    crate::ring::draw(
+        &mut unit,
+        RingKind::Nwell,
+        emitter.grow(RING_CLEARANCE),
+        "base",
+    );
+    unit
+}
+
+// each site takes at least its instance and a via or bridge
+fn check_before_drawing(array: &Passive) -> Result<(), String> {
+    let pitch = site_pitch(array.w);
+    check_sites(
+        &array.rows,
+        "units",
+        crate::gds::BOUNDARY_BYTES,
+        (pitch, pitch),
+    )
+    .map_err(|message| array.at(array.cell_line, message))
+}
+
+pub fn units(array: &Passive) -> Vec<Element> {
+    let mut counts: BTreeMap<char, usize> = BTreeMap::new();
+    let mut elements = Vec::new();
+    for site in array.rows.iter().flatten() {
+        let (letter, ends) = match site {
+            Site::Empty => continue,
+            Site::Dummy => {
+                let net = array.dummy.clone().unwrap();
+                ('D', [net.clone(), net])
+            }
+            Site::Unit(index) => {
+                let unit = &array.units[*index];
+                (unit.letter, unit.ends.clone())
+            }
+        };
+        let count = counts.entry(letter).or_insert(0);
+        *count += 1;
+        elements.push(Element {
+            name: format!("{letter}{count}"),
+            ends,
+        });
+    }
+    elements
+}
+
+// a metal 2 stub from a via 1 at (x, from) to a via 2 on the track at y
+fn stub(layout: &mut Layout, x: Nm, from: Nm, y: Nm, net: &str) {
+    layout.add_net(
+        Layer::Met2,
+        Rect::new(
+            x - STUB_WIDTH / 2,
+            from.min(y) - STUB_REACH,
+            x + STUB_WIDTH / 2,
+            from.max(y) + STUB_REACH,
+        ),
+        net,
+    );
+    layout
+        .contacts
+        .push(single(Layer::Via, x - VIA_1A / 2, from - VIA_1A / 2));
+    layout
+        .contacts
+        .push(single(Layer::Via2, x - VIA2_1A / 2, y - VIA2_1A / 2));
+}
+
+pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
+    check_before_drawing(array)?;
+    let w = array.w;
+    let pitch = site_pitch(w);
+    let ports = array.ports();
+    let ring_net = array.ring.as_ref().unwrap().net.clone();
+    let dummy_net = array.dummy.clone().unwrap_or_else(|| ring_net.clone());
+    if dummy_net != ring_net {
+        return Err(array.at(
+            array.net_lines[&dummy_net],
+            format!("dummy units are tied to the collector, the ring's net {ring_net}, not to {dummy_net}"),
+        ));
+    }
+    for (unit, line) in array.units.iter().zip(&array.unit_lines) {
+        if unit.ends[0] == ring_net {
+            return Err(array.at(
+                *line,
+                format!(
+                    "unit {} has its emitter on the ring's net {ring_net}, the collector",
+                    unit.letter
+                ),
+            ));
+        }
+    }
+
+    let model = array.device.model_at(w).unwrap();
+    let mut layout = Layout::new(&array.cell);
+    layout.children.push(unit_cell(
+        &format!("gatil_{}", model.trim_start_matches("sky130_fd_pr__")),
+        w,
+    ));
+    let pad = emitter_pad(w);
+
+    let rows = array.rows.len();
+    let columns = array.rows[0].len();
+    let held = tracks_held(pitch);
+    let mut spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
+    let mut reach: BTreeMap<(String, Nm), (Nm, Nm)> = BTreeMap::new();
+    for (row, sites) in array.rows.iter().enumerate() {
+        let y0 = (rows - 1 - row) as Nm * pitch + EMITTER_INSET;
+        let centre = y0 + w / 2;
+
+        // the row's tracks, in port order
+        let mut nets = Vec::new();
+        for site in sites {
+            if let Site::Unit(index) = site {
+                let unit = &array.units[*index];
+                nets.push(unit.ends[0].clone());
+                if unit.ends[1] != ring_net {
+                    nets.push(unit.ends[1].clone());
+                }
+            }
+        }
+        let nets = ordered(nets, &ports);
+        if nets.len() > held {
+            return Err(array.at(
+                array.row_lines[row],
+                format!(
+                    "the row needs {} tracks, and a row of {} um emitters holds {held}",
+                    nets.len(),
+                    crate::geometry::format_um(w)
+                ),
+            ));
+        }
+        let track = |net: &str| {
+            let index = nets.iter().position(|n| n == net).unwrap();
+            centre + offsets(nets.len())[index]
+        };
+        for net in &nets {
+            spans.entry(net.clone()).or_default().push(track(net));
+        }
+
+        for (column, site) in sites.iter().enumerate() {
+            if *site == Site::Empty {
+                continue;
+            }
+            let x0 = column as Nm * pitch + EMITTER_INSET;
+            layout.instances.push(Instance {
+                child: 0,
+                x: x0,
+                y: y0,
+            });
+            let strip = column as Nm * pitch - RING_WIDTH;
+            let bridge = |layout: &mut Layout, to: Nm| {
+                layout.add_net(
+                    Layer::Met1,
+                    Rect::new(
+                        strip,
+                        centre - BRIDGE_WIDTH / 2,
+                        to,
+                        centre + BRIDGE_WIDTH / 2,
+                    ),
+                    &ring_net,
+                );
+            };
+            let Site::Unit(index) = site else {
+                bridge(&mut layout, x0 + pad.x0 + BRIDGE_WIDTH);
+                continue;
+            };
+            let unit = &array.units[*index];
+            let mut land = |layout: &mut Layout, x: Nm, net: &str| {
+                let y = track(net);
+                stub(layout, x, centre, y, net);
+                let (low, high) = reach.entry((net.to_string(), y)).or_insert((x, x));
+                *low = (*low).min(x);
+                *high = (*high).max(x);
+            };
+            land(&mut layout, x0 + w / 2, &unit.ends[0]);
+            if unit.ends[1] == ring_net {
+                bridge(&mut layout, x0 - RING_CLEARANCE);
+            } else {
+                land(&mut layout, x0 + BASE_X, &unit.ends[1]);
+            }
+        }
+    }
+
+    // the collector: a p-tap ring round every site, its outer edge the cell's guard ring
+    let inner = Rect::new(0, 0, pitch - RING_WIDTH, pitch - RING_WIDTH);
+    let outer = crate::ring::grid(
+        &mut layout,
+        RingKind::Ptap,
+        inner,
+        (columns as Nm, rows as Nm),
+        &ring_net,
+    );
+    layout.add(Layer::PnpId, outer);
+    label(
+        &mut layout,
+        Layer::Met1,
+        &ring_net,
+        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH),
+    );
+
+    // metal 2 jumpers left of the ring join a net's tracks in several rows
+    let mut jumper_x1 = outer.x0 - JUMPER_CLEARANCE;
+    let mut left: BTreeMap<String, Nm> = BTreeMap::new();
+    for net in &ports {
+        let Some(centres) = spans.get(net) else {
+            continue;
+        };
+        if centres.len() < 2 {
+            continue;
+        }
+        let x = jumper_x1 - STUB_WIDTH / 2;
+        let low = *centres.iter().min().unwrap();
+        let high = *centres.iter().max().unwrap();
+        layout.add_net(
+            Layer::Met2,
+            Rect::new(
+                x - STUB_WIDTH / 2,
+                low - STUB_REACH,
+                x + STUB_WIDTH / 2,
+                high + STUB_REACH,
+            ),
+            net,
+        );
+        for centre in centres {
+            layout
+                .contacts
+                .push(single(Layer::Via2, x - VIA2_1A / 2, centre - VIA2_1A / 2));
+        }
+        left.insert(net.clone(), x);
+        jumper_x1 -= STUB_WIDTH + M2_2;
+    }
+
+    // metal 3 tracks from the jumper or the first via to the last
+    for ((net, y), (low, high)) in &reach {
+        let x0 = left.get(net).copied().unwrap_or(*low) - VIA2_1A / 2 - M3_4;
+        let x1 = (*high + VIA2_1A / 2 + M3_4).max(x0 + TRACK_LEAST);
+        layout.add_net(
+            Layer::Met3,
+            Rect::new(x0, y - TRACK_WIDTH / 2, x1, y + TRACK_WIDTH / 2),
+            net,
+        );
+    }
+    for net in &ports {
+        if *net == ring_net {
+            continue;
+        }
+        let Some(track) = pin(&layout, net, Layer::Met3, spans.get(net).map(|ys| ys[0])) else {
+            let line = array
+                .net_lines
+                .get(net.as_str())
+                .copied()
+                .unwrap_or(array.cell_line);
+            return Err(array.at(
+                line,
+                format!("net {net} is on no unit, so the cell has no pin for it"),
+            ));
+        };
+        label(&mut layout, Layer::Met3, net, track);
+    }
+
+    debug_assert_eq!(units(array).as_slice(), elements);
+    to_origin(&mut layout);
+    Ok(layout)
+}
