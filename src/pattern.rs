@@ -155,15 +155,17 @@ impl Passive {
         format!("{}:{line}: {message}", self.file)
     }
 
-    // in the order their nets first appear
+    // in the order their nets first appear, the ring's net last
     pub fn ports(&self) -> Vec<String> {
+        let ring = self.ring.as_ref().map(|ring| &ring.net);
         let mut ports: Vec<String> = Vec::new();
         let nets = self
             .units
             .iter()
             .flat_map(|unit| unit.ends.iter())
             .chain(self.dummy.iter())
-            .chain(self.ring.iter().map(|ring| &ring.net));
+            .filter(|net| Some(*net) != ring)
+            .chain(ring);
         for net in nets {
             if !ports.contains(net) {
                 ports.push(net.clone());

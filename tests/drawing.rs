@@ -42,6 +42,7 @@ fn drawn(name: &str) -> Layout {
         Tile::Array(description) => mos::draw(&description).unwrap(),
         Tile::Resistors(array) => resistor::draw(&array, &resistor::segments(&array)).unwrap(),
         Tile::Capacitors(array) => capacitor::draw(&array, &capacitor::units(&array)).unwrap(),
+        Tile::Pnps(array) => gatil::pnp::draw(&array, &gatil::pnp::units(&array)).unwrap(),
         Tile::Ring(cell) => ring::cell(&cell),
     }
 }
@@ -233,7 +234,7 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
     let names = library();
-    assert_eq!(names.len(), 20, "{names:?}");
+    assert_eq!(names.len(), 23, "{names:?}");
     for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
