@@ -1,4 +1,5 @@
 pub mod array;
+pub mod bipolar;
 pub mod capacitor;
 pub mod gds;
 pub mod geometry;
@@ -7,7 +8,6 @@ pub mod lef;
 pub mod mos;
 pub mod netlist;
 pub mod pattern;
-pub mod pnp;
 pub mod resistor;
 pub mod ring;
 pub mod rings;
@@ -166,8 +166,8 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             (layout, spice, ground, None, summary)
         }
         pattern::Tile::Pnps(array) => {
-            let units = pnp::units(array);
-            let layout = pnp::draw(array, &units)?;
+            let units = bipolar::units(array);
+            let layout = bipolar::draw(array, &units)?;
             let ground = array.ring.as_ref().map(|ring| ring.net.clone());
             let summary = format!("{} units", units.len());
             let spice = netlist::pnp_subcircuit(array, &units);

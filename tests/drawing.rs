@@ -42,7 +42,7 @@ fn drawn(name: &str) -> Layout {
         Tile::Array(description) => mos::draw(&description).unwrap(),
         Tile::Resistors(array) => resistor::draw(&array, &resistor::segments(&array)).unwrap(),
         Tile::Capacitors(array) => capacitor::draw(&array, &capacitor::units(&array)).unwrap(),
-        Tile::Pnps(array) => gatil::pnp::draw(&array, &gatil::pnp::units(&array)).unwrap(),
+        Tile::Pnps(array) => gatil::bipolar::draw(&array, &gatil::bipolar::units(&array)).unwrap(),
         Tile::Ring(cell) => ring::cell(&cell),
     }
 }

@@ -5,9 +5,9 @@ use std::process::Command;
 
 use common::tile;
 
+use gatil::bipolar;
 use gatil::layout::Layout;
 use gatil::pattern::{self, Site, Tile};
-use gatil::pnp;
 use gatil::tech::Layer;
 
 const CELLS: [&str; 3] = ["pnp_small", "pnp_medium", "pnp_large"];
@@ -38,7 +38,7 @@ fn refusal(path: &Path, name: &str) -> String {
 fn drawn(path: &Path) -> (pattern::Passive, Layout) {
     match pattern::read_tile(path).unwrap() {
         Tile::Pnps(array) => {
-            let layout = pnp::draw(&array, &pnp::units(&array)).unwrap();
+            let layout = bipolar::draw(&array, &bipolar::units(&array)).unwrap();
             (array, layout)
         }
         other => panic!("{} is not a pnp array: {other:?}", path.display()),
