@@ -1,7 +1,7 @@
 Tile library
 ============
 
-The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the res_high_po resistor array, the cap_mim_m3_1 capacitor array, the p-tap guard ring and the n-well guard ring, each at three sizes, and each guard ring also at the least inner area that the rules allow.
+The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the res_high_po resistor array, the cap_mim_m3_1 capacitor array, the pnp_05v5 array, the p-tap guard ring and the n-well guard ring, each at three sizes, and each guard ring also at the least inner area that the rules allow.
 
 Common-centroid pair
 --------------------
@@ -419,6 +419,67 @@ Capacitor value
 In the sign-off run at commit 1f9f9f1 the extracted cell reads 402.448 fF for A and 402.332 fF for B, against 400.98 fF for the kit devices, so the errors are +0.366% and +0.337%. The figures are the same at all 11 corners, because no corner of the specification sets the capacitor corner and the model has no temperature coefficient. The excess is the extracted wiring capacitance between each unit's own plates, 1.47 fF for A and 1.35 fF for B.
 
 The kit model that sign-off includes gives a unit 2.00 fF/um\ :sup:`2` times (w + 0.15 um) by (l + 0.15 um). For unit A of ``capacitors_medium`` that is 4 × 2.00 × 8.15 × 6.15 = 400.98 fF, 0.37% under the bench's value after extraction, and equal to it on the compiler netlist (``tests/test_capacitor_bench.py``). The area and perimeter form of the kit's reference model, with 2.00 fF/um\ :sup:`2`, 0.19 fF/um and plates 0.025 um narrower, gives 402.41 fF. A factor of 2 would read 200 or 800 fF. Both forms are symmetric in w and l, so the value cannot show a unit drawn with w and l exchanged. Magic reports every unit as w=8 l=6, taking w across the cell. Sign-off's LVS compares the area of a MIM only: in a scratch configuration on the build of commit 3386697, schematics with w=6 l=8 and with w=12 l=4 both matched the drawn 8 by 6 units, while l=6.1 failed. A cargo test therefore checks that every capm of the three cells is w across and l high, and the cells are drawn with w and l unequal so that an exchange would show.
+
+PNP array
+---------
+
+A pnp cell is a grid of pnp_05v5 units, one a letter. Each unit is a square p+ emitter of one of the kit's two fixed sizes in an n-well of its own, which is its base. A closed n-tap ring 0.4 um outside the emitter contacts the base, and the well reaches 0.18 um past the ring. The collector is the substrate. A p-tap grid, 0.41 um wide, runs round every site midway between neighbouring wells, which keep the 1.27 um spacing of nwell.2a, and its outer edge is the guard ring of the cell. The pnp marker (82/44) covers the whole grid, so that Magic reads each well as the base of one device. The single unit of a ratio sits at the middle of the pattern, and a ring of dummy units surrounds the active ones, with emitter, base and collector on ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - ``ea``, ``eb``
+     - metal 3
+     - emitters of units A and B
+   * - ``ba``, ``bb``
+     - metal 3
+     - bases of units A and B
+   * - ``vss``
+     - metal 1
+     - collector of every unit, emitter and base of every dummy, and the p-tap grid
+
+Every site is one instance of a unit cell, ``gatil_pnp_05v5_W3p40L3p40`` or ``gatil_pnp_05v5_W0p68L0p68``, which holds the emitter with its contacts up to a metal 1 pad and the base ring in its well. The unit cell is written once in each GDS file, so a site costs one structure reference. Each active unit is wired the same way. A via on the emitter pad's middle and a via on the middle of the base ring's left side each carry a metal 2 stub up or down to a via 2 on the net's metal 3 track. A row has a track for each emitter and base net of its units, 0.33 um wide at a 0.63 um pitch and spread about the middle of the row, with none on the middle itself, so that no via 2 sits on a via. A row of 0.68 um emitters holds six tracks and a row of 3.4 um emitters ten, and a description that needs more is refused at its row. Metal 2 jumpers left of the grid join the tracks of a net in several rows. A dummy is tied by one metal 1 bridge from the grid across its base ring into its emitter pad, and a unit whose base is on the ring's net is bridged to the grid in the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Emitter (um)
+     - Pattern
+     - Units A, B, D
+     - Size (um)
+     - GDS (bytes)
+     - Area (um\ :sup:`2`)
+   * - ``pnp_small``
+     - 0.68
+     - ``AB`` over ``BA`` in a ring of dummies, 4 by 4 sites
+     - 2, 2, 12
+     - 18.12 by 16.38
+     - 12,302
+     - 296.81
+   * - ``pnp_medium``
+     - 3.4
+     - A in the middle of a 3 by 3 block of B, in a ring of dummies, 5 by 5 sites
+     - 1, 8, 16
+     - 34.81 by 33.91
+     - 15,942
+     - 1,180.4
+   * - ``pnp_large``
+     - 3.4
+     - A in the middle of a 5 by 5 block of B, in a ring of dummies, 7 by 7 sites
+     - 1, 24, 24
+     - 48.11 by 47.21
+     - 26,598
+     - 2,271.3
+
+A site is the emitter plus 3.25 um on a side, 3.93 um for the small emitter and 6.65 um for the large one. The sizes and GDS bytes come from ``make views`` at commit 9c8e367, and the areas from ``signoff run signoff/tiles.toml`` on the same build, in which each pnp cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``make rings`` passes on all three cells, with one p-tap ring and an n-tap ring round every emitter.
+
+The netlist has one kit device for each unit, named by its emitter (``sky130_fd_pr__pnp_05v5_W3p40L3p40``), with collector, base and emitter in the kit subcircuit's order. Sign-off's LVS merges the parallel units of a letter and drops the shorted dummies. In an LVS run of a scratch configuration on the build of commit 9c8e367, schematics of ``pnp_medium`` with the base and emitter of A exchanged, with one B unit of the small emitter, and with seven B units all failed against the drawn cell.
+
+The 0.68 um emitter's model has an emission coefficient of 1.028, so its delta-VBE reads 2.8% above kT/q ln N before any other error. The 3.4 um emitter's is 1.0009, so the ratio cells use it, and ``pnp_small`` keeps the small emitter for a compact pair.
 
 Guard rings
 -----------

@@ -470,10 +470,19 @@ fn reserved(what: &str, name: &str) -> Option<&'static str> {
     match what {
         "net" if lower == "gnd" => Some("ngspice's ground node"),
         "cell"
-            if ["gatil_licon", "gatil_mcon", "gatil_via", "gatil_via3"]
-                .contains(&lower.as_str()) =>
+            if [
+                "gatil_licon",
+                "gatil_mcon",
+                "gatil_via",
+                "gatil_via2",
+                "gatil_via3",
+            ]
+            .contains(&lower.as_str()) =>
         {
             Some("taken by a contact cell of every GDS file")
+        }
+        "cell" if lower.starts_with("gatil_") => {
+            Some("in the name space of the compiler's own cells")
         }
         "cell" if lower.starts_with("sky130_") => Some("in the kit's own name space"),
         _ => None,

@@ -229,6 +229,11 @@ fn names_that_ngspice_or_the_gds_file_reads_as_another_are_refused() {
         1,
         "cell name gatil_mcon is taken by a contact cell of every GDS file",
     );
+    refused_at(
+        "cell_named_like_unit",
+        1,
+        "cell name gatil_pnp_05v5_W3p40L3p40 is in the name space of the compiler's own cells",
+    );
 }
 
 #[test]

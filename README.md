@@ -52,7 +52,7 @@ ring ptap net=vss
 | Line | Meaning |
 | --- | --- |
 | `kit sky130` | optional; any other kit is refused |
-| `cell NAME` | cell name, also the GDS top cell and the LEF macro, at most 32 characters as a GDS structure name allows; `gatil_licon`, `gatil_mcon`, `gatil_via` and `gatil_via3` are taken by the contact cells, and names beginning `sky130_` by the kit |
+| `cell NAME` | cell name, also the GDS top cell and the LEF macro, at most 32 characters as a GDS structure name allows; `gatil_licon`, `gatil_mcon`, `gatil_via`, `gatil_via2` and `gatil_via3` are taken by the contact cells, other names beginning `gatil_` by the compiler's unit cells, and names beginning `sky130_` by the kit |
 | `device nfet_01v8 w=W l=L` | finger width and length in um, on the 5 nm grid, not under the kit's minimum (0.42 and 0.15 um) and not over the compiler's maximum (1000 and 20 um) |
 | `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body is the substrate, so it defaults to the ring's net (`vss` without a ring) and every body must be that one net |
 | `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit; a net that no finger or ring carries is refused; a dummy whose near side lands on its far side's net is drawn and netlisted shorted |
@@ -60,13 +60,15 @@ ring ptap net=vss
 | `unit X p= n= [series=S] [parallel=P]` | ends of one letter's resistor; its segments, in reading order, make P branches of S segments in series, and the rows must hold exactly S times P of them |
 | `device cap_mim_m3_1 w=W l=L` | capacitor unit size in um, from 2 to 30 um as the kit's device generator allows |
 | `unit X top= bottom=` | plates of one letter's capacitor, whose units are in parallel |
-| `dummy net=NET` | the net that both ends of every `D` resistor segment or capacitor unit are tied to |
+| `device pnp_05v5 w=W l=W` | square emitter side in um, one of the kit's two fixed emitters (0.68 and 3.4 um) |
+| `unit X e= b=` | emitter and base of one letter's pnp, whose units are in parallel; the collector is the substrate, so a pnp array needs its ring, whose net is the collector, and a base on that net is tied to the ring |
+| `dummy net=NET` | the net that both ends of every `D` resistor segment or capacitor unit are tied to, and the emitter and base of every `D` pnp, which must be the ring's net |
 | `rows` | the pattern, one indented line a row, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
 | `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; W and H are at least 0.63 um, where the implants of opposite sides keep their 0.38 um spacing (psd.1, nsd.1); the n-well ring's well covers its inner area |
 | (any cell) | at most 10,000 um on each side, rings and well included, and under 50,000 bytes of GDS |
 
-A resistor array is a description of the same form (`tiles/resistors_medium.tile`), in which each letter is one res_high_po segment. The inner nodes of a series group are named from the letter, the branch and the place in the chain (`a1_1` joins the first two segments of A's first branch), and a name that a port already has gets an underscore. A capacitor array takes one cap_mim_m3_1 unit a letter. The resistor and capacitor arrays take a `ring ptap` line only, and their dummies are shorted devices that sign-off's LVS drops.
+A resistor array is a description of the same form (`tiles/resistors_medium.tile`), in which each letter is one res_high_po segment. The inner nodes of a series group are named from the letter, the branch and the place in the chain (`a1_1` joins the first two segments of A's first branch), and a name that a port already has gets an underscore. A capacitor array takes one cap_mim_m3_1 unit a letter, and a pnp array one pnp_05v5 unit a letter (`tiles/pnp_medium.tile`), each in its own n-well, with the single unit of a ratio at the middle of the pattern. The resistor, capacitor and pnp arrays take a `ring ptap` line only, their ports are the units' nets in the order of their lines with the ring's net last, and their dummies are shorted devices that sign-off's LVS drops.
 
 A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. A dummy takes the net of its neighbour's near side, so one beside a unit's drain, as in the pair, is a device between that drain and `vss`, which LVS counts. A dummy with both sides on one net, such as the end dummies of a row whose outer sources are on `vss` (`tests/cases/mirror_shorted_dummies.tile`), is drawn and netlisted shorted, and sign-off's LVS drops it from both the layout and the netlist. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line, an error found while drawing the line of its row, and one of the whole cell the `cell` line.
 
@@ -94,7 +96,7 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 | `analysis/` | the Python hand analysis and the sizing search |
 | `design/` | `sizing.toml`, written by `python -m analysis.sizing` |
 | `tiles/` | cell descriptions |
-| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values |
+| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values, `pnp.sp` for the delta-VBE of the pnp array |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
 | `doc/` | the design review table, the tile library manual and the sizing study |
 | `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures, `tests/faults/` for the patches of the sign-off faults |
