@@ -32,7 +32,7 @@ def schematic():
 def drawn_ratio(path):
     """Units whose emitter is eb over units whose emitter is ea, the kit's pins being c b e."""
     emitters = [line.split()[3] for line in path.read_text().splitlines()
-                if line.startswith("X") and line.split()[-1] == DEVICE]
+                if line.startswith("X") and DEVICE in line.split()]
     return emitters.count("eb") / emitters.count("ea")
 
 
