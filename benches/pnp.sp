@@ -1,6 +1,6 @@
 delta-VBE of pnp_medium, one unit against eight at equal emitter currents, against kT/q ln 8
 * 2 uA a branch, as the PTAT core of the tuning bias runs; high injection in the single unit
-* lifts the error from about 5 uA up, so the bench stays well below that
+* raises the error as the current grows
 .param iemitter=2u
 
 vsupply vdd 0 {vdd}
