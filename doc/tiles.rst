@@ -481,6 +481,97 @@ The netlist has one kit device for each unit, named by its emitter (``sky130_fd_
 
 The 0.68 um emitter's model has an emission coefficient of 1.028, so its delta-VBE reads 2.8% above kT/q ln N before any other error. The 3.4 um emitter's is 1.0009, so the ratio cells use it, and ``pnp_small`` keeps the small emitter for a compact pair.
 
+Delta-VBE
+~~~~~~~~~
+
+``benches/pnp.sp`` forces 2 uA into the emitter of A in ``pnp_medium`` and 2 uA into the joined emitters of the eight B units, with both bases and the collector at 0 V, as in the core of a PTAT reference. It prints ``dvbe_error_pct``, the magnitude of the error of dVBE = v(ea) - v(eb) against kT/q ln 8, beside the two emitter voltages, the base currents, dVBE and kT/q ln 8. The temperature is read from the simulator through a behavioural source, so one deck serves every corner. The error rises with current, since high injection acts first on the single unit, and a scratch sweep of the schematic netlist over the corners, by a script kept outside the repository, read 1.44% at 2 uA a branch and 2.50% at 10 uA at the worst corner.
+
+``pnp_medium`` is extracted with wire resistance (``parasitics = "rc"``), so that the bench reads the drop along the emitter and base wiring. In the sign-off run at commit 5017bff the figure lies between 1.10% at sf_cold and 1.46% at fs_hot, against the 3% limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dVBE (mV)
+     - kT/q ln 8 (mV)
+     - Error (%)
+   * - tt
+     - 54.464
+     - 53.785
+     - 1.263
+   * - tt_cold
+     - 42.265
+     - 41.779
+     - 1.164
+   * - tt_hot
+     - 72.372
+     - 71.345
+     - 1.438
+   * - ss_cold
+     - 42.274
+     - 41.779
+     - 1.186
+   * - ss_hot
+     - 72.379
+     - 71.345
+     - 1.449
+   * - ff_cold
+     - 42.254
+     - 41.779
+     - 1.137
+   * - ff_hot
+     - 72.364
+     - 71.345
+     - 1.427
+   * - sf_cold
+     - 42.239
+     - 41.779
+     - 1.101
+   * - sf_hot
+     - 72.331
+     - 71.345
+     - 1.381
+   * - fs_cold
+     - 42.284
+     - 41.779
+     - 1.209
+   * - fs_hot
+     - 72.387
+     - 71.345
+     - 1.460
+
+At 27 C, kT/q is 25.865 mV and kT/q ln 8 is 53.785 mV. The kit's model of the 3.4 um emitter sets nf to 1.0009, which adds 0.047 mV. The rest follows from the model's Gummel-Poon terms, with is, ise, bf and ikf scaled from the model's 30 C reference to 27 C and each side's emitter voltage found by a short fixed-point iteration on its forced emitter current. The largest term is the reverse Early voltage of 4.3 V. With the collector at the base's potential, it divides the transport current by 1 / (1 - VBE / var), 1.1937 in A at 0.698 V and 1.1759 in a B unit at 0.643 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - dVBE (mV)
+     - Share of kT/q ln 8 (%)
+   * - kT/q ln 8
+     - 53.785
+     - 100
+   * - emission coefficient, nf = 1.0009
+     - 0.047
+     - 0.088
+   * - reverse Early voltage, var = 4.3 V
+     - 0.388
+     - 0.722
+   * - high injection, ikf = 0.389 mA
+     - 0.111
+     - 0.206
+   * - base current, recombination and ideal
+     - 0.098
+     - 0.183
+   * - drops across re and rb
+     - 0.018
+     - 0.033
+   * - total
+     - 54.447
+     - 101.232
+
+The bench on the compiler netlist at tt and 27 C reads 54.447 mV and 1.232%, with A's emitter at 0.69774 V as by hand (``signoff sim signoff/tiles.toml pnp --schematic`` at commit 0441117). Extraction adds 0.017 mV at tt. A factor of 2 would read 109 or 27 mV, and a swapped ratio reads -54.4 mV. ``tests/test_pnp_bench.py`` holds the simulated dVBE within 2% of nf kT/q ln 8, with nf read from the kit's model file. Its other cases are a 500 Ohm resistor in A's emitter, which adds 1.000 mV and reads 3.09%, a netlist with seven B units, which reads 5.27%, A and B exchanged, which reads 201%, and a missing cell and a cut-off netlist, which both fail without a figure.
+
 Guard rings
 -----------
 
