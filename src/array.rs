@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use crate::geometry::{format_um, Nm, Rect};
 use crate::layout::{ContactArray, Label, Layout, EXTENT_LIMIT};
-use crate::pattern::{Ring, Site};
+use crate::pattern::{Passive, Ring, Site};
 use crate::tech::*;
 
 pub const M1_TRACK_WIDTH: Nm = CT_1 + 2 * M1_5;
@@ -289,4 +289,31 @@ pub fn label(layout: &mut Layout, layer: Layer, net: &str, pin: Rect) {
 pub fn to_origin(layout: &mut Layout) {
     let bounds = layout.bounds().unwrap();
     layout.shift(-bounds.x0, -bounds.y0);
+}
+
+// one label a port of a passive or pnp array: the ring net on the ring's metal 1, every other
+// net on its first track
+pub fn label_ports(
+    layout: &mut Layout,
+    array: &Passive,
+    tracks: Layer,
+    spans: &BTreeMap<String, Vec<Nm>>,
+    missing: &str,
+) -> Result<(), String> {
+    let ring = array.ring.as_ref().map(|ring| ring.net.as_str());
+    for net in array.ports() {
+        let (layer, track) = if ring == Some(net.as_str()) {
+            (Layer::Met1, None)
+        } else {
+            (tracks, spans.get(&net).map(|centres| centres[0]))
+        };
+        let Some(rect) = pin(layout, &net, layer, track) else {
+            return Err(array.at(
+                array.net_line(&net),
+                format!("net {net} is on no {missing}, so the cell has no pin for it"),
+            ));
+        };
+        label(layout, layer, &net, rect);
+    }
+    Ok(())
 }

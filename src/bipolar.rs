@@ -54,14 +54,15 @@ fn tracks_held(pitch: Nm) -> usize {
     count
 }
 
-fn emitter_cuts(w: Nm) -> (ContactArray, Rect) {
-    let pitch = LICON_1 + LICON_2;
-    let room = w - 2 * LICON_5C;
-    let count = (room + LICON_2) / pitch;
-    let start = LICON_5C + snap_down((room - (count * pitch - LICON_2)) / 2);
-    let span = count * pitch - LICON_2;
+// a square grid of cuts inside the span from low to high, and the rectangle the cuts fill
+fn cut_grid(layer: Layer, size: Nm, space: Nm, low: Nm, high: Nm) -> (ContactArray, Rect) {
+    let pitch = size + space;
+    let room = high - low;
+    let count = (room + space) / pitch;
+    let start = low + snap_down((room - (count * pitch - space)) / 2);
+    let end = start + count * pitch - space;
     let cuts = ContactArray {
-        layer: Layer::Licon,
+        layer,
         x: start,
         y: start,
         columns: count,
@@ -69,24 +70,15 @@ fn emitter_cuts(w: Nm) -> (ContactArray, Rect) {
         pitch_x: pitch,
         pitch_y: pitch,
     };
-    (cuts, Rect::new(start, start, start + span, start + span))
+    (cuts, Rect::new(start, start, end, end))
+}
+
+fn emitter_cuts(w: Nm) -> (ContactArray, Rect) {
+    cut_grid(Layer::Licon, LICON_1, LICON_2, LICON_5C, w - LICON_5C)
 }
 
 fn mcon_cuts(li: Rect) -> (ContactArray, Rect) {
-    let pitch = CT_1 + CT_2;
-    let count = (li.width() + CT_2) / pitch;
-    let start = li.x0 + snap_down((li.width() - (count * pitch - CT_2)) / 2);
-    let span = count * pitch - CT_2;
-    let cuts = ContactArray {
-        layer: Layer::Mcon,
-        x: start,
-        y: start,
-        columns: count,
-        rows: count,
-        pitch_x: pitch,
-        pitch_y: pitch,
-    };
-    (cuts, Rect::new(start, start, start + span, start + span))
+    cut_grid(Layer::Mcon, CT_1, CT_2, li.x0, li.x1)
 }
 
 // the emitter's metal 1 pad, in the unit's own frame
@@ -213,6 +205,17 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
 
     let rows = array.rows.len();
     let columns = array.rows[0].len();
+    // the collector: a p-tap ring round every site, its outer edge the cell's guard ring
+    let inner = Rect::new(0, 0, pitch - RING_WIDTH, pitch - RING_WIDTH);
+    let outer = crate::ring::grid(
+        &mut layout,
+        RingKind::Ptap,
+        inner,
+        (columns as Nm, rows as Nm),
+        &ring_net,
+    );
+    layout.add(Layer::PnpId, outer);
+
     let held = tracks_held(pitch);
     let mut spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
     let mut reach: BTreeMap<(String, Nm), (Nm, Nm)> = BTreeMap::new();
@@ -294,23 +297,6 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
         }
     }
 
-    // the collector: a p-tap ring round every site, its outer edge the cell's guard ring
-    let inner = Rect::new(0, 0, pitch - RING_WIDTH, pitch - RING_WIDTH);
-    let outer = crate::ring::grid(
-        &mut layout,
-        RingKind::Ptap,
-        inner,
-        (columns as Nm, rows as Nm),
-        &ring_net,
-    );
-    layout.add(Layer::PnpId, outer);
-    label(
-        &mut layout,
-        Layer::Met1,
-        &ring_net,
-        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + RING_WIDTH),
-    );
-
     // metal 2 jumpers left of the ring join a net's tracks in several rows
     let mut jumper_x1 = outer.x0 - JUMPER_CLEARANCE;
     let mut left: BTreeMap<String, Nm> = BTreeMap::new();
@@ -353,23 +339,7 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             net,
         );
     }
-    for net in &ports {
-        if *net == ring_net {
-            continue;
-        }
-        let Some(track) = pin(&layout, net, Layer::Met3, spans.get(net).map(|ys| ys[0])) else {
-            let line = array
-                .net_lines
-                .get(net.as_str())
-                .copied()
-                .unwrap_or(array.cell_line);
-            return Err(array.at(
-                line,
-                format!("net {net} is on no unit, so the cell has no pin for it"),
-            ));
-        };
-        label(&mut layout, Layer::Met3, net, track);
-    }
+    label_ports(&mut layout, array, Layer::Met3, &spans, "unit")?;
 
     debug_assert_eq!(units(array).as_slice(), elements);
     to_origin(&mut layout);

@@ -130,9 +130,8 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
     for net in &ports {
         let used = elements.iter().any(|element| element.ends.contains(net)) || is_ring(net);
         if !used {
-            let line = array.net_lines.get(net).copied().unwrap_or(array.cell_line);
             return Err(array.at(
-                line,
+                array.net_line(net),
                 format!("net {net} is on no unit or ring, so the cell has no pin for it"),
             ));
         }
@@ -289,21 +288,7 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
 
     draw_ring(&mut layout, array.ring.as_ref(), inner);
 
-    // one label a port: the ring net on the ring's metal 1, every other net on its first track
-    for net in &ports {
-        let (layer, track) = if is_ring(net) {
-            (Layer::Met1, None)
-        } else {
-            (Layer::Met4, spans.get(net).map(|centres| centres[0]))
-        };
-        let Some(pin) = pin(&layout, net, layer, track) else {
-            return Err(array.at(
-                array.cell_line,
-                format!("net {net} has no metal to carry its label"),
-            ));
-        };
-        label(&mut layout, layer, net, pin);
-    }
+    label_ports(&mut layout, array, Layer::Met4, &spans, "track")?;
 
     to_origin(&mut layout);
     Ok(layout)

@@ -41,18 +41,19 @@ pub struct Element {
     pub ends: [String; 2],
 }
 
-// a resistor's third pin is its body, the substrate; a MIM capacitor has none
-pub fn passive_subcircuit(array: &Passive, elements: &[Element]) -> String {
-    let mut text = String::new();
-    text.push_str(&format!(
-        "* {} drawn by gatil from {}\n",
-        array.cell, array.file
-    ));
-    text.push_str(&format!(
-        ".subckt {} {}\n",
+fn header(array: &Passive) -> String {
+    format!(
+        "* {} drawn by gatil from {}\n.subckt {} {}\n",
+        array.cell,
+        array.file,
         array.cell,
         array.ports().join(" ")
-    ));
+    )
+}
+
+// a resistor's third pin is its body, the substrate; a MIM capacitor has none
+pub fn passive_subcircuit(array: &Passive, elements: &[Element]) -> String {
+    let mut text = header(array);
     let model = array
         .device
         .model_at(array.w)
@@ -75,16 +76,7 @@ pub fn passive_subcircuit(array: &Passive, elements: &[Element]) -> String {
 
 // the kit's pnp takes collector, base and emitter, and its collector is the substrate
 pub fn pnp_subcircuit(array: &Passive, elements: &[Element]) -> String {
-    let mut text = String::new();
-    text.push_str(&format!(
-        "* {} drawn by gatil from {}\n",
-        array.cell, array.file
-    ));
-    text.push_str(&format!(
-        ".subckt {} {}\n",
-        array.cell,
-        array.ports().join(" ")
-    ));
+    let mut text = header(array);
     let model = array
         .device
         .model_at(array.w)

@@ -155,6 +155,11 @@ impl Passive {
         format!("{}:{line}: {message}", self.file)
     }
 
+    // the line that first names a net, or the cell line
+    pub fn net_line(&self, net: &str) -> usize {
+        self.net_lines.get(net).copied().unwrap_or(self.cell_line)
+    }
+
     // in the order their nets first appear, the ring's net last
     pub fn ports(&self) -> Vec<String> {
         let ring = self.ring.as_ref().map(|ring| &ring.net);

@@ -273,26 +273,7 @@ pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {
     .draw(&mut layout, &spans);
     draw_ring(&mut layout, array.ring.as_ref(), ring_inner);
 
-    // one label a port: metal 2 on its first track, the ring net on the ring
-    for net in &ports {
-        let (layer, track) = if ring_net.as_deref() == Some(net.as_str()) {
-            (Layer::Met1, None)
-        } else {
-            (Layer::Met2, spans.get(net).map(|centres| centres[0]))
-        };
-        let Some(pin) = pin(&layout, net, layer, track) else {
-            let line = array
-                .net_lines
-                .get(net.as_str())
-                .copied()
-                .unwrap_or(array.cell_line);
-            return Err(array.at(
-                line,
-                format!("net {net} is on no segment or ring, so the cell has no pin for it"),
-            ));
-        };
-        label(&mut layout, layer, net, pin);
-    }
+    label_ports(&mut layout, array, Layer::Met2, &spans, "segment or ring")?;
 
     to_origin(&mut layout);
     Ok(layout)

@@ -1,7 +1,6 @@
 mod common;
 
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use common::tile;
 
@@ -20,19 +19,8 @@ fn scratch(name: &str) -> PathBuf {
     common::scratch("pnps", name)
 }
 
-// the gatil binary's message for a refused description
 fn refusal(path: &Path, name: &str) -> String {
-    let out = scratch(name);
-    let output = Command::new(env!("CARGO_BIN_EXE_gatil"))
-        .arg("build")
-        .arg("--out")
-        .arg(&out)
-        .arg(path)
-        .output()
-        .unwrap();
-    assert!(!output.status.success(), "{name} was built");
-    assert!(!out.join("gds").join(format!("{name}.gds")).exists());
-    String::from_utf8(output.stderr).unwrap()
+    common::refusal("pnps", path, name)
 }
 
 fn drawn(path: &Path) -> (pattern::Passive, Layout) {

@@ -1,4 +1,5 @@
 use std::path::{Path, PathBuf};
+use std::process::Command;
 
 pub fn tile(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -20,4 +21,20 @@ pub fn scratch(group: &str, name: &str) -> PathBuf {
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     folder
+}
+
+// the gatil binary's message for a refused description, which leaves no GDS behind
+#[allow(dead_code)]
+pub fn refusal(group: &str, path: &Path, name: &str) -> String {
+    let out = scratch(group, name);
+    let output = Command::new(env!("CARGO_BIN_EXE_gatil"))
+        .arg("build")
+        .arg("--out")
+        .arg(&out)
+        .arg(path)
+        .output()
+        .unwrap();
+    assert!(!output.status.success(), "{name} was built");
+    assert!(!out.join("gds").join(format!("{name}.gds")).exists());
+    String::from_utf8(output.stderr).unwrap()
 }
