@@ -179,7 +179,7 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
     let dummy_net = array.dummy.clone().unwrap_or_else(|| ring_net.clone());
     if dummy_net != ring_net {
         return Err(array.at(
-            array.net_lines[&dummy_net],
+            array.net_line(&dummy_net),
             format!("dummy units are tied to the collector, the ring's net {ring_net}, not to {dummy_net}"),
         ));
     }
@@ -205,6 +205,7 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
 
     let rows = array.rows.len();
     let columns = array.rows[0].len();
+
     // the collector: a p-tap ring round every site, its outer edge the cell's guard ring
     let inner = Rect::new(0, 0, pitch - RING_WIDTH, pitch - RING_WIDTH);
     let outer = crate::ring::grid(
