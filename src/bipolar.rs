@@ -25,7 +25,7 @@ const BRIDGE_WIDTH: Nm = RING_WIDTH;
 // the base via sits on the middle of the ring's left side
 const BASE_X: Nm = -RING_CLEARANCE - RING_WIDTH / 2;
 
-const _: () = assert!(STRIP_GAP >= 130 && STRIP_GAP - PSD_5B >= 0);
+const _: () = assert!(STRIP_GAP - PSD_5B >= DIFFTAP_11);
 const _: () = assert!(RING_CLEARANCE - PSD_5A - NSD_5B > 0);
 const _: () = assert!((STUB_WIDTH - VIA_1A) / 2 >= M2_4 && STUB_REACH >= VIA_1A / 2 + M2_5);
 const _: () = assert!(TRACK_WIDTH >= M3_1 && (RING_WIDTH - VIA_1A) / 2 >= VIA_5A);

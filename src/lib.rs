@@ -147,12 +147,19 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let spice = netlist::subcircuit(description, &fingers);
             (layout, spice, ground, None, summary)
         }
-        pattern::Tile::Resistors(array) | pattern::Tile::Capacitors(array) => {
+        pattern::Tile::Resistors(array)
+        | pattern::Tile::Capacitors(array)
+        | pattern::Tile::Pnps(array) => {
             let (elements, layout, noun) = match &tile {
                 pattern::Tile::Resistors(_) => {
                     let segments = resistor::segments(array);
                     let layout = resistor::draw(array, &segments)?;
                     (segments, layout, "segments")
+                }
+                pattern::Tile::Pnps(_) => {
+                    let units = bipolar::units(array);
+                    let layout = bipolar::draw(array, &units)?;
+                    (units, layout, "units")
                 }
                 _ => {
                     let units = capacitor::units(array);
@@ -162,15 +169,10 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             };
             let ground = array.ring.as_ref().map(|ring| ring.net.clone());
             let summary = format!("{} {noun}", elements.len());
-            let spice = netlist::passive_subcircuit(array, &elements);
-            (layout, spice, ground, None, summary)
-        }
-        pattern::Tile::Pnps(array) => {
-            let units = bipolar::units(array);
-            let layout = bipolar::draw(array, &units)?;
-            let ground = array.ring.as_ref().map(|ring| ring.net.clone());
-            let summary = format!("{} units", units.len());
-            let spice = netlist::pnp_subcircuit(array, &units);
+            let spice = match &tile {
+                pattern::Tile::Pnps(_) => netlist::pnp_subcircuit(array, &elements),
+                _ => netlist::passive_subcircuit(array, &elements),
+            };
             (layout, spice, ground, None, summary)
         }
         pattern::Tile::Ring(ring_cell) => {

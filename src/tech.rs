@@ -92,6 +92,7 @@ impl Layer {
 // rules of the kit's periodic rule table, in nm, under their rule names
 pub const DIFFTAP_3: Nm = 270;
 pub const DIFFTAP_10: Nm = 180;
+pub const DIFFTAP_11: Nm = 130;
 pub const POLY_2: Nm = 210;
 pub const POLY_7: Nm = 250;
 pub const POLY_8: Nm = 130;
@@ -128,7 +129,6 @@ pub const M2_2: Nm = 140;
 pub const M2_4: Nm = 55;
 pub const M2_5: Nm = 85;
 pub const VIA2_1A: Nm = 200;
-pub const VIA2_2: Nm = 200;
 pub const VIA2_4: Nm = 40;
 pub const VIA2_4A: Nm = 85;
 pub const M3_4: Nm = 65;
