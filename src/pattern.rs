@@ -19,7 +19,12 @@ pub struct ParseError {
 
 impl fmt::Display for ParseError {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "{}:{}: {}", self.file, self.line, self.message)
+        // a fault of the whole file, such as one it cannot read, has no line to name
+        if self.line == 0 {
+            write!(f, "{}: {}", self.file, self.message)
+        } else {
+            write!(f, "{}:{}: {}", self.file, self.line, self.message)
+        }
     }
 }
 
@@ -278,7 +283,7 @@ fn array(tile: Tile) -> Result<Description, ParseError> {
         Tile::Ring(ring) => Err(ParseError {
             message: format!("{} is a ring cell, not a device array", ring.cell),
             file: ring.file,
-            line: 0,
+            line: ring.cell_line,
         }),
         Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => Err(ParseError {
             message: format!(
@@ -286,7 +291,7 @@ fn array(tile: Tile) -> Result<Description, ParseError> {
                 array.cell, array.device.name
             ),
             file: array.file,
-            line: 0,
+            line: array.cell_line,
         }),
     }
 }
@@ -358,6 +363,17 @@ impl Parser<'_> {
         (minimum, maximum): (Nm, Nm),
         device: &str,
     ) -> Result<Nm, ParseError> {
+        self.length_from(key, text, (minimum, maximum), device, None)
+    }
+
+    fn length_from(
+        &self,
+        key: &str,
+        text: &str,
+        (minimum, maximum): (Nm, Nm),
+        device: &str,
+        source: Option<&str>,
+    ) -> Result<Nm, ParseError> {
         let value = match parse_um(text) {
             Ok(value) => value,
             Err(message) => return self.fail(format!("garbled line: {key}: {message}")),
@@ -366,10 +382,16 @@ impl Parser<'_> {
             return self.fail(format!("{key}={text} is off the {GRID} nm grid"));
         }
         if value < minimum {
-            return self.fail(format!(
-                "{key}={text} is under the kit's minimum of {} um for {device}",
-                format_um(minimum)
-            ));
+            return self.fail(match source {
+                None => format!(
+                    "{key}={text} is under the kit's minimum of {} um for {device}",
+                    format_um(minimum)
+                ),
+                Some(source) => format!(
+                    "{key}={text} is under {} um, {source}, for {device}",
+                    format_um(minimum)
+                ),
+            });
         }
         if value > maximum {
             return self.fail(format!(
@@ -556,7 +578,13 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                 };
                 let pairs = parser.pairs("device", &words[2..], &["w", "l"], &["w", "l"])?;
                 let w = parser.length("w", &pairs["w"], (kind.min_w, kind.max_w), kind.name)?;
-                let l = parser.length("l", &pairs["l"], (kind.min_l, kind.max_l), kind.name)?;
+                let l = parser.length_from(
+                    "l",
+                    &pairs["l"],
+                    (kind.min_l, kind.max_l),
+                    kind.name,
+                    kind.min_l_source,
+                )?;
                 if kind.model_at(w).is_none() {
                     let widths: Vec<String> = kind
                         .widths
@@ -636,10 +664,16 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         }
     }
 
-    parser.line = 0;
+    // a missing line is named at the cell line, or at the first line where there is none
     let Some(cell) = cell else {
-        return parser.fail("no cell line");
+        parser.line = lines(text).first().map_or(0, |(number, _)| *number);
+        return parser.fail(if parser.line == 0 {
+            "the description is empty, with no cell line"
+        } else {
+            "no cell line names the cell"
+        });
     };
+    parser.line = cell_line;
 
     // a ring with an inner size is a cell of its own and holds nothing else
     if let Some((inner_w, inner_h)) = inner {
@@ -670,10 +704,16 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         }
     }
     let Some((device, w, l)) = device else {
-        return parser.fail("no device line");
+        return parser.fail(format!("cell {cell} has no device line"));
+    };
+    let Some(rows_line) = rows_line else {
+        return parser.fail(format!("cell {cell} has no rows line"));
     };
     if unit_lines.is_empty() {
-        return parser.fail("no unit line");
+        parser.line = rows_line;
+        return parser.fail(format!(
+            "cell {cell} has no unit line, so its rows name no device"
+        ));
     }
     let rows = Rows {
         rows,
@@ -840,7 +880,7 @@ struct Cell<'a> {
 
 struct Rows {
     rows: Vec<(String, usize)>,
-    line: Option<usize>,
+    line: usize,
 }
 
 impl Rows {
@@ -852,10 +892,7 @@ impl Rows {
         letters: &[char],
         dummy: bool,
     ) -> Result<Vec<Vec<Site>>, ParseError> {
-        let Some(rows_line) = self.line else {
-            parser.line = 0;
-            return parser.fail("no rows");
-        };
+        let rows_line = self.line;
         if self.rows.is_empty() {
             parser.line = rows_line;
             return parser.fail("rows has no row under it");
@@ -938,8 +975,8 @@ fn passive(
     if bipolar && ring.is_none() {
         parser.line = cell.cell_line;
         return parser.fail(format!(
-            "a {} array needs a ptap ring, which is the collector of every unit",
-            device.name
+            "cell {} has no ring line, and a {} array needs a ptap ring, which is the collector of every unit",
+            cell.cell, device.name
         ));
     }
 

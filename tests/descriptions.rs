@@ -248,3 +248,52 @@ fn utf16_text_after_its_byte_order_mark_is_read() {
     let tile = pattern::read_tile(&case("utf16_description")).unwrap();
     assert_eq!(tile.cell(), "utf16_pair");
 }
+
+#[test]
+fn a_missing_line_is_named_at_the_cell_or_rows_line() {
+    refused_at(
+        "resistors_no_unit_line",
+        4,
+        "cell resistors_no_unit_line has no unit line",
+    );
+    refused_at("no_unit_line", 4, "cell no_unit_line has no unit line");
+    refused_at("no_device_line", 1, "cell no_device_line has no device line");
+    refused_at("no_rows_line", 1, "cell no_rows_line has no rows line");
+    refused_at("pnp_no_ring", 1, "cell pnp_no_ring has no ring line");
+    refused_at("no_cell_line", 3, "no cell line names the cell");
+}
+
+#[test]
+fn a_fault_of_the_whole_file_names_no_line() {
+    let error = refused("empty_description");
+    assert_eq!(error.line, 0, "{error}");
+    assert!(
+        error
+            .to_string()
+            .ends_with("tests/cases/empty_description.tile: the description is empty, with no cell line"),
+        "{error}"
+    );
+
+    let error = refused("no_such_case");
+    assert!(
+        error.to_string().contains("tests/cases/no_such_case.tile: cannot read"),
+        "{error}"
+    );
+}
+
+// no refusal of a case names a line 0, which no file has
+#[test]
+fn no_refused_case_names_line_zero() {
+    let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+    let mut refusals = 0;
+    for entry in std::fs::read_dir(cases).unwrap() {
+        let path = entry.unwrap().path();
+        if path.extension().is_some_and(|e| e == "tile") {
+            if let Err(error) = pattern::read_tile(&path) {
+                assert!(!error.to_string().contains(":0:"), "{error}");
+                refusals += 1;
+            }
+        }
+    }
+    assert!(refusals >= 40, "{refusals}");
+}

@@ -71,7 +71,7 @@ fn an_array_without_its_collector_ring_is_refused() {
     let error = refusal(&case("pnp_no_ring"), "pnp_no_ring");
     assert!(
         error.contains(
-            "pnp_no_ring.tile:1: a pnp_05v5 array needs a ptap ring, which is the collector of every unit"
+            "pnp_no_ring.tile:1: cell pnp_no_ring has no ring line, and a pnp_05v5 array needs a ptap ring, which is the collector of every unit"
         ),
         "{error}"
     );
