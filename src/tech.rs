@@ -148,6 +148,12 @@ pub const RPM_3: Nm = 200;
 pub const RES_PSDM_ENCLOSURE: Nm = 110;
 pub const RES_NPC_ENCLOSURE: Nm = 95;
 
+// Magic's full rules hold its resistor body (xhrpoly) to 0.35 um each way, P+ poly.1a, and its
+// body ends 0.08 um short of each contact slot, as the l=l+0.16 of its extraction shows, so the
+// least drawn length is 0.51 um and not the 0.5 um of the kit's device generator
+pub const POLY_1A_P: Nm = 350;
+pub const RES_MIN_L: Nm = POLY_1A_P + 2 * LICON_8A;
+
 // mim capacitor and the metals around it
 pub const CAPM_1: Nm = 1_000;
 pub const CAPM_2A: Nm = 840;
@@ -184,6 +190,8 @@ pub struct Device {
     pub kind: Kind,
     pub min_w: Nm,
     pub min_l: Nm,
+    // what sets min_l where the kit's generator does not
+    pub min_l_source: Option<&'static str>,
     pub max_w: Nm,
     pub max_l: Nm,
     // the only widths the kit models, each with its own subcircuit; empty where any width is
@@ -198,6 +206,7 @@ pub const DEVICES: &[Device] = &[
         kind: Kind::Mos,
         min_w: 420,
         min_l: 150,
+        min_l_source: None,
         max_w: 1_000_000,
         max_l: 20_000,
         widths: &[],
@@ -207,7 +216,8 @@ pub const DEVICES: &[Device] = &[
         model: "sky130_fd_pr__res_high_po",
         kind: Kind::Resistor,
         min_w: 350,
-        min_l: 500,
+        min_l: RES_MIN_L,
+        min_l_source: Some("the least body that passes P+ poly.1a in Magic's rules"),
         max_w: 5_730,
         max_l: 1_000_000,
         widths: &[
@@ -224,6 +234,7 @@ pub const DEVICES: &[Device] = &[
         kind: Kind::Capacitor,
         min_w: 2_000,
         min_l: 2_000,
+        min_l_source: None,
         max_w: 30_000,
         max_l: 30_000,
         widths: &[],
@@ -234,6 +245,7 @@ pub const DEVICES: &[Device] = &[
         kind: Kind::Bipolar,
         min_w: 680,
         min_l: 680,
+        min_l_source: None,
         max_w: 3_400,
         max_l: 3_400,
         widths: &[

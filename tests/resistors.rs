@@ -72,7 +72,7 @@ fn the_least_length_builds_and_one_grid_step_under_it_is_refused() {
     let netlist =
         std::fs::read_to_string(out.join("spice/resistors_length_minimum.spice")).unwrap();
     assert!(
-        netlist.contains("XA1 ra rb vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=0.5\n"),
+        netlist.contains("XA1 ra rb vss sky130_fd_pr__res_high_po_0p35 w=0.35 l=0.51\n"),
         "{netlist}"
     );
 
@@ -81,7 +81,7 @@ fn the_least_length_builds_and_one_grid_step_under_it_is_refused() {
         "resistors_length_under_minimum",
     );
     assert!(
-        error.contains("resistors_length_under_minimum.tile:2: l=0.495 is under the kit's minimum of 0.5 um for res_high_po"),
+        error.contains("resistors_length_under_minimum.tile:2: l=0.505 is under 0.51 um, the least body that passes P+ poly.1a in Magic's rules, for res_high_po"),
         "{error}"
     );
 }
