@@ -278,8 +278,51 @@ The netlist has one kit device for each segment, named by its fixed width (``sky
      - 37,676
      - 1834.9
      - 162.1
+   * - ``resistors_min_narrow``
+     - 0.35
+     - 0.51
+     - ``DABBAD`` over ``DBAABD``
+     - 2 in series, 2 in parallel
+     - 11.07 by 23.59
+     - 14,616
+     - 261.1
+     - 28.28
+   * - ``resistors_min_wide``
+     - 5.73
+     - 0.51
+     - ``DABBAD`` over ``DBAABD``
+     - 2 in series, 2 in parallel
+     - 43.35 by 23.59
+     - 36,694
+     - 1022.6
+     - 120.1
 
-The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each resistor cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``resistors_large`` chains each unit across both rows, so its fifth segment joins the fourth through a jumper. ``resistors_medium`` is extracted with wire resistance (``parasitics = "rc"``), since its value takes in the drop across the heads, straps and tracks.
+The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each resistor cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``resistors_large`` chains each unit across both rows, so its fifth segment joins the fourth through a jumper. ``resistors_medium`` is extracted with wire resistance (``parasitics = "rc"``), since its value takes in the drop across the heads, straps and tracks. ``resistors_min_narrow`` and ``resistors_min_wide`` are drawn at the least length, at the narrowest and the widest fixed width. Their GDS bytes come from ``make views`` at commit 78d2e46, and their sizes, areas and wiring capacitance from a sign-off run of a scratch configuration that listed only those two cells on the same build, in which both passed DRC in both decks, LVS, extraction and the LEF check, and ``make rings`` passes on both.
+
+Least length
+~~~~~~~~~~~~
+
+A res_high_po body is at least 0.51 um long. Magic's full rules hold its resistor body, the xhrpoly type, to 0.35 um in each direction (P+ poly.1a), and Magic's body ends 0.08 um short of each contact slot, as the ``l=l+0.16`` of its extraction rule shows. A drawn body of 0.5 um is therefore 0.34 um long to Magic and fails, while the kit's KLayout deck passes it.
+
+The bound was found by ``tests/length_sweep.sh``, run with the compiler of commit b5c3f36 from a scratch folder that held a copy of ``signoff/tiles.limits.toml``. It builds one cell of the form of ``resistors_medium`` at each fixed width and at each length from 0.500 to 0.550 um in 5 nm steps, and runs sign-off's DRC on all 55 cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - Magic's full rules, at every fixed width
+     - KLayout deck
+   * - 0.500
+     - 12 errors of P+ poly.1a, one a segment
+     - pass
+   * - 0.505
+     - 12 errors of P+ poly.1a, one a segment
+     - pass
+   * - 0.510 to 0.550
+     - no error
+     - pass
+
+The kit's own Magic device generator gives 0.5 um as its least length, and its devices fail in the same way. ``tests/kit_res_high_po.tcl`` draws one device of each fixed width with that generator at 0.50 and at 0.51 um and runs Magic's full rules on each. Run with ``magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/kit_res_high_po.tcl`` on 2026-12-23, every device at 0.50 um had an xhrpoly body 0.340 um long and one error of P+ poly.1a, and every device at 0.51 um had a body 0.350 um long and no error.
 
 Resistor value
 ~~~~~~~~~~~~~~
@@ -654,6 +697,39 @@ Closed-ring check
 A missing file, an unknown cell, a GDS that gds21 cannot parse, a reference with a magnification or a rotation off 90 degrees, and a slanted shape on a checked layer each fail. The check prints one line for each fault and a last line with the verdict, and exits with 1 on any fault. ``make rings`` runs it on every built cell, and ``make test`` runs ``make rings``. The cases of ``tests/rings.rs`` draw their layouts from the text files ``tests/cases/rings_*.txt``.
 
 The ``ring_removed`` fault of ``signoff/tiles.toml`` removes the ring line from ``tiles/pair_medium.tile``, rebuilds with ``make views`` and expects ``make rings`` to fail. In the sign-off run at commit 85fa61d it fails with "pair_medium holds 2 device diffusions and no ring". The ``resistor_ring_removed`` fault does the same to ``tiles/resistors_medium.tile``, whose cell holds no diffusion, and expects "resistors_medium holds 12 resistor or capacitor bodies and no ring".
+
+LVS coverage
+------------
+
+Sign-off's LVS extracts each cell with Magic and matches it with its netlist in Netgen, after parallel devices and series resistors are merged and shorted devices are dropped from both sides. What it compares depends on the device kind, and the project's own checks cover what it leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Compared by sign-off's LVS
+     - Left out
+     - Project's check
+   * - nfet_01v8
+     - terminals, and width and length within 1% after the fingers of a unit are merged
+     - shorted dummies
+     - none yet for a dummy dropped from a layout
+   * - cap_mim_m3_1
+     - plates, and area within 1%
+     - w and l apart
+     - a cargo test that every capm is w across and l high, and the capacitor value bench
+   * - pnp_05v5
+     - terminals, the emitter size, which names the kit device, and the number of units
+     - shorted dummies
+     - the delta-VBE bench
+   * - res_high_po
+     - the kit device of each fixed width, and the merged length and width of a series chain
+     - the size of a segment, and shorted dummies
+     - ``make resistor-sizes``, and the resistor value bench on ``resistors_medium``
+
+``signoff help drawn`` states that resistor bodies are not compared. In LVS runs of scratch configurations on the build of commit b5c3f36, with one segment's line changed in each schematic, Netgen compared the merged chains instead. One segment of ``resistors_small`` at l=3.9 instead of 4 failed, since A's chain read 7.9 um against 8 um, but one segment of ``resistors_large`` at 9.3 instead of 10 um passed, since its chain of eight read 79.3 against 80 um. One segment of ``resistors_medium`` at w=1.2 instead of 1.41, and one of ``resistors_small`` at w=0.5 under the 0.69 um subcircuit, both passed, and so did ``resistors_small`` with a dummy removed from the schematic. The capacitor and pnp rows rest on the LVS runs described under those arrays.
+
+``make resistor-sizes`` extracts every built cell that holds res_high_po devices with ``signoff extract`` and compares the devices of the extraction with those of the compiler netlist, segment by segment, as a multiset of kit device, width and length. Each size must agree within the 1% that sign-off's LVS allows other sizes, and the shorted dummies are counted on both sides. A second netlist of the same cell can be given, so that the transconductor's extraction is compared with its compiler netlist and with its xschem netlist. The ``resistor_segment_short`` fault of ``signoff/tiles.toml`` draws the first segment of unit A in ``resistors_small`` 2% short and expects ``make resistor-sizes`` to fail on that cell.
 
 Limits
 ------

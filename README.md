@@ -56,7 +56,7 @@ ring ptap net=vss
 | `device nfet_01v8 w=W l=L` | finger width and length in um, on the 5 nm grid, not under the kit's minimum (0.42 and 0.15 um) and not over the compiler's maximum (1000 and 20 um) |
 | `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body is the substrate, so it defaults to the ring's net (`vss` without a ring) and every body must be that one net |
 | `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit; a net that no finger or ring carries is refused; a dummy whose near side lands on its far side's net is drawn and netlisted shorted |
-| `device res_high_po w=W l=L` | segment width and body length in um; W is one of the kit's fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) and L is at least 0.5 um |
+| `device res_high_po w=W l=L` | segment width and body length in um; W is one of the kit's fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) and L is at least 0.51 um, since Magic reads the body 0.16 um shorter than drawn and holds it to the 0.35 um of P+ poly.1a |
 | `unit X p= n= [series=S] [parallel=P]` | ends of one letter's resistor; its segments, in reading order, make P branches of S segments in series, and the rows must hold exactly S times P of them |
 | `device cap_mim_m3_1 w=W l=L` | capacitor unit size in um, from 2 to 30 um as the kit's device generator allows |
 | `unit X top= bottom=` | plates of one letter's capacitor, whose units are in parallel |
@@ -70,7 +70,7 @@ ring ptap net=vss
 
 A resistor array is a description of the same form (`tiles/resistors_medium.tile`), in which each letter is one res_high_po segment. The inner nodes of a series group are named from the letter, the branch and the place in the chain (`a1_1` joins the first two segments of A's first branch), and a name that a port already has gets an underscore. A capacitor array takes one cap_mim_m3_1 unit a letter, and a pnp array one pnp_05v5 unit a letter (`tiles/pnp_medium.tile`), each in its own n-well, with the single unit of a ratio at the middle of the pattern. The resistor, capacitor and pnp arrays take a `ring ptap` line only, their ports are the units' nets in the order of their lines with the ring's net last, and their dummies are shorted devices that sign-off's LVS drops.
 
-A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. A dummy takes the net of its neighbour's near side, so one beside a unit's drain, as in the pair, is a device between that drain and `vss`, which LVS counts. A dummy with both sides on one net, such as the end dummies of a row whose outer sources are on `vss` (`tests/cases/mirror_shorted_dummies.tile`), is drawn and netlisted shorted, and sign-off's LVS drops it from both the layout and the netlist. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line, an error found while drawing the line of its row, and one of the whole cell the `cell` line.
+A mirror is a description of the same kind, with a diode-connected reference unit and output units that share its gate net (`tiles/mirror_medium.tile`). Each letter is one finger. A dummy takes the net of its neighbour's near side, so one beside a unit's drain, as in the pair, is a device between that drain and `vss`, which LVS counts. A dummy with both sides on one net, such as the end dummies of a row whose outer sources are on `vss` (`tests/cases/mirror_shorted_dummies.tile`), is drawn and netlisted shorted, and sign-off's LVS drops it from both the layout and the netlist. Every unit's centroid must fall on the common centroid of all unit fingers, and an error names the unit that lies farthest from it. Every error names the file and line, an error found while drawing the line of its row, and one of the whole cell the `cell` line. A missing `device`, `rows` or `ring` line is named at the `cell` line, a missing `unit` line at the `rows` line, and a missing `cell` line at the first line read, while a file that cannot be read or holds no line at all is named without a line.
 
 The maximum finger size lies inside the bins of the kit's nfet_01v8 model (`doc/tiles.rst`, Limits), and the cell bound keeps every coordinate far inside the signed 32-bit range of GDS. A pattern whose finger count alone passes the GDS limit, or whose site and row counts alone pass the cell bound, is refused before it is drawn. Names are compared without case, as ngspice reads them, so two nets of one description that differ only in case are refused, and so is a net named `gnd`, which ngspice takes for ground.
 
@@ -103,4 +103,4 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 
 ## Status
 
-The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each and pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
