@@ -1,6 +1,7 @@
 import argparse
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 DEVICE_LETTERS = "xmqdjbz"
 PARASITIC_LETTERS = "rc"
@@ -10,42 +11,90 @@ class NetlistError(Exception):
     pass
 
 
-def subcircuit(path, cell):
-    """Ports and device lines of one .subckt, continuation lines joined."""
-    path = Path(path)
+class Subcircuit(NamedTuple):
+    name: str
+    ports: list
+    lines: list
+    number: int
+
+
+class Netlist(NamedTuple):
+    subcircuits: dict
+    globals: set
+
+
+def logical_lines(path):
+    """Line number and text of every line that is not blank or a comment, continuation lines joined."""
     try:
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"{path}: cannot read: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path}: cannot read: not UTF-8 text") from None
     lines = []
-    for raw in text.splitlines():
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+            lines[-1][1] += " " + line[1:].strip()
         elif line and not line.startswith("*"):
-            lines.append(line)
+            lines.append([number, line])
+    return lines
 
-    ports = None
-    devices = []
-    for line in lines:
+
+def read(path):
+    """Every .subckt of a file by its lower-case name, with the number and text of each element line,
+    and the nets that .global lines name."""
+    path = Path(path)
+    subcircuits = {}
+    nets = set()
+    current = None
+    for number, line in logical_lines(path):
         words = line.split()
         keyword = words[0].lower()
-        if ports is None:
-            if keyword == ".subckt" and len(words) >= 2 and words[1] == cell:
-                ports = words[2:]
-            continue
-        if keyword == ".ends":
-            return ports, devices
-        if keyword.startswith("."):
-            raise NetlistError(f"{path}: {words[0]} inside {cell}")
-        letter = keyword[0]
-        if letter in DEVICE_LETTERS:
-            devices.append(line)
-        elif letter not in PARASITIC_LETTERS:
-            raise NetlistError(f"{path}: cannot read the line '{line}' of {cell}")
-    if ports is None:
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{path}:{current.number}: {current.name} has no .ends")
+            if len(words) < 2:
+                raise NetlistError(f"{path}:{number}: a .subckt without a name")
+            if words[1].lower() in subcircuits:
+                raise NetlistError(f"{path}:{number}: {words[1]} is defined twice")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            current = Subcircuit(words[1], ports, [], number)
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{path}:{number}: .ends outside a subcircuit")
+            subcircuits[current.name.lower()] = current
+            current = None
+        elif current is None:
+            if keyword == ".global":
+                nets.update(word.lower() for word in words[1:])
+        elif keyword.startswith("."):
+            raise NetlistError(f"{path}:{number}: {words[0]} inside {current.name}")
+        elif keyword[0] in DEVICE_LETTERS + PARASITIC_LETTERS:
+            current.lines.append((number, line))
+        else:
+            raise NetlistError(f"{path}:{number}: cannot read the line '{line}' of {current.name}")
+    if current is not None:
+        raise NetlistError(f"{path}:{current.number}: {current.name} has no .ends")
+    return Netlist(subcircuits, nets)
+
+
+def find(path, subcircuits, cell):
+    found = subcircuits.get(cell.lower())
+    if found is None:
         raise NetlistError(f"{path}: no subcircuit {cell}")
-    raise NetlistError(f"{path}: {cell} has no .ends")
+    return found
+
+
+def subcircuit(path, cell):
+    """Ports and device lines of one .subckt, continuation lines joined."""
+    found = find(path, read(path).subcircuits, cell)
+    devices = [line for _, line in found.lines if line[0].lower() in DEVICE_LETTERS]
+    return found.ports, devices
 
 
 def compare_ring(extracted, schematic, cell):

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from analysis.netlists import NetlistError, compare_ring, main, subcircuit
+from analysis.netlists import NetlistError, compare_ring, main, read, subcircuit
 
 RING = "* ptap_ring_small drawn by gatil\n.subckt ptap_ring_small vss\n.ends ptap_ring_small\n"
 WELL = ("* nwell_ring_small, extracted by Magic\n.subckt nwell_ring_small vdd\n"
@@ -75,3 +77,28 @@ def test_a_garbled_netlist_fails(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(NetlistError, match=message):
         subcircuit(path, "ptap_ring_small")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* two\n.subckt a x\n.ends\n\n.subckt A y\n.ends\n", r":5: A is defined twice"),
+    ("* stray\n.ends\n", r":2: \.ends outside a subcircuit"),
+    ("* nested\n.subckt a x\n.subckt b y\n.ends\n.ends\n", r":2: a has no \.ends"),
+    ("* cut\n.subckt a x\nX1 x\n+ y b\n%z\n.ends\n", r":5: cannot read the line '%z' of a"),
+])
+def test_a_fault_names_its_line(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=re.escape(str(path)) + message):
+        read(path)
+
+
+def test_every_subcircuit_is_read_with_its_global_nets(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("* two cells\n.global VDD vss\n.subckt inner p n w=1\nXR p\n+ n p model\n.ends\n"
+                    ".subckt outer a\nXI a a inner\nCw a 0 1f\n.ends\n")
+    netlist = read(path)
+    assert netlist.globals == {"vdd", "vss"}
+    assert sorted(netlist.subcircuits) == ["inner", "outer"]
+    assert netlist.subcircuits["inner"].ports == ["p", "n"]
+    assert netlist.subcircuits["inner"].lines == [(4, "XR p n p model")]
+    assert netlist.subcircuits["outer"].lines == [(8, "XI a a inner"), (9, "Cw a 0 1f")]
