@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs signoff clean
+.PHONY: all venv views test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
 
 all: venv views
 
@@ -25,7 +25,7 @@ $(GATIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 views: $(GATIL) $(TILES)
 	$(GATIL) build --out build $(TILES)
 
-test: cargo-test pytest sizing-verify lef-read rings ring-lvs signoff
+test: cargo-test pytest sizing-verify lef-read rings ring-lvs resistor-sizes signoff
 
 cargo-test:
 	$(CARGO) test --release --locked
@@ -58,6 +58,16 @@ ring-lvs: views venv
 	rm -f $(RING_CELLS:%=build/extracted/%.spice)
 	signoff extract signoff/tiles.toml $(RING_CELLS)
 	$(VENV)/bin/python -m analysis.netlists --extracted build/extracted --schematic build/spice $(RING_CELLS)
+
+# sign-off's lvs does not compare resistor bodies, so the res_high_po devices of every cell that
+# holds them are compared here, extraction against netlist
+resistor-sizes: views venv
+	@cells="$$($(VENV)/bin/python -m analysis.resistor_sizes --list build/spice)" || { echo "$$cells"; exit 1; }; \
+	if [ -z "$$cells" ]; then echo "resistor sizes: no cell of build/spice holds a res_high_po device"; exit 1; fi; \
+	cells=$$(echo $$cells); echo "resistor sizes: $$cells"; \
+	rm -f $$(printf 'build/extracted/%s.spice ' $$cells); \
+	signoff extract signoff/tiles.toml $$cells && \
+	$(VENV)/bin/python -m analysis.resistor_sizes --extracted build/extracted --netlist build/spice $$cells
 
 # both configurations run, either verdict can fail the target, and both verdicts close the output
 signoff: views

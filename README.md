@@ -6,7 +6,7 @@ Gatil (Generated Analog Tiles Library) is a Rust library and array compiler that
 
 ```
 make        # installs the Python packages into build/venv, builds the compiler and every cell's GDS, SPICE and LEF under build/
-make test   # cargo tests, pytest, the sizing record run again, the LEF read-back, the ring checks, and both sign-off runs
+make test   # cargo tests, pytest, the sizing record run again, the LEF read-back, the ring checks, the resistor sizes, and both sign-off runs
 make rings  # the closed-ring check on every built cell
 make sizing # the whole sizing search and study, which rewrites design/sizing.toml and doc/sizing.rst
 ```
@@ -82,6 +82,12 @@ How the cells are drawn, and the cells of this release with their figures, are g
 
 `gatil rings GDS CELL` reads a built cell back and fails when a diffusion, a poly resistor body or a MIM capacitor lies outside a closed p-tap ring, a diffusion in an n-well lies outside a closed n-tap ring, a ring is open by any gap, or a ring lacks contacts, local interconnect or metal 1 along its length. `make rings` runs it on every cell. Sign-off's LVS refuses a cell whose schematic holds no device, which every ring cell is, so `make ring-lvs` compares the ring cells' extractions with their netlists instead, and those LVS items stand in `signoff/pending` with a 'tool:' reason.
 
+## Resistor sizes
+
+Sign-off's LVS does not compare resistor bodies, so a res_high_po segment drawn at the wrong length or width passes it. `make resistor-sizes` extracts every cell whose netlist in `build/spice` holds a res_high_po device, and `python -m analysis.resistor_sizes` compares the res_high_po devices of each extraction with those of the netlist as a multiset of kit device, width and length. A device is paired only with one of the same kit subcircuit, its width is the line's `w=` or else the fixed width of the subcircuit, and width and length must each agree within 1%, the tolerance that sign-off's LVS gives other sizes. Devices whose two ends lie on one net, such as the end dummies, are counted apart and must agree in number. Nets joined by R lines are taken as one net, which keeps the dummies of an rc extraction shorted although Magic puts their ends on separate pieces of `vss`. Subcircuits defined in a netlist are flattened, so a hierarchical netlist is compared with the flat extraction, and `--netlist` may be given more than once to compare a second netlist folder with the same extraction.
+
+Within one kit device and shorted class the devices are paired by size, with the pairing whose worst difference is least. An instance named in a report is therefore an extracted device of that size, not necessarily the drawn segment's counterpart in the layout. The target fails on a count that differs, a size outside 1%, a missing extraction or netlist, and a line it cannot read.
+
 ## Hand analysis and sizing
 
 The package `analysis` holds the two-tone relation and the intercepts (`analysis.intercept`), the cancellation condition and the composite predicted from two amplifiers (`analysis.cancellation`), the coherent FFT of a two-tone record (`analysis.spectrum`), and the fixed 3:1 slope fit and the odd polynomial fit (`analysis.fit`). pytest recomputes the three published results held in `tests/fixtures/published.toml`.
@@ -99,7 +105,7 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 | `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values, `pnp.sp` for the delta-VBE of the pnp array |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
 | `doc/` | the design review table, the tile library manual and the sizing study |
-| `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures, `tests/faults/` for the patches of the sign-off faults |
+| `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures and copies of a built netlist and its extraction, `tests/faults/` for the patches of the sign-off faults |
 
 ## Status
 
