@@ -729,7 +729,7 @@ Sign-off's LVS extracts each cell with Magic and matches it with its netlist in 
 
 ``signoff help drawn`` states that resistor bodies are not compared. In LVS runs of scratch configurations on the build of commit b5c3f36, with one segment's line changed in each schematic, Netgen compared the merged chains instead. One segment of ``resistors_small`` at l=3.9 instead of 4 failed, since A's chain read 7.9 um against 8 um, but one segment of ``resistors_large`` at 9.3 instead of 10 um passed, since its chain of eight read 79.3 against 80 um. One segment of ``resistors_medium`` at w=1.2 instead of 1.41, and one of ``resistors_small`` at w=0.5 under the 0.69 um subcircuit, both passed, and so did ``resistors_small`` with a dummy removed from the schematic. The capacitor and pnp rows rest on the LVS runs described under those arrays.
 
-``make resistor-sizes`` extracts every built cell that holds res_high_po devices with ``signoff extract`` and compares the devices of the extraction with those of the compiler netlist, segment by segment, as a multiset of kit device, width and length. Each size must agree within the 1% that sign-off's LVS allows other sizes, and the shorted dummies are counted on both sides. A second netlist of the same cell can be given, so that the transconductor's extraction is compared with its compiler netlist and with its xschem netlist. The ``resistor_segment_short`` fault of ``signoff/tiles.toml`` draws the first segment of unit A in ``resistors_small`` 2% short and expects ``make resistor-sizes`` to fail on that cell.
+``make resistor-sizes``, which the README describes, compares the extraction of every cell that holds res_high_po devices with its compiler netlist segment by segment. The ``resistor_segment_short`` fault of ``signoff/tiles.toml`` draws the first segment of unit A in ``resistors_small`` 2% short and expects ``make resistor-sizes`` to fail on that cell.
 
 Limits
 ------

@@ -84,7 +84,7 @@ How the cells are drawn, and the cells of this release with their figures, are g
 
 ## Resistor sizes
 
-Sign-off's LVS does not compare resistor bodies, so a res_high_po segment drawn at the wrong length or width passes it. `make resistor-sizes` extracts every cell whose netlist in `build/spice` holds a res_high_po device, and `python -m analysis.resistor_sizes` compares the res_high_po devices of each extraction with those of the netlist as a multiset of kit device, width and length. A device is paired only with one of the same kit subcircuit, its width is the line's `w=` or else the fixed width of the subcircuit, and width and length must each agree within 1%, the tolerance that sign-off's LVS gives other sizes. Devices whose two ends lie on one net, such as the end dummies, are counted apart and must agree in number. Nets joined by R lines are taken as one net, which keeps the dummies of an rc extraction shorted although Magic puts their ends on separate pieces of `vss`. Subcircuits defined in a netlist are flattened, so a hierarchical netlist is compared with the flat extraction, and `--netlist` may be given more than once to compare a second netlist folder with the same extraction.
+Sign-off's LVS does not compare resistor bodies segment by segment. It merges each series chain, so a segment drawn at the wrong width, or one whose length error the chain dilutes under 1%, passes it (`doc/tiles.rst`, LVS coverage). `make resistor-sizes` extracts every cell whose netlist in `build/spice` holds a res_high_po device, and `python -m analysis.resistor_sizes` compares the res_high_po devices of each extraction with those of the netlist as a multiset of kit device, width and length. A device is paired only with one of the same kit subcircuit, its width is the line's `w=` or else the fixed width of the subcircuit, and width and length must each agree within 1%, the tolerance that sign-off's LVS gives other sizes. Devices whose two ends lie on one net, such as the end dummies, are counted apart and must agree in number. Nets joined by R lines are taken as one net, which keeps the dummies of an rc extraction shorted although Magic puts their ends on separate pieces of `vss`. Subcircuits defined in a netlist are flattened, so a hierarchical netlist is compared with the flat extraction, and `--netlist` may be given more than once to compare a second netlist folder with the same extraction.
 
 Within one kit device and shorted class the devices are paired by size, with the pairing whose worst difference is least. An instance named in a report is therefore an extracted device of that size, not necessarily the drawn segment's counterpart in the layout. The target fails on a count that differs, a size outside 1%, a missing extraction or netlist, and a line it cannot read.
 
