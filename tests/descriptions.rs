@@ -257,7 +257,11 @@ fn a_missing_line_is_named_at_the_cell_or_rows_line() {
         "cell resistors_no_unit_line has no unit line",
     );
     refused_at("no_unit_line", 4, "cell no_unit_line has no unit line");
-    refused_at("no_device_line", 1, "cell no_device_line has no device line");
+    refused_at(
+        "no_device_line",
+        1,
+        "cell no_device_line has no device line",
+    );
     refused_at("no_rows_line", 1, "cell no_rows_line has no rows line");
     refused_at("pnp_no_ring", 1, "cell pnp_no_ring has no ring line");
     refused_at("no_cell_line", 3, "no cell line names the cell");
@@ -268,15 +272,17 @@ fn a_fault_of_the_whole_file_names_no_line() {
     let error = refused("empty_description");
     assert_eq!(error.line, 0, "{error}");
     assert!(
-        error
-            .to_string()
-            .ends_with("tests/cases/empty_description.tile: the description is empty, with no cell line"),
+        error.to_string().ends_with(
+            "tests/cases/empty_description.tile: the description is empty, with no cell line"
+        ),
         "{error}"
     );
 
     let error = refused("no_such_case");
     assert!(
-        error.to_string().contains("tests/cases/no_such_case.tile: cannot read"),
+        error
+            .to_string()
+            .contains("tests/cases/no_such_case.tile: cannot read"),
         "{error}"
     );
 }

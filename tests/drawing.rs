@@ -234,7 +234,7 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
     let names = library();
-    assert_eq!(names.len(), 23, "{names:?}");
+    assert_eq!(names.len(), 25, "{names:?}");
     for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
@@ -364,7 +364,13 @@ fn every_net_is_one_piece_and_no_two_nets_touch() {
         let layout = mos::draw(&description).unwrap();
         assert_each_net_in_one_piece(name, &layout, &description.ports());
     }
-    for name in ["resistors_small", "resistors_medium", "resistors_large"] {
+    for name in [
+        "resistors_small",
+        "resistors_medium",
+        "resistors_large",
+        "resistors_min_narrow",
+        "resistors_min_wide",
+    ] {
         let Tile::Resistors(array) = pattern::read_tile(&tile(name)).unwrap() else {
             panic!("{name} is not a resistor array");
         };
