@@ -297,7 +297,7 @@ The netlist has one kit device for each segment, named by its fixed width (``sky
      - 1022.6
      - 120.1
 
-The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each resistor cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``resistors_large`` chains each unit across both rows, so its fifth segment joins the fourth through a jumper. ``resistors_medium`` is extracted with wire resistance (``parasitics = "rc"``), since its value takes in the drop across the heads, straps and tracks. ``resistors_min_narrow`` and ``resistors_min_wide`` are drawn at the least length, at the narrowest and the widest fixed width. Their GDS bytes come from ``make views`` at commit 78d2e46, and their sizes, areas and wiring capacitance from a sign-off run of a scratch configuration that listed only those two cells on the same build, in which both passed DRC in both decks, LVS, extraction and the LEF check, and ``make rings`` passes on both.
+The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each resistor cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``resistors_large`` chains each unit across both rows, so its fifth segment joins the fourth through a jumper. ``resistors_medium`` is extracted with wire resistance (``parasitics = "rc"``), since its value takes in the drop across the heads, straps and tracks. ``resistors_min_narrow`` and ``resistors_min_wide`` are drawn at the least length, at the narrowest and the widest fixed width. Their GDS bytes, sizes, areas and wiring capacitance come from ``make views`` and ``signoff run signoff/tiles.toml`` at commit 283ab08, in which both pass DRC in both decks, LVS, extraction and the LEF check, and ``make rings`` passes on both.
 
 Least length
 ~~~~~~~~~~~~
@@ -729,7 +729,7 @@ Sign-off's LVS extracts each cell with Magic and matches it with its netlist in 
 
 ``signoff help drawn`` states that resistor bodies are not compared. In LVS runs of scratch configurations on the build of commit b5c3f36, with one segment's line changed in each schematic, Netgen compared the merged chains instead. One segment of ``resistors_small`` at l=3.9 instead of 4 failed, since A's chain read 7.9 um against 8 um, but one segment of ``resistors_large`` at 9.3 instead of 10 um passed, since its chain of eight read 79.3 against 80 um. One segment of ``resistors_medium`` at w=1.2 instead of 1.41, and one of ``resistors_small`` at w=0.5 under the 0.69 um subcircuit, both passed, and so did ``resistors_small`` with a dummy removed from the schematic. The capacitor and pnp rows rest on the LVS runs described under those arrays.
 
-``make resistor-sizes``, which the README describes, compares the extraction of every cell that holds res_high_po devices with its compiler netlist segment by segment. The ``resistor_segment_short`` fault of ``signoff/tiles.toml`` draws the first segment of unit A in ``resistors_small`` 2% short and expects ``make resistor-sizes`` to fail on that cell.
+``make resistor-sizes``, which the README describes, compares the extraction of every cell that holds res_high_po devices with its compiler netlist segment by segment. The ``resistor_segment_short`` fault of ``signoff/tiles.toml`` draws the first segment of unit A in ``resistors_small`` 2% short and expects ``make resistor-sizes`` to fail on that cell. In the sign-off run at commit 283ab08 the check read that segment's extraction at l=3.92 and its length error as -2.000%, which is the 0.08 um that the patch takes from 4 um, with the sign of a short segment.
 
 Limits
 ------
