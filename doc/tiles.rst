@@ -302,7 +302,7 @@ The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas a
 Least length
 ~~~~~~~~~~~~
 
-A res_high_po body is at least 0.51 um long. Magic's full rules hold its resistor body, the xhrpoly type, to 0.35 um in each direction (P+ poly.1a), and Magic's body ends 0.08 um short of each contact slot, as the ``l=l+0.16`` of its extraction rule shows. A drawn body of 0.5 um is therefore 0.34 um long to Magic and fails, while the kit's KLayout deck passes it.
+A res_high_po body is at least 0.51 um long. Magic's full rules hold its resistor body, the xhrpoly type, to 0.35 um in each direction (P+ poly.1a), and Magic's body is 0.16 um shorter than the drawn one, as the ``l=l+0.16`` of its extraction rule shows and the kit generator's devices below measure. A drawn body of 0.5 um is therefore 0.34 um long to Magic and fails, while the kit's KLayout deck passes it.
 
 The bound was found by ``tests/length_sweep.sh``, run with the compiler of commit b5c3f36 from a scratch folder that held a copy of ``signoff/tiles.limits.toml``. It builds one cell of the form of ``resistors_medium`` at each fixed width and at each length from 0.500 to 0.550 um in 5 nm steps, and runs sign-off's DRC on all 55 cells.
 

@@ -148,11 +148,12 @@ pub const RPM_3: Nm = 200;
 pub const RES_PSDM_ENCLOSURE: Nm = 110;
 pub const RES_NPC_ENCLOSURE: Nm = 95;
 
-// Magic's full rules hold its resistor body (xhrpoly) to 0.35 um each way, P+ poly.1a, and its
-// body ends 0.08 um short of each contact slot, as the l=l+0.16 of its extraction shows, so the
+// Magic's full rules hold its resistor body (xhrpoly) to 0.35 um each way, P+ poly.1a, and that
+// body is 0.16 um shorter than the drawn one, as the l=l+0.16 of its extraction shows, so the
 // least drawn length is 0.51 um and not the 0.5 um of the kit's device generator
 pub const POLY_1A_P: Nm = 350;
-pub const RES_MIN_L: Nm = POLY_1A_P + 2 * LICON_8A;
+pub const RES_EXTRACTION_TRIM: Nm = 160;
+pub const RES_MIN_L: Nm = POLY_1A_P + RES_EXTRACTION_TRIM;
 
 // mim capacitor and the metals around it
 pub const CAPM_1: Nm = 1_000;
