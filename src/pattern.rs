@@ -362,16 +362,6 @@ impl Parser<'_> {
         text: &str,
         (minimum, maximum): (Nm, Nm),
         device: &str,
-    ) -> Result<Nm, ParseError> {
-        self.length_from(key, text, (minimum, maximum), device, None)
-    }
-
-    fn length_from(
-        &self,
-        key: &str,
-        text: &str,
-        (minimum, maximum): (Nm, Nm),
-        device: &str,
         source: Option<&str>,
     ) -> Result<Nm, ParseError> {
         let value = match parse_um(text) {
@@ -408,8 +398,8 @@ impl Parser<'_> {
             return self.fail(format!("garbled line: inner={text} is not WIDTHxHEIGHT"));
         };
         let range = (crate::ring::MIN_INNER, Nm::MAX);
-        let width = self.length("inner width", width, range, "a ring")?;
-        let height = self.length("inner height", height, range, "a ring")?;
+        let width = self.length("inner width", width, range, "a ring", None)?;
+        let height = self.length("inner height", height, range, "a ring", None)?;
         if width.max(height) > EXTENT_LIMIT {
             return self.fail(format!(
                 "inner={text} is over the {} um bound on a cell's side",
@@ -577,8 +567,9 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
                     return parser.fail(format!("unknown device '{}'", words[1]));
                 };
                 let pairs = parser.pairs("device", &words[2..], &["w", "l"], &["w", "l"])?;
-                let w = parser.length("w", &pairs["w"], (kind.min_w, kind.max_w), kind.name)?;
-                let l = parser.length_from(
+                let w =
+                    parser.length("w", &pairs["w"], (kind.min_w, kind.max_w), kind.name, None)?;
+                let l = parser.length(
                     "l",
                     &pairs["l"],
                     (kind.min_l, kind.max_l),

@@ -8,6 +8,16 @@ fn case(name: &str) -> PathBuf {
         .join(format!("{name}.tile"))
 }
 
+// every description in a folder of the crate
+fn tiles_in(folder: &str) -> Vec<PathBuf> {
+    let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join(folder);
+    std::fs::read_dir(folder)
+        .unwrap()
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|e| e == "tile"))
+        .collect()
+}
+
 fn refused(name: &str) -> ParseError {
     match pattern::read_tile(&case(name)) {
         Ok(_) => panic!("{name} was accepted"),
@@ -112,20 +122,21 @@ fn unknown_kit_is_refused() {
 fn missing_description_fails() {
     let error = refused("no_such_case");
     assert!(error.message.starts_with("cannot read"), "{error}");
+    assert!(
+        error
+            .to_string()
+            .contains("tests/cases/no_such_case.tile: cannot read"),
+        "{error}"
+    );
 }
 
 #[test]
 fn library_tiles_parse() {
-    let tiles = Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles");
-    let mut count = 0;
-    for entry in std::fs::read_dir(tiles).unwrap() {
-        let path = entry.unwrap().path();
-        if path.extension().is_some_and(|e| e == "tile") {
-            pattern::read_tile(&path).unwrap_or_else(|error| panic!("{error}"));
-            count += 1;
-        }
+    let tiles = tiles_in("tiles");
+    for path in &tiles {
+        pattern::read_tile(path).unwrap_or_else(|error| panic!("{error}"));
     }
-    assert!(count >= 12);
+    assert!(tiles.len() >= 12);
 }
 
 #[test]
@@ -277,28 +288,16 @@ fn a_fault_of_the_whole_file_names_no_line() {
         ),
         "{error}"
     );
-
-    let error = refused("no_such_case");
-    assert!(
-        error
-            .to_string()
-            .contains("tests/cases/no_such_case.tile: cannot read"),
-        "{error}"
-    );
 }
 
 // no refusal of a case names a line 0, which no file has
 #[test]
 fn no_refused_case_names_line_zero() {
-    let cases = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
     let mut refusals = 0;
-    for entry in std::fs::read_dir(cases).unwrap() {
-        let path = entry.unwrap().path();
-        if path.extension().is_some_and(|e| e == "tile") {
-            if let Err(error) = pattern::read_tile(&path) {
-                assert!(!error.to_string().contains(":0:"), "{error}");
-                refusals += 1;
-            }
+    for path in tiles_in("tests/cases") {
+        if let Err(error) = pattern::read_tile(&path) {
+            assert!(!error.to_string().contains(":0:"), "{error}");
+            refusals += 1;
         }
     }
     assert!(refusals >= 40, "{refusals}");
