@@ -327,8 +327,10 @@ def main(argv=None):
                 print(f"resistor sizes: {error}")
                 failed = True
                 continue
+            # a cell named for this check that holds no resistor is not passed unseen
             if result is None:
-                print(f"{label}: no res_high_po device on either side, not checked")
+                print(f"{label}: no res_high_po device on either side")
+                failed = True
                 continue
             print(f"{label}: {summary(result)}")
             for fault in result.faults:

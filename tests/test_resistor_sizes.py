@@ -297,12 +297,12 @@ def test_a_cell_with_resistors_on_one_side_only_fails(tmp_path, capsys):
     assert "2 sky130_fd_pr__res_high_po_0p69 shorted extracted and 0 drawn" in out
 
 
-def test_a_cell_without_resistors_is_not_checked(tmp_path, capsys):
+def test_a_named_cell_without_resistors_fails(tmp_path, capsys):
     pair = (f".subckt {CELL} a b vss\nXM1 a b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5\n"
             "Cw0 a b 1e-15\n.ends\n")
     status, out = run(tmp_path, pair, pair, capsys)
-    assert status == 0
-    assert "no res_high_po device on either side, not checked" in out
+    assert status == 1
+    assert f"{CELL} against {tmp_path / 'spice'}: no res_high_po device on either side" in out
 
 
 def test_the_list_holds_only_resistor_cells(tmp_path, capsys):
