@@ -61,6 +61,10 @@ class Design:
     load_l: float
     vcm: float
     dummies: int = 2
+    tail_dummies1: int = 4
+    tail_dummies2: int = 2
+    load_segments: int = 2
+    load_dummies: int = 2
 
     def with_(self, **changes):
         return replace(self, **changes)
@@ -90,8 +94,19 @@ def _fet(name, d, g, s, w, l):
             f"pd={_um(2 * (w + diffusion))} ps={_um(2 * (w + diffusion))}")
 
 
+def load_chain(name, top, bottom, body, design):
+    """One load as the series segments that its array draws, top first."""
+    nets = [top] + [f"{name}_{k}" for k in range(1, design.load_segments)] + [bottom]
+    return [f"x{name}_{k} {nets[k]} {nets[k + 1]} {body} {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}"
+            for k in range(design.load_segments)]
+
+
 def subcircuit(design, name="transconductor", load_top=False):
-    """The schematic-level netlist; load_top gives the loads a port of their own, for the output common-mode sweep."""
+    """The schematic-level netlist; load_top gives the loads a port of their own, for the output common-mode sweep.
+
+    Every device the layout draws is here, dummies too: the pair dummies on the drain nets, the
+    mirror dummies on the reference nets and the load array's dummies wholly on vss.
+    """
     lines = [f".subckt {name} {PORTS}{' ltop' if load_top else ''}"]
     top = "ltop" if load_top else "vdd"
 
@@ -108,17 +123,21 @@ def subcircuit(design, name="transconductor", load_top=False):
             lines.append(_fet(f"md{other}_{finger}", minus, "vss", "vss", w, design.l))
 
     # mirror tails
-    for tail, reference, fingers, out, ref in (
-            ("5", "7", design.tail_fingers1, "tail1", "ibias1"),
-            ("6", "8", design.tail_fingers2, "tail2", "ibias2")):
+    for tail, reference, fingers, dummies, out, ref in (
+            ("5", "7", design.tail_fingers1, design.tail_dummies1, "tail1", "ibias1"),
+            ("6", "8", design.tail_fingers2, design.tail_dummies2, "tail2", "ibias2")):
         for finger in range(fingers):
             lines.append(_fet(f"m{reference}_{finger}", ref, ref, "vss", design.tail_w, design.tail_l))
         for finger in range(fingers * design.ratio):
             lines.append(_fet(f"m{tail}_{finger}", out, ref, "vss", design.tail_w, design.tail_l))
+        for finger in range(dummies):
+            lines.append(_fet(f"md{reference}_{finger}", ref, "vss", "vss", design.tail_w, design.tail_l))
 
     # loads
-    lines.append(f"xrp {top} outp vss {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}")
-    lines.append(f"xrn {top} outn vss {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}")
+    lines += load_chain("rp", top, "outp", "vss", design)
+    lines += load_chain("rn", top, "outn", "vss", design)
+    for k in range(design.load_dummies):
+        lines.append(f"xrd_{k} vss vss vss {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -192,7 +211,7 @@ def bench(design, corner, cases, title="transconductor sizing run", load_top=Fal
         f"cn outn 0 {LOAD_FF:g}f",
         # a copy of one load at one volt gives its resistance at the corner's temperature
         f"vsense rsense 0 1",
-        f"xrsense rsense 0 0 {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}",
+        *load_chain("rsense", "rsense", "0", "0", design),
         ".options reltol=1e-5 abstol=1e-15 vntol=1e-9 method=gear",
         ".control",
     ]

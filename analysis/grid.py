@@ -16,6 +16,8 @@ TAIL_FINGER_L = 1.0
 TAIL_FINGER_CURRENT = 12.5e-6
 RATIO = 4
 LOAD_W = 1.41
+# a common-centroid load array needs at least two segments a load
+LOAD_SEGMENTS = 2
 
 # steps of the search
 LADDER = (0.12, 0.18, 0.27, 0.40)
@@ -25,11 +27,14 @@ CORNER_CANDIDATES = 32
 VERIFIED_CANDIDATES = 3
 
 
-def load_length(kohm, width=LOAD_W):
-    """Length of a res_high_po load of the given value at 27 C, from the kit model's head and body terms."""
+def load_length(kohm, width=LOAD_W, segments=LOAD_SEGMENTS):
+    """Segment length of a res_high_po load of the given value at 27 C, from the kit model's head and body terms.
+
+    Each segment of the series chain carries a head of its own.
+    """
     head = 345.8312 / (width - 0.001 + 0.1558)
     body = 325.0 / (width - 0.001)
-    return round((kohm * 1e3 - head) / body - 0.247, 2)
+    return round((kohm * 1e3 / segments - head) / body - 0.247, 2)
 
 
 def tail_fingers(current):
@@ -42,4 +47,4 @@ def designs():
         yield Design(l=l, w1=FINGER_WIDTH, fingers1=fingers1, w2=FINGER_WIDTH, fingers2=max(1, round(share * fingers1)),
                      tail_w=TAIL_FINGER_W, tail_l=TAIL_FINGER_L, tail_fingers1=tail_fingers(i1),
                      tail_fingers2=tail_fingers(0.2 * i1), ratio=RATIO, i1=i1, i2=0.2 * i1,
-                     load_w=LOAD_W, load_l=load_length(kohm), vcm=vcm)
+                     load_w=LOAD_W, load_l=load_length(kohm), vcm=vcm, load_segments=LOAD_SEGMENTS)

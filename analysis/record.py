@@ -64,10 +64,13 @@ def design_tables(design):
         "a2": {"device": decks.NFET, "w_um": design.w2, "l_um": design.l, "fingers": design.fingers2,
                "dummies": design.dummies},
         "tail1": {"device": decks.NFET, "w_um": design.tail_w, "l_um": design.tail_l,
-                  "reference_fingers": design.tail_fingers1, "output_fingers": design.tail_fingers1 * design.ratio},
+                  "reference_fingers": design.tail_fingers1, "output_fingers": design.tail_fingers1 * design.ratio,
+                  "dummies": design.tail_dummies1},
         "tail2": {"device": decks.NFET, "w_um": design.tail_w, "l_um": design.tail_l,
-                  "reference_fingers": design.tail_fingers2, "output_fingers": design.tail_fingers2 * design.ratio},
-        "load": {"device": decks.RESISTOR, "w_um": design.load_w, "l_um": design.load_l},
+                  "reference_fingers": design.tail_fingers2, "output_fingers": design.tail_fingers2 * design.ratio,
+                  "dummies": design.tail_dummies2},
+        "load": {"device": decks.RESISTOR, "w_um": design.load_w, "l_um": design.load_l,
+                 "segments": design.load_segments, "dummies": design.load_dummies},
     }
 
 
@@ -106,7 +109,8 @@ def read(path):
                         tail_w=tail1["w_um"], tail_l=tail1["l_um"], tail_fingers1=tail1["reference_fingers"],
                         tail_fingers2=tail2["reference_fingers"], ratio=bias["ratio"], i1=bias["tail1_ua"] / 1e6,
                         i2=bias["tail2_ua"] / 1e6, load_w=load["w_um"], load_l=load["l_um"],
-                        vcm=bias["input_common_mode_v"], dummies=a1["dummies"])
+                        vcm=bias["input_common_mode_v"], dummies=a1["dummies"], tail_dummies1=tail1["dummies"],
+                        tail_dummies2=tail2["dummies"], load_segments=load["segments"], load_dummies=load["dummies"])
         figures = {corner.name: {key: _number(data["corner"][corner.name][key], f"{corner.name} {key}", path)
                                  for key in FIGURES} for corner in CORNERS}
     except KeyError as error:
@@ -114,7 +118,8 @@ def read(path):
     if design_tables(design) != {name: data[name] for name in design_tables(design)}:
         raise RecordError(f"{path}: an entry of the design tables disagrees with the design they give "
                           f"(a device name, the supply, the reference and output finger counts, or a current)")
-    for name in ("fingers1", "fingers2", "tail_fingers1", "tail_fingers2", "ratio", "dummies"):
+    for name in ("fingers1", "fingers2", "tail_fingers1", "tail_fingers2", "ratio", "dummies", "tail_dummies1",
+                 "tail_dummies2", "load_segments", "load_dummies"):
         if not isinstance(getattr(design, name), int) or isinstance(getattr(design, name), bool):
             raise RecordError(f"{path}: {name} is not a whole number")
     return design, figures

@@ -137,13 +137,18 @@ def write(path, design, figures, results, run):
         ["M3, M4", "A2 pair, drains crossed", _f(design.w2, 2), _f(design.l, 2), f"{design.fingers2} each",
          f"{design.dummies} on each drain net"],
         ["M5, M7", "A1 tail and reference", _f(design.tail_w, 2), _f(design.tail_l, 2),
-         f"{design.tail_fingers1 * design.ratio} and {design.tail_fingers1}", "none"],
+         f"{design.tail_fingers1 * design.ratio} and {design.tail_fingers1}",
+         f"{design.tail_dummies1} on ``ibias1``"],
         ["M6, M8", "A2 tail and reference", _f(design.tail_w, 2), _f(design.tail_l, 2),
-         f"{design.tail_fingers2 * design.ratio} and {design.tail_fingers2}", "none"],
-        ["RP, RN", "loads, res_high_po", _f(design.load_w, 2), _f(design.load_l, 2), "1 each", "none"],
+         f"{design.tail_fingers2 * design.ratio} and {design.tail_fingers2}",
+         f"{design.tail_dummies2} on ``ibias2``"],
+        ["RP, RN", "loads, res_high_po", _f(design.load_w, 2), _f(design.load_l, 2),
+         f"{design.load_segments} in series each", f"{design.load_dummies} on ``vss``"],
     ]))
     text.append("\nEvery finger is one kit device with the diffusion of an unshared finger, as the kit's symbols give it, "
-                "and a dummy has its gate and far side on ``vss``.\n")
+                "and a dummy has its gate and far side on ``vss``. "
+                "Each load is a series chain of equal segments, since its array is common-centroid, and the load's "
+                "length in the table is that of one segment.\n")
     text.append(table(["Operating condition", "Value"], [
         ["Supply", f"{decks.VDD:g} V"],
         ["Input common mode", f"{design.vcm:.2f} V"],

@@ -206,7 +206,7 @@ def pelgrom(design):
         return vth / math.sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
 
     return {"finger_a1": finger_sigma(design.w1, design.l), "finger_a2": finger_sigma(design.w2, design.l),
-            "resistor": resistor / math.sqrt(design.load_w * design.load_l)}
+            "resistor": resistor / math.sqrt(design.load_w * design.load_l * design.load_segments)}
 
 
 def offset_by_hand(design, tt):

@@ -14,7 +14,7 @@ from analysis.decks import CORNER, Case, Design, RunError, ac_figures, bench, ru
 CASES = Path(__file__).parent / "cases"
 
 DESIGN = Design(l=1.0, w1=2.0, fingers1=3, w2=1.5, fingers2=2, tail_w=4.0, tail_l=1.0, tail_fingers1=2,
-                tail_fingers2=1, ratio=4, i1=0.1e-3, i2=0.02e-3, load_w=1.41, load_l=12.23, vcm=1.1, dummies=2)
+                tail_fingers2=1, ratio=4, i1=0.1e-3, i2=0.02e-3, load_w=1.41, load_l=5.52, vcm=1.1, dummies=2)
 
 
 def instances(text):
@@ -41,9 +41,9 @@ def test_one_instance_a_finger_and_no_multiplier():
     fets, resistors = instances(text)
     d = DESIGN
     expected = (2 * d.fingers1 + 2 * d.fingers2 + 4 * d.dummies
-                + (d.tail_fingers1 + d.tail_fingers2) * (1 + d.ratio))
+                + (d.tail_fingers1 + d.tail_fingers2) * (1 + d.ratio) + d.tail_dummies1 + d.tail_dummies2)
     assert len(fets) == expected
-    assert len(resistors) == 2
+    assert len(resistors) == 2 * d.load_segments + d.load_dummies
     assert not re.search(r"\bm\s*=", text, re.I)
 
 
@@ -59,22 +59,25 @@ def test_pairs_and_the_crossed_drains():
     assert all(b == "vss" and l == DESIGN.l for _, g, _, b, _, l in fets if g in ("inp", "inn"))
 
 
-def test_dummies_on_each_drain_net():
+def test_dummies_on_each_drain_net_and_each_reference():
     fets, _ = instances(subcircuit(DESIGN))
-    dummies = Counter((d, w) for d, g, s, b, w, l in fets if g == "vss")
-    assert all(s == "vss" and b == "vss" and l == DESIGN.l for _, g, s, b, _, l in fets if g == "vss")
-    assert dummies == {("outn", DESIGN.w1): DESIGN.dummies, ("outp", DESIGN.w1): DESIGN.dummies,
-                       ("outn", DESIGN.w2): DESIGN.dummies, ("outp", DESIGN.w2): DESIGN.dummies}
+    dummies = Counter((d, w, l) for d, g, s, b, w, l in fets if g == "vss")
+    assert all(s == "vss" and b == "vss" for _, g, s, b, _, _ in fets if g == "vss")
+    assert dummies == {("outn", DESIGN.w1, DESIGN.l): DESIGN.dummies, ("outp", DESIGN.w1, DESIGN.l): DESIGN.dummies,
+                       ("outn", DESIGN.w2, DESIGN.l): DESIGN.dummies, ("outp", DESIGN.w2, DESIGN.l): DESIGN.dummies,
+                       ("ibias1", DESIGN.tail_w, DESIGN.tail_l): DESIGN.tail_dummies1,
+                       ("ibias2", DESIGN.tail_w, DESIGN.tail_l): DESIGN.tail_dummies2}
 
 
 @pytest.mark.parametrize("tail, reference, fingers", [("tail1", "ibias1", DESIGN.tail_fingers1),
                                                       ("tail2", "ibias2", DESIGN.tail_fingers2)])
 def test_mirror_tails(tail, reference, fingers):
     fets, _ = instances(subcircuit(DESIGN))
-    mirror = [(d, s, w, l) for d, g, s, _, w, l in fets if g == reference]
+    mirror = [(d, s, w, l) for d, g, s, _, w, l in fets if g == reference or (g == "vss" and d == reference)]
     diodes = [row for row in mirror if row[0] == reference]
     outputs = [row for row in mirror if row[0] == tail]
-    assert len(diodes) == fingers
+    dummies = DESIGN.tail_dummies1 if tail == "tail1" else DESIGN.tail_dummies2
+    assert len(diodes) == fingers + dummies
     assert len(outputs) == DESIGN.ratio * fingers
     assert len(diodes) + len(outputs) == len(mirror)
     assert all(s == "vss" and w == DESIGN.tail_w and l == DESIGN.tail_l for _, s, w, l in mirror)
@@ -84,8 +87,19 @@ def test_mirror_tails(tail, reference, fingers):
 def test_loads(load_top, top):
     text = subcircuit(DESIGN, load_top=load_top)
     _, resistors = instances(text)
-    assert sorted(frozenset(r[:2]) for r in resistors) == sorted([frozenset((top, "outp")), frozenset((top, "outn"))])
     assert all(body == "vss" and w == DESIGN.load_w and l == DESIGN.load_l for _, _, body, w, l in resistors)
+    assert Counter(r[:3] for r in resistors)[("vss", "vss", "vss")] == DESIGN.load_dummies
+
+    # each load is one series chain from the top to its output
+    chains = [r[:2] for r in resistors if r[:2] != ("vss", "vss")]
+    assert len(chains) == 2 * DESIGN.load_segments
+    incoming = {b: a for a, b in chains}
+    assert len(incoming) == len(chains)
+    for out in ("outp", "outn"):
+        net, count = out, 0
+        while net != top and count <= len(chains):
+            net, count = incoming[net], count + 1
+        assert count == DESIGN.load_segments
     assert text.splitlines()[0].split()[2:] == decks.PORTS.split() + (["ltop"] if load_top else [])
 
 
@@ -168,7 +182,8 @@ def resistance(folder, width, length):
 
 def test_bench_load_resistance(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    expected = resistance(tmp_path / "alone", DESIGN.load_w, DESIGN.load_l)
+    # segments in series, each with a head of its own
+    expected = DESIGN.load_segments * resistance(tmp_path / "alone", DESIGN.load_w, DESIGN.load_l)
     cases = [Case("c", DESIGN.i1, DESIGN.i2, ac=False, tran=False)]
     figures = run(bench(DESIGN, CORNER["tt"], cases), tmp_path / "bench")
     assert expected == pytest.approx(3.1e3, rel=0.01)

@@ -25,10 +25,11 @@ def test_load_length_against_the_kit(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     assert library.is_file(), f"no model library at {library}"
-    length = load_length(3.1)
-    deck = (CASES / "res_high_po.sp").read_text().format(library=library, width=grid.LOAD_W, length=length)
-    ohm = decks.run(deck, tmp_path)["load"]["ohm"]
-    assert ohm == pytest.approx(3.1e3, rel=0.01)
+    for segments in (1, 2, 3):
+        length = load_length(3.1, segments=segments)
+        deck = (CASES / "res_high_po.sp").read_text().format(library=library, width=grid.LOAD_W, length=length)
+        ohm = decks.run(deck, tmp_path / str(segments))["load"]["ohm"]
+        assert segments * ohm == pytest.approx(3.1e3, rel=0.01)
 
 
 # cancelling_current
