@@ -7,9 +7,9 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
+.PHONY: all venv views conditions test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
 
-all: venv views
+all: venv views conditions
 
 venv: $(VENV)/bin/python
 
@@ -24,6 +24,12 @@ $(GATIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 views: $(GATIL) $(TILES)
 	$(GATIL) build --out build $(TILES)
+
+# the benches' operating conditions, written from the sizing record and committed
+conditions: benches/conditions.spice
+
+benches/conditions.spice: design/sizing.toml analysis/conditions.py analysis/record.py analysis/decks.py | venv
+	$(VENV)/bin/python -m analysis.conditions
 
 test: cargo-test pytest sizing-verify lef-read rings ring-lvs resistor-sizes signoff
 
