@@ -16,6 +16,7 @@ def text(design):
         "vcm": design.vcm,
         "tone_peak": decks.TONE_PEAK,
         "cload": decks.LOAD_FF * 1e-15,
+        "mirror_ratio": design.ratio,
     }
     return HEADER + "".join(f".param {name}={value:.6g}\n" for name, value in values.items())
 

@@ -5,7 +5,7 @@ import subprocess
 from analysis.decks import CORNERS, SPICEINIT, models
 
 TT = next(corner for corner in CORNERS if corner.name == "tt")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
 
 def run_bench(folder, netlist, body, probes=()):
