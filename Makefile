@@ -7,9 +7,9 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views conditions test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
+.PHONY: all venv views conditions schematic test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
 
-all: venv views conditions
+all: venv views conditions schematic
 
 venv: $(VENV)/bin/python
 
@@ -30,6 +30,25 @@ conditions: benches/conditions.spice
 
 benches/conditions.spice: design/sizing.toml analysis/conditions.py analysis/record.py analysis/decks.py | venv
 	$(VENV)/bin/python -m analysis.conditions
+
+# the schematic's netlist; xschem exits 1 without a netlist when HOME holds no .xschem folder,
+# so it runs with a home of its own under build/
+SCHEMATIC := design/transconductor.sch
+SCHEMATIC_OUT := build/xschem
+SCHEMATIC_NETLIST = $(SCHEMATIC_OUT)/$(notdir $(SCHEMATIC:.sch=.spice))
+XSCHEM_HOME := build/xschem-home
+
+schematic:
+	@if [ -z "$(PDK_ROOT)" ]; then echo "schematic: PDK_ROOT is not set"; exit 1; fi
+	mkdir -p $(XSCHEM_HOME)/.xschem $(SCHEMATIC_OUT)
+	rm -f $(SCHEMATIC_NETLIST)
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+		-o $(SCHEMATIC_OUT) --tcl 'set top_is_subckt 1; set undo_type memory' $(SCHEMATIC)
+	@if [ ! -s $(SCHEMATIC_NETLIST) ]; then echo "schematic: xschem wrote no $(SCHEMATIC_NETLIST)"; exit 1; fi
+	@if ! grep -Fqx '.subckt transconductor inp inn outp outn ibias1 ibias2 vdd vss' $(SCHEMATIC_NETLIST); then \
+		echo "schematic: $(SCHEMATIC_NETLIST) holds no .subckt transconductor with the ports inp inn outp outn ibias1 ibias2 vdd vss"; \
+		exit 1; \
+	fi
 
 test: cargo-test pytest sizing-verify lef-read rings ring-lvs resistor-sizes signoff
 
