@@ -5,7 +5,8 @@ Gatil (Generated Analog Tiles Library) is a Rust library and array compiler that
 ## Set-up
 
 ```
-make        # installs the Python packages into build/venv, builds the compiler and every cell's GDS, SPICE and LEF under build/
+make        # installs the Python packages into build/venv, builds the compiler and every cell's GDS, SPICE and LEF under build/,
+            # writes benches/conditions.spice from design/sizing.toml and netlists design/transconductor.sch
 make test   # cargo tests, pytest, the sizing record run again, the LEF read-back, the ring checks, the resistor sizes, and both sign-off runs
 make rings  # the closed-ring check on every built cell
 make sizing # the whole sizing search and study, which rewrites design/sizing.toml and doc/sizing.rst
@@ -21,6 +22,7 @@ make sizing # the whole sizing search and study, which rewrites design/sizing.to
 | Magic, Netgen, KLayout | run by `signoff` for DRC, extraction and LVS |
 | OpenROAD | reads every built LEF back (`make lef-read`) |
 | ngspice | the benches, run by `signoff`, and the sizing runs |
+| xschem 3.4 | netlists the transconductor's schematic (`make schematic`) with the kit's symbols |
 | Rust 1.95 with cargo | the `gatil` crate |
 | Python 3.11 with venv | the `analysis` package, with numpy, scipy and pytest from the Python package index |
 | sky130A under `PDK_ROOT` | layers, rules and device models |
