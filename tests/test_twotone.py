@@ -211,57 +211,49 @@ def test_garbled_record_fails(tmp_path, capsys, garble, message):
     assert message in capsys.readouterr().err
 
 
+FIGURE = {"composite": "imd3_dbc", "a1": "imd3_a1_dbc", "a2": "imd3_a2_dbc"}
+
+
+def read_or_refuse(folder, case, t, v, refused, message):
+    """Figures of a run whose record of `case` is replaced by (t, v) with both products at -60 dBc."""
+    write_record(folder / f"tran_{case}.txt", t, v)
+    if refused:
+        with pytest.raises(TwoToneError, match=message):
+            figures(folder)
+    else:
+        assert figures(folder)[FIGURE[case]] == pytest.approx(-60.0, abs=0.01)
+
+
 @pytest.mark.parametrize("case", twotone.CASES)
 @pytest.mark.parametrize("margin, refused", [(20.5, False), (19.5, True)])
 def test_product_near_the_floor(tmp_path, case, margin, refused):
-    folder = run_folder(tmp_path)
-    write_record(folder / f"tran_{case}.txt", *bench_record(TONE[case], -120.0 + margin, -60.0))
-    if refused:
-        with pytest.raises(TwoToneError, match=f"case {case}: product at 90 MHz stands 19.5 dB above the floor"):
-            figures(folder)
-    else:
-        assert figures(folder)[f"imd3_{case}_dbc" if case != "composite" else "imd3_dbc"] == pytest.approx(-60.0)
+    t, v = bench_record(TONE[case], -60.0, floor_dbc=-60.0 - margin)
+    read_or_refuse(run_folder(tmp_path), case, t, v, refused,
+                   f"case {case}: product at 90 MHz stands 19.5 dB above the floor")
 
 
 @pytest.mark.parametrize("shift, refused", [(0.5e-3, False), (2e-3, True)])
 def test_record_off_the_start_time(tmp_path, shift, refused):
-    folder = run_folder(tmp_path)
     t, v = bench_record(TONE["composite"], -60.0)
-    write_record(folder / "tran_composite.txt", t + shift * STEP, v)
-    if refused:
-        with pytest.raises(TwoToneError, match="no sample at the start time"):
-            figures(folder)
-    else:
-        assert figures(folder)["imd3_dbc"] == pytest.approx(-60.0, abs=0.01)
+    read_or_refuse(run_folder(tmp_path), "composite", t + shift * STEP, v, refused, "no sample at the start time")
 
 
 def test_record_on_a_rounded_step_fails(tmp_path):
     # ngspice prints the step to six digits where the deck passes it through a vector
-    folder = run_folder(tmp_path)
     _, v = bench_record(TONE["a2"], -60.0)
-    write_record(folder / "tran_a2.txt", np.arange(len(v)) * 4.88281e-11, v)
-    with pytest.raises(TwoToneError, match="case a2: record is not coherent"):
-        figures(folder)
+    read_or_refuse(run_folder(tmp_path), "a2", np.arange(len(v)) * 4.88281e-11, v, True,
+                   "case a2: record is not coherent")
 
 
 @pytest.mark.parametrize("periods, refused", [(3, False), (2, True)])
 def test_record_without_the_period_before(tmp_path, periods, refused):
-    folder = run_folder(tmp_path)
     t, v = bench_record(TONE["a1"], -60.0, periods=periods)
-    write_record(folder / "tran_a1.txt", t, v)
-    if refused:
-        with pytest.raises(TwoToneError, match="case a1: record is not coherent"):
-            figures(folder)
-    else:
-        assert figures(folder)["imd3_a1_dbc"] == pytest.approx(-60.0, abs=0.01)
+    read_or_refuse(run_folder(tmp_path), "a1", t, v, refused, "case a1: record is not coherent")
 
 
 def test_record_still_settling_fails(tmp_path):
-    folder = run_folder(tmp_path)
     t, v = bench_record(TONE["composite"], -60.0)
-    write_record(folder / "tran_composite.txt", t, v + 1e-3 * np.exp(-t / 100e-9))
-    with pytest.raises(TwoToneError, match="not settled"):
-        figures(folder)
+    read_or_refuse(run_folder(tmp_path), "composite", t, v + 1e-3 * np.exp(-t / 100e-9), True, "not settled")
 
 
 # the script as sign-off starts it
