@@ -27,9 +27,9 @@ cn outn 0 {cload}
 .options reltol=1e-5 abstol=1e-15 vntol=1e-9 method=gear
 
 .control
-* step of 100 ns / 2048 up to 300 ns; the record is kept from time zero, since with a later start
-* time ngspice steps coarsely up to it and the error left in the next periods lifts the floor to
-* about -130 dBc
+* step of 100 ns / 2048 up to 300 ns; each record starts at time zero, because a later start lets
+* ngspice step coarsely up to it, and the error left in the periods after lifts the floor to about
+* -130 dBc
 
 * composite
 tran 4.8828125e-11 3e-07 0 4.8828125e-11
