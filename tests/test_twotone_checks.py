@@ -1,43 +1,44 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from analysis import decks, fit, intercept, twotone
+from analysis import conditions, decks, fit, intercept, record, twotone
 from analysis.runs import PRODUCTS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-NETLIST = ROOT / "build/xschem/transconductor.spice"
-CONDITIONS = ROOT / "benches/conditions.spice"
+INCLUDE = ".include $ROOT/benches/conditions.spice"
 
 # harmonics of 10 MHz that carry the products and the tones
 HARMONICS = {90e6: 9, 100e6: 10, 110e6: 11, 120e6: 12}
 
 
-def deck(path, control=""):
-    """A deck of the project at tt on the stand-in netlist, with the header that sign-off would add."""
-    for needed in (NETLIST, CONDITIONS):
-        if not needed.is_file():
-            pytest.fail(f"{needed} is not built: make the schematic netlist and the bench conditions first")
-    title, rest = path.read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    tt = decks.CORNER["tt"]
+def deck(path, folder, control=""):
+    """A deck at tt on the schematic netlist of the sizing record, with the header that sign-off would add."""
+    design, _ = record.read(ROOT / "design/sizing.toml")
+    netlist = folder / "transconductor.spice"
+    netlist.write_text(decks.subcircuit(design))
+    title, rest = path.read_text().split("\n", 1)
+    assert rest.count(INCLUDE) == 1
+    rest = rest.replace(INCLUDE, conditions.text(design).rstrip("\n"))
     rest = rest.replace(".control\n", ".control\n" + control, 1).replace("\n.endc", "\necho gatil done\n.endc", 1)
+    tt = decks.CORNER["tt"]
     return (f"{title}\n{decks.models(tt)}\n.temp {tt.temp:g}\n.param vdd={decks.VDD:g}\n"
-            f".include {NETLIST}\n{rest}")
+            f".include {netlist}\n{rest}")
 
 
 @pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     """One run of the two-tone bench, with ngspice's fourier of the composite and A1-only outputs."""
-    text = deck(ROOT / "benches/twotone.sp", f"set nfreqs={max(HARMONICS.values()) + 1}\nset fourgridsize=2048\n")
+    folder = tmp_path_factory.mktemp("twotone")
+    harmonics = max(HARMONICS.values()) + 1
+    text = deck(ROOT / "benches/twotone.sp", folder, f"set nfreqs={harmonics}\nset fourgridsize=2048\n")
     for case in ("composite", "a1"):
         written = f"wrdata tran_{case}.txt out\n"
         assert text.count(written) == 1
         text = text.replace(written, f"{written}echo fourier of {case}\nfourier 10e6 out\n")
-    folder = tmp_path_factory.mktemp("twotone")
     decks.run(text, folder)
     return folder
 
@@ -65,7 +66,7 @@ def fourier_imd3(log, case):
 
 
 def test_a1_imd3_against_the_two_tone_relation_by_hand(bench, tmp_path):
-    decks.run(deck(CASES / "twotone_transfer.sp"), tmp_path)
+    decks.run(deck(CASES / "twotone_transfer.sp", tmp_path), tmp_path)
     x, y = np.loadtxt(tmp_path / "transfer.txt", unpack=True)
     assert len(x) == 201 and x[0] == pytest.approx(-0.2) and x[-1] == pytest.approx(0.2)
 
