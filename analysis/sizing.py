@@ -399,6 +399,8 @@ def main(argv=None):
     if arguments.verify:
         return verify_record(arguments.record, pool, work)
 
+    # the commit is taken before the search, so that a commit made during a long run is not named
+    commit = git_commit()
     counts, verified, pick = search(pool, work)
     design, figures, broken, worst, corner = pick
     for candidate, candidate_figures, candidate_broken, candidate_worst, candidate_corner in verified:
@@ -407,7 +409,7 @@ def main(argv=None):
               + (f", breaks {'; '.join(candidate_broken)}" if candidate_broken else ""))
     results = study_of(design, figures, pool, work / "study")
     results["search"] = counts
-    run = {"commit": git_commit(), "ngspice": ngspice_version(), "jobs": arguments.jobs}
+    run = {"commit": commit, "ngspice": ngspice_version(), "jobs": arguments.jobs}
     notes = {"candidates": counts[0][1], "cancelling": counts[0][2], "screened": counts[1][2],
              "corner_candidates": counts[2][1], "verified": counts[3][1], "budgets_broken": len(broken)}
     record.write(arguments.record, design, figures, notes)
