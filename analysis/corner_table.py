@@ -27,6 +27,8 @@ DC_FIGURES = (
     ("tail1_ratio", "Tail 1 against N times ibias1", 3),
     ("tail2_ratio", "Tail 2 against N times ibias2", 3),
 )
+# rows whose figure another column already shows
+SAME_FIGURE = {"improvement_typical": "improvement"}
 HEADER = ("row", "where", "value", "unit", "netlist")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -99,6 +101,10 @@ def bench_figures(folder, names):
 
 
 def render(per_corner, sampled, run, extra=()):
+    known = {row for row, _, _ in COLUMNS} | set(SAME_FIGURE)
+    unknown = sorted(set(per_corner) - known)
+    if unknown:
+        raise TableError(f"no column for the row {unknown[0]}")
     shown = [(row, heading, places) for row, heading, places in COLUMNS if row in per_corner]
     if not shown:
         raise TableError("no per-corner row of the specification has a value")

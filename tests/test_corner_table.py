@@ -114,3 +114,16 @@ def test_command_line_fails_on_a_garbled_file(tmp_path, capsys):
     assert corner_table.main([str(path), "--run", "run", "--out", str(tmp_path / "out.rst")]) == 1
     assert "six" in capsys.readouterr().err
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_a_row_without_a_column_fails(tmp_path):
+    per_corner, sampled = read(values_file(tmp_path, every_corner("gain", 6.0) + ["nokit_row,tt,1.0,dB,schematic"]),
+                               "schematic")
+    with pytest.raises(TableError):
+        render(per_corner, sampled, "run")
+
+
+def test_the_stretch_row_of_the_same_figure_is_taken(tmp_path):
+    per_corner, sampled = read(values_file(tmp_path, every_corner("improvement", 20.0)
+                                           + ["improvement_typical,tt,20.0,dB,schematic"]), "schematic")
+    assert "Improvement (dB)" in render(per_corner, sampled, "run")

@@ -1,0 +1,176 @@
+Transconductor
+==============
+
+The transconductor is two nfet_01v8 differential pairs on one pair of res_high_po loads. The main pair A1 runs at the higher overdrive. The auxiliary pair A2 is smaller and runs at a lower overdrive, and its drains are crossed onto the loads, so that its output current is subtracted from A1's. Where the third-order products of the two pairs are equal at the loads they cancel, while the fundamentals do not, since A1 has the larger gain. Each tail is a mirror of N times a diode-connected reference, fed from ``ibias1`` or ``ibias2``.
+
+The circuit is drawn in ``design/transconductor.sch`` (xschem 3.4, the kit's ``sky130_fd_pr`` symbols), and ``make schematic`` netlists it to ``build/xschem/transconductor.spice``. Every size and bias comes from ``design/sizing.toml``, which ``doc/sizing.rst`` explains. The symbol for a level above is ``design/transconductor.sym``.
+
+Circuit
+-------
+
+Every finger is one kit device, written as an xschem vector instance such as ``M1[15:0]``, and every dummy of the layout is drawn as a device. Every body is ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instances
+     - Drain
+     - Gate
+     - Source
+     - Role
+     - Size and count in ``design/sizing.toml``
+   * - M1, M2
+     - outn, outp
+     - inp, inn
+     - tail1
+     - A1 pair
+     - ``[a1]``, ``fingers`` each
+   * - M3, M4
+     - outp, outn
+     - inp, inn
+     - tail2
+     - A2 pair, drains crossed
+     - ``[a2]``, ``fingers`` each
+   * - MD1, MD2, MD3, MD4
+     - outn, outp, outp, outn
+     - vss
+     - vss
+     - pair dummies, beside the drains of M1, M2, M3 and M4
+     - ``[a1]`` and ``[a2]``, ``dummies`` each
+   * - M5, M7
+     - tail1, ibias1
+     - ibias1
+     - vss
+     - A1 tail and its reference
+     - ``[tail1]``, ``output_fingers`` and ``reference_fingers``
+   * - M6, M8
+     - tail2, ibias2
+     - ibias2
+     - vss
+     - A2 tail and its reference
+     - ``[tail2]``, ``output_fingers`` and ``reference_fingers``
+   * - MD7, MD8
+     - ibias1, ibias2
+     - vss
+     - vss
+     - mirror dummies, beside the references
+     - ``[tail1]`` and ``[tail2]``, ``dummies``
+   * - RP1, RP2 and RN1, RN2
+     - 
+     - 
+     - 
+     - loads from vdd to outp and outn, two res_high_po segments in series each
+     - ``[load]``, ``segments``
+   * - RD
+     - 
+     - 
+     - 
+     - load array dummies, every terminal on vss
+     - ``[load]``, ``dummies``
+
+A common-centroid load array needs at least two segments a load, and each segment carries a head of its own in the kit model, so the sizing study sizes the load as the two segments that its array will draw.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - differential input, DC-coupled, common mode set by the driving stage
+   * - outp, outn
+     - output
+     - differential output
+   * - ibias1, ibias2
+     - input
+     - reference currents of the A1 and A2 tails, into the block
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+
+Operating conditions
+--------------------
+
+The benches read the reference currents, the input common mode, the tone amplitude, the load capacitance and the mirror ratio from ``benches/conditions.spice``, which ``make`` writes from ``design/sizing.toml`` with ``python -m analysis.conditions``. The reference currents come from ideal sources fed from ``vdd``, so the supply current counts them. The A1-only and A2-only cases set ``ibias2`` or ``ibias1`` to zero.
+
+``tests/test_schematic.py`` holds the schematic's netlist, the sizing record and the bench conditions equal, device by device, through ``python -m analysis.schematic``, and fails on a width changed in any one of them.
+
+Benches
+-------
+
+Each bench is an ngspice deck under ``benches/`` that instantiates the cell by name. ``signoff run signoff/transconductor.toml`` runs each at the 11 corners, and the mismatch rows over 40 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Prints
+     - How
+   * - dc
+     - ``idd_ma``, ``out_cm_v``, ``tail1_v``, ``tail2_v``, ``tail1_ratio``, ``tail2_ratio``
+     - operating point with both inputs at the common mode, then again with each reference zeroed in turn, so that the supply carries one tail and its reference
+   * - ac
+     - ``gain_db``, ``bw_mhz``
+     - differential AC input, 100 fF on each output
+   * - twotone
+     - ``imd3_dbc``, ``imd3_a1_dbc``, ``imd3_a2_dbc``, ``improvement_db``, ``improvement_ok``, ``prediction_error_db``
+     - composite, A1-only and A2-only transients in one run, read by ``benches/twotone_post.py`` with a coherent FFT of the last 100 ns period
+   * - slope
+     - ``fit_error_a1_db``, ``fit_error_a2_db``, ``fit_error_composite_db``, the free-fit slope of each product
+     - the same three cases at five tone amplitudes from 10 dB below 50 mV to 50 mV, fitted by ``benches/slope_post.py``
+   * - offset
+     - ``vos_mv``
+     - the differential input that a high-gain loop sets to null the differential output
+
+The post scripts refuse a record that is not coherent, a product within 20 dB of the floor measured in the empty bins, and a record that is missing or cannot be read, and the run then fails.
+
+The figures that the post scripts make are each compared once with a second reading:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Test
+   * - A1-only IMD3 from the FFT
+     - the two-tone relation applied to c1 and c3 of an odd fit of A1's DC transfer, within 1.5 dB
+     - ``tests/test_twotone_checks.py``
+   * - improvement
+     - the same figure from ngspice's ``fourier`` of the same run, within 0.001 dB
+     - ``tests/test_twotone_checks.py``
+   * - slope fit error and free slopes
+     - a fixed 3:1 fit worked in closed form from the same five records, within 2e-4 dB
+     - ``tests/test_slope_run.py``
+
+Results on the schematic
+------------------------
+
+Until the layout exists every row of the specification is measured on the schematic's netlist, as sign-off's item ``ROW/schematic``. The tables below come from ``signoff run signoff/transconductor.toml`` at commit 474c518, and ``python -m analysis.corner_table`` writes them into ``doc/schematic_results.rst`` from that run's ``spec/values.csv`` and the dc bench's run logs. Every binding row is met at every corner it is asked at, except ``slope_composite``. The prediction row is asked at tt only, and the mismatch rows run at tt.
+
+.. include:: schematic_results.rst
+
+The supply current counts the two references. Each tail delivers 92 to 97% of N times its reference, since the output fingers sit at the tail voltage while the references sit at their own gate voltage.
+
+The composite's slope fit misses its 1 dB at 9 of the 11 corners, by up to 3.05 dB at sf_hot. A1 and A2 alone are each close to a pure third-order line, with free slopes within 0.02 of 3 and fit errors under 0.21 dB, but the cancellation takes their third-order products down by 20 to 25 dB and leaves the small fifth-order terms of both, which then bend the composite's line by as much. The miss does not come from the floor: read again from the same run's records at tt, ss_cold, ff_hot and sf_hot, every composite product of the sweep stands 69 dB or more above the floor measured in the empty bins. Moving A2's current from 0.9 to 1.1 times its value, on the design of the sizing record before this one, left the error over 1 dB at ss_cold and sf_hot at every step, so the detuning of A2 alone does not mend the row. The sizing search does not yet take this row into account, and the row stands in ``signoff/pending``.
+
+Faults
+------
+
+Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the run above both are caught by ``spec:improvement/schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Improvement read
+   * - ``a2_width_doubled``
+     - M3 and M4 twice as wide
+     - -11.0 to -5.0 dB over the 11 corners
+   * - ``a2_uncrossed``
+     - M3's drain on outn and M4's on outp
+     - -10.3 to -3.5 dB over the 11 corners

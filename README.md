@@ -94,7 +94,13 @@ Within one kit device and shorted class the devices are paired by size, with the
 
 The package `analysis` holds the two-tone relation and the intercepts (`analysis.intercept`), the cancellation condition and the composite predicted from two amplifiers (`analysis.cancellation`), the coherent FFT of a two-tone record (`analysis.spectrum`), and the fixed 3:1 slope fit and the odd polynomial fit (`analysis.fit`). pytest recomputes the three published results held in `tests/fixtures/published.toml`.
 
-`python -m analysis.sizing` writes schematic-level decks of the transconductor, runs them with ngspice, one thread and one folder a run, and chooses the sizes and bias from separate A1-only and A2-only runs and from the composite at the 11 corners. It writes `design/sizing.toml` and the study `doc/sizing.rst`, and with `--study-inputs FILE` it also saves the study's inputs as JSON, from which `analysis.report.write_saved` writes the page again without the runs. The specification's rows and the sizing budgets live in `analysis.budgets`, the search grid in `analysis.grid`, and the run pool and the figures of one reading in `analysis.runs`, which `analysis.sizing`, `analysis.study` and `analysis.report` import without a circle. `tests/cases/sizing_study.json` holds the inputs saved by a whole sizing run at commit 7b84947, and pytest writes `tests/cases/sizing_study.rst` from them again byte for byte. `python -m analysis.sizing --verify`, run by `make test`, runs the recorded design again at every corner and fails when a figure differs from the record by more than its tolerance.
+`python -m analysis.sizing` writes schematic-level decks of the transconductor, runs them with ngspice, one thread and one folder a run, and chooses the sizes and bias from separate A1-only and A2-only runs and from the composite at the 11 corners. It writes `design/sizing.toml` and the study `doc/sizing.rst`, and with `--study-inputs FILE` it also saves the study's inputs as JSON, from which `analysis.report.write_saved` writes the page again without the runs. The specification's rows and the sizing budgets live in `analysis.budgets`, the search grid in `analysis.grid`, and the run pool and the figures of one reading in `analysis.runs`, which `analysis.sizing`, `analysis.study` and `analysis.report` import without a circle. `tests/cases/sizing_study.json` holds the inputs saved by a whole sizing run at commit 1e5eaba, and pytest writes `tests/cases/sizing_study.rst` from them again byte for byte. `python -m analysis.sizing --verify`, run by `make test`, runs the recorded design again at every corner and fails when a figure differs from the record by more than its tolerance.
+
+## Transconductor
+
+The block's schematic is `design/transconductor.sch` (xschem 3.4 with the kit's symbols), with its symbol `design/transconductor.sym`. `make schematic`, part of `make`, netlists it to `build/xschem/transconductor.spice`, with a home folder of its own under `build/` so that xschem runs under an empty `HOME`. `make` also writes `benches/conditions.spice`, the reference currents, input common mode, tone amplitude, load capacitance and mirror ratio of every bench, from `design/sizing.toml` with `python -m analysis.conditions`. `python -m analysis.schematic` compares the schematic's netlist with the sizing record device by device and the conditions with the record, and refuses ideal elements, models outside the kit and instances with a multiplier, and `tests/test_schematic.py` runs it.
+
+The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run by `signoff run signoff/transconductor.toml` at the 11 corners, and the mismatch rows over 40 fixed-seed samples at tt. Until the layout exists every row is measured on the schematic as its item `ROW/schematic`. `doc/transconductor.rst` gives the circuit, its ports, the benches and the results on the schematic, which `python -m analysis.corner_table` writes from a sign-off run's `spec/values.csv` and the dc bench's run logs.
 
 ## Repository
 
@@ -102,11 +108,11 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 | --- | --- |
 | `src/` | the `gatil` crate and its binary |
 | `analysis/` | the Python hand analysis and the sizing search |
-| `design/` | `sizing.toml`, written by `python -m analysis.sizing` |
+| `design/` | the transconductor's schematic and symbol, and `sizing.toml`, written by `python -m analysis.sizing` |
 | `tiles/` | cell descriptions |
-| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values, `pnp.sp` for the delta-VBE of the pnp array |
+| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values, `pnp.sp` for the delta-VBE of the pnp array, and the transconductor's `dc.sp`, `ac.sp`, `twotone.sp`, `slope.sp` and `offset.sp` with their post scripts and `conditions.spice` |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
-| `doc/` | the design review table, the tile library manual and the sizing study |
+| `doc/` | the design review table, the tile library manual, the sizing study and the transconductor page |
 | `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures and copies of a built netlist and its extraction, `tests/faults/` for the patches of the sign-off faults |
 
 ## Status
