@@ -46,7 +46,9 @@ def test_unread_figures_print_as_not_read(tmp_path):
     results["depth"][0].update(residual_db=None, improvement_db=None, imd3_dbc=None, predicted_dbc=None, error_db=None)
     results["common_mode"][0].update(out_v=None, a1_margin_v=None, gain_db=None, imd3_dbc=None, improvement_db=None)
     report.write(tmp_path / "sizing.rst", design, figures, results, run)
-    assert (tmp_path / "sizing.rst").read_text().count("     - not read\n") == 10
+    # the recorded study has unread figures of its own, at input common modes where no run could be read
+    before = STUDY.read_text().count("     - not read\n")
+    assert (tmp_path / "sizing.rst").read_text().count("     - not read\n") == before + 10
 
 
 # saving and reading study inputs

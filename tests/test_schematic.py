@@ -202,7 +202,8 @@ def test_the_conditions_of_the_small_design_are_equal(tmp_path):
 def test_a_line_more_in_the_conditions_fails(tmp_path):
     path = tmp_path / "conditions.spice"
     path.write_text(conditions.text(SMALL) + ".param spare=1\n")
-    assert compare_conditions(path, SMALL) == [f"{path}:8: '.param spare=1' where the record gives 'no line'"]
+    line = len(conditions.text(SMALL).splitlines()) + 1
+    assert compare_conditions(path, SMALL) == [f"{path}:{line}: '.param spare=1' where the record gives 'no line'"]
 
 
 def test_missing_conditions_fail(tmp_path):
