@@ -94,11 +94,14 @@ def _fet(name, d, g, s, w, l):
             f"pd={_um(2 * (w + diffusion))} ps={_um(2 * (w + diffusion))}")
 
 
+def _segment(name, a, b, body, design):
+    return f"x{name} {a} {b} {body} {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}"
+
+
 def load_chain(name, top, bottom, body, design):
     """One load as the series segments that its array draws, top first."""
     nets = [top] + [f"{name}_{k}" for k in range(1, design.load_segments)] + [bottom]
-    return [f"x{name}_{k} {nets[k]} {nets[k + 1]} {body} {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}"
-            for k in range(design.load_segments)]
+    return [_segment(f"{name}_{k}", nets[k], nets[k + 1], body, design) for k in range(design.load_segments)]
 
 
 def subcircuit(design, name="transconductor", load_top=False):
@@ -137,7 +140,7 @@ def subcircuit(design, name="transconductor", load_top=False):
     lines += load_chain("rp", top, "outp", "vss", design)
     lines += load_chain("rn", top, "outn", "vss", design)
     for k in range(design.load_dummies):
-        lines.append(f"xrd_{k} vss vss vss {RESISTOR} w={_um(design.load_w)} l={_um(design.load_l)}")
+        lines.append(_segment(f"rd_{k}", "vss", "vss", "vss", design))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
