@@ -8,7 +8,7 @@ The circuit is drawn in ``design/transconductor.sch`` (xschem 3.4, the kit's ``s
 Circuit
 -------
 
-Every finger is one kit device, written as an xschem vector instance such as ``M1[15:0]``, and every dummy of the layout is drawn as a device. Every body is ``vss``.
+Every finger is one kit device, written as an xschem vector instance such as ``M1[19:0]``, and every dummy of the layout is drawn as a device. Every body is ``vss``.
 
 .. list-table::
    :header-rows: 1
@@ -155,12 +155,42 @@ Until the layout exists every row of the specification is measured on the schema
 
 The supply current counts the two references. Each tail delivers 92 to 97% of N times its reference, since the output fingers sit at the tail voltage while the references sit at their own gate voltage.
 
-The composite's slope fit misses its 1 dB at 9 of the 11 corners, by up to 3.05 dB at sf_hot. A1 and A2 alone are each close to a pure third-order line, with free slopes within 0.02 of 3 and fit errors under 0.21 dB, but the cancellation takes their third-order products down by 20 to 25 dB and leaves the small fifth-order terms of both, which then bend the composite's line by as much. The miss does not come from the floor: read again from the same run's records at tt, ss_cold, ff_hot and sf_hot, every composite product of the sweep stands 69 dB or more above the floor measured in the empty bins. Moving A2's current from 0.9 to 1.1 times its value, on the design of the sizing record before this one, left the error over 1 dB at ss_cold and sf_hot at every step, so the detuning of A2 alone does not mend the row. The sizing search does not yet take this row into account, and the row stands in ``signoff/pending``.
+The composite's slope fit misses its 1 dB at 9 of the 11 corners, by up to 3.05 dB at sf_hot. A1 and A2 alone are each close to a pure third-order line, with free slopes within 0.02 of 3 and fit errors under 0.21 dB, but the cancellation takes their third-order products down by 20 to 25 dB and leaves the small fifth-order terms of both, which then bend the composite's line by as much. The miss does not come from the floor: read again from the same run's records at tt, ss_cold, ff_hot and sf_hot, every composite product of the sweep stands 69 dB or more above the floor measured in the empty bins. Detuning A2 alone does not mend the row. The table below moves ``ibias2`` from 0.9 to 1.1 times its value, with ``signoff sim signoff/transconductor.toml slope --corner ss_cold,sf_hot,tt --schematic --at ibias2=3.222e-05,3.401e-05,3.58e-05,3.759e-05,3.938e-05`` at commit 43c761e. The composite's error moves by up to 2.5 dB between neighbouring steps, because near the null the composite product is the small difference of two large ones, and at every step ss_cold or sf_hot stays over 1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``ibias2`` against its value
+     - ss_cold (dB)
+     - sf_hot (dB)
+     - tt (dB)
+   * - 0.90
+     - 3.42
+     - 2.55
+     - 1.90
+   * - 0.95
+     - 3.46
+     - 0.66
+     - 2.01
+   * - 1.00
+     - 2.65
+     - 3.05
+     - 1.85
+   * - 1.05
+     - 0.63
+     - 2.22
+     - 0.23
+   * - 1.10
+     - 3.11
+     - 1.55
+     - 1.97
+
+The sizing search does not yet take this row into account, and the row stands in ``signoff/pending``.
 
 Faults
 ------
 
-Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the run above both are caught by ``spec:improvement/schematic``.
+Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the sign-off run at commit 474c518 both are caught by ``spec:improvement/schematic``.
 
 .. list-table::
    :header-rows: 1
