@@ -7,9 +7,9 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views conditions schematic test cargo-test pytest sizing sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
+.PHONY: all venv views conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
 
-all: venv views conditions schematic
+all: venv views conditions crossings-config schematic
 
 venv: $(VENV)/bin/python
 
@@ -30,6 +30,20 @@ conditions: benches/conditions.spice
 
 benches/conditions.spice: design/sizing.toml analysis/conditions.py analysis/record.py analysis/decks.py | venv
 	$(VENV)/bin/python -m analysis.conditions
+
+# the crossings study's configuration, written from the sizing record and committed
+crossings-config: signoff/crossings.toml
+
+signoff/crossings.toml: design/sizing.toml analysis/crossings.py analysis/record.py | venv
+	$(VENV)/bin/python -m analysis.crossings config
+
+# the shortest benches where the passive sets cross the transistor corners, outside CI
+CROSSINGS := build/crossings
+JOBS ?= 4
+
+crossings: venv conditions crossings-config schematic
+	set -o pipefail; signoff sim signoff/crossings.toml dc ac twotone load --schematic -j $(JOBS) --out $(CROSSINGS) | tee $(CROSSINGS).out
+	$(VENV)/bin/python -m analysis.crossings table $(CROSSINGS)/spec --source "make crossings at commit $$(git rev-parse --short HEAD)"
 
 # the schematic's netlist; xschem exits 1 without a netlist when HOME holds no .xschem folder,
 # so it runs with a home of its own under build/
@@ -61,6 +75,11 @@ pytest: venv views
 # the whole search and study, which rewrites design/sizing.toml and doc/sizing.rst
 sizing: venv
 	$(VENV)/bin/python -m analysis.sizing
+
+# the recorded pairs re-sized over the corners and the crossings of the passive sets, which rewrites
+# design/sizing.toml and doc/sizing.rst
+sizing-crossings: venv
+	$(VENV)/bin/python -m analysis.sizing --crossings --work build/sizing-crossings
 
 # the recorded design run again at every corner and compared with design/sizing.toml
 sizing-verify: venv

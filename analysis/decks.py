@@ -23,6 +23,7 @@ class Corner:
     name: str
     process: str
     temp: float
+    passives: str = "typical"
 
 
 CORNERS = (
@@ -38,7 +39,11 @@ CORNERS = (
     Corner("fs_cold", "fs", -40),
     Corner("fs_hot", "fs", 125),
 )
-CORNER = {corner.name: corner for corner in CORNERS}
+# the resistors and capacitors both at one of the kit's sets, at each corner
+PASSIVE_SETS = ("high", "low")
+CROSSINGS = tuple(Corner(f"{corner.name}_{passives}", corner.process, corner.temp, passives)
+                  for passives in PASSIVE_SETS for corner in CORNERS)
+CORNER = {corner.name: corner for corner in CORNERS + CROSSINGS}
 
 
 @dataclass(frozen=True)
@@ -167,9 +172,41 @@ def models(corner, seed=None):
     library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
     if not library.is_file():
         raise RuntimeError(f"no sky130A model library under PDK_ROOT ({library})")
+    if corner.passives != "typical":
+        if seed is not None:
+            raise RuntimeError(f"{corner.name}: mismatch samples run with typical passives only")
+        return passive_section(library, corner)
     if seed is None:
         return f".lib {library} {corner.process}"
     return f".lib {library} {corner.process}_mm\n.option seed={seed:d}"
+
+
+def passive_section(library, corner):
+    """The kit's section of the corner's process with the resistor and capacitor files of one set in place of the typical ones."""
+    lines = library.read_text().splitlines()
+    try:
+        start = lines.index(f".lib {corner.process}")
+        end = lines.index(f".endl {corner.process}", start)
+    except ValueError:
+        raise RuntimeError(f"{library}: no section {corner.process}") from None
+    swaps = {"parameters_res_nom.spice": f"parameters_res_{corner.passives}.spice",
+             "parameters_cap_nom.spice": f"parameters_cap_{corner.passives}.spice",
+             "res_typical__cap_typical": f"res_{corner.passives}__cap_{corner.passives}"}
+    section = []
+    for line in lines[start + 1:end]:
+        if line.startswith(".include "):
+            name = line.split(None, 1)[1].strip()
+            for old, new in swaps.items():
+                name = name.replace(old, new)
+            path = library.parent / name
+            if not path.is_file():
+                raise RuntimeError(f"{library}: {corner.name} needs {path}, which does not exist")
+            line = f".include {path}"
+        section.append(line)
+    swapped = sum(1 for line in section for new in swaps.values() if new in line)
+    if swapped != 4:
+        raise RuntimeError(f"{library}: section {corner.process} has {swapped} of the 4 resistor and capacitor files")
+    return "\n".join(section)
 
 
 def _probe(name):

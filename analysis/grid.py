@@ -19,6 +19,12 @@ LOAD_W = 1.41
 # a common-centroid load array needs at least two segments a load
 LOAD_SEGMENTS = 2
 
+# the re-sizing over the crossings, around the pairs of the recorded design
+RESIZE_TAIL_CURRENTS = (0.40e-3, 0.45e-3, 0.50e-3)
+RESIZE_LOADS_KOHM = (2.47, 2.63, 2.8)
+RESIZE_INPUT_COMMON_MODES = (1.0, 1.1)
+RESIZE_CANDIDATES = 8
+
 # steps of the search
 LADDER = (0.12, 0.18, 0.27, 0.40)
 SPREAD = (0.8, 0.9, 1.0, 1.1, 1.2)
@@ -48,3 +54,10 @@ def designs():
                      tail_w=TAIL_FINGER_W, tail_l=TAIL_FINGER_L, tail_fingers1=tail_fingers(i1),
                      tail_fingers2=tail_fingers(0.2 * i1), ratio=RATIO, i1=i1, i2=0.2 * i1,
                      load_w=LOAD_W, load_l=load_length(kohm), vcm=vcm, load_segments=LOAD_SEGMENTS)
+
+
+def resizing_designs(base):
+    """The recorded design's pairs with each tail current, load and input common mode of the re-sizing."""
+    for i1, kohm, vcm in itertools.product(RESIZE_TAIL_CURRENTS, RESIZE_LOADS_KOHM, RESIZE_INPUT_COMMON_MODES):
+        yield base.with_(tail_fingers1=tail_fingers(i1), tail_fingers2=tail_fingers(0.2 * i1), i1=i1, i2=0.2 * i1,
+                         load_l=load_length(kohm, base.load_w, base.load_segments), vcm=vcm)

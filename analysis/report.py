@@ -105,6 +105,76 @@ def depth_summary(rows):
     return text
 
 
+def grid_section(search):
+    text = []
+    text.append(
+        "The search runs in four steps, each bounded by a count of candidates. "
+        "First, every candidate of the grid below runs at tt with A1 alone and with A2 alone, the latter at "
+        f"{len(grid.LADDER)} A2 currents from {grid.LADDER[0]:g} to {grid.LADDER[-1]:g} times the A1 current. "
+        "Gain and OIP3 of each run give the residual of the cancellation condition 3(G1 - G2) = 2(OIP3_1 - OIP3_2), "
+        "and the A2 current where it crosses zero is interpolated. "
+        "A candidate whose residual does not cross zero on the ladder is dropped. "
+        "The operating point and gain of each composite are then screened at ss_cold, ss_hot and fs_hot for gain, "
+        "tail headroom and A1 margin. "
+        f"Up to {grid.CORNER_CANDIDATES} survivors, those of greatest screened gain first, run the composite at every corner "
+        f"at {len(grid.SPREAD)} A2 currents from {grid.SPREAD[0]:g} to {grid.SPREAD[-1]:g} times the cancelling one, "
+        "with A1 alone at each corner. "
+        "Tone and product phasors are fitted as quadratics in the A2 current, and the current with the greatest "
+        "worst-case improvement that meets every budget is taken. "
+        f"The best {grid.VERIFIED_CANDIDATES} are run again at that current, and the corner tables below are those runs.\n")
+    text.append(table(["Variable", "Values"], [
+        ["Channel length of both pairs", ", ".join(f"{v:g}" for v in grid.LENGTHS) + " um"],
+        ["A1 fingers of 2 um", ", ".join(str(v) for v in grid.FINGERS1)],
+        ["A2 fingers against A1", ", ".join(f"{v:g}" for v in grid.A2_SHARE)],
+        ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in grid.TAIL_CURRENTS) + " mA"],
+        ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.LOADS_KOHM) + " kOhm, res_high_po 1.41 um wide"],
+        ["Input common mode", ", ".join(f"{v:g}" for v in grid.INPUT_COMMON_MODES) + " V"],
+        ["Mirror", f"N = {grid.RATIO}, fingers of {grid.TAIL_FINGER_W:g} by {grid.TAIL_FINGER_L:g} um at "
+                   f"{grid.TAIL_FINGER_CURRENT * 1e6:g} uA each"],
+    ]))
+    text.append("\n" + table(["Stage", "Candidates in", "Candidates out", "Runs"], [
+        [name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search]))
+    return text
+
+
+def resizing_section(resizing, search):
+    text = [
+        f"The pairs, the mirror and the load width are those of the recorded design {resizing['base']}, which the grid "
+        "search chose over the 11 corners. This bounded re-sizing chooses the A1 tail current, the load and the input "
+        "common mode again, so that the output common mode and the load are chosen together, over the 11 corners and "
+        f"over the {len(decks.CROSSINGS)} crossings where the resistors and capacitors sit at the kit's high or low set. "
+        "Each candidate first runs at tt with A1 alone and with A2 alone, and the A2 current where the cancellation "
+        "condition 3(G1 - G2) = 2(OIP3_1 - OIP3_2) holds is interpolated, as in the grid search. "
+        f"The composite's operating point and gain are then screened at {', '.join(resizing['screen'])}, for the gain "
+        "budget at the corners and the specification's gain row at the crossings, the tail headroom at ss_cold and the "
+        f"A1 margin at the corners. Up to {grid.RESIZE_CANDIDATES} survivors, those with the greatest A1 margin at "
+        f"{' and '.join(resizing['ranked'])} first, run the composite at every corner and crossing at {len(grid.SPREAD)} A2 "
+        f"currents from {grid.SPREAD[0]:g} to {grid.SPREAD[-1]:g} times the cancelling one. "
+        "The A2 current with the greatest worst-case improvement over corners and crossings that meets every budget at "
+        "the corners and every binding row of the specification at the crossings is taken, and the best "
+        f"{grid.VERIFIED_CANDIDATES} are run again at that current. The corner tables below are those runs, and so "
+        "are the crossings' figures that follow them.\n"]
+    text.append(table(["Variable", "Values"], [
+        ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in grid.RESIZE_TAIL_CURRENTS) + " mA"],
+        ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.RESIZE_LOADS_KOHM) + " kOhm"],
+        ["Input common mode", ", ".join(f"{v:g}" for v in grid.RESIZE_INPUT_COMMON_MODES) + " V"],
+    ]))
+    text.append("\n" + table(["Stage", "Candidates in", "Candidates out", "Runs"], [
+        [name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search]))
+    return text
+
+
+def crossing_section(crossings):
+    text = ["\nCrossings\n---------\n",
+            "At the crossings the chosen design is held to the specification's rows, not to the sizing budgets.\n"]
+    text.append(table(["Crossing", "Gain (dB)", "Bandwidth (MHz)", "Output (V)", "Supply (mA)", "Composite (dBc)",
+                       "Improvement (dB)"],
+                      [[c.name] + [_f(crossings[c.name][key], places) for key, places in
+                                   (("gain_db", 2), ("bw_mhz", 0), ("out_v", 3), ("idd_ma", 3), ("imd3_dbc", 1),
+                                    ("improvement_db", 1))] for c in decks.CROSSINGS]))
+    return text
+
+
 def write(path, design, figures, results, run):
     depth = results["depth"]
     common = results["common_mode"]
@@ -159,33 +229,10 @@ def write(path, design, figures, results, run):
     ]))
 
     text.append("\nSearch\n------\n")
-    text.append(
-        "The search runs in four steps, each bounded by a count of candidates. "
-        "First, every candidate of the grid below runs at tt with A1 alone and with A2 alone, the latter at "
-        f"{len(grid.LADDER)} A2 currents from {grid.LADDER[0]:g} to {grid.LADDER[-1]:g} times the A1 current. "
-        "Gain and OIP3 of each run give the residual of the cancellation condition 3(G1 - G2) = 2(OIP3_1 - OIP3_2), "
-        "and the A2 current where it crosses zero is interpolated. "
-        "A candidate whose residual does not cross zero on the ladder is dropped. "
-        "The operating point and gain of each composite are then screened at ss_cold, ss_hot and fs_hot for gain, "
-        "tail headroom and A1 margin. "
-        f"Up to {grid.CORNER_CANDIDATES} survivors, those of greatest screened gain first, run the composite at every corner "
-        f"at {len(grid.SPREAD)} A2 currents from {grid.SPREAD[0]:g} to {grid.SPREAD[-1]:g} times the cancelling one, "
-        "with A1 alone at each corner. "
-        "Tone and product phasors are fitted as quadratics in the A2 current, and the current with the greatest "
-        "worst-case improvement that meets every budget is taken. "
-        f"The best {grid.VERIFIED_CANDIDATES} are run again at that current, and the corner tables below are those runs.\n")
-    text.append(table(["Variable", "Values"], [
-        ["Channel length of both pairs", ", ".join(f"{v:g}" for v in grid.LENGTHS) + " um"],
-        ["A1 fingers of 2 um", ", ".join(str(v) for v in grid.FINGERS1)],
-        ["A2 fingers against A1", ", ".join(f"{v:g}" for v in grid.A2_SHARE)],
-        ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in grid.TAIL_CURRENTS) + " mA"],
-        ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.LOADS_KOHM) + " kOhm, res_high_po 1.41 um wide"],
-        ["Input common mode", ", ".join(f"{v:g}" for v in grid.INPUT_COMMON_MODES) + " V"],
-        ["Mirror", f"N = {grid.RATIO}, fingers of {grid.TAIL_FINGER_W:g} by {grid.TAIL_FINGER_L:g} um at "
-                   f"{grid.TAIL_FINGER_CURRENT * 1e6:g} uA each"],
-    ]))
-    text.append("\n" + table(["Stage", "Candidates in", "Candidates out", "Runs"], [
-        [name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search]))
+    if results.get("resizing"):
+        text += resizing_section(results["resizing"], search)
+    else:
+        text += grid_section(search)
 
     text.append("\nCorners\n-------\n")
     text.append("Tail currents are given against N times their reference.\n")
@@ -210,6 +257,9 @@ def write(path, design, figures, results, run):
                        "Residual (dB)", "A1-only output (V)"],
                       corner_rows(figures, [("imd3_a1_dbc", 1), ("imd3_a2_dbc", 1), ("imd3_dbc", 1),
                                             ("improvement_db", 1), ("residual_db", 2), ("a1_out_v", 3)])))
+
+    if results.get("resizing"):
+        text += crossing_section(results["resizing"]["crossings"])
 
     text.append("\nBudgets\n-------\n")
     text.append(table(["Budget", "Value", "Worst figure", "Corner", "Status"], budget_rows(design, figures, results)))

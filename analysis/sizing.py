@@ -12,8 +12,9 @@ import numpy as np
 from analysis import decks, grid, record, report, study
 from analysis.budgets import (A1_MARGIN_V, BANDWIDTH_MHZ, BUDGET_CAPACITANCE_FF, GAIN_TARGET_DB, HEADROOM_CORNER,
                               HEADROOM_V, HOT, IMD3_DBC, IMPROVEMENT_DB, PREDICTION_DB, SPEC, SUPPLY_PLANNED_MA)
-from analysis.decks import CORNERS, Case, Design
-from analysis.grid import CORNER_CANDIDATES, FINE_STEPS, LADDER, SPREAD, VERIFIED_CANDIDATES, tail_fingers
+from analysis.decks import CORNER, CORNERS, CROSSINGS, Case, Design
+from analysis.grid import (CORNER_CANDIDATES, FINE_STEPS, LADDER, RESIZE_CANDIDATES, SPREAD, VERIFIED_CANDIDATES,
+                           tail_fingers)
 from analysis.runs import (PRODUCTS, Job, Pool, a1_margin, by_design, headroom, improvement, label, prediction,
                            problems, residual, tail_ratio, worst_of)
 
@@ -60,14 +61,14 @@ def composite_cases(design, currents, with_a2):
     return tuple(cases)
 
 
-def stage_two(candidates, pool, work):
+def stage_two(candidates, pool, work, corners=CORNERS):
     jobs = []
     for design in candidates:
         currents = [design.i2 * s for s in SPREAD]
-        for corner in CORNERS:
+        for corner in corners:
             jobs.append(Job(str(work / corner.name / label(design)), design, corner.name,
                             composite_cases(design, currents, corner.name == "tt")))
-    return [(design, runs) for design, runs, _ in by_design(candidates, [c.name for c in CORNERS], pool.map(jobs))]
+    return [(design, runs) for design, runs, _ in by_design(candidates, [c.name for c in corners], pool.map(jobs))]
 
 
 def _fit(x, values):
@@ -120,7 +121,13 @@ def interpolate(design, corners):
 
 
 def violations(figures, k, corner):
-    """Budgets that a corner's figures at grid point k break, as text."""
+    """Budgets that a corner's figures at grid point k break, as text.
+
+    A crossing of the passive sets is held to the specification's rows alone, since the budgets
+    are set for the specification's corners.
+    """
+    if CORNER[corner].passives != "typical":
+        return crossing_violations(figures, k, corner)
     broken = []
 
     # each test is written so that a figure that is not a number breaks it
@@ -144,6 +151,21 @@ def violations(figures, k, corner):
             broken.append(f"R x 160 fF {hot_bandwidth:.0f} MHz at {corner}")
     if corner == "tt" and not figures["prediction_db"][k] <= PREDICTION_DB:
         broken.append(f"prediction {figures['prediction_db'][k]:.2f} dB at tt")
+    return broken
+
+
+def crossing_violations(figures, k, corner):
+    broken = []
+    if not figures["gain_db"][k] >= float(SPEC["gain"]["min"]):
+        broken.append(f"gain {figures['gain_db'][k]:.2f} dB at {corner}")
+    if not figures["bw_mhz"][k] >= BANDWIDTH_MHZ:
+        broken.append(f"bandwidth {figures['bw_mhz'][k]:.0f} MHz at {corner}")
+    if not figures["imd3_dbc"][k] <= IMD3_DBC:
+        broken.append(f"IMD3 {figures['imd3_dbc'][k]:.1f} dBc at {corner}")
+    if not figures["idd_ma"][k] <= float(SPEC["supply_current"]["max"]):
+        broken.append(f"supply {figures['idd_ma'][k]:.3f} mA at {corner}")
+    if not figures["improvement_db"][k] >= IMPROVEMENT_DB:
+        broken.append(f"improvement {figures['improvement_db'][k]:.1f} dB at {corner}")
     return broken
 
 
@@ -177,14 +199,14 @@ def choose(design, corners):
 
 # verification of a chosen design at every corner
 
-def verify(designs, pool, work):
+def verify(designs, pool, work, corners=CORNERS):
     jobs = []
     for design in designs:
         cases = (Case("composite", design.i1, design.i2), Case("a1", design.i1, 0.0), Case("a2", 0.0, design.i2))
-        for corner in CORNERS:
+        for corner in corners:
             jobs.append(Job(str(work / corner.name / label(design)), design, corner.name, cases))
     results = []
-    for design, runs, reasons in by_design(designs, [c.name for c in CORNERS], pool.map(jobs)):
+    for design, runs, reasons in by_design(designs, [c.name for c in corners], pool.map(jobs)):
         if reasons:
             results.append((design, None, reasons))
             continue
@@ -275,7 +297,20 @@ def search(pool, work, log=print):
     log(f"screen: {len(survivors)} candidates keep gain, headroom and A1 margin at {', '.join(SCREEN_CORNERS)}")
     chosen = [design for design, _ in sorted(survivors, key=lambda item: -item[1])[:CORNER_CANDIDATES]]
     log(f"stage 2: {len(chosen)} candidates at {len(CORNERS)} corners, {len(SPREAD)} A2 currents each")
-    second = stage_two(chosen, pool, work / "stage2")
+    feasible, finalists, verified, pick = corners_and_verification(chosen, pool, work, CORNERS, log)
+    counts = [
+        ("Cancellation at tt", len(designs), len(solved), len(designs)),
+        ("Screen at ss_cold, ss_hot, fs_hot", len(solved), len(survivors), len(solved) * len(SCREEN_CORNERS)),
+        ("Composite at every corner", len(chosen), len(feasible), len(chosen) * len(CORNERS)),
+        ("Verification at every corner", len(finalists), sum(1 for item in verified if not item[2]),
+         len(finalists) * len(CORNERS)),
+    ]
+    return counts, verified, pick
+
+
+def corners_and_verification(chosen, pool, work, corners, log=print):
+    """Stage 2 and the verification of the best candidates, over the given corners."""
+    second = stage_two(chosen, pool, work / "stage2", corners)
     choices = []
     for design, corners in second:
         reasons = [text for entry in corners.values() for text in problems(entry)]
@@ -292,7 +327,7 @@ def search(pool, work, log=print):
         closest = sorted((least for _, _, least in choices), key=lambda c: (len(c.broken), -c.worst_improvement))
         finalists = [choice.design for choice in closest[:VERIFIED_CANDIDATES]]
     finalists = [quantised(design) for design in finalists]
-    third = verify(finalists, pool, work / "verify")
+    third = verify(finalists, pool, work / "verify", corners)
     verified = []
     for design, figures, reasons in third:
         if figures is None:
@@ -305,12 +340,65 @@ def search(pool, work, log=print):
     if not readable:
         raise SizingError("no verified candidate could be read: " + "; ".join(verified[0][2][:3]))
     pick = max(readable, key=lambda item: (not item[2], -len(item[2]), item[3]))
+    return feasible, finalists, verified, pick
+
+
+# the re-sizing over the crossings
+
+RESIZE_SCREEN = ("ss_cold", "ss_hot", "fs_hot", "ss_hot_low", "fs_hot_low", "ff_hot_high", "sf_hot_high")
+RESIZE_RANKED = ("ff_hot_high", "sf_hot_high")
+
+
+def resize_screen(solved, pool, work):
+    """Gain, headroom and A1 margin at the corners and crossings that bound them, and the A1 margin that ranks.
+
+    The improvement at the hot corners with the high passive set falls with the A1 margin there, so
+    the candidates of most margin at those crossings go on first.
+    """
+    jobs = [Job(str(work / name / label(design)), design, name, (Case("composite", design.i1, design.i2, tran=False),))
+            for design in solved for name in RESIZE_SCREEN]
+    results = []
+    for design, runs, reasons in by_design(solved, RESIZE_SCREEN, pool.map(jobs)):
+        if reasons:
+            results.append((design, -math.inf, reasons))
+            continue
+        rows = {name: entry["composite"] for name, entry in runs.items()}
+        broken = []
+        for name, row in rows.items():
+            least = GAIN_TARGET_DB if CORNER[name].passives == "typical" else float(SPEC["gain"]["min"])
+            if name not in RESIZE_RANKED and not row["gain_db"] >= least:
+                broken.append(f"gain {row['gain_db']:.2f} dB at {name}")
+            if CORNER[name].passives == "typical" and not a1_margin(row) >= A1_MARGIN_V:
+                broken.append(f"A1 margin {a1_margin(row):.3f} V at {name}")
+        for which in (1, 2):
+            if headroom(rows[HEADROOM_CORNER], which) < HEADROOM_V:
+                broken.append(f"tail{which} headroom {headroom(rows[HEADROOM_CORNER], which):.3f} V")
+        results.append((design, min(a1_margin(rows[name]) for name in RESIZE_RANKED), broken))
+    return results
+
+
+def resize(base, pool, work, log=print):
+    """The recorded pairs with each tail current, load and input common mode of the re-sizing grid, held over
+    the 11 corners and the crossings of both passive sets."""
+    designs = list(grid.resizing_designs(base))
+    log(f"re-sizing: {len(designs)} candidates, A1-only and A2-only two-tone runs at tt")
+    first = stage_one(designs, pool, work / "stage1")
+    solved = [design.with_(i2=current, tail_fingers2=tail_fingers(current)) for design, current, _ in first
+              if current is not None]
+    screened = resize_screen(solved, pool, work / "screen")
+    survivors = [(design, rank) for design, rank, broken in screened if not broken]
+    log(f"re-sizing: {len(survivors)} of {len(solved)} candidates keep gain, headroom and A1 margin at "
+        f"{', '.join(RESIZE_SCREEN)}")
+    chosen = [design for design, _ in sorted(survivors, key=lambda item: -item[1])[:RESIZE_CANDIDATES]]
+    corners = CORNERS + CROSSINGS
+    log(f"re-sizing: {len(chosen)} candidates at {len(corners)} corners and crossings, {len(SPREAD)} A2 currents each")
+    feasible, finalists, verified, pick = corners_and_verification(chosen, pool, work, corners, log)
     counts = [
         ("Cancellation at tt", len(designs), len(solved), len(designs)),
-        ("Screen at ss_cold, ss_hot, fs_hot", len(solved), len(survivors), len(solved) * len(SCREEN_CORNERS)),
-        ("Composite at every corner", len(chosen), len(feasible), len(chosen) * len(CORNERS)),
-        ("Verification at every corner", len(finalists), sum(1 for item in verified if not item[2]),
-         len(finalists) * len(CORNERS)),
+        (f"Screen at {', '.join(RESIZE_SCREEN)}", len(solved), len(survivors), len(solved) * len(RESIZE_SCREEN)),
+        ("Composite at every corner and crossing", len(chosen), len(feasible), len(chosen) * len(corners)),
+        ("Verification at every corner and crossing", len(finalists), sum(1 for item in verified if not item[2]),
+         len(finalists) * len(corners)),
     ]
     return counts, verified, pick
 
@@ -388,6 +476,8 @@ def main(argv=None):
     parser.add_argument("--record", default="design/sizing.toml")
     parser.add_argument("--study", default="doc/sizing.rst")
     parser.add_argument("--verify", action="store_true", help="run the recorded design again and compare")
+    parser.add_argument("--crossings", action="store_true",
+                        help="re-size the recorded pairs over the corners and the crossings of the passive sets")
     parser.add_argument("--study-inputs", metavar="FILE", help="also save the study writer's inputs as JSON")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
@@ -401,16 +491,31 @@ def main(argv=None):
 
     # the commit is taken before the search, so that a commit made during a long run is not named
     commit = git_commit()
-    counts, verified, pick = search(pool, work)
+    if arguments.crossings:
+        try:
+            base, _ = record.read(arguments.record)
+        except record.RecordError as error:
+            print(f"sizing: {error}")
+            return 1
+        counts, verified, pick = resize(base, pool, work)
+    else:
+        counts, verified, pick = search(pool, work)
     design, figures, broken, worst, corner = pick
     for candidate, candidate_figures, candidate_broken, candidate_worst, candidate_corner in verified:
         print(f"sizing: verified {label(candidate)}, A2 current {candidate.i2 * 1e6:.1f} uA, "
               f"worst improvement {candidate_worst:.1f} dB at {candidate_corner}"
               + (f", breaks {'; '.join(candidate_broken)}" if candidate_broken else ""))
+    crossing_figures = {name: {key: value for key, value in row.items() if not isinstance(value, dict)}
+                        for name, row in figures.items() if CORNER[name].passives != "typical"}
+    figures = {c.name: figures[c.name] for c in CORNERS}
     results = study_of(design, figures, pool, work / "study")
     results["search"] = counts
+    if arguments.crossings:
+        results["resizing"] = {"base": label(base), "screen": list(RESIZE_SCREEN), "ranked": list(RESIZE_RANKED),
+                               "crossings": crossing_figures}
     run = {"commit": commit, "ngspice": ngspice_version(), "jobs": arguments.jobs}
-    notes = {"candidates": counts[0][1], "cancelling": counts[0][2], "screened": counts[1][2],
+    notes = {"over_crossings": bool(arguments.crossings), "candidates": counts[0][1], "cancelling": counts[0][2],
+             "screened": counts[1][2],
              "corner_candidates": counts[2][1], "verified": counts[3][1], "budgets_broken": len(broken)}
     record.write(arguments.record, design, figures, notes)
     report.write(arguments.study, design, figures, results, run)

@@ -1,0 +1,53 @@
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from analysis import crossings, record
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build/xschem/transconductor.spice"
+
+
+@pytest.fixture(scope="module")
+def values(tmp_path_factory):
+    """The dc and load benches at tt and at ss_hot_high, on the schematic, through signoff sim."""
+    assert NETLIST.is_file(), f"{NETLIST} is not built: run make schematic"
+    folder = tmp_path_factory.mktemp("crossing")
+    result = subprocess.run(["signoff", "sim", "signoff/crossings.toml", "dc", "load", "--corner", "tt,ss_hot_high",
+                             "--schematic", "-j", "2", "--out", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = {"dc": crossings.BENCHES["dc"][1], "load": crossings.BENCHES["load"][1]}
+    return {corner: {**crossings.read_figures(folder / "spec/dc" / corner / "run.log", names["dc"]),
+                     **crossings.read_figures(folder / "spec/load" / corner / "run.log", names["load"])}
+            for corner in ("tt", "ss_hot_high")}
+
+
+def test_the_load_bench_agrees_with_the_sizing_runs_load_at_tt(values):
+    _, recorded = record.read(ROOT / "design/sizing.toml")
+    assert values["tt"]["load_kohm"] == pytest.approx(recorded["tt"]["load_kohm"], rel=1e-3)
+
+
+def test_output_common_mode_at_a_crossing_against_the_hand_calculation(values):
+    """ss_hot_high: the supply less N times both references over two loads, times the kit's load there.
+
+    The tails carry 0.92 to 0.97 of N times their reference, so the simulated drop is a few per cent
+    short of the plain hand figure, and within 2% of the one that takes the dc bench's tail ratios.
+    """
+    conditions = {}
+    for line in (ROOT / "benches/conditions.spice").read_text().splitlines():
+        if line.startswith(".param "):
+            name, value = line[len(".param "):].split("=")
+            conditions[name] = float(value)
+    figures = values["ss_hot_high"]
+    vdd = tomllib.loads((ROOT / "signoff/crossings.toml").read_text())["corner"][0]["vdd"]
+    hand = crossings.output_by_hand(figures, vdd, conditions["ibias1"], conditions["ibias2"],
+                                    conditions["mirror_ratio"])
+    drop, hand_drop = vdd - figures["out_cm_v"], vdd - hand
+    assert 0.9 < drop / hand_drop < 1.0
+    tails = conditions["mirror_ratio"] * (conditions["ibias1"] * figures["tail1_ratio"]
+                                          + conditions["ibias2"] * figures["tail2_ratio"])
+    assert drop == pytest.approx(tails / 2 * figures["load_kohm"] * 1e3, rel=0.02)
+    assert values["ss_hot_high"]["load_kohm"] / values["tt"]["load_kohm"] > 1.1
