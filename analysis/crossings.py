@@ -195,20 +195,29 @@ def _cell(value, typical, places):
     return text.replace("-", "\u2212")
 
 
-def render(values, source, runs=None, rows=None):
-    runs = crossings() if runs is None else runs
-    rows = limits() if rows is None else rows
+def _rows(values, runs, rows):
     body = []
     for run in runs:
-        if run.name == run.beside:
-            continue
         figures, typical = values[run.name], values[run.beside]
         misses = missed(figures, rows)
         body.append([run.name, run.beside] + [_cell(figures[key], typical[key], places) for key, places in COLUMNS]
                     + [", ".join(misses) if misses else "none"])
+    return body
+
+
+def render(values, source, runs=None, rows=None):
+    runs = crossings() if runs is None else runs
+    rows = limits() if rows is None else rows
     headings = ["Crossing", "Beside", "Gain (dB)", "Bandwidth (MHz)", "Output common mode (V)", "IMD3 (dBc)",
                 "Improvement (dB)", "Binding rows missed"]
-    return f"{RESULTS_HEADER}{source}\n\n" + table(headings, body)
+    fixed = [run for run in runs if run.name != run.beside and not run.tracking]
+    tracking = [run for run in runs if run.tracking]
+    text = f"{RESULTS_HEADER}{source}\n\n"
+    text += "With the reference currents of the bench conditions:\n\n" + table(headings, _rows(values, fixed, rows))
+    if tracking:
+        text += ("\nWith both reference currents scaled by the typical load over the crossing's load:\n\n"
+                 + table(headings, _rows(values, tracking, rows)))
+    return text
 
 
 def main(argv=None):
@@ -238,9 +247,13 @@ def main(argv=None):
         misses = missed(values[run.name], rows)
         if misses:
             print(f"{run.name}: misses {', '.join(misses)}")
-    for row, _ in ROWS:
-        name, value = worst(values, row, rows)
-        print(f"worst {row}: {value:g} at {name}")
+    runs = crossings()
+    groups = (("at the crossings", [run for run in runs if run.name != run.beside and not run.tracking]),
+              ("with tracking references", [run for run in runs if run.tracking]))
+    for title, chosen in groups:
+        for row, _ in ROWS:
+            name, value = worst({run.name: values[run.name] for run in chosen}, row, rows)
+            print(f"worst {row} {title}: {value:g} at {name}")
     return 0
 
 

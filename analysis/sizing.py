@@ -312,12 +312,12 @@ def corners_and_verification(chosen, pool, work, corners, log=print):
     """Stage 2 and the verification of the best candidates, over the given corners."""
     second = stage_two(chosen, pool, work / "stage2", corners)
     choices = []
-    for design, corners in second:
-        reasons = [text for entry in corners.values() for text in problems(entry)]
+    for design, runs in second:
+        reasons = [text for entry in runs.values() for text in problems(entry)]
         if reasons:
             choices.append((design, None, Choice(design, 1.0, -math.inf, "", reasons)))
             continue
-        best, least = choose(design, corners)
+        best, least = choose(design, runs)
         choices.append((design, best, least))
     feasible = sorted((best for _, best, _ in choices if best is not None), key=lambda c: -c.worst_improvement)
     log(f"stage 2: {len(feasible)} candidates meet every budget on the fitted grid")

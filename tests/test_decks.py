@@ -188,3 +188,39 @@ def test_bench_load_resistance(tmp_path):
     figures = run(bench(DESIGN, CORNER["tt"], cases), tmp_path / "bench")
     assert expected == pytest.approx(3.1e3, rel=0.01)
     assert figures["c"]["load_r"] == pytest.approx(expected, rel=1e-4)
+
+
+def test_a_crossing_takes_the_kits_files_of_its_set():
+    text = decks.models(CORNER["ss_hot_high"])
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include ")]
+    names = [Path(path).name for path in includes]
+    assert "parameters_fet_ss.spice" in names and "parameters_res_high.spice" in names
+    assert "parameters_cap_high.spice" in names and "res_high__cap_high.spice" in names
+    assert "res_high__cap_high__lin.spice" in names and "ss.spice" in names
+    assert not any("nom" in name or "typical" in name for name in names)
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert "parameters_res_low.spice" in decks.models(CORNER["ff_cold_low"])
+
+
+def test_the_crossings_cover_both_sets_at_every_corner():
+    assert len(decks.CROSSINGS) == 2 * len(decks.CORNERS)
+    for corner in decks.CORNERS:
+        for passives in decks.PASSIVE_SETS:
+            crossing = CORNER[f"{corner.name}_{passives}"]
+            assert (crossing.process, crossing.temp, crossing.passives) == (corner.process, corner.temp, passives)
+
+
+def test_a_crossing_of_an_unknown_process_or_with_mismatch_fails():
+    with pytest.raises(RuntimeError, match="no section nokit"):
+        decks.models(decks.Corner("nokit_high", "nokit", 27, "high"))
+    with pytest.raises(RuntimeError, match="typical passives only"):
+        decks.models(CORNER["tt_high"], seed=1)
+
+
+def test_a_crossing_runs_with_the_higher_load(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    cases = [Case("c", DESIGN.i1, DESIGN.i2, ac=False, tran=False)]
+    typical = run(bench(DESIGN, CORNER["tt"], cases), tmp_path / "tt")["c"]["load_r"]
+    high = run(bench(DESIGN, CORNER["tt_high"], cases), tmp_path / "high")["c"]["load_r"]
+    low = run(bench(DESIGN, CORNER["tt_low"], cases), tmp_path / "low")["c"]["load_r"]
+    assert 1.1 < high / typical < 1.2 and 0.8 < low / typical < 0.9

@@ -219,3 +219,59 @@ def test_missing_or_garbled_specification_is_refused(tmp_path):
     (tmp_path / "garbled.toml").write_text("[[spec]\nname = \n")
     with pytest.raises(Exception, match="(?i)invalid|expected"):
         specification(tmp_path / "garbled.toml")
+
+
+# crossings of the passive sets, held to the specification's rows
+
+@pytest.mark.parametrize("key, past, inside, label", [
+    ("gain_db", 5.99, 6.01, "gain"),
+    ("bw_mhz", 299.9, 300.1, "bandwidth"),
+    ("imd3_dbc", -49.9, -50.1, "IMD3"),
+    ("idd_ma", 2.201, 2.199, "supply"),
+    ("improvement_db", 9.99, 10.01, "improvement"),
+])
+@pytest.mark.parametrize("corner", ["ss_hot_low", "ff_hot_high", "tt_cold_high"])
+def test_a_crossing_is_held_to_the_specifications_rows(key, past, inside, label, corner):
+    values = dict(INSIDE, improvement_db=20.0)
+    point = {name: np.array([value, past if name == key else value]) for name, value in values.items()}
+    broken = violations(point, 1, corner)
+    assert len(broken) == 1 and broken[0].startswith(label) and corner in broken[0]
+    point = {name: np.array([value, inside if name == key else value]) for name, value in values.items()}
+    assert violations(point, 1, corner) == []
+
+
+def test_budgets_of_the_corners_are_not_asked_at_a_crossing():
+    # a gain between the specification's 6 dB and the budget's 6.5 dB, a supply over the planned 1.2 mA,
+    # no A1 margin and a load over the hot budget
+    values = dict(INSIDE, gain_db=6.2, idd_ma=1.5, a1_margin_v=0.0, load_kohm=3.5, improvement_db=20.0)
+    point = {name: np.array([value]) for name, value in values.items()}
+    assert violations(point, 0, "ss_hot_low") == []
+    assert len(violations(point, 0, "ss_hot")) == 4
+
+
+def test_a_figure_of_nan_breaks_a_crossing():
+    values = dict(INSIDE, improvement_db=math.nan)
+    point = {name: np.array([value]) for name, value in values.items()}
+    assert len(violations(point, 0, "ff_hot_high")) == 1
+
+
+def test_the_verification_runs_at_the_corners_of_stage_two(monkeypatch, tmp_path):
+    from analysis import sizing
+    design = grid.designs().__next__()
+    corners = decks.CORNERS + decks.CROSSINGS
+    seen = {}
+
+    def stage_two(candidates, pool, work, corners):
+        seen["stage_two"] = corners
+        return [(design, {corner.name: {} for corner in corners})]
+
+    def verify(designs, pool, work, corners):
+        seen["verify"] = corners
+        return [(design, {corner.name: {"improvement_db": 15.0} for corner in corners}, [])]
+
+    monkeypatch.setattr(sizing, "stage_two", stage_two)
+    monkeypatch.setattr(sizing, "choose", lambda design, runs: (sizing.Choice(design, 1.0, 15.0, "tt"), None))
+    monkeypatch.setattr(sizing, "verify", verify)
+    monkeypatch.setattr(sizing, "verified_violations", lambda figures: [])
+    sizing.corners_and_verification([design], None, tmp_path, corners, log=lambda text: None)
+    assert seen["stage_two"] == corners and seen["verify"] == corners
