@@ -18,10 +18,10 @@ SETS = ("high", "low")
 SUPPLY = 1.8
 LOW_SUPPLY = 1.62
 
-# the kit's load at each passive set over its typical value, read from the load bench at 27 C
-# (make crossings at commit 06f9184, 3.1753 and 2.3917 against 2.7944 kOhm); the table step
+# the kit's load at each passive set over its typical value, read from the load bench at tt_high, tt
+# and tt_low (2.8030, 2.4673 and 2.1130 kOhm for two segments of 1.41 by 4.15 um); the table step
 # refuses a run whose loads no longer show these ratios
-SHEET = {"high": 1.1363, "low": 0.8559}
+SHEET = {"high": 1.1361, "low": 0.8564}
 SHEET_TOLERANCE = 0.005
 
 # figures read from each bench's run folder, and the file that holds them
@@ -187,7 +187,7 @@ def output_by_hand(figures, vdd, ibias1, ibias2, ratio):
     return vdd - ratio * (ibias1 + ibias2) / 2 * figures["load_kohm"] * 1e3
 
 
-COLUMNS = (("gain_db", 2), ("bw_mhz", 0), ("out_cm_v", 3), ("imd3_dbc", 1), ("improvement_db", 1))
+COLUMNS = (("gain_db", 2), ("bw_mhz", 0), ("out_cm_v", 3), ("imd3_dbc", 2), ("improvement_db", 2))
 
 
 def _cell(value, typical, places):

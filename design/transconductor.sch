@@ -89,7 +89,7 @@ C {devices/iopin.sym} -640 -660 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -640 -620 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RP1
 W=1.41
-L=4.86
+L=4.15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 360 -900 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 400 -830 0 0 {name=l3 lab=rp_1}
 C {sky130_fd_pr/res_high_po.sym} 400 -800 0 0 {name=RP2
 W=1.41
-L=4.86
+L=4.15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 400 -750 0 1 {name=l4 lab=outp}
 C {devices/lab_pin.sym} 360 -800 0 0 {name=l5 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 -900 0 0 {name=RN1
 W=1.41
-L=4.86
+L=4.15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 560 -900 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l8 lab=rn_1}
 C {sky130_fd_pr/res_high_po.sym} 600 -800 0 0 {name=RN2
 W=1.41
-L=4.86
+L=4.15
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 600 -750 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 560 -800 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 850 -850 0 0 {name=RD[1:0]
 W=1.41
-L=4.86
+L=4.15
 model=res_high_po
 spiceprefix=X
 mult=1}

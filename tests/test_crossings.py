@@ -34,7 +34,7 @@ def study(tmp_path, high=None, low=None):
 
 def test_figures_are_read_from_every_bench(tmp_path):
     values = read(study(tmp_path), RUNS)
-    assert values["tt"]["gain_db"] == 9.98 and values["tt_high"]["load_kohm"] == pytest.approx(3.1753, abs=1e-4)
+    assert values["tt"]["gain_db"] == 9.98 and values["tt_high"]["load_kohm"] == pytest.approx(2.7944 * crossings.SHEET["high"], abs=1e-4)
     check_sheet(values, RUNS)
 
 
@@ -120,7 +120,7 @@ def test_the_table_marks_the_rows_missed_and_names_its_run(tmp_path):
     text = render(values, "make crossings at commit abc1234", RUNS)
     assert text.startswith(crossings.RESULTS_HEADER + "make crossings at commit abc1234")
     assert "     - imd3, improvement\n" in text
-    assert "     - 2.5 (21.6)\n" in text
+    assert "     - 2.50 (21.60)\n" in text
     assert text.count("     - none\n") == 1
     assert "   * - tt\n" not in text
 
