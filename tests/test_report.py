@@ -192,3 +192,8 @@ def test_a_resizing_run_without_a_crossing_fails(tmp_path):
     results["resizing"] = {"base": "b", "screen": [], "ranked": [], "crossings": {}}
     with pytest.raises(KeyError):
         report.write(tmp_path / "sizing.rst", design, figures, results, run)
+
+
+def test_the_study_page_is_the_resizing_runs(tmp_path):
+    write_saved(CASES / "resizing_study.json", tmp_path / "sizing.rst")
+    assert (tmp_path / "sizing.rst").read_bytes() == (Path(__file__).parent.parent / "doc/sizing.rst").read_bytes()
