@@ -22,23 +22,23 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - The tail voltage is budgeted 50 mV above Vdsat at ss cold.
        The dc bench reports each tail current against N times its reference, and the first estimates are marked as made with starved tails.
      - Tail currents of the dc bench at every corner, and the headroom table under Corners in ``doc/sizing.rst``, which also gives each tail current against N times its reference.
-     - closed on the schematic: the dc bench reports each tail against N times its reference at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 474c518, 0.92 to 0.97 (``doc/transconductor.rst``); the rows on the layout stay pending as not built
+     - closed on the schematic: the dc bench reports each tail against N times its reference at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, 0.92 to 0.96 (``doc/transconductor.rst``); the rows on the layout stay pending as not built
    * - 2
      - The output common-mode floor of 0.85 V does not protect the improvement.
        At ff 125 C the improvement is 14.3 dB at 0.97 V, 11.0 dB at 0.92 V and 6.4 dB at 0.85 V, because the drain-side nonlinearity of A1 is not cancelled.
      - high
      - The output common mode is chosen for distortion and proved by the improvement at the hot corners.
        The saturation margin is kept only as a floor.
-     - The section Output common mode at the hot corners in ``doc/sizing.rst``, and the improvement row at every corner.
-     - closed on the schematic: the improvement row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 474c518, least 19.7 dB at ss_hot; the row on the layout stays pending as not built
+     - The section Output common mode at the hot corners in ``doc/sizing.rst``, the improvement row at every corner, and the improvement at the crossings of the passive sets in ``doc/crossings.rst``.
+     - closed on the schematic: the improvement row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, least 15.7 dB at ss_hot, and at the 22 crossings of the passive sets in ``make crossings`` at commit c49ac0c, least 14.49 dB at ss_hot_low, where the output common mode at ff_hot_high is 0.886 V; the row on the layout stays pending as not built
    * - 3
      - Gain and headroom leave almost no window for the load.
        The 6 dB gain row at ss 125 C needs R of at least 2.81 kOhm, while the 0.85 V floor allows at most 2.82 kOhm, so 9.5 dB nominal cannot be reached.
      - high
      - The gain target is 6.5 dB at the worst corner.
        The sizing trades gm per current, L, R and common mode together, with the output common mode set as in finding 2.
-     - The section Load at the hot corners and the gain budget in the Budgets table of ``doc/sizing.rst``, and the gain row at every corner.
-     - closed on the schematic: the gain row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 474c518, least 8.22 dB at ss_hot; the row on the layout stays pending as not built
+     - The section Load at the hot corners and the gain budget in the Budgets table of ``doc/sizing.rst``, the gain row at every corner, and the gain at the crossings of the passive sets in ``doc/crossings.rst``.
+     - closed on the schematic: the gain row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, least 7.21 dB at ss_hot, and at the 22 crossings in ``make crossings`` at commit c49ac0c, least 6.05 dB at ss_hot_low, 0.05 dB over the row; the row on the layout stays pending as not built
    * - 4
      - Zeroing one tail moves the drains of the other pair, A1 by 0.19 V and A2 by 0.66 V, and A1 alone swings 4.5 dB more.
        At L = 0.5 um the predicted composite misses the simulated one by 5 to 34 dB near the tt null, so the prediction row fails where the sizing places tt.
@@ -46,14 +46,14 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - Both pairs use L of 1 um or more.
        A prediction error of 2 dB or less at tt is a constraint of the sizing, tt is kept off the exact null, and the study records the error against the depth of cancellation.
      - Prediction row at tt, and the section Prediction against depth in ``doc/sizing.rst``. The search keeps only A2 currents with 2 dB or less of prediction error at tt.
-     - closed on the schematic: the prediction row reads 2.00 dB at tt in ``signoff run signoff/transconductor.toml`` at commit 474c518; the row on the layout stays pending as not built. Row S1 below records what the table shows.
+     - closed on the schematic: the prediction row reads 2.77 dB at tt in ``signoff run signoff/transconductor.toml`` at commit cb0f968, inside the row's 3 dB but over the 2 dB budget that the sizing run's decks met with 1.41 dB; the row on the layout stays pending as not built. Row S1 below records what the table shows.
    * - 5
      - A cancellation budget of 2.5 dB gives only 5.0 to 7.5 dB of improvement, because the composite has 4.5 dB less gain than A1 alone.
      - high
      - The window on A2's third-order product relative to A1's is -1.8 to +1.5 dB for 10 dB, -2.35 to +1.85 dB for the 8 dB floor and 0.5 dB for the 20 dB stretch.
        The sizing tests the improvement directly.
      - The improvement at every corner in the Corners and Budgets tables of ``doc/sizing.rst``, and the ``improvement`` and ``improvement_yield`` rows.
-     - closed on the schematic: the improvement row is met at the 11 corners and the improvement_yield row with 40 of 40 samples in ``signoff run signoff/transconductor.toml`` at commit 474c518
+     - closed on the schematic: the improvement row is met at the 11 corners and the improvement_yield row with 40 of 40 samples in ``signoff run signoff/transconductor.toml`` at commit cb0f968
    * - 6
      - The closed-ring check took its list of rings from the description that the ``ring_removed`` fault edits.
        With the ring deleted it checked nothing and passed.
@@ -79,15 +79,15 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - The floor is -130 dBc or lower at the lowest amplitude, and a bench refuses a product within 20 dB of its measured floor.
        The tt corner is kept off the null.
      - Slope rows, and the spectrum test cases of a product within 20 dB of the floor in ``tests/test_spectrum.py``, which must be refused.
-     - closed for the floor: the slope bench refuses a product within 20 dB of its measured floor, and slope_a1 and slope_a2 are met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 474c518. slope_composite misses at 9 of 11 corners for another reason, the fifth order that the cancellation leaves, and stands in the pending row transconductor:spec:slope_composite/schematic
+     - closed for the floor: the slope bench refuses a product within 20 dB of its measured floor, and slope_a1 and slope_a2 are met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968. slope_composite misses at 7 of 11 corners for another reason, the fifth order that the cancellation leaves, and stands in the pending row transconductor:spec:slope_composite/schematic
    * - 9
      - The temperature coefficient of res_high_po, about +0.5e-3 per K or +5.5% at 125 C, was left out.
        A load of 3.2 kOhm at 27 C becomes 3.38 kOhm hot, which gives 294 MHz with 160 fF and lowers the output common mode by about 50 mV.
      - medium
      - Every estimate uses the kit model for the loads.
        R is bounded at 125 C, which is about 3.1 kOhm at 27 C for 160 fF.
-     - Bandwidth row at the hot corners, and the budget of R at 125 C with 160 fF in the Budgets table of ``doc/sizing.rst``, where every estimate takes the load from the kit model.
-     - closed on the schematic: the bandwidth row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 474c518, least 370 MHz at fs_hot, with the loads from the kit model
+     - Bandwidth row at the hot corners, the budget of R at 125 C with 160 fF in the Budgets table of ``doc/sizing.rst``, where every estimate takes the load from the kit model, and the bandwidth at the crossings of the passive sets in ``doc/crossings.rst``.
+     - closed on the schematic: the bandwidth row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, least 416 MHz at fs_hot, and at the 22 crossings in ``make crossings`` at commit c49ac0c, least 369 MHz at fs_hot_high, with the loads from the kit model
    * - 10
      - The values that set the cancellation, ibias1, ibias2 and the input common mode, were held only in the benches.
        A 10% change in I2 moves the improvement by 7 to 11 dB, and the equality test of sizes would not see a stale bench.
@@ -108,14 +108,14 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - low
      - Netlists write one instance for each finger and put no m= on a subcircuit of the project's own.
      - Compiler netlist tests, and every bench run.
-     - closed: the schematic writes one kit device a finger as a vector instance, ``python -m analysis.schematic`` refuses m, mult or nf other than 1, and every bench of ``signoff run signoff/transconductor.toml`` at commit 474c518 ran
+     - closed: the schematic writes one kit device a finger as a vector instance, ``python -m analysis.schematic`` refuses m, mult or nf other than 1, and every bench of ``signoff run signoff/transconductor.toml`` at commit cb0f968 ran
    * - 13
      - The offset stretch row is out of reach at these areas.
        The 3 sigma offset is about 17 mV against 5 mV, from an input-pair sigma of 4.6 mV and a load sigma of 3.2 mV.
      - low
      - The row is kept as a stretch row and printed as unmet, and the sizing study gives the area it would need.
      - The ``offset_3sigma`` row, and the section Offset in ``doc/sizing.rst``, which gives the estimate from 40 mismatch samples, a hand estimate and the area the row would need.
-     - closed as covered: the offset bench reads -10.4 to +8.5 mV as mean less and plus three sigma over 40 samples in ``signoff run signoff/transconductor.toml`` at commit 474c518; the unmet stretch row stands in the pending row gatil:spec:offset_3sigma
+     - closed as covered: the offset bench reads -11.4 to +9.2 mV as mean less and plus three sigma over 40 samples in ``signoff run signoff/transconductor.toml`` at commit cb0f968; the unmet stretch row stands in the pending row gatil:spec:offset_3sigma
    * - 14
      - The output common mode of 0.77 to 0.94 V cannot bias the block's own input, which the gm-C low-pass of the next release needs.
      - low
@@ -174,7 +174,7 @@ The pair cells route their sources and drains on metal 1 straps up to metal 2 tr
 Findings of the sizing study
 ----------------------------
 
-The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing`` at commit 1e5eaba, met every budget on its schematic-level decks but the offset stretch row. That run draws each load as the two series segments of its common-centroid array and every dummy of the layout, and it chose a new design (A1 20 and A2 12 fingers, 500 uA in A1's tail, 1.1 V input common mode); the earlier run at 44fabcb had single-device loads. Two of its tables show weaknesses that the budgets do not, and they are kept here.
+The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing`` at commit 1e5eaba, met every budget on its schematic-level decks but the offset stretch row. That run draws each load as the two series segments of its common-centroid array and every dummy of the layout, and it chose a new design (A1 20 and A2 12 fingers, 500 uA in A1's tail, 1.1 V input common mode); the earlier run at 44fabcb had single-device loads. Two of its tables show weaknesses that the budgets do not, and they are kept here. The re-sizing over the crossings of the passive sets, ``python -m analysis.sizing --crossings`` at commit 1d01f41, then changed the load and A2's current (``doc/crossings.rst``), and ``doc/sizing.rst`` now comes from that run. The rows give the figures of both runs where they differ.
 
 .. list-table::
    :header-rows: 1
@@ -189,15 +189,18 @@ The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing``
    * - S1
      - The prediction error at tt is 1.78 dB at the chosen A2 current of 143.2 uA, inside the 2 dB budget, but 6.03 dB at 5% more A2 current and 8.66 dB at 5% less.
        The one-pair runs put the null at 0.90 times the chosen current, and the composite is deepest at 1.05 times it, so the budget holds only where the predicted and simulated curves cross.
+       In the re-sizing run at 1d01f41 the error is 1.41 dB at 149.1 uA, 5.53 dB at 5% more and 13.04 dB at 5% less, and the sign-off bench at commit cb0f968 reads 2.77 dB.
      - medium
      - None in the sizing. The prediction row at tt is measured on the extracted layout, and a shift of the composite by a few percent of A2 current there takes the error past the row's 3 dB.
      - The section Prediction against depth of ``doc/sizing.rst``, and the prediction row at tt.
      - open: pending row transconductor:spec:prediction (the layout is not built; the row is met on the schematic)
    * - S2
      - The improvement at the hot corners falls fast with the load value, because the output common mode moves with it.
-       At 7.5% more load the improvement is 11.1 dB at ff_hot and 10.7 dB at sf_hot, and at 15% more it is 4.0 and 3.5 dB.
-       The specification's corners hold the resistors at their typical value, so no row sees a spread of the sheet resistance.
+       At 7.5% more load the improvement is 11.1 dB at ff_hot and 10.7 dB at sf_hot, and at 15% more it is 4.0 and 3.5 dB, in the grid run at 1e5eaba.
+       The specification's corners hold the resistors at their typical value, so no row sees a spread of the sheet resistance, while the kit's high set raises the load by 13.6%.
      - medium
-     - None in this release. The next release's tuning bias, made from the PNP and resistor primitives, can set the tail currents against the load's own sheet resistance.
-     - The section Load at the hot corners of ``doc/sizing.rst``.
-     - Recorded for the next release. No row of this release's specification covers it, so it has no pending row.
+     - The crossings study runs the shortest benches with both passive sets at every corner, and the re-sizing over the crossings lowered the load to 2.467 kOhm at tt.
+       In its run at 1d01f41 the improvement at 15% more load is 19.7 dB at ff_hot and 19.9 dB at sf_hot, and the gain at 15% less is 6.32 dB at ss_hot.
+       A tuning bias from the PNP and resistor primitives, which sets the tail currents against the load's own sheet resistance, stays for the next release.
+     - The section Load at the hot corners of ``doc/sizing.rst``, and ``make crossings`` in ``doc/crossings.rst``.
+     - closed on the schematic: every binding row that the shortest benches measure is met at the 22 crossings in ``make crossings`` at commit c49ac0c, the tightest being the gain, 6.05 dB at ss_hot_low; the crossings on the layout are not run, since it is not built

@@ -149,13 +149,13 @@ The figures that the post scripts make are each compared once with a second read
 Results on the schematic
 ------------------------
 
-Until the layout exists every row of the specification is measured on the schematic's netlist, as sign-off's item ``ROW/schematic``. The tables below come from ``signoff run signoff/transconductor.toml`` at commit 474c518, and ``python -m analysis.corner_table`` writes them into ``doc/schematic_results.rst`` from that run's ``spec/values.csv`` and the dc bench's run logs. Every binding row is met at every corner it is asked at, except ``slope_composite``. The prediction row is asked at tt only, and the mismatch rows run at tt.
+Until the layout exists every row of the specification is measured on the schematic's netlist, as sign-off's item ``ROW/schematic``. The tables below come from ``signoff run signoff/transconductor.toml`` at commit cb0f968, on the design re-sized over the crossings (``doc/crossings.rst``), and ``python -m analysis.corner_table`` writes them into ``doc/schematic_results.rst`` from that run's ``spec/values.csv`` and the dc bench's run logs. Every binding row is met at every corner it is asked at, except ``slope_composite``. The prediction row reads 2.77 dB at tt, inside the row's 3 dB but over the sizing's 2 dB budget, which the sizing run's own decks met with 1.41 dB. Near the null the error moves by several dB for a few percent of A2 current (finding S1 of ``doc/design_review.rst``), so the two benches' small differences in tolerances and time steps show up there. The prediction row is asked at tt only, and the mismatch rows run at tt.
 
 .. include:: schematic_results.rst
 
-The supply current counts the two references. Each tail delivers 92 to 97% of N times its reference, since the output fingers sit at the tail voltage while the references sit at their own gate voltage.
+The supply current counts the two references. Each tail delivers 92 to 96% of N times its reference, since the output fingers sit at the tail voltage while the references sit at their own gate voltage.
 
-The composite's slope fit misses its 1 dB at 9 of the 11 corners, by up to 3.05 dB at sf_hot. A1 and A2 alone are each close to a pure third-order line, with free slopes within 0.02 of 3 and fit errors under 0.21 dB, but the cancellation takes their third-order products down by 20 to 25 dB and leaves the small fifth-order terms of both, which then bend the composite's line by as much. The miss does not come from the floor: read again from the same run's records at tt, ss_cold, ff_hot and sf_hot, every composite product of the sweep stands 69 dB or more above the floor measured in the empty bins. Detuning A2 alone does not mend the row. The table below moves ``ibias2`` from 0.9 to 1.1 times its value, with ``signoff sim signoff/transconductor.toml slope --corner ss_cold,sf_hot,tt --schematic --at ibias2=3.222e-05,3.401e-05,3.58e-05,3.759e-05,3.938e-05`` at commit 43c761e. The composite's error moves by up to 2.5 dB between neighbouring steps, because near the null the composite product is the small difference of two large ones, and at every step ss_cold or sf_hot stays over 1 dB.
+The composite's slope fit misses its 1 dB at 7 of the 11 corners, by up to 4.23 dB at ff_cold. A1 and A2 alone are each close to a pure third-order line, with free slopes within 0.02 of 3 and fit errors under 0.21 dB, but the cancellation takes their third-order products down by 20 to 25 dB and leaves the small fifth-order terms of both, which then bend the composite's line by as much. The miss does not come from the floor, since the slope bench refuses a product within 20 dB of the floor measured in its empty bins, and every run of the sweep was read. Detuning A2 alone does not mend the row. The table below moves ``ibias2`` from 0.9 to 1.1 times its value, with ``signoff sim signoff/transconductor.toml slope --corner ss_cold,sf_hot,tt,ff_cold --schematic --at ibias2=3.35475e-05,3.541125e-05,3.7275e-05,3.913875e-05,4.10025e-05`` at commit cb0f968, whose steps at 1.00 give the sign-off run's figures again. The composite's error moves by up to 2.4 dB between neighbouring steps, because near the null the composite product is the small difference of two large ones, and at every step ss_cold or ff_cold stays over 1 dB.
 
 .. list-table::
    :header-rows: 1
@@ -164,33 +164,39 @@ The composite's slope fit misses its 1 dB at 9 of the 11 corners, by up to 3.05 
      - ss_cold (dB)
      - sf_hot (dB)
      - tt (dB)
+     - ff_cold (dB)
    * - 0.90
-     - 3.42
-     - 2.55
-     - 1.90
+     - 4.00
+     - 0.82
+     - 1.78
+     - 1.69
    * - 0.95
-     - 3.46
-     - 0.66
-     - 2.01
+     - 2.97
+     - 0.88
+     - 1.94
+     - 2.14
    * - 1.00
-     - 2.65
-     - 3.05
-     - 1.85
+     - 1.35
+     - 0.99
+     - 1.77
+     - 4.23
    * - 1.05
-     - 0.63
-     - 2.22
-     - 0.23
+     - 3.70
+     - 1.06
+     - 0.74
+     - 3.39
    * - 1.10
-     - 3.11
-     - 1.55
-     - 1.97
+     - 2.58
+     - 0.34
+     - 1.89
+     - 2.34
 
-The sizing search does not yet take this row into account, and the row stands in ``signoff/pending``.
+Neither the grid search nor the re-sizing over the crossings takes this row into account, and the row stands in ``signoff/pending``.
 
 Faults
 ------
 
-Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the sign-off run at commit 474c518 both are caught by ``spec:improvement/schematic``.
+Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the sign-off run at commit cb0f968 both are caught by ``spec:improvement/schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +206,7 @@ Two faults of ``signoff/transconductor.toml`` are planted in the schematic until
      - Improvement read
    * - ``a2_width_doubled``
      - M3 and M4 twice as wide
-     - -11.0 to -5.0 dB over the 11 corners
+     - -11.9 to -5.3 dB over the 11 corners
    * - ``a2_uncrossed``
      - M3's drain on outn and M4's on outp
-     - -10.3 to -3.5 dB over the 11 corners
+     - -6.0 to -2.8 dB over the 11 corners

@@ -96,11 +96,15 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 
 `python -m analysis.sizing` writes schematic-level decks of the transconductor, runs them with ngspice, one thread and one folder a run, and chooses the sizes and bias from separate A1-only and A2-only runs and from the composite at the 11 corners. It writes `design/sizing.toml` and the study `doc/sizing.rst`, and with `--study-inputs FILE` it also saves the study's inputs as JSON, from which `analysis.report.write_saved` writes the page again without the runs. The specification's rows and the sizing budgets live in `analysis.budgets`, the search grid in `analysis.grid`, and the run pool and the figures of one reading in `analysis.runs`, which `analysis.sizing`, `analysis.study` and `analysis.report` import without a circle. `tests/cases/sizing_study.json` holds the inputs saved by a whole sizing run at commit 1e5eaba, and pytest writes `tests/cases/sizing_study.rst` from them again byte for byte. `python -m analysis.sizing --verify`, run by `make test`, runs the recorded design again at every corner and fails when a figure differs from the record by more than its tolerance.
 
+`python -m analysis.sizing --crossings` (`make sizing-crossings`) keeps the recorded pairs, mirror and load width and chooses the A1 tail current, the load and the input common mode again over the 11 corners and the 22 crossings where the resistors and capacitors sit at the kit's high or low set. The sizing decks take those sets from the kit's files in place of the typical ones. The record and `doc/sizing.rst` now come from that run at commit 1d01f41, and `tests/cases/resizing_study.json` holds its study inputs, from which pytest writes `doc/sizing.rst` again byte for byte.
+
 ## Transconductor
 
 The block's schematic is `design/transconductor.sch` (xschem 3.4 with the kit's symbols), with its symbol `design/transconductor.sym`. `make schematic`, part of `make`, netlists it to `build/xschem/transconductor.spice`, with a home folder of its own under `build/` so that xschem runs under an empty `HOME`. `make` also writes `benches/conditions.spice`, the reference currents, input common mode, tone amplitude, load capacitance and mirror ratio of every bench, from `design/sizing.toml` with `python -m analysis.conditions`. `python -m analysis.schematic` compares the schematic's netlist with the sizing record device by device and the conditions with the record, and refuses ideal elements, models outside the kit and instances with a multiplier, and `tests/test_schematic.py` runs it.
 
 The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run by `signoff run signoff/transconductor.toml` at the 11 corners, and the mismatch rows over 40 fixed-seed samples at tt. Until the layout exists every row is measured on the schematic as its item `ROW/schematic`. `doc/transconductor.rst` gives the circuit, its ports, the benches and the results on the schematic, which `python -m analysis.corner_table` writes from a sign-off run's `spec/values.csv` and the dc bench's run logs.
+
+`make crossings`, outside CI, runs the dc, ac, twotone and load benches on the schematic at the crossings of the passive sets with the transistor corners, at ff 125 C and 1.62 V, and with reference currents that track the load, through `signoff sim signoff/crossings.toml`. `python -m analysis.crossings config` writes that configuration from `design/sizing.toml`, and `python -m analysis.crossings table` reads the run folders into `doc/crossings_results.rst`, failing on a missing run or an unread figure. `doc/crossings.rst` gives the study and its mends.
 
 ## Repository
 
@@ -110,11 +114,11 @@ The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run
 | `analysis/` | the Python hand analysis and the sizing search |
 | `design/` | the transconductor's schematic and symbol, and `sizing.toml`, written by `python -m analysis.sizing` |
 | `tiles/` | cell descriptions |
-| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values, `pnp.sp` for the delta-VBE of the pnp array, and the transconductor's `dc.sp`, `ac.sp`, `twotone.sp`, `slope.sp` and `offset.sp` with their post scripts and `conditions.spice` |
+| `benches/` | ngspice decks run by `signoff`: `mirror.sp` for the mirror ratio, `resistors.sp` and `capacitors.sp` for the resistor and capacitor values, `pnp.sp` for the delta-VBE of the pnp array, and the transconductor's `dc.sp`, `ac.sp`, `twotone.sp`, `slope.sp`, `offset.sp` and `load.sp` with their post scripts and `conditions.spice` |
 | `signoff/` | sign-off configurations, the locked limits copies and `pending` |
-| `doc/` | the design review table, the tile library manual, the sizing study and the transconductor page |
+| `doc/` | the design review table, the tile library manual, the sizing study, the transconductor page and the crossings study |
 | `tests/` | cargo tests and pytest, `tests/cases/` for the project's own inputs, `tests/fixtures/` for the published figures and copies of a built netlist and its extraction, `tests/faults/` for the patches of the sign-off faults |
 
 ## Status
 
-The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis and the sizing study are built, and the chosen sizes and bias stand in `design/sizing.toml`. The rest of the plan (the schematic, the transconductor layout, the benches and the hand-over views) is not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic and benches are built, and every binding row but `slope_composite` is met on the schematic at the 11 corners, and the shortest benches meet every binding row at the crossings of the passive sets. The transconductor layout and the hand-over views are not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
