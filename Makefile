@@ -43,7 +43,7 @@ JOBS ?= 4
 
 crossings: venv conditions crossings-config schematic
 	set -o pipefail; signoff sim signoff/crossings.toml dc ac twotone load --schematic -j $(JOBS) --out $(CROSSINGS) | tee $(CROSSINGS).out
-	$(VENV)/bin/python -m analysis.crossings table $(CROSSINGS)/spec --source "make crossings at commit $$(git rev-parse --short HEAD)"
+	$(VENV)/bin/python -m analysis.crossings table $(CROSSINGS)/spec --source "make crossings at commit $$(git describe --always --abbrev=7 --dirty=+changes)"
 
 # the schematic's netlist; xschem exits 1 without a netlist when HOME holds no .xschem folder,
 # so it runs with a home of its own under build/

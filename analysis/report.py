@@ -105,6 +105,11 @@ def depth_summary(rows):
     return text
 
 
+def stage_table(search):
+    return table(["Stage", "Candidates in", "Candidates out", "Runs"],
+                 [[name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search])
+
+
 def grid_section(search):
     text = []
     text.append(
@@ -132,8 +137,7 @@ def grid_section(search):
         ["Mirror", f"N = {grid.RATIO}, fingers of {grid.TAIL_FINGER_W:g} by {grid.TAIL_FINGER_L:g} um at "
                    f"{grid.TAIL_FINGER_CURRENT * 1e6:g} uA each"],
     ]))
-    text.append("\n" + table(["Stage", "Candidates in", "Candidates out", "Runs"], [
-        [name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search]))
+    text.append("\n" + stage_table(search))
     return text
 
 
@@ -159,8 +163,7 @@ def resizing_section(resizing, search):
         ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.RESIZE_LOADS_KOHM) + " kOhm"],
         ["Input common mode", ", ".join(f"{v:g}" for v in grid.RESIZE_INPUT_COMMON_MODES) + " V"],
     ]))
-    text.append("\n" + table(["Stage", "Candidates in", "Candidates out", "Runs"], [
-        [name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search]))
+    text.append("\n" + stage_table(search))
     return text
 
 

@@ -260,16 +260,21 @@ def verified_violations(figures):
 SCREEN_CORNERS = ("ss_cold", "ss_hot", "fs_hot")
 
 
-def screen(solved, pool, work):
-    """Operating point and gain of each composite at its cancelling current, at the corners that bound gain and headroom."""
+def composite_points(solved, pool, work, names):
+    """Operating point and gain of each composite at its cancelling current, at the named corners."""
     jobs = [Job(str(work / name / label(design)), design, name, (Case("composite", design.i1, design.i2, tran=False),))
-            for design in solved for name in SCREEN_CORNERS]
+            for design in solved for name in names]
+    for design, runs, reasons in by_design(solved, names, pool.map(jobs)):
+        yield design, {name: entry.get("composite") for name, entry in runs.items()}, reasons
+
+
+def screen(solved, pool, work):
+    """The composites at the corners that bound gain and headroom, ranked by their gain there."""
     results = []
-    for design, runs, reasons in by_design(solved, SCREEN_CORNERS, pool.map(jobs)):
+    for design, rows, reasons in composite_points(solved, pool, work, SCREEN_CORNERS):
         if reasons:
             results.append((design, -math.inf, reasons))
             continue
-        rows = {name: entry["composite"] for name, entry in runs.items()}
         gain = min(rows[name]["gain_db"] for name in ("ss_hot", "fs_hot"))
         broken = []
         if not gain >= GAIN_TARGET_DB:
@@ -355,14 +360,11 @@ def resize_screen(solved, pool, work):
     The improvement at the hot corners with the high passive set falls with the A1 margin there, so
     the candidates of most margin at those crossings go on first.
     """
-    jobs = [Job(str(work / name / label(design)), design, name, (Case("composite", design.i1, design.i2, tran=False),))
-            for design in solved for name in RESIZE_SCREEN]
     results = []
-    for design, runs, reasons in by_design(solved, RESIZE_SCREEN, pool.map(jobs)):
+    for design, rows, reasons in composite_points(solved, pool, work, RESIZE_SCREEN):
         if reasons:
             results.append((design, -math.inf, reasons))
             continue
-        rows = {name: entry["composite"] for name, entry in runs.items()}
         broken = []
         for name, row in rows.items():
             least = GAIN_TARGET_DB if CORNER[name].passives == "typical" else float(SPEC["gain"]["min"])

@@ -275,3 +275,83 @@ def test_the_verification_runs_at_the_corners_of_stage_two(monkeypatch, tmp_path
     monkeypatch.setattr(sizing, "verified_violations", lambda figures: [])
     sizing.corners_and_verification([design], None, tmp_path, corners, log=lambda text: None)
     assert seen["stage_two"] == corners and seen["verify"] == corners
+
+
+class CannedPool:
+    """Readings of the composite's operating point by corner, in place of ngspice runs."""
+
+    def __init__(self, rows):
+        self.rows = rows
+
+    def map(self, jobs):
+        return [{"composite": self.rows(job.design, job.corner)} for job in jobs]
+
+
+def composite_row(gain_db=7.5, a1_vds=0.6, tail_vds=0.3):
+    op = {"a1.vds": a1_vds, "a1.vdsat": 0.1, "tail1.vds": tail_vds, "tail1.vdsat": 0.1, "tail2.vds": tail_vds,
+          "tail2.vdsat": 0.1}
+    return {"gain_db": gain_db, "op": op}
+
+
+def test_the_resizing_screen_asks_the_rows_of_each_corner_and_ranks_by_the_hot_high_margin(tmp_path):
+    from analysis import sizing
+    base = next(grid.designs())
+    designs = [base.with_(vcm=1.0), base.with_(vcm=1.1), base.with_(vcm=1.2), base.with_(vcm=1.3)]
+
+    def rows(design, corner):
+        if design.vcm == 1.2 and corner == "ss_hot_low":
+            return composite_row(gain_db=5.99)
+        if design.vcm == 1.3 and corner == "ss_hot":
+            return composite_row(gain_db=6.49)
+        if corner in sizing.RESIZE_RANKED:
+            # no budget at the ranking crossings: a gain under the row and a small margin are kept
+            return composite_row(gain_db=5.0, a1_vds=0.3 if design.vcm == 1.0 else 0.5)
+        return composite_row()
+
+    results = sizing.resize_screen(designs, CannedPool(rows), tmp_path)
+    assert [broken for _, _, broken in results][:2] == [[], []]
+    assert results[2][2] == ["gain 5.99 dB at ss_hot_low"] and results[3][2] == ["gain 6.49 dB at ss_hot"]
+    ranks = [rank for _, rank, _ in results]
+    assert ranks[1] > ranks[0]
+    assert ranks[0] == pytest.approx(0.3 - 0.1 - 10 ** (5.0 / 20) * 0.05 - 0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_resizing_screen_takes_the_smaller_margin_of_the_two_crossings(tmp_path, order):
+    from analysis import sizing
+    design = next(grid.designs())
+    margins = dict(zip(sizing.RESIZE_RANKED, [(0.4, 0.6)[k] for k in order]))
+
+    def rows(design, corner):
+        return composite_row(a1_vds=margins.get(corner, 0.6))
+
+    (_, rank, broken), = sizing.resize_screen([design], CannedPool(rows), tmp_path)
+    assert broken == [] and rank == pytest.approx(0.4 - 0.1 - 10 ** (7.5 / 20) * 0.05 - 0.05)
+
+
+def test_the_resizing_screen_drops_a_run_that_cannot_be_read(tmp_path):
+    from analysis import sizing
+
+    class Refusing:
+        def map(self, jobs):
+            return [{"refused": "ngspice failed"} for _ in jobs]
+
+    (_, rank, broken), = sizing.resize_screen([next(grid.designs())], Refusing(), tmp_path)
+    assert rank == -math.inf and broken and "ngspice failed" in broken[0]
+
+
+@pytest.mark.parametrize("corner, row, expected", [
+    ("ss_cold", composite_row(tail_vds=0.149), ["tail1 headroom 0.049 V", "tail2 headroom 0.049 V"]),
+    ("ss_cold", composite_row(tail_vds=0.151), []),
+    ("fs_hot", composite_row(a1_vds=0.25 + 10 ** (7.5 / 20) * 0.05 - 0.001), ["A1 margin 0.099 V at fs_hot"]),
+    ("fs_hot", composite_row(a1_vds=0.25 + 10 ** (7.5 / 20) * 0.05 + 0.001), []),
+    ("ss_hot_low", composite_row(a1_vds=0.25 + 10 ** (7.5 / 20) * 0.05 - 0.001), []),
+])
+def test_the_resizing_screen_holds_headroom_and_margin_at_the_corners_only(tmp_path, corner, row, expected):
+    from analysis import sizing
+
+    def rows(design, name):
+        return row if name == corner else composite_row()
+
+    (_, _, broken), = sizing.resize_screen([next(grid.designs())], CannedPool(rows), tmp_path)
+    assert broken == expected
