@@ -39,7 +39,7 @@ Runs
 
 The slow and cold crossing is ``ss_cold_high``, with slow transistors, both passive sets high and -40 C. The fast and hot crossing at low supply is ``ff_hot_1v62``. Its supply lies outside the specification's 1.8 V, so its figures are informative and no row is asked of it. The crossings of tt at 27 C are run as well as those of the 10 corners at -40 C and 125 C, since the ratios of the sets are read there.
 
-The ``load`` bench holds both outputs 1 V below the supply with both references at zero and reads the resistance of each load. In the kit the high set raises the load of two 1.41 by 4.86 um segments to 1.1363 times its typical value and the low set lowers it to 0.8559 times, at every temperature run, so the load moves by +13.6% and -14.4%. The sizing study's finding S2 saw the improvement fall to 4 dB at 15% more load, so the high set was expected to bind at the hot corners.
+The ``load`` bench holds both outputs 1 V below the supply with both references at zero and reads the resistance of each load. At tt the high set raises the load of two 1.41 by 4.86 um segments from 2.794 to 3.175 kOhm, 1.1363 times, and the low set lowers it to 2.392 kOhm, 0.8559 times (``make crossings`` at commit 1d01f41). For the two 4.15 um segments of the re-sized design the ratios are 1.1361 and 0.8564 (2.803 and 2.113 against 2.467 kOhm, ``make crossings`` at commit c49ac0c). At every other temperature run the ratios stay within 0.5% of these, so the load moves by about +13.6% and -14.4% at every corner. The sizing study's finding S2 saw the improvement fall to 4 dB at 15% more load, so the high set was expected to bind at the hot corners.
 
 The tracking runs stand for a reference current that follows the sheet resistance of the load, as the tuning bias of the next release, built from the PNP and resistor primitives, would give. Both references are divided by the ratio of the set, so that the voltage drop across the loads stays at its typical value.
 
@@ -75,25 +75,25 @@ Two mends were run. Each holds every binding row at every crossing of the passiv
    * - Re-sizing over the crossings
      - 14.49 dB at ss_hot_low, from 2.01 dB
      - 6.05 dB at ss_hot_low
-     - 0.760 to 0.781 mA, 7 uA more than before at tt
+     - 0.760 to 0.781 mA, and 0.772 mA at tt against 0.764 mA before
      - load segments 4.15 um long in place of 4.86 um
      - ``python -m analysis.sizing --crossings`` at commit 1d01f41, and ``make crossings`` at commit c49ac0c
 
 The tracking references keep the output common mode within 0.891 to 0.999 V at every crossing. They mend every row that the high set missed, but they need a reference current that follows the sheet resistance, which this release does not build, so the block's ports would still be fed with the bench conditions' fixed currents.
 
-The re-sizing, ``python -m analysis.sizing --crossings``, keeps the pairs, the mirror and the load width of the recorded design and chooses the A1 tail current, the load and the input common mode again from 18 candidates, over the 11 corners and the 22 crossings together. Its method and every figure of its run are in ``doc/sizing.rst``. It chose a load of 2.467 kOhm at tt, two segments of 1.41 by 4.15 um, and 149.1 uA in A2's tail, with A1's 500 uA and the 1.1 V input common mode unchanged. The lower drop raises the output common mode at ff_hot_high from 0.773 to 0.886 V, and the improvement there from 2.53 to 17.49 dB. The cost is in gain, which falls by about 1 dB at every corner, so the least gain at the 11 corners is 7.21 dB at ss_hot, from 8.22 dB, and the least at the crossings is 6.05 dB at ss_hot_low, only 0.05 dB over the row. The least improvement at the 11 corners falls from 19.7 to 15.7 dB, at ss_hot in both. The supply current and the load area change little. ``design/sizing.toml``, the schematic, ``benches/conditions.spice`` and ``signoff/crossings.toml`` now hold the re-sized design.
+The re-sizing, ``python -m analysis.sizing --crossings``, keeps the pairs, the mirror and the load width of the recorded design and chooses the A1 tail current, the load and the input common mode again from 18 candidates, over the 11 corners and the 22 crossings together. Its method and every figure of its run are in ``doc/sizing.rst``. It chose a load of 2.467 kOhm at tt, two segments of 1.41 by 4.15 um, and 149.1 uA in A2's tail, with A1's 500 uA and the 1.1 V input common mode unchanged. The lower drop raises the output common mode at ff_hot_high from 0.773 to 0.886 V, and the improvement there from 2.53 to 17.49 dB. The cost is in gain, which falls by about 1 dB at every corner, so the least gain at the 11 corners is 7.21 dB at ss_hot, from 8.22 dB, and the least at the crossings is 6.05 dB at ss_hot_low, only 0.05 dB over the row. The least improvement at the 11 corners falls from 19.7 to 15.7 dB, at ss_hot in both. The supply current rises by 7 uA at tt, and the body of each load segment is 15% shorter. ``design/sizing.toml``, the schematic, ``benches/conditions.spice`` and ``signoff/crossings.toml`` now hold the re-sized design.
 
 Re-sized design
 ---------------
 
-``make crossings`` at commit c49ac0c ran the re-sized design. No binding row is missed at any crossing, and ``ff_hot_1v62`` also meets every row, with 12.09 dB of improvement at 0.816 V. With tracking references the re-sized design still meets every row, with the least improvement 11.22 dB at ss_hot_low_tracking, where the references rise by 17% and move the output common mode down to where the original design sat.
+``make crossings`` at commit c49ac0c ran the re-sized design. No binding row is missed at any crossing, and ``ff_hot_1v62`` also meets every row, with 12.09 dB of improvement at 0.816 V. With tracking references the re-sized design still meets every row, with the least improvement 11.22 dB at ss_hot_low_tracking. There both references rise by 17%, the output common mode sits at 1.031 V, near the 1.020 V of ss_hot with typical passives, and the improvement is 3.3 dB lower than at ss_hot_low with fixed references.
 
 .. include:: crossings_results.rst
 
 Checks
 ------
 
-The output common mode at ss_hot_high is compared with a hand calculation in ``tests/test_crossings_run.py``, which runs the dc and load benches there through ``signoff sim``. The supply less N times both references, shared by two loads, times the load that the load bench reads at that crossing, gives 0.852 V, against 0.914 V simulated. The tails carry 0.930 and 0.952 of N times their references there, and with those ratios the hand figure is 0.913 V. The test asks for the simulated drop to lie between 0.9 and 1 times the plain hand figure and within 2% of the one with the tail ratios. The same test holds the load bench's 2.467 kOhm at tt equal to the sizing run's load within 0.1%.
+The output common mode at ss_hot_high is compared with a hand calculation in ``tests/test_crossings_run.py``, which runs the dc and load benches there through ``signoff sim``. The supply less N times both references, shared by two loads, times the load that the load bench reads at that crossing, gives 0.852 V, against 0.914 V simulated, in the runs of ``make crossings`` at commit c49ac0c. The tails carry 0.930 and 0.952 of N times their references there, and with those ratios the hand figure is 0.913 V. The test asks for the simulated drop to lie between 0.9 and 1 times the plain hand figure and within 2% of the one with the tail ratios. The same test holds the load bench's 2.467 kOhm at tt equal to the sizing run's load within 0.1%.
 
 The table reader is tested in ``tests/test_crossings.py`` with a figure just inside and just past each limit, a missing run folder, a missing log, a garbled record in five forms, a load off the recorded ratio, and the worst crossing picked with two crossings in both orders.
 
