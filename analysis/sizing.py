@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import decks, grid, record, report, study
+from analysis import crossings, decks, grid, record, report, study
 from analysis.budgets import (A1_MARGIN_V, BANDWIDTH_MHZ, BUDGET_CAPACITANCE_FF, GAIN_TARGET_DB, HEADROOM_CORNER,
                               HEADROOM_V, HOT, IMD3_DBC, IMPROVEMENT_DB, PREDICTION_DB, SPEC, SUPPLY_PLANNED_MA)
 from analysis.decks import CORNER, CORNERS, CROSSINGS, Case, Design
@@ -156,16 +156,10 @@ def violations(figures, k, corner):
 
 def crossing_violations(figures, k, corner):
     broken = []
-    if not figures["gain_db"][k] >= float(SPEC["gain"]["min"]):
-        broken.append(f"gain {figures['gain_db'][k]:.2f} dB at {corner}")
-    if not figures["bw_mhz"][k] >= BANDWIDTH_MHZ:
-        broken.append(f"bandwidth {figures['bw_mhz'][k]:.0f} MHz at {corner}")
-    if not figures["imd3_dbc"][k] <= IMD3_DBC:
-        broken.append(f"IMD3 {figures['imd3_dbc'][k]:.1f} dBc at {corner}")
-    if not figures["idd_ma"][k] <= float(SPEC["supply_current"]["max"]):
-        broken.append(f"supply {figures['idd_ma'][k]:.3f} mA at {corner}")
-    if not figures["improvement_db"][k] >= IMPROVEMENT_DB:
-        broken.append(f"improvement {figures['improvement_db'][k]:.1f} dB at {corner}")
+    for row, figure, bound, limit in crossings.limits():
+        value = figures[figure][k]
+        if not (value >= limit if bound == "min" else value <= limit):
+            broken.append(f"{row} {value:.2f} at {corner}")
     return broken
 
 
@@ -517,8 +511,8 @@ def main(argv=None):
                                "crossings": crossing_figures}
     run = {"commit": commit, "ngspice": ngspice_version(), "jobs": arguments.jobs}
     notes = {"over_crossings": bool(arguments.crossings), "candidates": counts[0][1], "cancelling": counts[0][2],
-             "screened": counts[1][2],
-             "corner_candidates": counts[2][1], "verified": counts[3][1], "budgets_broken": len(broken)}
+             "screened": counts[1][2], "corner_candidates": counts[2][1], "verified": counts[3][1],
+             "budgets_broken": len(broken)}
     record.write(arguments.record, design, figures, notes)
     report.write(arguments.study, design, figures, results, run)
     if arguments.study_inputs:

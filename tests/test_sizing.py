@@ -224,11 +224,11 @@ def test_missing_or_garbled_specification_is_refused(tmp_path):
 # crossings of the passive sets, held to the specification's rows
 
 @pytest.mark.parametrize("key, past, inside, label", [
-    ("gain_db", 5.99, 6.01, "gain"),
-    ("bw_mhz", 299.9, 300.1, "bandwidth"),
-    ("imd3_dbc", -49.9, -50.1, "IMD3"),
-    ("idd_ma", 2.201, 2.199, "supply"),
-    ("improvement_db", 9.99, 10.01, "improvement"),
+    ("gain_db", 5.99, 6.01, "gain "),
+    ("bw_mhz", 299.9, 300.1, "bandwidth "),
+    ("imd3_dbc", -49.9, -50.1, "imd3 "),
+    ("idd_ma", 2.201, 2.199, "supply_current "),
+    ("improvement_db", 9.99, 10.01, "improvement "),
 ])
 @pytest.mark.parametrize("corner", ["ss_hot_low", "ff_hot_high", "tt_cold_high"])
 def test_a_crossing_is_held_to_the_specifications_rows(key, past, inside, label, corner):
