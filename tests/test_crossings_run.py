@@ -1,5 +1,4 @@
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -36,18 +35,13 @@ def test_output_common_mode_at_a_crossing_against_the_hand_calculation(values):
     The tails carry 0.92 to 0.97 of N times their reference, so the simulated drop is a few per cent
     short of the plain hand figure, and within 2% of the one that takes the dc bench's tail ratios.
     """
-    conditions = {}
-    for line in (ROOT / "benches/conditions.spice").read_text().splitlines():
-        if line.startswith(".param "):
-            name, value = line[len(".param "):].split("=")
-            conditions[name] = float(value)
+    design, _ = record.read(ROOT / "design/sizing.toml")
+    ibias1, ibias2 = design.i1 / design.ratio, design.i2 / design.ratio
     figures = values["ss_hot_high"]
-    vdd = tomllib.loads((ROOT / "signoff/crossings.toml").read_text())["corner"][0]["vdd"]
-    hand = crossings.output_by_hand(figures, vdd, conditions["ibias1"], conditions["ibias2"],
-                                    conditions["mirror_ratio"])
+    vdd = crossings.SUPPLY
+    hand = crossings.output_by_hand(figures, vdd, ibias1, ibias2, design.ratio)
     drop, hand_drop = vdd - figures["out_cm_v"], vdd - hand
     assert 0.9 < drop / hand_drop < 1.0
-    tails = conditions["mirror_ratio"] * (conditions["ibias1"] * figures["tail1_ratio"]
-                                          + conditions["ibias2"] * figures["tail2_ratio"])
+    tails = design.ratio * (ibias1 * figures["tail1_ratio"] + ibias2 * figures["tail2_ratio"])
     assert drop == pytest.approx(tails / 2 * figures["load_kohm"] * 1e3, rel=0.02)
     assert values["ss_hot_high"]["load_kohm"] / values["tt"]["load_kohm"] > 1.1
