@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
+.PHONY: all venv views views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
 
 all: venv views conditions crossings-config schematic
 
@@ -24,6 +24,19 @@ $(GATIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 views: $(GATIL) $(TILES)
 	$(GATIL) build --out build $(TILES)
+
+# every description under tiles/ and every case under tests/cases built alone, its views' sha256
+# and its refusal message recorded, and compared with that record after a change of the compiler
+VIEWS_RECORD := tests/cases/views_record.json
+VIEW_DESCRIPTIONS := $(TILES) $(sort $(wildcard tests/cases/*.tile))
+
+views-record: $(GATIL) venv
+	$(VENV)/bin/python -m analysis.views record --gatil $(GATIL) --work build/views-record --record $(VIEWS_RECORD) \
+		--source "commit $$(git describe --always --abbrev=7 --dirty=+changes)" $(VIEW_DESCRIPTIONS)
+
+views-compare: $(GATIL) venv
+	$(VENV)/bin/python -m analysis.views compare --gatil $(GATIL) --work build/views-compare --record $(VIEWS_RECORD) \
+		$(VIEW_DESCRIPTIONS)
 
 # the benches' operating conditions, written from the sizing record and committed
 conditions: benches/conditions.spice
