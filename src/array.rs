@@ -1,8 +1,9 @@
 use std::collections::BTreeMap;
 
+use crate::description::{Passive, Site};
 use crate::geometry::{format_um, Nm, Rect};
 use crate::layout::{ContactArray, Label, Layout, EXTENT_LIMIT};
-use crate::pattern::{Passive, Ring, Site};
+use crate::ring::Ring;
 use crate::tech::*;
 
 pub const M1_TRACK_WIDTH: Nm = CT_1 + 2 * M1_5;

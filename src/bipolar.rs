@@ -1,10 +1,11 @@
 use std::collections::BTreeMap;
 
 use crate::array::*;
-use crate::geometry::{snap_down, Nm, Rect};
+use crate::description::{Passive, Site};
+use crate::geometry::{snap_down, Nm, Rect, GRID};
 use crate::layout::{ContactArray, Instance, Layout};
 use crate::netlist::Element;
-use crate::pattern::{Passive, RingKind, Site};
+use crate::ring::RingKind;
 use crate::tech::*;
 
 // emitter to base ring, and the n-well past the ring's tap

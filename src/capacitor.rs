@@ -1,10 +1,10 @@
 use std::collections::BTreeMap;
 
 use crate::array::*;
+use crate::description::{Passive, Site};
 use crate::geometry::{Nm, Rect};
 use crate::layout::{ContactArray, Layout};
 use crate::netlist::Element;
-use crate::pattern::{Passive, Site};
 use crate::tech::*;
 
 // kit rules that tech.rs does not hold, under their rule names: the 0.4 um spacing of metal 3

@@ -6,7 +6,7 @@ use gds21::{
 
 use crate::geometry::Rect;
 use crate::layout::Layout;
-use crate::tech::{Layer, CT_1, LICON_1, VIA2_1A, VIA3_1, VIA_1A};
+use crate::tech::{contact_size, Layer};
 
 pub const SIZE_LIMIT: u64 = 50_000;
 
@@ -72,16 +72,6 @@ pub fn contact_cell_name(layer: Layer) -> &'static str {
         Layer::Via2 => "gatil_via2",
         Layer::Via3 => "gatil_via3",
         _ => panic!("{layer:?} is not a contact layer"),
-    }
-}
-
-pub fn contact_size(layer: Layer) -> i64 {
-    match layer {
-        Layer::Licon => LICON_1,
-        Layer::Via => VIA_1A,
-        Layer::Via2 => VIA2_1A,
-        Layer::Via3 => VIA3_1,
-        _ => CT_1,
     }
 }
 

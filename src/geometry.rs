@@ -1,6 +1,7 @@
-use crate::tech::GRID;
-
 pub type Nm = i64;
+
+// the kit's manufacturing grid
+pub const GRID: Nm = 5;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub struct Rect {

@@ -124,7 +124,7 @@ impl Layout {
                 .map(|rect| rect.shift(instance.x, instance.y))
         });
         let cuts = self.contacts.iter().flat_map(|array| {
-            let size = crate::gds::contact_size(array.layer);
+            let size = crate::tech::contact_size(array.layer);
             let last = Rect::new(
                 array.x + (array.columns - 1) * array.pitch_x,
                 array.y + (array.rows - 1) * array.pitch_y,

@@ -1,16 +1,18 @@
 pub mod array;
 pub mod bipolar;
 pub mod capacitor;
+pub mod description;
 pub mod gds;
 pub mod geometry;
 pub mod layout;
 pub mod lef;
 pub mod mos;
 pub mod netlist;
-pub mod pattern;
+pub mod reader;
 pub mod resistor;
 pub mod ring;
 pub mod rings;
+pub mod sites;
 pub mod tech;
 
 use std::path::{Path, PathBuf};
@@ -69,8 +71,8 @@ fn remove_views(out: &Path, cell: &str, keep_exact: bool) -> Vec<String> {
 fn cell_line(description_path: &Path) -> Option<(String, usize)> {
     let bytes = std::fs::read(description_path).ok()?;
     let text =
-        pattern::decode(&bytes).unwrap_or_else(|_| String::from_utf8_lossy(&bytes).into_owned());
-    pattern::cell_line(&text)
+        reader::decode(&bytes).unwrap_or_else(|_| String::from_utf8_lossy(&bytes).into_owned());
+    reader::cell_line(&text)
 }
 
 // the file itself, so that a link or another spelling of its path names the same one
@@ -136,9 +138,9 @@ pub fn build_all(description_paths: &[PathBuf], out: &Path) -> Vec<Result<String
 }
 
 fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String> {
-    let tile = pattern::read_tile(description_path).map_err(|error| error.to_string())?;
+    let tile = reader::read_tile(description_path).map_err(|error| error.to_string())?;
     let (layout, spice, ground, power, summary) = match &tile {
-        pattern::Tile::Array(description) => {
+        description::Tile::Array(description) => {
             mos::check_before_drawing(description)?;
             let fingers = mos::fingers(description)?;
             let layout = mos::draw(description)?;
@@ -147,16 +149,16 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let spice = netlist::subcircuit(description, &fingers);
             (layout, spice, ground, None, summary)
         }
-        pattern::Tile::Resistors(array)
-        | pattern::Tile::Capacitors(array)
-        | pattern::Tile::Pnps(array) => {
+        description::Tile::Resistors(array)
+        | description::Tile::Capacitors(array)
+        | description::Tile::Pnps(array) => {
             let (elements, layout, noun) = match &tile {
-                pattern::Tile::Resistors(_) => {
+                description::Tile::Resistors(_) => {
                     let segments = resistor::segments(array);
                     let layout = resistor::draw(array, &segments)?;
                     (segments, layout, "segments")
                 }
-                pattern::Tile::Pnps(_) => {
+                description::Tile::Pnps(_) => {
                     let units = bipolar::units(array);
                     let layout = bipolar::draw(array, &units)?;
                     (units, layout, "units")
@@ -170,17 +172,17 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let ground = array.ring.as_ref().map(|ring| ring.net.clone());
             let summary = format!("{} {noun}", elements.len());
             let spice = match &tile {
-                pattern::Tile::Pnps(_) => netlist::pnp_subcircuit(array, &elements),
+                description::Tile::Pnps(_) => netlist::pnp_subcircuit(array, &elements),
                 _ => netlist::passive_subcircuit(array, &elements),
             };
             (layout, spice, ground, None, summary)
         }
-        pattern::Tile::Ring(ring_cell) => {
+        description::Tile::Ring(ring_cell) => {
             let layout = ring::cell(ring_cell);
             let net = Some(ring_cell.ring.net.clone());
             let (ground, power) = match ring_cell.ring.kind {
-                pattern::RingKind::Ptap => (net, None),
-                pattern::RingKind::Nwell => (None, net),
+                ring::RingKind::Ptap => (net, None),
+                ring::RingKind::Nwell => (None, net),
             };
             let spice = netlist::ring_subcircuit(ring_cell);
             (layout, spice, ground, power, "ring".to_string())

@@ -1,9 +1,9 @@
 use std::collections::BTreeMap;
 
 use crate::array::*;
+use crate::description::{Description, Site};
 use crate::geometry::{bounding, snap_down, snap_up, Nm, Rect};
 use crate::layout::{ContactArray, Layout};
-use crate::pattern::{Description, Site};
 use crate::tech::*;
 
 #[derive(Clone, Debug, PartialEq, Eq)]

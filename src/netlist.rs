@@ -1,6 +1,7 @@
+use crate::description::{Description, Passive};
 use crate::geometry::format_um;
 use crate::mos::Finger;
-use crate::pattern::{Description, Passive, RingCell};
+use crate::ring::RingCell;
 
 pub fn subcircuit(description: &Description, fingers: &[Finger]) -> String {
     let mut text = String::new();

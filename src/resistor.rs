@@ -1,10 +1,10 @@
 use std::collections::BTreeMap;
 
 use crate::array::*;
+use crate::description::{Passive, Site};
 use crate::geometry::{bounding, snap_down, Nm, Rect};
 use crate::layout::{ContactArray, Layout};
 use crate::netlist::Element;
-use crate::pattern::{Passive, Site};
 use crate::tech::*;
 
 // poly past each end of the body: the contact slot and its enclosure

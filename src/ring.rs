@@ -1,7 +1,30 @@
 use crate::geometry::{snap_down, Nm, Rect};
 use crate::layout::{ContactArray, Label, Layout};
-use crate::pattern::{RingCell, RingKind};
 use crate::tech::*;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum RingKind {
+    Ptap,
+    Nwell,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Ring {
+    pub kind: RingKind,
+    pub net: String,
+}
+
+// a guard ring drawn as a cell of its own, around an empty inner area
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct RingCell {
+    pub file: String,
+    pub kit: String,
+    pub cell: String,
+    pub cell_line: usize,
+    pub ring: Ring,
+    pub inner_w: Nm,
+    pub inner_h: Nm,
+}
 
 pub const WIDTH: Nm = LICON_1 + 2 * LICON_7;
 

@@ -1,7 +1,6 @@
 use crate::geometry::Nm;
 
 pub const KIT: &str = "sky130";
-pub const GRID: Nm = 5;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
@@ -271,4 +270,14 @@ impl Device {
 
 pub fn device(name: &str) -> Option<&'static Device> {
     DEVICES.iter().find(|device| device.name == name)
+}
+
+pub fn contact_size(layer: Layer) -> i64 {
+    match layer {
+        Layer::Licon => LICON_1,
+        Layer::Via => VIA_1A,
+        Layer::Via2 => VIA2_1A,
+        Layer::Via3 => VIA3_1,
+        _ => CT_1,
+    }
 }

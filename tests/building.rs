@@ -119,7 +119,7 @@ fn the_sizes_that_wrapped_coordinates_are_refused() {
         ),
     ] {
         let text = format!("cell huge\n{line}\nunit A d=a g=g s=s\nrows\n  A\n");
-        let error = gatil::pattern::parse_tile("huge.tile", &text).unwrap_err();
+        let error = gatil::reader::parse_tile("huge.tile", &text).unwrap_err();
         assert_eq!(error.line, 2, "{error}");
         assert!(error.message.starts_with(message), "{error}");
     }

@@ -4,10 +4,11 @@ use std::path::{Path, PathBuf};
 
 use common::tile;
 use gatil::capacitor;
+use gatil::description::{Passive, Site, Tile};
 use gatil::gds;
 use gatil::geometry::{bounding, Nm, Rect};
 use gatil::netlist;
-use gatil::pattern::{self, Passive, Site, Tile};
+use gatil::reader;
 use gatil::ring;
 use gatil::rings;
 use gds21::{GdsElement, GdsLibrary};
@@ -23,7 +24,7 @@ fn scratch(name: &str) -> PathBuf {
 }
 
 fn array(path: &Path) -> Passive {
-    match pattern::read_tile(path).unwrap() {
+    match reader::read_tile(path).unwrap() {
         Tile::Capacitors(array) => array,
         other => panic!("{} is not a capacitor array: {other:?}", path.display()),
     }

@@ -1,6 +1,8 @@
 use std::path::{Path, PathBuf};
 
-use gatil::pattern::{self, ParseError, RingKind, Tile};
+use gatil::description::Tile;
+use gatil::reader::{self, ParseError};
+use gatil::ring::RingKind;
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -19,7 +21,7 @@ fn tiles_in(folder: &str) -> Vec<PathBuf> {
 }
 
 fn refused(name: &str) -> ParseError {
-    match pattern::read_tile(&case(name)) {
+    match reader::read_tile(&case(name)) {
         Ok(_) => panic!("{name} was accepted"),
         Err(error) => {
             assert!(
@@ -93,7 +95,7 @@ fn sizes_under_minimum_fail_and_minimum_passes() {
         assert_eq!(error.line, 2, "{error}");
         assert!(error.message.contains("under the kit's minimum"), "{error}");
     }
-    let minimum = pattern::read(&case("minimum")).expect("the kit's minimum size is legal");
+    let minimum = reader::read(&case("minimum")).expect("the kit's minimum size is legal");
     assert_eq!((minimum.w, minimum.l), (420, 150));
 }
 
@@ -134,7 +136,7 @@ fn missing_description_fails() {
 fn library_tiles_parse() {
     let tiles = tiles_in("tiles");
     for path in &tiles {
-        pattern::read_tile(path).unwrap_or_else(|error| panic!("{error}"));
+        reader::read_tile(path).unwrap_or_else(|error| panic!("{error}"));
     }
     assert!(tiles.len() >= 12);
 }
@@ -148,7 +150,7 @@ fn a_line_given_twice_is_refused() {
 
 #[test]
 fn a_ring_with_an_inner_size_is_a_cell_of_its_own() {
-    let tile = pattern::read_tile(&case("ring_inner_minimum")).unwrap();
+    let tile = reader::read_tile(&case("ring_inner_minimum")).unwrap();
     let Tile::Ring(ring) = tile else {
         panic!("{tile:?} is not a ring cell")
     };
@@ -156,7 +158,7 @@ fn a_ring_with_an_inner_size_is_a_cell_of_its_own() {
     assert_eq!(ring.ring.kind, RingKind::Nwell);
     assert_eq!(ring.ring.net, "vdd");
 
-    let error = pattern::read(&case("ring_inner_minimum")).unwrap_err();
+    let error = reader::read(&case("ring_inner_minimum")).unwrap_err();
     assert!(error.message.contains("is a ring cell"), "{error}");
 }
 
@@ -206,13 +208,13 @@ fn a_body_off_the_substrate_net_is_refused() {
 
 #[test]
 fn an_unwritten_body_takes_the_ring_net() {
-    let description = pattern::read(&case("body_by_default")).unwrap();
+    let description = reader::read(&case("body_by_default")).unwrap();
     for unit in &description.units {
         assert_eq!(unit.nets.b, "sub");
     }
     assert_eq!(description.dummy.unwrap().b, "sub");
 
-    let description = pattern::read(&case("upper_vss_ring")).unwrap();
+    let description = reader::read(&case("upper_vss_ring")).unwrap();
     assert_eq!(description.units[0].nets.b, "VSS");
 
     refused_at(
@@ -249,14 +251,14 @@ fn names_that_ngspice_or_the_gds_file_reads_as_another_are_refused() {
 
 #[test]
 fn a_byte_order_mark_is_read_past() {
-    let tile = pattern::read_tile(&case("byte_order_mark")).unwrap();
+    let tile = reader::read_tile(&case("byte_order_mark")).unwrap();
     assert_eq!(tile.cell(), "byte_order_mark");
     assert_eq!(tile.cell_line(), 1);
 }
 
 #[test]
 fn utf16_text_after_its_byte_order_mark_is_read() {
-    let tile = pattern::read_tile(&case("utf16_description")).unwrap();
+    let tile = reader::read_tile(&case("utf16_description")).unwrap();
     assert_eq!(tile.cell(), "utf16_pair");
 }
 
@@ -295,7 +297,7 @@ fn a_fault_of_the_whole_file_names_no_line() {
 fn no_refused_case_names_line_zero() {
     let mut refusals = 0;
     for path in tiles_in("tests/cases") {
-        if let Err(error) = pattern::read_tile(&path) {
+        if let Err(error) = reader::read_tile(&path) {
             assert!(!error.to_string().contains(":0:"), "{error}");
             refusals += 1;
         }

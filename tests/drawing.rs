@@ -1,16 +1,17 @@
 use std::path::{Path, PathBuf};
 
 use gatil::capacitor;
+use gatil::description::Tile;
 use gatil::gds;
 use gatil::geometry::Nm;
 use gatil::geometry::Rect;
 use gatil::layout::Layout;
 use gatil::mos;
 use gatil::netlist;
-use gatil::pattern::{self, Tile};
+use gatil::reader;
 use gatil::resistor;
 use gatil::ring;
-use gatil::tech::Layer;
+use gatil::tech::{self, Layer};
 
 fn case(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -38,7 +39,7 @@ fn library() -> Vec<String> {
 }
 
 fn drawn(name: &str) -> Layout {
-    match pattern::read_tile(&tile(name)).unwrap() {
+    match reader::read_tile(&tile(name)).unwrap() {
         Tile::Array(description) => mos::draw(&description).unwrap(),
         Tile::Resistors(array) => resistor::draw(&array, &resistor::segments(&array)).unwrap(),
         Tile::Capacitors(array) => capacitor::draw(&array, &capacitor::units(&array)).unwrap(),
@@ -55,7 +56,7 @@ fn scratch(name: &str) -> PathBuf {
 
 #[test]
 fn netlist_has_one_instance_a_finger_and_no_multiplier() {
-    let description = pattern::read(&tile("pair_medium")).unwrap();
+    let description = reader::read(&tile("pair_medium")).unwrap();
     let fingers = mos::fingers(&description).unwrap();
     let text = netlist::subcircuit(&description, &fingers);
     let instances: Vec<&str> = text.lines().filter(|l| l.starts_with('X')).collect();
@@ -71,7 +72,7 @@ fn netlist_has_one_instance_a_finger_and_no_multiplier() {
 
 #[test]
 fn pair_dummies_sit_on_their_neighbours_drain_net() {
-    let description = pattern::read(&tile("pair_medium")).unwrap();
+    let description = reader::read(&tile("pair_medium")).unwrap();
     let fingers = mos::fingers(&description).unwrap();
     let dummies: Vec<_> = fingers.iter().filter(|f| f.name.starts_with('D')).collect();
     assert_eq!(dummies.len(), 4);
@@ -85,7 +86,7 @@ fn pair_dummies_sit_on_their_neighbours_drain_net() {
 
 #[test]
 fn dummies_with_both_sides_on_one_net_are_drawn_shorted() {
-    let description = pattern::read(&case("shorted_dummy")).unwrap();
+    let description = reader::read(&case("shorted_dummy")).unwrap();
     let fingers = mos::fingers(&description).unwrap();
     let sides: Vec<(&str, &str)> = fingers
         .iter()
@@ -106,7 +107,7 @@ fn dummies_with_both_sides_on_one_net_are_drawn_shorted() {
 
 #[test]
 fn neighbours_without_a_shared_net_are_refused() {
-    let description = pattern::read(&case("no_shared_net")).unwrap();
+    let description = reader::read(&case("no_shared_net")).unwrap();
     let error = mos::draw(&description).unwrap_err();
     assert!(
         error.ends_with(
@@ -122,7 +123,7 @@ fn a_net_without_a_finger_or_ring_is_refused_at_its_line() {
         ("dummy_source_unused", "dummy_source_unused.tile:5: net dsrc is on no finger or ring, so the cell has no pin for it"),
         ("plain_array_no_ring", "plain_array_no_ring.tile:3: net vss is on no finger or ring, so the cell has no pin for it"),
     ] {
-        let description = pattern::read(&case(name)).unwrap();
+        let description = reader::read(&case(name)).unwrap();
         let error = mos::draw(&description).unwrap_err();
         assert!(error.ends_with(ending), "{error}");
     }
@@ -130,7 +131,7 @@ fn a_net_without_a_finger_or_ring_is_refused_at_its_line() {
 
 #[test]
 fn an_empty_site_builds() {
-    let description = pattern::read(&case("empty_site")).unwrap();
+    let description = reader::read(&case("empty_site")).unwrap();
     let fingers = mos::fingers(&description).unwrap();
     assert_eq!(fingers.len(), 11);
     let layout = mos::draw(&description).unwrap();
@@ -154,14 +155,14 @@ fn drawing_stays_on_grid() {
             );
         }
     }
-    let description = pattern::read(&case("minimum")).unwrap();
+    let description = reader::read(&case("minimum")).unwrap();
     let layout = mos::draw(&description).unwrap();
     assert!(layout.shapes.iter().all(|shape| shape.rect.on_grid()));
 }
 
 #[test]
 fn every_port_is_labelled_on_its_track() {
-    let description = pattern::read(&tile("pair_large")).unwrap();
+    let description = reader::read(&tile("pair_large")).unwrap();
     let layout = mos::draw(&description).unwrap();
     let labels: Vec<(&str, Layer)> = layout
         .labels
@@ -306,7 +307,7 @@ fn pieces(layout: &Layout) -> Vec<Vec<String>> {
             Layer::Via => (Layer::Met1, Layer::Met2),
             _ => continue,
         };
-        for cut in array.cuts(gds::contact_size(array.layer)) {
+        for cut in array.cuts(tech::contact_size(array.layer)) {
             let below: Vec<usize> = (0..metal.len())
                 .filter(|&i| metal[i].layer == lower && contains(&metal[i].rect, &cut))
                 .collect();
@@ -355,12 +356,12 @@ fn every_net_is_one_piece_and_no_two_nets_touch() {
         "mirror_medium",
         "mirror_large",
     ] {
-        let description = pattern::read(&tile(name)).unwrap();
+        let description = reader::read(&tile(name)).unwrap();
         let layout = mos::draw(&description).unwrap();
         assert_each_net_in_one_piece(name, &layout, &description.ports());
     }
     for name in ["diode_unit", "no_ring", "empty_site", "minimum"] {
-        let description = pattern::read(&case(name)).unwrap();
+        let description = reader::read(&case(name)).unwrap();
         let layout = mos::draw(&description).unwrap();
         assert_each_net_in_one_piece(name, &layout, &description.ports());
     }
@@ -371,7 +372,7 @@ fn every_net_is_one_piece_and_no_two_nets_touch() {
         "resistors_min_narrow",
         "resistors_min_wide",
     ] {
-        let Tile::Resistors(array) = pattern::read_tile(&tile(name)).unwrap() else {
+        let Tile::Resistors(array) = reader::read_tile(&tile(name)).unwrap() else {
             panic!("{name} is not a resistor array");
         };
         let layout = resistor::draw(&array, &resistor::segments(&array)).unwrap();
@@ -381,7 +382,7 @@ fn every_net_is_one_piece_and_no_two_nets_touch() {
 
 #[test]
 fn a_drain_on_a_gate_net_is_labelled_on_metal_2() {
-    let description = pattern::read(&case("diode_unit")).unwrap();
+    let description = reader::read(&case("diode_unit")).unwrap();
     let layout = mos::draw(&description).unwrap();
     let label = layout.labels.iter().find(|l| l.text == "bias1").unwrap();
     assert_eq!(label.layer, Layer::Met2);
@@ -389,7 +390,7 @@ fn a_drain_on_a_gate_net_is_labelled_on_metal_2() {
 
 #[test]
 fn odd_rows_take_their_tracks_in_reverse() {
-    let description = pattern::read(&tile("pair_medium")).unwrap();
+    let description = reader::read(&tile("pair_medium")).unwrap();
     let layout = mos::draw(&description).unwrap();
     let track = |net: &str, layer: Layer| -> Vec<Nm> {
         let mut centres: Vec<Nm> = layout
@@ -417,7 +418,7 @@ fn mirror_outputs_are_four_times_the_reference_with_dummies_on_drains() {
         ("mirror_medium", 20, 2),
         ("mirror_large", 40, 4),
     ] {
-        let description = pattern::read(&tile(name)).unwrap();
+        let description = reader::read(&tile(name)).unwrap();
         let fingers_drawn = mos::fingers(&description).unwrap();
         assert_eq!(fingers_drawn.len(), fingers, "{name}");
         let count = |drain: &str| {
@@ -452,7 +453,7 @@ fn mirror_outputs_are_four_times_the_reference_with_dummies_on_drains() {
 #[test]
 fn the_largest_ring_and_a_far_larger_one_stay_under_the_limit() {
     for name in ["ptap_ring_large", "nwell_ring_large"] {
-        let Tile::Ring(cell) = pattern::read_tile(&tile(name)).unwrap() else {
+        let Tile::Ring(cell) = reader::read_tile(&tile(name)).unwrap() else {
             panic!("{name} is not a ring cell")
         };
         assert!(cell.inner_w >= 60_000 && cell.inner_h >= 60_000, "{name}");
@@ -468,7 +469,7 @@ fn the_largest_ring_and_a_far_larger_one_stay_under_the_limit() {
 
     // a ring around a square millimetre writes the same number of records
     let text = "cell ring_square_mm\nring ptap net=vss inner=1000x1000\n";
-    let Tile::Ring(cell) = pattern::parse_tile("square_mm.tile", text).unwrap() else {
+    let Tile::Ring(cell) = reader::parse_tile("square_mm.tile", text).unwrap() else {
         panic!("not a ring cell")
     };
     let bytes = gds::encode(&ring::cell(&cell)).unwrap().len();

@@ -30,7 +30,7 @@ fn openroad_reads_every_pair_abstract() {
     assert!(passed, "{text}");
 
     // the size read back is the drawn one
-    let description = gatil::pattern::read(&root().join("tiles/pair_medium.tile")).unwrap();
+    let description = gatil::reader::read(&root().join("tiles/pair_medium.tile")).unwrap();
     let bounds = gatil::mos::draw(&description).unwrap().bounds().unwrap();
     let expected = format!(
         "read_lef: pair_medium {} by {} um, 6 pins",

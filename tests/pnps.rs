@@ -5,8 +5,9 @@ use std::path::{Path, PathBuf};
 use common::tile;
 
 use gatil::bipolar;
+use gatil::description::{Passive, Site, Tile};
 use gatil::layout::Layout;
-use gatil::pattern::{self, Site, Tile};
+use gatil::reader;
 use gatil::tech::Layer;
 
 const CELLS: [&str; 3] = ["pnp_small", "pnp_medium", "pnp_large"];
@@ -23,8 +24,8 @@ fn refusal(path: &Path, name: &str) -> String {
     common::refusal("pnps", path, name)
 }
 
-fn drawn(path: &Path) -> (pattern::Passive, Layout) {
-    match pattern::read_tile(path).unwrap() {
+fn drawn(path: &Path) -> (Passive, Layout) {
+    match reader::read_tile(path).unwrap() {
         Tile::Pnps(array) => {
             let layout = bipolar::draw(&array, &bipolar::units(&array)).unwrap();
             (array, layout)

@@ -4,9 +4,10 @@ use std::path::{Path, PathBuf};
 
 use common::tile;
 
+use gatil::description::{Passive, Site, Tile};
 use gatil::geometry::{bounding, Rect};
 use gatil::layout::Layout;
-use gatil::pattern::{self, Tile};
+use gatil::reader;
 use gatil::resistor;
 use gatil::tech::Layer;
 
@@ -22,8 +23,8 @@ fn refusal(path: &Path, name: &str) -> String {
     common::refusal("resistors", path, name)
 }
 
-fn drawn(path: &Path) -> (pattern::Passive, Layout) {
-    match pattern::read_tile(path).unwrap() {
+fn drawn(path: &Path) -> (Passive, Layout) {
+    match reader::read_tile(path).unwrap() {
         Tile::Resistors(array) => {
             let layout = resistor::draw(&array, &resistor::segments(&array)).unwrap();
             (array, layout)
@@ -183,11 +184,7 @@ fn every_segment_has_the_drawn_body_and_two_heads() {
             .filter(|s| s.layer == Layer::PolyRes)
             .map(|s| s.rect)
             .collect();
-        let sites = array
-            .rows
-            .iter()
-            .flatten()
-            .filter(|s| **s != pattern::Site::Empty);
+        let sites = array.rows.iter().flatten().filter(|s| **s != Site::Empty);
         assert_eq!(bodies.len(), sites.count(), "{name}");
         for body in &bodies {
             assert_eq!((body.width(), body.height()), (array.w, array.l), "{name}");
