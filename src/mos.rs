@@ -254,21 +254,117 @@ pub fn check_before_drawing(description: &Description) -> Result<(), String> {
     .map_err(|message| description.at(description.cell_line, message))
 }
 
+// nets of the metal 2 tracks over the diffusion and of the metal 1 gate tracks below it
+struct TrackNets {
+    top: Vec<String>,
+    gate: Vec<String>,
+}
+
+// each net's track centres, one a row
+struct TrackSpans {
+    top: BTreeMap<String, Vec<Nm>>,
+    gate: BTreeMap<String, Vec<Nm>>,
+}
+
 pub fn draw(description: &Description) -> Result<Layout, String> {
     let w = description.w;
     let l = description.l;
     let plan = plan(w, l);
     let ports = description.ports();
-    let ring_net = description.ring.as_ref().map(|ring| ring.net.clone());
-    let is_ring = |net: &str| ring_net.as_deref() == Some(net);
+    let ring_net = description.ring.as_ref().map(|ring| ring.net.as_str());
     let mut layout = Layout::new(&description.cell);
 
     let mut placements = Vec::new();
     for row in 0..description.rows.len() {
         placements.push(strip_nets(description, row)?);
     }
+    let nets = track_nets(description, &placements, &ports);
 
-    // tracks shared by every row, so that rows repeat at one pitch
+    let columns = description.rows[0].len() as Nm;
+    let lowest_gate_track = plan.first_gate_track - (nets.gate.len() as Nm - 1) * TRACK_PITCH;
+    let row_bottom = lowest_gate_track - LICON_1 / 2 - LICON_8A;
+    let row_top =
+        w + TOP_TRACK_OFFSET + (nets.top.len() as Nm - 1) * TRACK_PITCH + M2_TRACK_WIDTH / 2;
+    let row_pitch = row_top - row_bottom + ROW_GAP;
+    let diffusion_left = -SD_END;
+    let diffusion_right = (columns - 1) * plan.pitch + l + SD_END;
+
+    let spans = draw_rows(
+        &mut layout,
+        description,
+        &plan,
+        &placements,
+        &nets,
+        row_pitch,
+        ring_net,
+    );
+
+    // metal 1 jumpers on the left join the metal 2 tracks of a net in several rows
+    let top_left = join_left(
+        &mut layout,
+        &ports,
+        &spans.top,
+        diffusion_left - JUMPER_CLEARANCE,
+        ring_net,
+    );
+    let (gate_right, top_right) = join_right(
+        &mut layout,
+        &ports,
+        &spans,
+        diffusion_right + JUMPER_CLEARANCE,
+        ring_net,
+    );
+
+    let rows = description.rows.len() as Nm;
+    let row_extent = Rect::new(
+        diffusion_left - NSD_5A,
+        row_bottom - (rows - 1) * row_pitch,
+        diffusion_right + NSD_5A,
+        row_top,
+    );
+    let ring_inner = ring_inner(&layout, row_extent);
+
+    // tracks, drawn once the jumpers and the ring have their places
+    Tracks {
+        width: M2_TRACK_WIDTH,
+        left: &top_left,
+        right: &top_right,
+        x0: diffusion_left - TRACK_END,
+        x1: diffusion_right + TRACK_END,
+        ring_net,
+        ring_inner,
+    }
+    .draw(&mut layout, &spans.top);
+    draw_gate_tracks(
+        &mut layout,
+        &spans.gate,
+        &gate_right,
+        (diffusion_left, diffusion_right),
+        ring_net,
+        ring_inner,
+    );
+
+    draw_ring(&mut layout, description.ring.as_ref(), ring_inner);
+
+    label_pins(
+        &mut layout,
+        description,
+        &ports,
+        &nets.top,
+        &spans,
+        ring_net,
+    )?;
+
+    to_origin(&mut layout);
+    Ok(layout)
+}
+
+// tracks shared by every row, so that rows repeat at one pitch
+fn track_nets(
+    description: &Description,
+    placements: &[Vec<Option<Placed>>],
+    ports: &[String],
+) -> TrackNets {
     let mut strip_set = Vec::new();
     let mut gate_set = Vec::new();
     for (row, placed) in placements.iter().enumerate() {
@@ -283,28 +379,34 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
             }
         }
     }
-    let top_nets = ordered(strip_set, &ports);
-    let gate_nets = ordered(gate_set, &ports);
+    TrackNets {
+        top: ordered(strip_set, ports),
+        gate: ordered(gate_set, ports),
+    }
+}
 
-    let columns = description.rows[0].len() as Nm;
-    let lowest_gate_track = plan.first_gate_track - (gate_nets.len() as Nm - 1) * TRACK_PITCH;
-    let row_bottom = lowest_gate_track - LICON_1 / 2 - LICON_8A;
-    let row_top =
-        w + TOP_TRACK_OFFSET + (top_nets.len() as Nm - 1) * TRACK_PITCH + M2_TRACK_WIDTH / 2;
-    let row_pitch = row_top - row_bottom + ROW_GAP;
-    let diffusion_left = -SD_END;
-    let diffusion_right = (columns - 1) * plan.pitch + l + SD_END;
-
-    let mut top_spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
-    let mut gate_spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
+// rows at one pitch downward, and the track centres of each net
+fn draw_rows(
+    layout: &mut Layout,
+    description: &Description,
+    plan: &Plan,
+    placements: &[Vec<Option<Placed>>],
+    nets: &TrackNets,
+    row_pitch: Nm,
+    ring_net: Option<&str>,
+) -> TrackSpans {
+    let mut spans = TrackSpans {
+        top: BTreeMap::new(),
+        gate: BTreeMap::new(),
+    };
     for (row, placed) in placements.iter().enumerate() {
         let y0 = -(row as Nm) * row_pitch;
-        let row_top_nets = alternate(&top_nets, row, ring_net.as_deref());
-        let row_gate_nets = alternate(&gate_nets, row, ring_net.as_deref());
+        let row_top_nets = alternate(&nets.top, row, ring_net);
+        let row_gate_nets = alternate(&nets.gate, row, ring_net);
         draw_row(
-            &mut layout,
+            layout,
             description,
-            &plan,
+            plan,
             placed,
             row,
             y0,
@@ -312,35 +414,35 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
             &row_gate_nets,
         );
         for (index, net) in row_top_nets.iter().enumerate() {
-            let centre = y0 + w + TOP_TRACK_OFFSET + index as Nm * TRACK_PITCH;
-            top_spans.entry(net.clone()).or_default().push(centre);
+            let centre = y0 + description.w + TOP_TRACK_OFFSET + index as Nm * TRACK_PITCH;
+            spans.top.entry(net.clone()).or_default().push(centre);
         }
         for (index, net) in row_gate_nets.iter().enumerate() {
             let centre = y0 + plan.first_gate_track - index as Nm * TRACK_PITCH;
-            gate_spans.entry(net.clone()).or_default().push(centre);
+            spans.gate.entry(net.clone()).or_default().push(centre);
         }
     }
+    spans
+}
 
-    // metal 1 jumpers on the left join the metal 2 tracks of a net in several rows
-    let top_left = join_left(
-        &mut layout,
-        &ports,
-        &top_spans,
-        diffusion_left - JUMPER_CLEARANCE,
-        ring_net.as_deref(),
-    );
-
-    // local interconnect jumpers on the right join the gate tracks of a net in several rows,
-    // and a gate net to its own metal 2 tracks where it is a drain too
+// local interconnect jumpers right of jumper_x0 join the gate tracks of a net in several rows,
+// and a gate net to its own metal 2 tracks where it is a drain too, and set the right ends of
+// the tracks they join
+fn join_right(
+    layout: &mut Layout,
+    ports: &[String],
+    spans: &TrackSpans,
+    mut jumper_x0: Nm,
+    ring_net: Option<&str>,
+) -> (BTreeMap<String, Nm>, BTreeMap<String, Nm>) {
     let mut gate_right: BTreeMap<String, Nm> = BTreeMap::new();
     let mut top_right: BTreeMap<String, Nm> = BTreeMap::new();
-    let mut jumper_x0 = diffusion_right + JUMPER_CLEARANCE;
-    for net in &ports {
-        let Some(gates) = gate_spans.get(net) else {
+    for net in ports {
+        let Some(gates) = spans.gate.get(net) else {
             continue;
         };
-        let tops = top_spans.get(net).cloned().unwrap_or_default();
-        if gates.len() + tops.len() < 2 || is_ring(net) {
+        let tops = spans.top.get(net).cloned().unwrap_or_default();
+        if gates.len() + tops.len() < 2 || ring_net == Some(net.as_str()) {
             continue;
         }
         let jumper_x1 = jumper_x0 + JUMPER_WIDTH;
@@ -368,46 +470,32 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
         // a metal 1 pad and a via where the jumper meets a metal 2 track
         let pad_x0 = jumper_x0 + JUMPER_WIDTH / 2 - STRAP_WIDTH / 2;
         for centre in &tops {
-            via_up(
-                &mut layout,
-                pad_x0,
-                centre - VIA_1A / 2 - VIA_5A,
-                *centre,
-                net,
-            );
+            via_up(layout, pad_x0, centre - VIA_1A / 2 - VIA_5A, *centre, net);
         }
         if !tops.is_empty() {
             top_right.insert(net.clone(), pad_x0 + VIA_4A + VIA_1A + M2_5);
         }
         jumper_x0 = jumper_x1 + LI_3 + JUMPER_SPACE_EXTRA;
     }
+    (gate_right, top_right)
+}
 
-    let rows = description.rows.len() as Nm;
-    let row_extent = Rect::new(
-        diffusion_left - NSD_5A,
-        row_bottom - (rows - 1) * row_pitch,
-        diffusion_right + NSD_5A,
-        row_top,
-    );
-    let ring_inner = ring_inner(&layout, row_extent);
-
-    // tracks, drawn once the jumpers and the ring have their places
-    Tracks {
-        width: M2_TRACK_WIDTH,
-        left: &top_left,
-        right: &top_right,
-        x0: diffusion_left - TRACK_END,
-        x1: diffusion_right + TRACK_END,
-        ring_net: ring_net.as_deref(),
-        ring_inner,
-    }
-    .draw(&mut layout, &top_spans);
-    for (net, centres) in &gate_spans {
+// metal 1 gate tracks from the diffusion's left end to their jumper, the diffusion's right end,
+// or for the ring net the middle of the ring's side
+fn draw_gate_tracks(
+    layout: &mut Layout,
+    spans: &BTreeMap<String, Vec<Nm>>,
+    right: &BTreeMap<String, Nm>,
+    (diffusion_left, diffusion_right): (Nm, Nm),
+    ring_net: Option<&str>,
+    ring_inner: Rect,
+) {
+    for (net, centres) in spans {
         for centre in centres {
-            let x1 = if is_ring(net) {
+            let x1 = if ring_net == Some(net.as_str()) {
                 ring_inner.x1 + RING_WIDTH / 2
             } else {
-                gate_right.get(net).copied().unwrap_or(diffusion_right)
+                right.get(net).copied().unwrap_or(diffusion_right)
             };
             let half = M1_TRACK_WIDTH / 2;
             layout.add_net(
@@ -417,23 +505,30 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
             );
         }
     }
+}
 
-    draw_ring(&mut layout, description.ring.as_ref(), ring_inner);
-
-    // one label a port: metal 2 for diffusion nets, so that a drain's current enters on its
-    // own track, metal 1 for gates and the ring
-    for net in &ports {
-        let layer = if top_nets.contains(net) && !is_ring(net) {
+// one label a port: metal 2 for diffusion nets, so that a drain's current enters on its
+// own track, metal 1 for gates and the ring
+fn label_pins(
+    layout: &mut Layout,
+    description: &Description,
+    ports: &[String],
+    top_nets: &[String],
+    spans: &TrackSpans,
+    ring_net: Option<&str>,
+) -> Result<(), String> {
+    for net in ports {
+        let layer = if top_nets.contains(net) && ring_net != Some(net.as_str()) {
             Layer::Met2
         } else {
             Layer::Met1
         };
         let track = if layer == Layer::Met2 {
-            top_spans.get(net).map(|c| c[0])
+            spans.top.get(net).map(|c| c[0])
         } else {
-            gate_spans.get(net).map(|c| c[0])
+            spans.gate.get(net).map(|c| c[0])
         };
-        let Some(pin) = pin(&layout, net, layer, track) else {
+        let Some(pin) = pin(layout, net, layer, track) else {
             let line = description
                 .net_lines
                 .get(net.as_str())
@@ -444,11 +539,9 @@ pub fn draw(description: &Description) -> Result<Layout, String> {
                 format!("net {net} is on no finger or ring, so the cell has no pin for it"),
             ));
         };
-        label(&mut layout, layer, net, pin);
+        label(layout, layer, net, pin);
     }
-
-    to_origin(&mut layout);
-    Ok(layout)
+    Ok(())
 }
 
 #[allow(clippy::too_many_arguments)]
