@@ -176,7 +176,42 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
     let pitch = site_pitch(w);
     let ports = array.ports();
     let ring_net = array.ring.as_ref().unwrap().net.clone();
-    let dummy_net = array.dummy.clone().unwrap_or_else(|| ring_net.clone());
+    check_collector(array, &ring_net)?;
+
+    let model = array.device.model_at(w).unwrap();
+    let mut layout = Layout::new(&array.cell);
+    layout.children.push(unit_cell(
+        &format!("gatil_{}", model.trim_start_matches("sky130_fd_pr__")),
+        w,
+    ));
+
+    let rows = array.rows.len();
+    let columns = array.rows[0].len();
+
+    // the collector: a p-tap ring round every site, its outer edge the cell's guard ring
+    let inner = Rect::new(0, 0, pitch - RING_WIDTH, pitch - RING_WIDTH);
+    let outer = crate::ring::grid(
+        &mut layout,
+        RingKind::Ptap,
+        inner,
+        (columns as Nm, rows as Nm),
+        &ring_net,
+    );
+    layout.add(Layer::PnpId, outer);
+
+    let (spans, reach) = draw_rows(&mut layout, array, &ports, pitch, &ring_net)?;
+    let left = join_tracks(&mut layout, &ports, &spans, outer.x0 - JUMPER_CLEARANCE);
+    draw_tracks(&mut layout, &reach, &left);
+    label_ports(&mut layout, array, Layer::Met3, &spans, "unit")?;
+
+    debug_assert_eq!(units(array).as_slice(), elements);
+    to_origin(&mut layout);
+    Ok(layout)
+}
+
+// dummies tied to the collector, the ring's net, and no emitter on it
+fn check_collector(array: &Passive, ring_net: &str) -> Result<(), String> {
+    let dummy_net = array.dummy.clone().unwrap_or_else(|| ring_net.to_string());
     if dummy_net != ring_net {
         return Err(array.at(
             array.net_line(&dummy_net),
@@ -194,58 +229,64 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             ));
         }
     }
+    Ok(())
+}
 
-    let model = array.device.model_at(w).unwrap();
-    let mut layout = Layout::new(&array.cell);
-    layout.children.push(unit_cell(
-        &format!("gatil_{}", model.trim_start_matches("sky130_fd_pr__")),
-        w,
-    ));
+// the row's tracks, in port order, as many as a row holds
+fn row_nets(
+    array: &Passive,
+    row: usize,
+    ports: &[String],
+    ring_net: &str,
+    held: usize,
+) -> Result<Vec<String>, String> {
+    let mut nets = Vec::new();
+    for site in &array.rows[row] {
+        if let Site::Unit(index) = site {
+            let unit = &array.units[*index];
+            nets.push(unit.ends[0].clone());
+            if unit.ends[1] != ring_net {
+                nets.push(unit.ends[1].clone());
+            }
+        }
+    }
+    let nets = ordered(nets, ports);
+    if nets.len() > held {
+        return Err(array.at(
+            array.row_lines[row],
+            format!(
+                "the row needs {} tracks, and a row of {} um emitters holds {held}",
+                nets.len(),
+                crate::geometry::format_um(array.w)
+            ),
+        ));
+    }
+    Ok(nets)
+}
+
+// the least and greatest x of the stubs on each track, keyed by net and track centre
+type Reach = BTreeMap<(String, Nm), (Nm, Nm)>;
+
+// each row's units, their stubs up to the row's tracks, and the metal 1 bridges that tie
+// dummies and grounded bases to the collector
+fn draw_rows(
+    layout: &mut Layout,
+    array: &Passive,
+    ports: &[String],
+    pitch: Nm,
+    ring_net: &str,
+) -> Result<(BTreeMap<String, Vec<Nm>>, Reach), String> {
+    let w = array.w;
     let pad = emitter_pad(w);
-
     let rows = array.rows.len();
-    let columns = array.rows[0].len();
-
-    // the collector: a p-tap ring round every site, its outer edge the cell's guard ring
-    let inner = Rect::new(0, 0, pitch - RING_WIDTH, pitch - RING_WIDTH);
-    let outer = crate::ring::grid(
-        &mut layout,
-        RingKind::Ptap,
-        inner,
-        (columns as Nm, rows as Nm),
-        &ring_net,
-    );
-    layout.add(Layer::PnpId, outer);
-
     let held = tracks_held(pitch);
     let mut spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
-    let mut reach: BTreeMap<(String, Nm), (Nm, Nm)> = BTreeMap::new();
+    let mut reach: Reach = BTreeMap::new();
     for (row, sites) in array.rows.iter().enumerate() {
         let y0 = (rows - 1 - row) as Nm * pitch + EMITTER_INSET;
         let centre = y0 + w / 2;
 
-        // the row's tracks, in port order
-        let mut nets = Vec::new();
-        for site in sites {
-            if let Site::Unit(index) = site {
-                let unit = &array.units[*index];
-                nets.push(unit.ends[0].clone());
-                if unit.ends[1] != ring_net {
-                    nets.push(unit.ends[1].clone());
-                }
-            }
-        }
-        let nets = ordered(nets, &ports);
-        if nets.len() > held {
-            return Err(array.at(
-                array.row_lines[row],
-                format!(
-                    "the row needs {} tracks, and a row of {} um emitters holds {held}",
-                    nets.len(),
-                    crate::geometry::format_um(w)
-                ),
-            ));
-        }
+        let nets = row_nets(array, row, ports, ring_net, held)?;
         let track = |net: &str| {
             let index = nets.iter().position(|n| n == net).unwrap();
             centre + offsets(nets.len())[index]
@@ -274,11 +315,11 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
                         to,
                         centre + BRIDGE_WIDTH / 2,
                     ),
-                    &ring_net,
+                    ring_net,
                 );
             };
             let Site::Unit(index) = site else {
-                bridge(&mut layout, x0 + pad.x0 + BRIDGE_WIDTH);
+                bridge(layout, x0 + pad.x0 + BRIDGE_WIDTH);
                 continue;
             };
             let unit = &array.units[*index];
@@ -289,19 +330,27 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
                 *low = (*low).min(x);
                 *high = (*high).max(x);
             };
-            land(&mut layout, x0 + w / 2, &unit.ends[0]);
+            land(layout, x0 + w / 2, &unit.ends[0]);
             if unit.ends[1] == ring_net {
-                bridge(&mut layout, x0 - RING_CLEARANCE);
+                bridge(layout, x0 - RING_CLEARANCE);
             } else {
-                land(&mut layout, x0 + BASE_X, &unit.ends[1]);
+                land(layout, x0 + BASE_X, &unit.ends[1]);
             }
         }
     }
+    Ok((spans, reach))
+}
 
-    // metal 2 jumpers left of the ring join a net's tracks in several rows
-    let mut jumper_x1 = outer.x0 - JUMPER_CLEARANCE;
+// metal 2 jumpers left of jumper_x1 join a net's tracks in several rows, and each joined net
+// gets the x of its jumper
+fn join_tracks(
+    layout: &mut Layout,
+    ports: &[String],
+    spans: &BTreeMap<String, Vec<Nm>>,
+    mut jumper_x1: Nm,
+) -> BTreeMap<String, Nm> {
     let mut left: BTreeMap<String, Nm> = BTreeMap::new();
-    for net in &ports {
+    for net in ports {
         let Some(centres) = spans.get(net) else {
             continue;
         };
@@ -329,9 +378,12 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
         left.insert(net.clone(), x);
         jumper_x1 -= STUB_WIDTH + M2_2;
     }
+    left
+}
 
-    // metal 3 tracks from the jumper or the first via to the last
-    for ((net, y), (low, high)) in &reach {
+// metal 3 tracks from the jumper or the first via to the last
+fn draw_tracks(layout: &mut Layout, reach: &Reach, left: &BTreeMap<String, Nm>) {
+    for ((net, y), (low, high)) in reach {
         let x0 = left.get(net).copied().unwrap_or(*low) - VIA2_1A / 2 - M3_4;
         let x1 = (*high + VIA2_1A / 2 + M3_4).max(x0 + TRACK_LEAST);
         layout.add_net(
@@ -340,9 +392,4 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             net,
         );
     }
-    label_ports(&mut layout, array, Layer::Met3, &spans, "unit")?;
-
-    debug_assert_eq!(units(array).as_slice(), elements);
-    to_origin(&mut layout);
-    Ok(layout)
 }
