@@ -120,15 +120,53 @@ fn via3(layout: &mut Layout, x_centre: Nm, y_centre: Nm) {
 pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
     check_before_drawing(array)?;
     let w = array.w;
-    let l = array.l;
     let ports = array.ports();
-    let ring_net = array.ring.as_ref().map(|ring| ring.net.clone());
-    let is_ring = |net: &str| ring_net.as_deref() == Some(net);
+    let ring_net = array.ring.as_ref().map(|ring| ring.net.as_str());
     let mut layout = Layout::new(&array.cell);
 
-    // every net of the pattern lies on a unit or the ring
-    for net in &ports {
-        let used = elements.iter().any(|element| element.ends.contains(net)) || is_ring(net);
+    check_nets(array, elements, &ports, ring_net)?;
+
+    let tops: Vec<String> = array
+        .units
+        .iter()
+        .map(|unit| unit.ends[0].clone())
+        .collect();
+    let row_nets = row_nets(array, &ports, &tops, ring_net);
+
+    let column_pitch = w + COLUMN_GAP;
+    let columns = array.rows[0].len() as Nm;
+    let array_right = (columns - 1) * column_pitch + w;
+
+    let (spans, lowest) = draw_rows(&mut layout, array, &row_nets, column_pitch);
+
+    let jumper_order = top_plates_first(ports.clone(), &tops, ring_net);
+    let left = join_tracks(&mut layout, &jumper_order, &spans, ring_net);
+
+    // the ring clears the stack pads by capm.2b on the right
+    let rows = Rect::new(0, lowest, array_right + PLATE_CLEARANCE, CAPM_3);
+    let inner = ring_inner(&layout, rows);
+    let stack_x = inner.x1 + RING_WIDTH / 2;
+
+    draw_tracks(&mut layout, &spans, &left, array_right, ring_net, stack_x);
+
+    draw_ring(&mut layout, array.ring.as_ref(), inner);
+
+    label_ports(&mut layout, array, Layer::Met4, &spans, "track")?;
+
+    to_origin(&mut layout);
+    Ok(layout)
+}
+
+// every net of the pattern lies on a unit or the ring
+fn check_nets(
+    array: &Passive,
+    elements: &[Element],
+    ports: &[String],
+    ring_net: Option<&str>,
+) -> Result<(), String> {
+    for net in ports {
+        let used = elements.iter().any(|element| element.ends.contains(net))
+            || ring_net == Some(net.as_str());
         if !used {
             return Err(array.at(
                 array.net_line(net),
@@ -136,27 +174,37 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             ));
         }
     }
+    Ok(())
+}
 
-    // each row has tracks for its own nets, in reverse order on odd rows
-    let tops: Vec<String> = array
-        .units
-        .iter()
-        .map(|unit| unit.ends[0].clone())
-        .collect();
+// each row has tracks for its own nets, in reverse order on odd rows
+fn row_nets(
+    array: &Passive,
+    ports: &[String],
+    tops: &[String],
+    ring_net: Option<&str>,
+) -> Vec<Vec<String>> {
     let mut row_nets: Vec<Vec<String>> = Vec::new();
     for (row, sites) in array.rows.iter().enumerate() {
         let nets = sites
             .iter()
             .filter_map(|site| plates(array, site))
             .flatten();
-        let nets = top_plates_first(ordered(nets, &ports), &tops, ring_net.as_deref());
-        row_nets.push(alternate(&nets, row, ring_net.as_deref()));
+        let nets = top_plates_first(ordered(nets, ports), tops, ring_net);
+        row_nets.push(alternate(&nets, row, ring_net));
     }
+    row_nets
+}
 
-    let column_pitch = w + COLUMN_GAP;
-    let columns = array.rows[0].len() as Nm;
-    let array_right = (columns - 1) * column_pitch + w;
-
+// rows of units from the top down, each with its channel of tracks below it
+fn draw_rows(
+    layout: &mut Layout,
+    array: &Passive,
+    row_nets: &[Vec<String>],
+    column_pitch: Nm,
+) -> (BTreeMap<String, Vec<Nm>>, Nm) {
+    let w = array.w;
+    let l = array.l;
     let mut spans: BTreeMap<String, Vec<Nm>> = BTreeMap::new();
     let mut capm_top = 0;
     let mut lowest = 0;
@@ -177,7 +225,7 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             };
             let x0 = column as Nm * column_pitch;
             let capm = Rect::new(x0, bottom, x0 + w, capm_top);
-            draw_unit(&mut layout, capm, &bottom_net);
+            draw_unit(layout, capm, &bottom_net);
 
             // odd columns are mirrored, so that a piece only faces a piece across a gap, and
             // a strap a strap
@@ -186,67 +234,83 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             } else {
                 (w - WIRE, WIRE)
             };
-
-            // top plate: a column of vias under a metal 4 tongue, a via down to a metal 3
-            // piece clear of every capm, and a via up to the track
-            let top_track = track(&top);
-            let x = x0 + piece_x;
-            layout.add_net(
-                Layer::Met4,
-                Rect::new(
-                    x - WIRE / 2,
-                    bottom - TONGUE_END,
-                    x + WIRE / 2,
-                    bottom + TONGUE_IN,
-                ),
-                &top,
-            );
-            layout.contacts.push(ContactArray {
-                layer: Layer::Via3,
-                x: x - VIA3_1 / 2,
-                y: bottom + CAPM_4,
-                columns: 1,
-                rows: PLATE_VIAS,
-                pitch_x: 0,
-                pitch_y: VIA3_1 + VIA3_2,
-            });
-            via3(&mut layout, x, bottom - LANDING_TOP - VIA3_1 / 2);
-            layout.add_net(
-                Layer::Met3,
-                Rect::new(
-                    x - WIRE / 2,
-                    top_track - WIRE / 2,
-                    x + WIRE / 2,
-                    bottom - PLATE_CLEARANCE,
-                ),
-                &top,
-            );
-            via3(&mut layout, x, top_track);
-
-            // bottom plate: a metal 3 strap from the plate down to a via on the track
-            let bottom_track = track(&bottom_net);
-            let x = x0 + strap_x;
-            layout.add_net(
-                Layer::Met3,
-                Rect::new(x - WIRE / 2, bottom_track - WIRE / 2, x + WIRE / 2, bottom),
+            wire_top_plate(layout, x0 + piece_x, bottom, track(&top), &top);
+            wire_bottom_plate(
+                layout,
+                x0 + strap_x,
+                bottom,
+                track(&bottom_net),
                 &bottom_net,
             );
-            via3(&mut layout, x, bottom_track);
         }
 
         let channel = FIRST_TRACK + (nets.len().max(1) as Nm - 1) * PITCH + WIRE / 2;
         lowest = bottom - channel;
         capm_top = lowest - PLATE_CLEARANCE;
     }
+    (spans, lowest)
+}
 
-    // metal 3 jumpers on the left join the tracks of a net in several rows
+// top plate: a column of vias under a metal 4 tongue, a via down to a metal 3 piece clear of
+// every capm, and a via up to the track
+fn wire_top_plate(layout: &mut Layout, x: Nm, bottom: Nm, track: Nm, net: &str) {
+    layout.add_net(
+        Layer::Met4,
+        Rect::new(
+            x - WIRE / 2,
+            bottom - TONGUE_END,
+            x + WIRE / 2,
+            bottom + TONGUE_IN,
+        ),
+        net,
+    );
+    layout.contacts.push(ContactArray {
+        layer: Layer::Via3,
+        x: x - VIA3_1 / 2,
+        y: bottom + CAPM_4,
+        columns: 1,
+        rows: PLATE_VIAS,
+        pitch_x: 0,
+        pitch_y: VIA3_1 + VIA3_2,
+    });
+    via3(layout, x, bottom - LANDING_TOP - VIA3_1 / 2);
+    layout.add_net(
+        Layer::Met3,
+        Rect::new(
+            x - WIRE / 2,
+            track - WIRE / 2,
+            x + WIRE / 2,
+            bottom - PLATE_CLEARANCE,
+        ),
+        net,
+    );
+    via3(layout, x, track);
+}
+
+// bottom plate: a metal 3 strap from the plate down to a via on the track
+fn wire_bottom_plate(layout: &mut Layout, x: Nm, bottom: Nm, track: Nm, net: &str) {
+    layout.add_net(
+        Layer::Met3,
+        Rect::new(x - WIRE / 2, track - WIRE / 2, x + WIRE / 2, bottom),
+        net,
+    );
+    via3(layout, x, track);
+}
+
+// metal 3 jumpers on the left join the tracks of a net in several rows
+fn join_tracks(
+    layout: &mut Layout,
+    nets: &[String],
+    spans: &BTreeMap<String, Vec<Nm>>,
+    ring_net: Option<&str>,
+) -> BTreeMap<String, Nm> {
     let mut left: BTreeMap<String, Nm> = BTreeMap::new();
     let mut jumper_x1 = -PLATE_CLEARANCE;
-    for net in &top_plates_first(ports.clone(), &tops, ring_net.as_deref()) {
+    for net in nets {
         let Some(centres) = spans.get(net) else {
             continue;
         };
-        if centres.len() < 2 || is_ring(net) {
+        if centres.len() < 2 || ring_net == Some(net.as_str()) {
             continue;
         }
         let jumper_x0 = jumper_x1 - WIRE;
@@ -258,22 +322,29 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             net,
         );
         for centre in centres {
-            via3(&mut layout, jumper_x0 + WIRE / 2, *centre);
+            via3(layout, jumper_x0 + WIRE / 2, *centre);
         }
         left.insert(net.clone(), jumper_x0);
         jumper_x1 = jumper_x0 - SPACE;
     }
+    left
+}
 
-    // the ring clears the stack pads by capm.2b on the right
-    let rows = Rect::new(0, lowest, array_right + PLATE_CLEARANCE, CAPM_3);
-    let inner = ring_inner(&layout, rows);
-    let stack_x = inner.x1 + RING_WIDTH / 2;
-
-    for (net, centres) in &spans {
+// metal 4 tracks from the jumper or the array's left edge to its right edge, or for the ring
+// net to a via stack on the ring
+fn draw_tracks(
+    layout: &mut Layout,
+    spans: &BTreeMap<String, Vec<Nm>>,
+    left: &BTreeMap<String, Nm>,
+    array_right: Nm,
+    ring_net: Option<&str>,
+    stack_x: Nm,
+) {
+    for (net, centres) in spans {
         for centre in centres {
             let x0 = left.get(net).copied().unwrap_or(0);
-            let x1 = if is_ring(net) {
-                ring_stack(&mut layout, stack_x, *centre, net);
+            let x1 = if ring_net == Some(net.as_str()) {
+                ring_stack(layout, stack_x, *centre, net);
                 stack_x + WIRE / 2
             } else {
                 array_right
@@ -285,13 +356,6 @@ pub fn draw(array: &Passive, elements: &[Element]) -> Result<Layout, String> {
             );
         }
     }
-
-    draw_ring(&mut layout, array.ring.as_ref(), inner);
-
-    label_ports(&mut layout, array, Layer::Met4, &spans, "track")?;
-
-    to_origin(&mut layout);
-    Ok(layout)
 }
 
 // capm on its metal 3 bottom plate
