@@ -585,14 +585,29 @@ fn whole(parser: &mut Parser, collected: Collected) -> Result<Tile, ParseError> 
         rows: collected.rows,
         line: rows_line,
     };
-    let units = collected.units;
-    let dummy = collected.dummy;
-    let ring = collected.ring;
+    let array = Array {
+        cell,
+        device,
+        units: collected.units,
+        dummy: collected.dummy,
+        rows,
+        ring: collected.ring,
+    };
     if device.0.kind == tech::Kind::Mos {
-        transistors(parser, cell, device, units, dummy, rows, ring)
+        transistors(parser, array)
     } else {
-        passive(parser, cell, device, units, dummy, rows, ring)
+        passive(parser, array)
     }
+}
+
+// the lines of a device array, each with its line number
+struct Array<'a> {
+    cell: Cell<'a>,
+    device: (&'static tech::Device, Nm, Nm),
+    units: Vec<(char, Vec<&'a str>, usize)>,
+    dummy: Option<(Vec<&'a str>, usize)>,
+    rows: Rows,
+    ring: Option<(Ring, usize)>,
 }
 
 struct Rows {
@@ -649,15 +664,15 @@ fn case_checked(
 
 // a transistor array: units and dummy in the order of their lines, every body on the one
 // substrate
-fn transistors(
-    parser: &mut Parser,
-    cell: Cell,
-    (device, w, l): (&'static tech::Device, Nm, Nm),
-    unit_lines: Vec<(char, Vec<&str>, usize)>,
-    dummy_words: Option<(Vec<&str>, usize)>,
-    rows: Rows,
-    ring: Option<(Ring, usize)>,
-) -> Result<Tile, ParseError> {
+fn transistors(parser: &mut Parser, array: Array) -> Result<Tile, ParseError> {
+    let Array {
+        cell,
+        device: (device, w, l),
+        units: unit_lines,
+        dummy: dummy_words,
+        rows,
+        ring,
+    } = array;
     let dummy_line = dummy_words.as_ref().map_or(0, |(_, line)| *line);
     let (mut units, mut dummy) = terminals(parser, &unit_lines, &dummy_words)?;
 
@@ -798,15 +813,15 @@ fn one_substrate(
 }
 
 // a resistor, capacitor or pnp array: two ends a unit, a dummy tied to one net
-fn passive(
-    parser: &mut Parser,
-    cell: Cell,
-    (device, w, l): (&'static tech::Device, Nm, Nm),
-    unit_lines: Vec<(char, Vec<&str>, usize)>,
-    dummy: Option<(Vec<&str>, usize)>,
-    rows: Rows,
-    ring: Option<(Ring, usize)>,
-) -> Result<Tile, ParseError> {
+fn passive(parser: &mut Parser, array: Array) -> Result<Tile, ParseError> {
+    let Array {
+        cell,
+        device: (device, w, l),
+        units: unit_lines,
+        dummy,
+        rows,
+        ring,
+    } = array;
     let bipolar = device.kind == tech::Kind::Bipolar;
 
     // the substrate is every pnp's collector, reached only through the ring
