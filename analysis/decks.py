@@ -24,6 +24,11 @@ class Corner:
     process: str
     temp: float
     passives: str = "typical"
+    vdd: float = VDD
+
+    @property
+    def crossing(self):
+        return self.passives != "typical" or self.vdd != VDD
 
 
 CORNERS = (
@@ -43,6 +48,9 @@ CORNERS = (
 PASSIVE_SETS = ("high", "low")
 CROSSINGS = tuple(Corner(f"{corner.name}_{passives}", corner.process, corner.temp, passives)
                   for passives in PASSIVE_SETS for corner in CORNERS)
+# ff at 125 C, where the output common mode is lowest, on the supply's lower limit
+LOW_SUPPLY = Corner("ff_hot_1v62", "ff", 125, vdd=1.62)
+CROSSINGS += (LOW_SUPPLY,)
 CORNER = {corner.name: corner for corner in CORNERS + CROSSINGS}
 
 
@@ -70,6 +78,11 @@ class Design:
     tail_dummies2: int = 2
     load_segments: int = 2
     load_dummies: int = 2
+    l2: float = None
+
+    def __post_init__(self):
+        if self.l2 is None:
+            object.__setattr__(self, "l2", self.l)
 
     def with_(self, **changes):
         return replace(self, **changes)
@@ -119,16 +132,16 @@ def subcircuit(design, name="transconductor", load_top=False):
     top = "ltop" if load_top else "vdd"
 
     # a1 and a2 pairs, a2 drains crossed
-    for pair, (w, fingers, tail, plus, minus) in (
-            ("1", (design.w1, design.fingers1, "tail1", "outn", "outp")),
-            ("3", (design.w2, design.fingers2, "tail2", "outp", "outn"))):
+    for pair, (w, l, fingers, tail, plus, minus) in (
+            ("1", (design.w1, design.l, design.fingers1, "tail1", "outn", "outp")),
+            ("3", (design.w2, design.l2, design.fingers2, "tail2", "outp", "outn"))):
         other = str(int(pair) + 1)
         for finger in range(fingers):
-            lines.append(_fet(f"m{pair}_{finger}", plus, "inp", tail, w, design.l))
-            lines.append(_fet(f"m{other}_{finger}", minus, "inn", tail, w, design.l))
+            lines.append(_fet(f"m{pair}_{finger}", plus, "inp", tail, w, l))
+            lines.append(_fet(f"m{other}_{finger}", minus, "inn", tail, w, l))
         for finger in range(design.dummies):
-            lines.append(_fet(f"md{pair}_{finger}", plus, "vss", "vss", w, design.l))
-            lines.append(_fet(f"md{other}_{finger}", minus, "vss", "vss", w, design.l))
+            lines.append(_fet(f"md{pair}_{finger}", plus, "vss", "vss", w, l))
+            lines.append(_fet(f"md{other}_{finger}", minus, "vss", "vss", w, l))
 
     # mirror tails
     for tail, reference, fingers, dummies, out, ref in (
@@ -162,6 +175,7 @@ class Case:
     tran: bool = True
     load_top: float = None
     vcm: float = None
+    tone_peak: float = TONE_PEAK
 
 
 def models(corner, seed=None):
@@ -235,12 +249,12 @@ def bench(design, corner, cases, title="transconductor sizing run", load_top=Fal
         title,
         models(corner, seed),
         f".temp {corner.temp:g}",
-        f".param vdd={VDD:g}",
+        f".param vdd={corner.vdd:g}",
         subcircuit(design, load_top=load_top).rstrip("\n"),
         f"xdut {PORTS}{' ltop' if load_top else ''} transconductor",
         "vss vss 0 0",
-        f"vdd vdd 0 {VDD:g}",
-        *([f"vload ltop 0 dc {VDD:g}"] if load_top else []),
+        f"vdd vdd 0 {corner.vdd:g}",
+        *([f"vload ltop 0 dc {corner.vdd:g}"] if load_top else []),
         f"ib1 vdd ibias1 dc {design.i1 / design.ratio:.6e}",
         f"ib2 vdd ibias2 dc {design.i2 / design.ratio:.6e}",
         f"vp1 inp xp dc 0 ac 0.5 sin(0 {half:g} {TONES[1]:g})",
@@ -260,10 +274,13 @@ def bench(design, corner, cases, title="transconductor sizing run", load_top=Fal
         lines.append(f"alter @ib1[dc] = {case.i1 / design.ratio:.6e}")
         lines.append(f"alter @ib2[dc] = {case.i2 / design.ratio:.6e}")
         vcm = design.vcm if case.vcm is None else case.vcm
+        half = case.tone_peak / 2
         lines.append(f"alter @vp0[dc] = {vcm:g}")
         lines.append(f"alter @vn0[dc] = {vcm:g}")
         lines.append(f"alter @vp0[sin] = [ {vcm:g} {half:g} {TONES[0]:g} ]")
         lines.append(f"alter @vn0[sin] = [ {vcm:g} {-half:g} {TONES[0]:g} ]")
+        lines.append(f"alter @vp1[sin] = [ 0 {half:g} {TONES[1]:g} ]")
+        lines.append(f"alter @vn1[sin] = [ 0 {-half:g} {TONES[1]:g} ]")
         if load_top:
             lines.append(f"alter @vload[dc] = {case.load_top:g}")
         if case.op:
@@ -298,11 +315,11 @@ def transfer_bench(design, corner, i1, i2, span=0.2, step=0.002):
         "transconductor dc transfer",
         models(corner),
         f".temp {corner.temp:g}",
-        f".param vdd={VDD:g}",
+        f".param vdd={corner.vdd:g}",
         subcircuit(design).rstrip("\n"),
         f"xdut {PORTS} transconductor",
         "vss vss 0 0",
-        f"vdd vdd 0 {VDD:g}",
+        f"vdd vdd 0 {corner.vdd:g}",
         f"ib1 vdd ibias1 dc {i1 / design.ratio:.6e}",
         f"ib2 vdd ibias2 dc {i2 / design.ratio:.6e}",
         f"vcm cm 0 {design.vcm:g}",
@@ -319,6 +336,18 @@ def transfer_bench(design, corner, i1, i2, span=0.2, step=0.002):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def transfers_bench(design, corner, currents, span=0.12, step=0.002):
+    """DC transfers for each pair of tail currents in turn, written to transfer_K.txt."""
+    lines = transfer_bench(design, corner, 0.0, 0.0, span, step).splitlines()
+    end = lines.index(".control") + 1
+    sweeps = []
+    for k, (i1, i2) in enumerate(currents):
+        sweeps += [f"alter @ib1[dc] = {i1 / design.ratio:.6e}", f"alter @ib2[dc] = {i2 / design.ratio:.6e}",
+                   f"dc vdiff {-span:g} {span:g} {step:g}", "let out = v(outp) - v(outn)",
+                   f"wrdata transfer_{k}.txt out", "destroy all"]
+    return "\n".join(lines[:end] + sweeps + ["echo gatil done", ".endc", ".end"]) + "\n"
 
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=12\nset ngbehavior=hsa\n"

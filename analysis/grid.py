@@ -3,13 +3,16 @@ import math
 
 from analysis.decks import Design
 
-LENGTHS = (1.0, 1.5)
+LENGTH = 1.0
 FINGER_WIDTH = 2.0
-FINGERS1 = (13, 16, 20)
-A2_SHARE = (0.5, 0.6, 0.7)
-TAIL_CURRENTS = (0.40e-3, 0.50e-3)
-LOADS_KOHM = (2.8, 3.1)
-INPUT_COMMON_MODES = (1.1, 1.2)
+# A1 and A2 fingers, each pair of the A2 length
+PAIRS = ((20, 10), (22, 11))
+A2_LENGTHS = (1.0, 1.5)
+TAIL_CURRENTS = (0.60e-3, 0.70e-3)
+# the drop of each load at the expected A2 current, which sets the load
+LOAD_DROPS = (0.9, 1.0, 1.1)
+EXPECTED_A2_SHARE = 0.35
+INPUT_COMMON_MODES = (0.95,)
 
 TAIL_FINGER_W = 4.0
 TAIL_FINGER_L = 1.0
@@ -26,10 +29,9 @@ RESIZE_INPUT_COMMON_MODES = (1.0, 1.1)
 RESIZE_CANDIDATES = 8
 
 # steps of the search
-LADDER = (0.12, 0.18, 0.27, 0.40)
-SPREAD = (0.8, 0.9, 1.0, 1.1, 1.2)
-FINE_STEPS = 81
-CORNER_CANDIDATES = 32
+NULL_SHARES = (0.10, 0.125, 0.16, 0.2, 0.25, 0.315, 0.4, 0.5, 0.63, 0.8)
+ABOVE_NULL = (1.0, 1.08, 1.17, 1.26, 1.36, 1.47, 1.6)
+SCREENED_CANDIDATES = 24
 VERIFIED_CANDIDATES = 3
 
 
@@ -48,11 +50,13 @@ def tail_fingers(current):
 
 
 def designs():
-    for l, fingers1, share, i1, kohm, vcm in itertools.product(
-            LENGTHS, FINGERS1, A2_SHARE, TAIL_CURRENTS, LOADS_KOHM, INPUT_COMMON_MODES):
-        yield Design(l=l, w1=FINGER_WIDTH, fingers1=fingers1, w2=FINGER_WIDTH, fingers2=max(1, round(share * fingers1)),
+    for (fingers1, fingers2), l2, i1, drop, vcm in itertools.product(
+            PAIRS, A2_LENGTHS, TAIL_CURRENTS, LOAD_DROPS, INPUT_COMMON_MODES):
+        i2 = EXPECTED_A2_SHARE * i1
+        kohm = drop / ((i1 + i2) / 2) / 1e3
+        yield Design(l=LENGTH, l2=l2, w1=FINGER_WIDTH, fingers1=fingers1, w2=FINGER_WIDTH, fingers2=fingers2,
                      tail_w=TAIL_FINGER_W, tail_l=TAIL_FINGER_L, tail_fingers1=tail_fingers(i1),
-                     tail_fingers2=tail_fingers(0.2 * i1), ratio=RATIO, i1=i1, i2=0.2 * i1,
+                     tail_fingers2=tail_fingers(i2), ratio=RATIO, i1=i1, i2=i2,
                      load_w=LOAD_W, load_l=load_length(kohm), vcm=vcm, load_segments=LOAD_SEGMENTS)
 
 

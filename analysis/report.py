@@ -60,11 +60,17 @@ def budget_rows(design, figures, results):
     rows.append(["Bandwidth with 100 fF, schematic", f"{budgets.BANDWIDTH_MHZ:g} MHz at least", f"{bw:.0f} MHz",
                  bw_corner, "met" if bw >= budgets.BANDWIDTH_MHZ else "not met"])
     improvement, improvement_corner = worst_of(figures, "improvement_db")
-    rows.append(["Improvement", f"{budgets.IMPROVEMENT_DB:g} dB at least", f"{improvement:.1f} dB", improvement_corner,
-                 "met" if improvement >= budgets.IMPROVEMENT_DB else "not met"])
+    rows.append(["Improvement", f"{budgets.IMPROVEMENT_BUDGET_DB:g} dB at least", f"{improvement:.1f} dB",
+                 improvement_corner, "met" if improvement >= budgets.IMPROVEMENT_BUDGET_DB else "not met"])
     imd3, imd3_corner = worst_of(figures, "imd3_dbc", least=False)
-    rows.append(["Composite IMD3", f"{budgets.IMD3_DBC:g} dBc at most", f"{imd3:.1f} dBc", imd3_corner,
-                 "met" if imd3 <= budgets.IMD3_DBC else "not met"])
+    rows.append(["Composite IMD3", f"{budgets.IMD3_BUDGET_DBC:g} dBc at most", f"{imd3:.1f} dBc", imd3_corner,
+                 "met" if imd3 <= budgets.IMD3_BUDGET_DBC else "not met"])
+    fit_error, fit_corner = worst_of(figures, "fit_error_db", least=False)
+    rows.append(["Composite 3:1 fit error", f"{budgets.FIT_BUDGET_DB:g} dB at most", f"{fit_error:.2f} dB", fit_corner,
+                 "met" if fit_error <= budgets.FIT_BUDGET_DB else "not met"])
+    over = [name for name, row in figures.items() if not row["undercancels"]]
+    rows.append(["A2 undercancels", "at every corner", f"not at {len(over)} corners" if over else "at every corner",
+                 ", ".join(over) or "", "not met" if over else "met"])
     error = figures["tt"]["prediction_error_db"]
     rows.append(["Prediction error", f"{budgets.PREDICTION_DB:g} dB at most at tt", f"{error:.2f} dB", "tt",
                  "met" if error <= budgets.PREDICTION_DB else "not met"])
@@ -110,29 +116,34 @@ def stage_table(search):
                  [[name, str(count_in), str(count_out), str(runs)] for name, count_in, count_out, runs in search])
 
 
+def method_text():
+    return (
+        "The search runs in three stages, each bounded by a count of candidates. "
+        "First, DC transfers at tt_cold, tt and tt_hot, with A1 alone and with the composite at "
+        f"{len(grid.NULL_SHARES)} A2 currents from {grid.NULL_SHARES[0]:g} to {grid.NULL_SHARES[-1]:g} times the A1 "
+        "current, give the A2 current of the null at -40, 27 and 125 C. The null is where the composite's third-order "
+        "product, read from a memoryless two-tone through the transfer, turns from A2's sign to A1's going up in "
+        "current. A candidate with no null at one of the three is dropped. "
+        "Second, each candidate runs DC transfers at the corners and crossings that bound the budgets, at "
+        f"{len(grid.ABOVE_NULL)} A2 currents from {grid.ABOVE_NULL[0]:g} to {grid.ABOVE_NULL[-1]:g} times its hottest "
+        "null, with A2 alone at tt for the prediction. At each current the memoryless two-tone at the slope bench's "
+        "five steps gives the improvement, the composite IMD3, the sign of the residual and the fixed 3:1 fit error, "
+        "and the least margin over the budgets is taken. The current with the greatest least margin is kept. "
+        f"Third, the best {grid.VERIFIED_CANDIDATES} run transient two-tones at every corner and crossing, at the five "
+        "steps of the slope bench for A1 and the composite and at the top step for A2 alone, and the sign and fit "
+        "error are read from those runs. A finalist that meets every budget is taken before one that does not, and "
+        "then the greatest least margin. The corner tables below are those runs.\n")
+
+
 def grid_section(search):
-    text = []
-    text.append(
-        "The search runs in four steps, each bounded by a count of candidates. "
-        "First, every candidate of the grid below runs at tt with A1 alone and with A2 alone, the latter at "
-        f"{len(grid.LADDER)} A2 currents from {grid.LADDER[0]:g} to {grid.LADDER[-1]:g} times the A1 current. "
-        "Gain and OIP3 of each run give the residual of the cancellation condition 3(G1 - G2) = 2(OIP3_1 - OIP3_2), "
-        "and the A2 current where it crosses zero is interpolated. "
-        "A candidate whose residual does not cross zero on the ladder is dropped. "
-        "The operating point and gain of each composite are then screened at ss_cold, ss_hot and fs_hot for gain, "
-        "tail headroom and A1 margin. "
-        f"Up to {grid.CORNER_CANDIDATES} survivors, those of greatest screened gain first, run the composite at every corner "
-        f"at {len(grid.SPREAD)} A2 currents from {grid.SPREAD[0]:g} to {grid.SPREAD[-1]:g} times the cancelling one, "
-        "with A1 alone at each corner. "
-        "Tone and product phasors are fitted as quadratics in the A2 current, and the current with the greatest "
-        "worst-case improvement that meets every budget is taken. "
-        f"The best {grid.VERIFIED_CANDIDATES} are run again at that current, and the corner tables below are those runs.\n")
+    text = [method_text()]
     text.append(table(["Variable", "Values"], [
-        ["Channel length of both pairs", ", ".join(f"{v:g}" for v in grid.LENGTHS) + " um"],
-        ["A1 fingers of 2 um", ", ".join(str(v) for v in grid.FINGERS1)],
-        ["A2 fingers against A1", ", ".join(f"{v:g}" for v in grid.A2_SHARE)],
+        ["A1 channel length", f"{grid.LENGTH:g} um"],
+        ["A2 channel length", ", ".join(f"{v:g}" for v in grid.A2_LENGTHS) + " um"],
+        ["A1 and A2 fingers of 2 um", ", ".join(f"{a} and {b}" for a, b in grid.PAIRS)],
         ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in grid.TAIL_CURRENTS) + " mA"],
-        ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.LOADS_KOHM) + " kOhm, res_high_po 1.41 um wide"],
+        ["Load drop at the expected A2 current", ", ".join(f"{v:g}" for v in grid.LOAD_DROPS)
+         + f" V, with A2 at {grid.EXPECTED_A2_SHARE:g} times the A1 current, res_high_po 1.41 um wide"],
         ["Input common mode", ", ".join(f"{v:g}" for v in grid.INPUT_COMMON_MODES) + " V"],
         ["Mirror", f"N = {grid.RATIO}, fingers of {grid.TAIL_FINGER_W:g} by {grid.TAIL_FINGER_L:g} um at "
                    f"{grid.TAIL_FINGER_CURRENT * 1e6:g} uA each"],
@@ -142,22 +153,9 @@ def grid_section(search):
 
 
 def resizing_section(resizing, search):
-    text = [
-        f"The pairs, the mirror and the load width are those of the recorded design {resizing['base']}, which the grid "
-        "search chose over the 11 corners. This bounded re-sizing chooses the A1 tail current, the load and the input "
-        "common mode again, so that the output common mode and the load are chosen together, over the 11 corners and "
-        f"over the {len(decks.CROSSINGS)} crossings where the resistors and capacitors sit at the kit's high or low set. "
-        "Each candidate first runs at tt with A1 alone and with A2 alone, and the A2 current where the cancellation "
-        "condition 3(G1 - G2) = 2(OIP3_1 - OIP3_2) holds is interpolated, as in the grid search. "
-        f"The composite's operating point and gain are then screened at {', '.join(resizing['screen'])}, for the gain "
-        "budget at the corners and the specification's gain row at the crossings, the tail headroom at ss_cold and the "
-        f"A1 margin at the corners. Up to {grid.RESIZE_CANDIDATES} survivors, those with the greatest A1 margin at "
-        f"{' and '.join(resizing['ranked'])} first, run the composite at every corner and crossing at {len(grid.SPREAD)} A2 "
-        f"currents from {grid.SPREAD[0]:g} to {grid.SPREAD[-1]:g} times the cancelling one. "
-        "The A2 current with the greatest worst-case improvement over corners and crossings that meets every budget at "
-        "the corners and every binding row of the specification at the crossings is taken, and the best "
-        f"{grid.VERIFIED_CANDIDATES} are run again at that current. The corner tables below are those runs, and so "
-        "are the crossings' figures that follow them.\n"]
+    text = [f"The pairs, the mirror and the load width are those of the recorded design {resizing['base']}. "
+            "This bounded re-sizing chooses the A1 tail current, the load and the input common mode again. "
+            + method_text()]
     text.append(table(["Variable", "Values"], [
         ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in grid.RESIZE_TAIL_CURRENTS) + " mA"],
         ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.RESIZE_LOADS_KOHM) + " kOhm"],
@@ -169,12 +167,14 @@ def resizing_section(resizing, search):
 
 def crossing_section(crossings):
     text = ["\nCrossings\n---------\n",
-            "At the crossings the chosen design is held to the specification's rows, not to the sizing budgets.\n"]
+            "At the crossings the chosen design is held to the specification's rows and to the budgets of the "
+            "cancellation.\n"]
     text.append(table(["Crossing", "Gain (dB)", "Bandwidth (MHz)", "Output (V)", "Supply (mA)", "Composite (dBc)",
-                       "Improvement (dB)"],
+                       "Improvement (dB)", "Fit error (dB)", "A2 undercancels"],
                       [[c.name] + [_f(crossings[c.name][key], places) for key, places in
                                    (("gain_db", 2), ("bw_mhz", 0), ("out_v", 3), ("idd_ma", 3), ("imd3_dbc", 1),
-                                    ("improvement_db", 1))] for c in decks.CROSSINGS]))
+                                    ("improvement_db", 1), ("fit_error_db", 2))]
+                       + ["yes" if crossings[c.name]["undercancels"] else "no"] for c in decks.CROSSINGS]))
     return text
 
 
@@ -261,8 +261,12 @@ def write(path, design, figures, results, run):
                       corner_rows(figures, [("imd3_a1_dbc", 1), ("imd3_a2_dbc", 1), ("imd3_dbc", 1),
                                             ("improvement_db", 1), ("residual_db", 2), ("a1_out_v", 3)])))
 
-    if results.get("resizing"):
-        text += crossing_section(results["resizing"]["crossings"])
+    text.append("\nThe fit error is the composite's fixed 3:1 fit at the top step against its reading there, over the "
+                "slope bench's five steps. The residual keeps A1's sign where A2 undercancels at every step.\n")
+    text.append(table(["Corner", "Fit error (dB)", "A2 undercancels"],
+                      [[c.name, _f(figures[c.name]["fit_error_db"], 2),
+                        "yes" if figures[c.name]["undercancels"] else "no"] for c in CORNERS]))
+    text += crossing_section(results["crossings"])
 
     text.append("\nBudgets\n-------\n")
     text.append(table(["Budget", "Value", "Worst figure", "Corner", "Status"], budget_rows(design, figures, results)))

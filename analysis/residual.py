@@ -6,9 +6,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from analysis import decks, fit, slope
+from analysis.budgets import FIT_BUDGET_DB
 from analysis.runs import PRODUCTS
 
-FIT_BUDGET_DB = 0.7
 QUADRATURE_BAND_DEG = 30.0
 # a c3 whose term at the peak is under the transfer bench's reltol of the linear term is not read
 DC_RESOLUTION = 1e-6

@@ -13,7 +13,7 @@ PRODUCTS = (90e6, 120e6)
 
 
 def label(design):
-    return (f"l{design.l:g}_a{design.fingers1}_b{design.fingers2}_i{design.i1 * 1e6:.0f}"
+    return (f"l{design.l:g}_m{design.l2:g}_a{design.fingers1}_b{design.fingers2}_i{design.i1 * 1e6:.0f}"
             f"_r{design.load_l:g}_v{design.vcm:g}").replace(".", "p")
 
 
@@ -28,6 +28,7 @@ class Job:
     load_top: bool = False
     seed: int = None
     transfer: tuple = None
+    transfers: tuple = None
 
 
 def reading(folder, case, figures):
@@ -55,6 +56,9 @@ def execute(job):
         if job.transfer is not None:
             decks.run(decks.transfer_bench(job.design, corner, *job.transfer), job.folder)
             return np.loadtxt(Path(job.folder, "transfer.txt"))
+        if job.transfers is not None:
+            decks.run(decks.transfers_bench(job.design, corner, job.transfers), job.folder)
+            return [np.loadtxt(Path(job.folder, f"transfer_{k}.txt")) for k in range(len(job.transfers))]
         deck = decks.bench(job.design, corner, job.cases, load_top=job.load_top, seed=job.seed)
         figures = decks.run(deck, job.folder)
     except decks.RunError as error:

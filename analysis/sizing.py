@@ -9,134 +9,116 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis import crossings, decks, grid, record, report, study
-from analysis.budgets import (A1_MARGIN_V, BANDWIDTH_MHZ, BUDGET_CAPACITANCE_FF, GAIN_TARGET_DB, HEADROOM_CORNER,
-                              HEADROOM_V, HOT, IMD3_DBC, IMPROVEMENT_DB, PREDICTION_DB, SPEC, SUPPLY_PLANNED_MA)
+from analysis import crossings, grid, record, report, screen, slope, study
+from analysis import residual as residual_reader
+from analysis.budgets import (A1_MARGIN_V, BANDWIDTH_MHZ, BUDGET_CAPACITANCE_FF, HEADROOM_CORNER, HEADROOM_V, HOT,
+                              IMD3_DBC, IMPROVEMENT_DB, SPEC, SUPPLY_PLANNED_MA)
 from analysis.decks import CORNER, CORNERS, CROSSINGS, Case, Design
-from analysis.grid import (CORNER_CANDIDATES, FINE_STEPS, LADDER, RESIZE_CANDIDATES, SPREAD, VERIFIED_CANDIDATES,
-                           tail_fingers)
-from analysis.runs import (PRODUCTS, Job, Pool, a1_margin, by_design, headroom, improvement, label, prediction,
-                           problems, residual, tail_ratio, worst_of)
+from analysis.grid import ABOVE_NULL, NULL_SHARES, SCREENED_CANDIDATES, VERIFIED_CANDIDATES, tail_fingers
+from analysis.runs import (Job, Pool, a1_margin, by_design, headroom, improvement, label, prediction, problems,
+                           residual, tail_ratio)
 
 
-# stage 1: the a2 current that cancels at tt
+# stage 1: the A2 current of the null at -40, 27 and 125 C
 
-def cancelling_current(design, a1, ladder):
-    """The A2 current at which the cancellation condition holds, from A1-only and A2-only runs at tt."""
-    points = [(current, residual(a1, a2)) for current, a2 in ladder]
-    for current, value in points:
-        if value == 0.0:
-            return current, points
-    for (low, r_low), (high, r_high) in zip(points, points[1:]):
-        if r_low * r_high < 0.0:
-            x = r_low / (r_low - r_high)
-            return math.exp(math.log(low) + x * (math.log(high) - math.log(low))), points
-    return None, points
+NULL_CORNERS = ("tt_cold", "tt", "tt_hot")
 
 
-def stage_one(designs, pool, work):
+def _transfers(readings):
+    if isinstance(readings, dict):
+        return None, [readings.get("refused", "no transfer")]
+    return readings, []
+
+
+def nulls(designs, pool, work):
+    """The A2 current above which A2 undercancels, at each temperature of NULL_CORNERS; None where there is none."""
     jobs = []
     for design in designs:
-        cases = [Case("a1", design.i1, 0.0, ac=False)]
-        cases += [Case(f"a2_{k}", 0.0, share * design.i1, op=False, ac=False) for k, share in enumerate(LADDER)]
-        jobs.append(Job(str(work / "tt" / label(design)), design, "tt", tuple(cases)))
+        currents = ((design.i1, 0.0),) + tuple((design.i1, share * design.i1) for share in NULL_SHARES)
+        jobs += [Job(str(work / name / label(design)), design, name, transfers=currents) for name in NULL_CORNERS]
+    readings = pool.map(jobs)
     results = []
-    for design, readings in zip(designs, pool.map(jobs)):
-        if problems(readings):
-            results.append((design, None, problems(readings)))
-            continue
-        ladder = [(share * design.i1, readings[f"a2_{k}"]) for k, share in enumerate(LADDER)]
-        current, points = cancelling_current(design, readings["a1"], ladder)
-        results.append((design, current, points))
+    for index, design in enumerate(designs):
+        found = {}
+        reasons = []
+        for offset, name in enumerate(NULL_CORNERS):
+            tables, problems_ = _transfers(readings[index * len(NULL_CORNERS) + offset])
+            reasons += problems_
+            if tables is not None:
+                found[name] = screen.null([share * design.i1 for share in NULL_SHARES], tables[0], tables[1:])
+        results.append((design, found, reasons))
     return results
 
 
-# stage 2: the composite at every corner around that current
+# stage 2: DC transfers at the corners and crossings that bound the budgets, above the hottest null
 
-def composite_cases(design, currents, with_a2):
-    cases = [Case("a1", design.i1, 0.0)]
-    cases += [Case(f"c{k}", design.i1, current) for k, current in enumerate(currents)]
-    if with_a2:
-        cases += [Case(f"a2_{k}", 0.0, current, op=False, ac=False) for k, current in enumerate(currents)]
-    return tuple(cases)
+SCREEN_CORNERS = ("tt", "tt_cold", "ff_cold", "ss_cold", "ss_hot", "fs_hot", "ff_hot", "ff_hot_1v62", "ss_hot_low",
+                  "sf_hot_high")
 
 
-def stage_two(candidates, pool, work, corners=CORNERS):
-    jobs = []
-    for design in candidates:
-        currents = [design.i2 * s for s in SPREAD]
-        for corner in corners:
-            jobs.append(Job(str(work / corner.name / label(design)), design, corner.name,
-                            composite_cases(design, currents, corner.name == "tt")))
-    return [(design, runs) for design, runs, _ in by_design(candidates, [c.name for c in corners], pool.map(jobs))]
+@dataclass
+class Screened:
+    design: Design
+    nulls: dict
+    least: float
+    text: str
+    figures: dict = field(default_factory=dict)
 
 
-def _fit(x, values):
-    coefficients = np.polyfit(x, values, 2)
-    return lambda u: np.polyval(coefficients, u)
-
-
-def interpolate(design, corners):
-    """Figures of each corner on a fine grid of A2 current, fitted through the five composite runs.
-
-    Tone and product phasors are fitted as complex numbers, so that a product passing through
-    its null is followed in sign as well as in size.
-    """
-    x = np.array(SPREAD)
-    fine = np.linspace(SPREAD[0], SPREAD[-1], FINE_STEPS)
-    table = {}
-    for name, entry in corners.items():
-        runs = [entry[f"c{k}"] for k in range(len(SPREAD))]
-        rows = {}
-        for f in (*decks.TONES, *PRODUCTS):
-            values = np.array([run["phasors"][f] for run in runs])
-            rows[f] = _fit(x, values)(fine)
-        fundamental = 10 * np.log10((np.abs(rows[decks.TONES[0]]) ** 2 + np.abs(rows[decks.TONES[1]]) ** 2) / 2)
-        a1 = entry["a1"]
-        worst = np.full(FINE_STEPS, np.inf)
-        imd3 = np.full(FINE_STEPS, -np.inf)
-        for f in PRODUCTS:
-            level = 20 * np.log10(np.maximum(np.abs(rows[f]), 1e-30)) - fundamental
-            worst = np.minimum(worst, a1["imd3"][f] - level)
-            imd3 = np.maximum(imd3, level)
-        figures = {"improvement_db": worst, "imd3_dbc": imd3}
-        for key, pick in (("gain_db", lambda r: r["gain_db"]), ("bw_mhz", lambda r: r["bw_mhz"]),
-                          ("out_v", lambda r: r["op"]["outp"]), ("idd_ma", lambda r: 1e3 * r["op"]["vdd_current"]),
-                          ("headroom1_v", lambda r: headroom(r, 1)), ("headroom2_v", lambda r: headroom(r, 2)),
-                          ("a1_margin_v", a1_margin), ("load_kohm", lambda r: r["op"]["load_r"] / 1e3)):
-            figures[key] = _fit(x, np.array([pick(run) for run in runs]))(fine)
-        if name == "tt":
-            errors = []
-            for k in range(FINE_STEPS):
-                a2 = {key: np.interp(fine[k], x, [entry[f"a2_{j}"][key] for j in range(len(SPREAD))])
-                      for key in ("pout_db",)}
-                a2["products_db"] = {f: float(np.interp(fine[k], x, [entry[f"a2_{j}"]["products_db"][f]
-                                                                     for j in range(len(SPREAD))])) for f in PRODUCTS}
-                composite = {"imd3": {f: 20 * math.log10(max(abs(rows[f][k]), 1e-30)) - fundamental[k]
-                                      for f in PRODUCTS}}
-                errors.append(prediction(a1, a2, composite)[0])
-            figures["prediction_db"] = np.array(errors)
-        table[name] = figures
-    return fine, table
+def transfer_screen(found, pool, work, names=SCREEN_CORNERS):
+    """Each candidate at the A2 currents above its hottest null, with the A2 current of the greatest least margin."""
+    jobs, kept = [], []
+    for design, by_temperature, reasons in found:
+        if reasons or any(value is None for value in by_temperature.values()):
+            continue
+        top = max(by_temperature.values())
+        currents = [top * step for step in ABOVE_NULL]
+        for name in names:
+            pairs = ((design.i1, 0.0),) + tuple((design.i1, current) for current in currents)
+            if name == "tt":
+                pairs += tuple((0.0, current) for current in currents)
+            jobs.append(Job(str(work / name / label(design)), design, name, transfers=pairs))
+        kept.append((design, by_temperature, currents))
+    readings = pool.map(jobs)
+    results = []
+    for index, (design, by_temperature, currents) in enumerate(kept):
+        block = [_transfers(entry) for entry in readings[index * len(names):(index + 1) * len(names)]]
+        reasons = [text for _, problems_ in block for text in problems_]
+        if reasons:
+            results.append(Screened(design, by_temperature, -math.inf, reasons[0]))
+            continue
+        best = None
+        for k, current in enumerate(currents):
+            table = {}
+            for name, (tables, _) in zip(names, block):
+                a2 = tables[1 + len(currents) + k] if name == "tt" else None
+                table[name] = screen.corner_figures(tables[0], tables[1 + k], a2)
+            least, text = screen.least(table)
+            if best is None or least > best.least:
+                best = Screened(design.with_(i2=current, tail_fingers2=tail_fingers(current)), by_temperature,
+                                least, text, table)
+        results.append(best)
+    return results
 
 
 def violations(figures, k, corner):
-    """Budgets that a corner's figures at grid point k break, as text.
+    """Budgets that a corner's figures at point k break, as text.
 
-    A crossing of the passive sets is held to the specification's rows alone, since the budgets
-    are set for the specification's corners.
+    A crossing is held to the specification's rows and to the budgets of the cancellation, since
+    the other budgets are set for the specification's corners.
     """
-    if CORNER[corner].passives != "typical":
-        return crossing_violations(figures, k, corner)
-    broken = []
+    point = {key: value[k] for key, value in figures.items()}
+
+    # the prediction is a budget at tt alone
+    if corner != "tt":
+        point.pop("prediction_db", None)
+    broken = [text for margin, text in screen.margins(point, corner) if not margin >= 0]
+    if CORNER[corner].crossing:
+        return broken + crossing_violations(figures, k, corner)
 
     # each test is written so that a figure that is not a number breaks it
-    if not figures["gain_db"][k] >= GAIN_TARGET_DB:
-        broken.append(f"gain {figures['gain_db'][k]:.2f} dB at {corner}")
     if not figures["bw_mhz"][k] >= BANDWIDTH_MHZ:
         broken.append(f"bandwidth {figures['bw_mhz'][k]:.0f} MHz at {corner}")
-    if not figures["imd3_dbc"][k] <= IMD3_DBC:
-        broken.append(f"IMD3 {figures['imd3_dbc'][k]:.1f} dBc at {corner}")
     if not figures["idd_ma"][k] <= SUPPLY_PLANNED_MA:
         broken.append(f"supply {figures['idd_ma'][k]:.3f} mA at {corner}")
     if not figures["a1_margin_v"][k] >= A1_MARGIN_V:
@@ -149,56 +131,40 @@ def violations(figures, k, corner):
         hot_bandwidth = 1e-6 / (2 * math.pi * figures["load_kohm"][k] * 1e3 * BUDGET_CAPACITANCE_FF * 1e-15)
         if not (figures["load_kohm"][k] > 0 and hot_bandwidth >= BANDWIDTH_MHZ):
             broken.append(f"R x 160 fF {hot_bandwidth:.0f} MHz at {corner}")
-    if corner == "tt" and not figures["prediction_db"][k] <= PREDICTION_DB:
-        broken.append(f"prediction {figures['prediction_db'][k]:.2f} dB at tt")
     return broken
+
+
+# figures whose budgets hold the specification's row or more at a crossing
+BUDGETED = ("gain_db", "improvement_db", "imd3_dbc")
 
 
 def crossing_violations(figures, k, corner):
     broken = []
     for row, figure, bound, limit in crossings.limits():
+        if figure in BUDGETED:
+            continue
         value = figures[figure][k]
         if not (value >= limit if bound == "min" else value <= limit):
             broken.append(f"{row} {value:.2f} at {corner}")
     return broken
 
 
-@dataclass
-class Choice:
-    design: Design
-    share: float
-    worst_improvement: float
-    worst_corner: str
-    broken: list = field(default_factory=list)
+# stage 3: the finalists at every corner and crossing, with the slope bench's five steps
 
+def slope_cases(design):
+    cases = [Case("composite", design.i1, design.i2), Case("a1", design.i1, 0.0), Case("a2", 0.0, design.i2)]
+    for step in range(1, slope.STEPS):
+        peak = 10 ** (slope.level_db(step) / 20)
+        cases += [Case(f"composite_{step}", design.i1, design.i2, op=False, ac=False, tone_peak=peak),
+                  Case(f"a1_{step}", design.i1, 0.0, op=False, ac=False, tone_peak=peak)]
+    return tuple(cases)
 
-def choose(design, corners):
-    """The A2 current with the greatest worst-case improvement that meets every budget."""
-    fine, table = interpolate(design, corners)
-    best = None
-    least_broken = None
-    for k in range(FINE_STEPS):
-        broken = [text for name in table for text in violations(table[name], k, name)]
-        worst_corner = min(table, key=lambda name: table[name]["improvement_db"][k])
-        worst = float(table[worst_corner]["improvement_db"][k])
-        broken += [f"improvement {table[name]['improvement_db'][k]} at {name}" for name in table
-                   if not np.isfinite(table[name]["improvement_db"][k])]
-        choice = Choice(design.with_(i2=design.i2 * float(fine[k])), float(fine[k]), worst, worst_corner, broken)
-        if not broken and (best is None or worst > best.worst_improvement):
-            best = choice
-        if least_broken is None or (len(broken), -worst) < (len(least_broken.broken), -least_broken.worst_improvement):
-            least_broken = choice
-    return best, least_broken
-
-
-# verification of a chosen design at every corner
 
 def verify(designs, pool, work, corners=CORNERS):
     jobs = []
     for design in designs:
-        cases = (Case("composite", design.i1, design.i2), Case("a1", design.i1, 0.0), Case("a2", 0.0, design.i2))
         for corner in corners:
-            jobs.append(Job(str(work / corner.name / label(design)), design, corner.name, cases))
+            jobs.append(Job(str(work / corner.name / label(design)), design, corner.name, slope_cases(design)))
     results = []
     for design, runs, reasons in by_design(designs, [c.name for c in corners], pool.map(jobs)):
         if reasons:
@@ -208,9 +174,27 @@ def verify(designs, pool, work, corners=CORNERS):
     return results
 
 
+def _reading(entry):
+    return screen.Reading(entry["pout_db"], entry["products_db"], entry["imd3"], entry["phasors"])
+
+
+def residual_of(entry):
+    """The composite's residual over the five steps, or None where it cannot be read."""
+    a1 = {slope.level_db(0): _reading(entry["a1"])}
+    composite = {slope.level_db(0): _reading(entry["composite"])}
+    for step in range(1, slope.STEPS):
+        a1[slope.level_db(step)] = _reading(entry[f"a1_{step}"])
+        composite[slope.level_db(step)] = _reading(entry[f"composite_{step}"])
+    try:
+        return residual_reader.read(a1, composite)
+    except residual_reader.ResidualError:
+        return None
+
+
 def corner_figures(design, entry):
     composite, a1, a2 = entry["composite"], entry["a1"], entry["a2"]
     error, _ = prediction(a1, a2, composite)
+    found = residual_of(entry)
     return {
         "gain_db": composite["gain_db"],
         "bw_mhz": composite["bw_mhz"],
@@ -236,6 +220,8 @@ def corner_figures(design, entry):
         "improvement_db": improvement(a1, composite),
         "residual_db": residual(a1, a2),
         "prediction_error_db": error,
+        "fit_error_db": math.inf if found is None else found.fit_error_db,
+        "undercancels": found is not None and found.undercancels,
         "floor_dbc": max(composite["floor_dbc"], a1["floor_dbc"], a2["floor_dbc"]),
         "op": composite["op"],
         "a1_op": a1["op"],
@@ -246,157 +232,67 @@ def verified_violations(figures):
     broken = []
     for name, row in figures.items():
         arrays = {key: np.array([value]) for key, value in row.items() if not isinstance(value, dict)}
-        arrays["prediction_db"] = np.array([row["prediction_error_db"]])
+        if name == "tt":
+            arrays["prediction_db"] = np.array([row["prediction_error_db"]])
         broken += violations(arrays, 0, name)
     return broken
 
 
-SCREEN_CORNERS = ("ss_cold", "ss_hot", "fs_hot")
+def least_margin(figures):
+    """The least margin over every budget of the cancellation at every corner and crossing, and its text."""
+    table = {}
+    for name, row in figures.items():
+        table[name] = {key: row[key] for key in ("improvement_db", "imd3_dbc", "gain_db", "fit_error_db",
+                                                 "undercancels")}
+        if name == "tt":
+            table[name]["prediction_db"] = row["prediction_error_db"]
+    return screen.least(table)
 
 
-def composite_points(solved, pool, work, names):
-    """Operating point and gain of each composite at its cancelling current, at the named corners."""
-    jobs = [Job(str(work / name / label(design)), design, name, (Case("composite", design.i1, design.i2, tran=False),))
-            for design in solved for name in names]
-    for design, runs, reasons in by_design(solved, names, pool.map(jobs)):
-        yield design, {name: entry.get("composite") for name, entry in runs.items()}, reasons
-
-
-def screen(solved, pool, work):
-    """The composites at the corners that bound gain and headroom, ranked by their gain there."""
-    results = []
-    for design, rows, reasons in composite_points(solved, pool, work, SCREEN_CORNERS):
-        if reasons:
-            results.append((design, -math.inf, reasons))
-            continue
-        gain = min(rows[name]["gain_db"] for name in ("ss_hot", "fs_hot"))
-        broken = []
-        if not gain >= GAIN_TARGET_DB:
-            broken.append(f"gain {gain:.2f} dB")
-        for which in (1, 2):
-            if headroom(rows[HEADROOM_CORNER], which) < HEADROOM_V:
-                broken.append(f"tail{which} headroom {headroom(rows[HEADROOM_CORNER], which):.3f} V")
-        for name, row in rows.items():
-            if a1_margin(row) < A1_MARGIN_V:
-                broken.append(f"A1 margin {a1_margin(row):.3f} V at {name}")
-        results.append((design, gain, broken))
-    return results
-
-
-def search(pool, work, log=print):
-    designs = list(grid.designs())
-    log(f"stage 1: {len(designs)} candidates, A1-only and A2-only two-tone runs at tt")
-    first = stage_one(designs, pool, work / "stage1")
-    solved = [design.with_(i2=current, tail_fingers2=tail_fingers(current)) for design, current, _ in first
-              if current is not None]
-    log(f"stage 1: {len(solved)} candidates cancel within the A2 current ladder")
-
-    screened = screen(solved, pool, work / "screen")
-    survivors = [(design, gain) for design, gain, broken in screened if not broken]
-    log(f"screen: {len(survivors)} candidates keep gain, headroom and A1 margin at {', '.join(SCREEN_CORNERS)}")
-    chosen = [design for design, _ in sorted(survivors, key=lambda item: -item[1])[:CORNER_CANDIDATES]]
-    log(f"stage 2: {len(chosen)} candidates at {len(CORNERS)} corners, {len(SPREAD)} A2 currents each")
-    feasible, finalists, verified, pick = corners_and_verification(chosen, pool, work, CORNERS, log)
-    counts = [
-        ("Cancellation at tt", len(designs), len(solved), len(designs)),
-        ("Screen at ss_cold, ss_hot, fs_hot", len(solved), len(survivors), len(solved) * len(SCREEN_CORNERS)),
-        ("Composite at every corner", len(chosen), len(feasible), len(chosen) * len(CORNERS)),
-        ("Verification at every corner", len(finalists), sum(1 for item in verified if not item[2]),
-         len(finalists) * len(CORNERS)),
-    ]
-    return counts, verified, pick
-
-
-def corners_and_verification(chosen, pool, work, corners, log=print):
-    """Stage 2 and the verification of the best candidates, over the given corners."""
-    second = stage_two(chosen, pool, work / "stage2", corners)
-    choices = []
-    for design, runs in second:
-        reasons = [text for entry in runs.values() for text in problems(entry)]
-        if reasons:
-            choices.append((design, None, Choice(design, 1.0, -math.inf, "", reasons)))
-            continue
-        best, least = choose(design, runs)
-        choices.append((design, best, least))
-    feasible = sorted((best for _, best, _ in choices if best is not None), key=lambda c: -c.worst_improvement)
-    log(f"stage 2: {len(feasible)} candidates meet every budget on the fitted grid")
-    if feasible:
-        finalists = [choice.design for choice in feasible[:VERIFIED_CANDIDATES]]
-    else:
-        closest = sorted((least for _, _, least in choices), key=lambda c: (len(c.broken), -c.worst_improvement))
-        finalists = [choice.design for choice in closest[:VERIFIED_CANDIDATES]]
-    finalists = [quantised(design) for design in finalists]
+def screened_and_verified(designs, pool, work, corners, log=print):
+    """Stages 1 to 3 over the given candidates; the pick meets every budget, or has the greatest least margin."""
+    found = nulls(designs, pool, work / "nulls")
+    cancelling = [item for item in found if not item[2] and all(v is not None for v in item[1].values())]
+    log(f"stage 1: {len(cancelling)} of {len(designs)} candidates undercancel above a null at "
+        f"{', '.join(NULL_CORNERS)}")
+    screened = [item for item in transfer_screen(cancelling, pool, work / "screen") if math.isfinite(item.least)]
+    screened.sort(key=lambda item: -item.least)
+    log(f"stage 2: {len(screened)} candidates screened at {', '.join(SCREEN_CORNERS)}; best least margin "
+        + (f"{screened[0].least:.2f} ({screened[0].text})" if screened else "none"))
+    if not screened:
+        raise SizingError("no candidate could be screened")
+    finalists = [quantised(item.design) for item in screened[:VERIFIED_CANDIDATES]]
     third = verify(finalists, pool, work / "verify", corners)
     verified = []
     for design, figures, reasons in third:
         if figures is None:
             verified.append((design, None, reasons, -math.inf, ""))
             continue
-        broken = verified_violations(figures)
-        worst, corner = worst_of(figures, "improvement_db")
-        verified.append((design, figures, broken, worst, corner))
+        least, text = least_margin(figures)
+        verified.append((design, figures, verified_violations(figures), least, text))
     readable = [item for item in verified if item[1] is not None]
     if not readable:
         raise SizingError("no verified candidate could be read: " + "; ".join(verified[0][2][:3]))
-    pick = max(readable, key=lambda item: (not item[2], -len(item[2]), item[3]))
-    return feasible, finalists, verified, pick
+    pick = max(readable, key=lambda item: (not item[2], item[3]))
+    counts = [
+        (f"Null at {', '.join(NULL_CORNERS)}", len(designs), len(cancelling), len(designs) * len(NULL_CORNERS)),
+        (f"DC screen at {', '.join(SCREEN_CORNERS)}", len(cancelling), len(screened),
+         len(cancelling) * len(SCREEN_CORNERS)),
+        ("Five steps at every corner and crossing", len(finalists), sum(1 for item in verified if not item[2]),
+         len(finalists) * len(corners)),
+    ]
+    return counts, verified, pick, screened
 
 
-# the re-sizing over the crossings
-
-RESIZE_SCREEN = ("ss_cold", "ss_hot", "fs_hot", "ss_hot_low", "fs_hot_low", "ff_hot_high", "sf_hot_high")
-RESIZE_RANKED = ("ff_hot_high", "sf_hot_high")
-
-
-def resize_screen(solved, pool, work):
-    """Gain, headroom and A1 margin at the corners and crossings that bound them, and the A1 margin that ranks.
-
-    The improvement at the hot corners with the high passive set falls with the A1 margin there, so
-    the candidates of most margin at those crossings go on first.
-    """
-    results = []
-    for design, rows, reasons in composite_points(solved, pool, work, RESIZE_SCREEN):
-        if reasons:
-            results.append((design, -math.inf, reasons))
-            continue
-        broken = []
-        for name, row in rows.items():
-            least = GAIN_TARGET_DB if CORNER[name].passives == "typical" else float(SPEC["gain"]["min"])
-            if name not in RESIZE_RANKED and not row["gain_db"] >= least:
-                broken.append(f"gain {row['gain_db']:.2f} dB at {name}")
-            if CORNER[name].passives == "typical" and not a1_margin(row) >= A1_MARGIN_V:
-                broken.append(f"A1 margin {a1_margin(row):.3f} V at {name}")
-        for which in (1, 2):
-            if headroom(rows[HEADROOM_CORNER], which) < HEADROOM_V:
-                broken.append(f"tail{which} headroom {headroom(rows[HEADROOM_CORNER], which):.3f} V")
-        results.append((design, min(a1_margin(rows[name]) for name in RESIZE_RANKED), broken))
-    return results
+def search(pool, work, log=print):
+    designs = list(grid.designs())[:SCREENED_CANDIDATES]
+    return screened_and_verified(designs, pool, work, CORNERS + CROSSINGS, log)
 
 
 def resize(base, pool, work, log=print):
-    """The recorded pairs with each tail current, load and input common mode of the re-sizing grid, held over
-    the 11 corners and the crossings of both passive sets."""
-    designs = list(grid.resizing_designs(base))
-    log(f"re-sizing: {len(designs)} candidates, A1-only and A2-only two-tone runs at tt")
-    first = stage_one(designs, pool, work / "stage1")
-    solved = [design.with_(i2=current, tail_fingers2=tail_fingers(current)) for design, current, _ in first
-              if current is not None]
-    screened = resize_screen(solved, pool, work / "screen")
-    survivors = [(design, rank) for design, rank, broken in screened if not broken]
-    log(f"re-sizing: {len(survivors)} of {len(solved)} candidates keep gain, headroom and A1 margin at "
-        f"{', '.join(RESIZE_SCREEN)}")
-    chosen = [design for design, _ in sorted(survivors, key=lambda item: -item[1])[:RESIZE_CANDIDATES]]
-    corners = CORNERS + CROSSINGS
-    log(f"re-sizing: {len(chosen)} candidates at {len(corners)} corners and crossings, {len(SPREAD)} A2 currents each")
-    feasible, finalists, verified, pick = corners_and_verification(chosen, pool, work, corners, log)
-    counts = [
-        ("Cancellation at tt", len(designs), len(solved), len(designs)),
-        (f"Screen at {', '.join(RESIZE_SCREEN)}", len(solved), len(survivors), len(solved) * len(RESIZE_SCREEN)),
-        ("Composite at every corner and crossing", len(chosen), len(feasible), len(chosen) * len(corners)),
-        ("Verification at every corner and crossing", len(finalists), sum(1 for item in verified if not item[2]),
-         len(finalists) * len(corners)),
-    ]
-    return counts, verified, pick
+    """The recorded pairs with each tail current, load and input common mode of the re-sizing grid."""
+    designs = list(grid.resizing_designs(base))[:SCREENED_CANDIDATES]
+    return screened_and_verified(designs, pool, work, CORNERS + CROSSINGS, log)
 
 
 class SizingError(Exception):
@@ -493,32 +389,38 @@ def main(argv=None):
         except record.RecordError as error:
             print(f"sizing: {error}")
             return 1
-        counts, verified, pick = resize(base, pool, work)
+        counts, verified, pick, screened = resize(base, pool, work)
     else:
-        counts, verified, pick = search(pool, work)
-    design, figures, broken, worst, corner = pick
-    for candidate, candidate_figures, candidate_broken, candidate_worst, candidate_corner in verified:
+        counts, verified, pick, screened = search(pool, work)
+    design, figures, broken, least, text = pick
+    for candidate, _, candidate_broken, candidate_least, candidate_text in verified:
         print(f"sizing: verified {label(candidate)}, A2 current {candidate.i2 * 1e6:.1f} uA, "
-              f"worst improvement {candidate_worst:.1f} dB at {candidate_corner}"
+              f"least margin {candidate_least:.2f} ({candidate_text})"
               + (f", breaks {'; '.join(candidate_broken)}" if candidate_broken else ""))
     crossing_figures = {name: {key: value for key, value in row.items() if not isinstance(value, dict)}
-                        for name, row in figures.items() if CORNER[name].passives != "typical"}
+                        for name, row in figures.items() if CORNER[name].crossing}
     figures = {c.name: figures[c.name] for c in CORNERS}
-    results = study_of(design, figures, pool, work / "study")
-    results["search"] = counts
-    if arguments.crossings:
-        results["resizing"] = {"base": label(base), "screen": list(RESIZE_SCREEN), "ranked": list(RESIZE_RANKED),
-                               "crossings": crossing_figures}
     run = {"commit": commit, "ngspice": ngspice_version(), "jobs": arguments.jobs}
-    notes = {"over_crossings": bool(arguments.crossings), "candidates": counts[0][1], "cancelling": counts[0][2],
-             "screened": counts[1][2], "corner_candidates": counts[2][1], "verified": counts[3][1],
-             "budgets_broken": len(broken)}
-    record.write(arguments.record, design, figures, notes)
-    report.write(arguments.study, design, figures, results, run)
+    results = {"search": counts, "crossings": crossing_figures,
+               "screened": [{"label": label(item.design), "i2_ua": item.design.i2 * 1e6, "least": item.least,
+                             "text": item.text, "nulls_ua": {name: value * 1e6 for name, value in item.nulls.items()}}
+                            for item in screened],
+               "verified": [{"label": label(candidate), "i2_ua": candidate.i2 * 1e6, "least": candidate_least,
+                             "text": candidate_text, "broken": candidate_broken}
+                            for candidate, _, candidate_broken, candidate_least, candidate_text in verified]}
+    if arguments.crossings:
+        results["resizing"] = {"base": label(base)}
     if arguments.study_inputs:
         report.save_inputs(arguments.study_inputs, design, figures, results, run)
-    print(f"sizing: chose {label(design)}, A2 current {design.i2 * 1e6:.1f} uA, worst improvement {worst:.1f} dB "
-          f"at {corner}; wrote {arguments.record} and {arguments.study}")
+    results.update(study_of(design, figures, pool, work / "study"))
+    notes = {"over_crossings": bool(arguments.crossings), "candidates": counts[0][1], "undercancelling": counts[0][2],
+             "screened": counts[1][2], "verified": counts[2][1], "budgets_broken": len(broken)}
+    record.write(arguments.record, design, figures, notes)
+    if arguments.study_inputs:
+        report.save_inputs(arguments.study_inputs, design, figures, results, run)
+    report.write(arguments.study, design, figures, results, run)
+    print(f"sizing: chose {label(design)}, A2 current {design.i2 * 1e6:.1f} uA, least margin {least:.2f} ({text}); "
+          f"wrote {arguments.record} and {arguments.study}")
     if broken:
         print("sizing: budgets not met: " + "; ".join(broken))
     return 0
