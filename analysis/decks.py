@@ -339,13 +339,20 @@ def transfer_bench(design, corner, i1, i2, span=0.2, step=0.002):
 
 
 def transfers_bench(design, corner, currents, span=0.12, step=0.002):
-    """DC transfers for each pair of tail currents in turn, written to transfer_K.txt."""
+    """DC transfers for each pair of tail currents in turn, written to transfer_K.txt.
+
+    Before each transfer an operating point at zero input echoes the tails' Vds and Vdsat as case op_K.
+    """
     lines = transfer_bench(design, corner, 0.0, 0.0, span, step).splitlines()
     end = lines.index(".control") + 1
     sweeps = []
     for k, (i1, i2) in enumerate(currents):
-        sweeps += [f"alter @ib1[dc] = {i1 / design.ratio:.6e}", f"alter @ib2[dc] = {i2 / design.ratio:.6e}",
-                   f"dc vdiff {-span:g} {span:g} {step:g}", "let out = v(outp) - v(outn)",
+        sweeps += [f"alter @ib1[dc] = {i1 / design.ratio:.6e}", f"alter @ib2[dc] = {i2 / design.ratio:.6e}", "op"]
+        # the tails' operating point at zero input, for their headroom
+        for device in ("tail1", "tail2"):
+            for figure in ("vds", "vdsat"):
+                sweeps += [f"let fig = {_probe(DEVICES[device])}[{figure}]", f'echo "gatil op_{k} {device}.{figure} $&fig"']
+        sweeps += ["destroy all", f"dc vdiff {-span:g} {span:g} {step:g}", "let out = v(outp) - v(outn)",
                    f"wrdata transfer_{k}.txt out", "destroy all"]
     return "\n".join(lines[:end] + sweeps + ["echo gatil done", ".endc", ".end"]) + "\n"
 

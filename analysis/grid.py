@@ -6,13 +6,13 @@ from analysis.decks import Design
 LENGTH = 1.0
 FINGER_WIDTH = 2.0
 # A1 and A2 fingers, each pair of the A2 length
-PAIRS = ((20, 10), (22, 11))
-A2_LENGTHS = (1.0, 1.5)
+PAIRS = ((20, 10), (24, 12))
+A2_LENGTHS = (1.0,)
 TAIL_CURRENTS = (0.60e-3, 0.70e-3)
 # the drop of each load at the expected A2 current, which sets the load
 LOAD_DROPS = (0.9, 1.0, 1.1)
 EXPECTED_A2_SHARE = 0.35
-INPUT_COMMON_MODES = (0.95,)
+INPUT_COMMON_MODES = (1.0,)
 
 TAIL_FINGER_W = 4.0
 TAIL_FINGER_L = 1.0

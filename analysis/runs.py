@@ -14,7 +14,7 @@ PRODUCTS = (90e6, 120e6)
 
 def label(design):
     return (f"l{design.l:g}_m{design.l2:g}_a{design.fingers1}_b{design.fingers2}_i{design.i1 * 1e6:.0f}"
-            f"_r{design.load_l:g}_v{design.vcm:g}").replace(".", "p")
+            f"_r{design.load_l:g}_v{design.vcm:g}_t{design.tail_w:g}").replace(".", "p")
 
 
 # one run of the pool
@@ -57,8 +57,9 @@ def execute(job):
             decks.run(decks.transfer_bench(job.design, corner, *job.transfer), job.folder)
             return np.loadtxt(Path(job.folder, "transfer.txt"))
         if job.transfers is not None:
-            decks.run(decks.transfers_bench(job.design, corner, job.transfers), job.folder)
-            return [np.loadtxt(Path(job.folder, f"transfer_{k}.txt")) for k in range(len(job.transfers))]
+            figures = decks.run(decks.transfers_bench(job.design, corner, job.transfers), job.folder)
+            return {"tables": [np.loadtxt(Path(job.folder, f"transfer_{k}.txt")) for k in range(len(job.transfers))],
+                    "headroom": [transfer_headroom(figures, k) for k in range(len(job.transfers))]}
         deck = decks.bench(job.design, corner, job.cases, load_top=job.load_top, seed=job.seed)
         figures = decks.run(deck, job.folder)
     except decks.RunError as error:
@@ -120,6 +121,15 @@ def a1_margin(entry):
 def headroom(entry, which):
     op = entry["op"]
     return op[f"tail{which}.vds"] - op[f"tail{which}.vdsat"]
+
+
+def transfer_headroom(figures, k):
+    """Vds less Vdsat of tail 1 and tail 2 at the operating point before transfer k."""
+    op = figures.get(f"op_{k}", {})
+    try:
+        return tuple(op[f"tail{which}.vds"] - op[f"tail{which}.vdsat"] for which in (1, 2))
+    except KeyError:
+        raise decks.RunError(f"no operating point of the tails before transfer {k}") from None
 
 
 def prediction(a1, a2, composite):

@@ -5,8 +5,8 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from analysis import cancellation, decks, intercept, residual, slope
-from analysis.budgets import (CROSSING_GAIN_DB, CROSSING_IMPROVEMENT_DB, GAIN_TARGET_DB, IMD3_BUDGET_DBC,
-                              IMPROVEMENT_BUDGET_DB, PREDICTION_DB)
+from analysis.budgets import (CROSSING_GAIN_DB, CROSSING_IMPROVEMENT_DB, GAIN_TARGET_DB, HEADROOM_CORNER, HEADROOM_V,
+                              IMD3_BUDGET_DBC, IMPROVEMENT_BUDGET_DB, PREDICTION_DB)
 from analysis.runs import PIN_DB, PRODUCTS
 
 # bins of the tones in one period of the memoryless record
@@ -17,6 +17,8 @@ POINTS = 2048
 FIT_WEIGHT = 10.0
 GAIN_WEIGHT = 2.0
 PREDICTION_WEIGHT = 4.0
+# a unit a 10 mV of tail headroom
+HEADROOM_WEIGHT = 100.0
 
 
 class ScreenError(Exception):
@@ -69,8 +71,11 @@ def gain_db(table):
     return 20 * math.log10(abs(float(_curve(table)(0.0, 1))))
 
 
-def corner_figures(a1_table, composite_table, a2_table=None):
-    """Improvement, IMD3, gain, residual sign and fit error of one corner, and the prediction where A2 is given."""
+def corner_figures(a1_table, composite_table, a2_table=None, headroom=None):
+    """Improvement, IMD3, gain, residual sign and fit error of one corner, and the prediction where A2 is given.
+
+    headroom, where given, is the Vds less Vdsat of tail 1 and tail 2 at the composite's operating point.
+    """
     a1, composite = sweep(a1_table), sweep(composite_table)
     top = slope.level_db(0)
     figures = {
@@ -87,6 +92,10 @@ def corner_figures(a1_table, composite_table, a2_table=None):
         figures["fit_error_db"] = math.inf
     if a2_table is not None:
         figures["prediction_db"] = prediction(a1[top], two_tone(a2_table), composite[top])
+    if headroom is not None:
+        if len(headroom) != 2 or not all(math.isfinite(value) for value in headroom):
+            raise ScreenError(f"unreadable tail headroom {headroom!r}")
+        figures["headroom1_v"], figures["headroom2_v"] = headroom
     return figures
 
 
@@ -115,6 +124,11 @@ def margins(figures, corner):
     ]
     if not figures["undercancels"]:
         out.append((-math.inf, f"A2 overcancels at {corner}"))
+    # the tails' headroom is a budget at HEADROOM_CORNER alone
+    for which in (1, 2):
+        if corner == HEADROOM_CORNER and f"headroom{which}_v" in figures:
+            value = figures[f"headroom{which}_v"]
+            out.append((HEADROOM_WEIGHT * (value - HEADROOM_V), f"tail{which} headroom {value:.3f} V at {corner}"))
     if "prediction_db" in figures:
         out.append((PREDICTION_WEIGHT * (PREDICTION_DB - figures["prediction_db"]),
                     f"prediction {figures['prediction_db']:.2f} dB at {corner}"))

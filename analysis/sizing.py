@@ -11,7 +11,7 @@ import numpy as np
 
 from analysis import crossings, grid, record, report, screen, slope, study
 from analysis import residual as residual_reader
-from analysis.budgets import (A1_MARGIN_V, BANDWIDTH_MHZ, BUDGET_CAPACITANCE_FF, HEADROOM_CORNER, HEADROOM_V, HOT,
+from analysis.budgets import (A1_MARGIN_V, BANDWIDTH_MHZ, BUDGET_CAPACITANCE_FF, HEADROOM_CORNER, HOT,
                               IMD3_DBC, IMPROVEMENT_DB, SPEC, SUPPLY_PLANNED_MA)
 from analysis.decks import CORNER, CORNERS, CROSSINGS, Case, Design
 from analysis.grid import ABOVE_NULL, NULL_SHARES, SCREENED_CANDIDATES, VERIFIED_CANDIDATES, tail_fingers
@@ -25,9 +25,10 @@ NULL_CORNERS = ("tt_cold", "tt", "tt_hot")
 
 
 def _transfers(readings):
-    if isinstance(readings, dict):
-        return None, [readings.get("refused", "no transfer")]
-    return readings, []
+    """The transfers of one job and their tails' headroom, or the reason they are refused."""
+    if "refused" in readings or "tables" not in readings:
+        return None, None, [readings.get("refused", "no transfer")]
+    return readings["tables"], readings["headroom"], []
 
 
 def nulls(designs, pool, work):
@@ -42,7 +43,7 @@ def nulls(designs, pool, work):
         found = {}
         reasons = []
         for offset, name in enumerate(NULL_CORNERS):
-            tables, problems_ = _transfers(readings[index * len(NULL_CORNERS) + offset])
+            tables, _, problems_ = _transfers(readings[index * len(NULL_CORNERS) + offset])
             reasons += problems_
             if tables is not None:
                 found[name] = screen.null([share * design.i1 for share in NULL_SHARES], tables[0], tables[1:])
@@ -83,16 +84,17 @@ def transfer_screen(found, pool, work, names=SCREEN_CORNERS):
     results = []
     for index, (design, by_temperature, currents) in enumerate(kept):
         block = [_transfers(entry) for entry in readings[index * len(names):(index + 1) * len(names)]]
-        reasons = [text for _, problems_ in block for text in problems_]
+        reasons = [text for _, _, problems_ in block for text in problems_]
         if reasons:
             results.append(Screened(design, by_temperature, -math.inf, reasons[0]))
             continue
         best = None
         for k, current in enumerate(currents):
             table = {}
-            for name, (tables, _) in zip(names, block):
+            for name, (tables, headroom_, _) in zip(names, block):
                 a2 = tables[1 + len(currents) + k] if name == "tt" else None
-                table[name] = screen.corner_figures(tables[0], tables[1 + k], a2)
+                tails = headroom_[1 + k] if name == HEADROOM_CORNER else None
+                table[name] = screen.corner_figures(tables[0], tables[1 + k], a2, tails)
             least, text = screen.least(table)
             if best is None or least > best.least:
                 best = Screened(design.with_(i2=current, tail_fingers2=tail_fingers(current)), by_temperature,
@@ -123,10 +125,6 @@ def violations(figures, k, corner):
         broken.append(f"supply {figures['idd_ma'][k]:.3f} mA at {corner}")
     if not figures["a1_margin_v"][k] >= A1_MARGIN_V:
         broken.append(f"A1 margin {figures['a1_margin_v'][k]:.3f} V at {corner}")
-    if corner == HEADROOM_CORNER:
-        for which in (1, 2):
-            if not figures[f"headroom{which}_v"][k] >= HEADROOM_V:
-                broken.append(f"tail{which} headroom {figures[f'headroom{which}_v'][k]:.3f} V at {corner}")
     if corner in HOT:
         hot_bandwidth = 1e-6 / (2 * math.pi * figures["load_kohm"][k] * 1e3 * BUDGET_CAPACITANCE_FF * 1e-15)
         if not (figures["load_kohm"][k] > 0 and hot_bandwidth >= BANDWIDTH_MHZ):

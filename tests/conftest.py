@@ -1,3 +1,5 @@
+import shutil
+
 import numpy as np
 
 F1 = 100e6
@@ -34,3 +36,10 @@ def two_tone_record(lower_dbc=-60.0, upper_dbc=None, floor_dbc=-120.0, f1=F1, f2
 def write_record(path, t, v):
     np.savetxt(path, np.column_stack([t, v]), fmt="% .15e")
     return path
+
+
+def damaged(clean_folder, tmp_path):
+    """A copy of a clean run folder, for a test to damage."""
+    folder = tmp_path / "run"
+    shutil.copytree(clean_folder, folder)
+    return folder

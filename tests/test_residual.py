@@ -14,7 +14,7 @@ from analysis.residual import (DC_RESOLUTION, FIT_BUDGET_DB, ResidualError, dc_s
                                sign)
 from analysis.runs import PRODUCTS, Job, Pool
 from analysis.slope import STEP_DB, STEPS, level_db, record_path
-from conftest import two_tone_record, write_record
+from conftest import damaged, two_tone_record, write_record
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FILES = Path(__file__).resolve().parent / "cases"
@@ -317,12 +317,6 @@ def test_a_run_folder_either_side_of_the_budget(tmp_path, fit_error, holds):
 @pytest.fixture(scope="module")
 def clean_folder(tmp_path_factory):
     return sweep_folder(tmp_path_factory.mktemp("clean"))
-
-
-def damaged(clean_folder, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(clean_folder, folder)
-    return folder
 
 
 def test_a_clean_folder_holds(clean_folder):

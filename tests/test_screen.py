@@ -64,6 +64,8 @@ INSIDE = {"improvement_db": 20.0, "imd3_dbc": -60.0, "gain_db": 7.0, "fit_error_
     ("gain_db", 5.99, 6.01, "ff_hot_1v62"),
     ("fit_error_db", 0.71, 0.69, "ff_cold"),
     ("prediction_db", 2.51, 2.49, "tt"),
+    ("headroom1_v", 0.0499, 0.0501, "ss_cold"),
+    ("headroom2_v", 0.0499, 0.0501, "ss_cold"),
 ])
 def test_margin_just_past_and_inside(key, past, inside, corner):
     assert screen.least({corner: dict(INSIDE, **{key: past})})[0] < 0
@@ -128,3 +130,15 @@ def test_a_garbled_transfer_fails(table):
 def test_null_with_falling_currents_fails():
     with pytest.raises(ScreenError):
         screen.null([2.0, 1.0], cubic(2.0, -20.0), [cubic(1.5, 5.0), cubic(1.5, -5.0)])
+
+
+def test_headroom_is_carried_into_the_figures():
+    figures = screen.corner_figures(cubic(2.0, -20.0), cubic(1.5, -5.0), headroom=(0.08, 0.12))
+    assert (figures["headroom1_v"], figures["headroom2_v"]) == (0.08, 0.12)
+    assert "headroom1_v" not in screen.corner_figures(cubic(2.0, -20.0), cubic(1.5, -5.0))
+
+
+@pytest.mark.parametrize("headroom", [(0.1,), (0.1, math.nan), (0.1, 0.2, 0.3)])
+def test_garbled_headroom_fails(headroom):
+    with pytest.raises(ScreenError):
+        screen.corner_figures(cubic(2.0, -20.0), cubic(1.5, -5.0), headroom=headroom)

@@ -182,3 +182,33 @@ def test_a_figure_of_nan_breaks_a_crossing():
     assert len(violations(point, 0, "ff_hot_high")) == 1
 
 
+
+
+# the tails' headroom of the DC-transfer deck
+
+def test_transfer_headroom_against_the_operating_point_case(tmp_path):
+    from analysis.runs import Job, execute, headroom
+    design = DESIGN.with_(vcm=1.0)
+    found = execute(Job(str(tmp_path / "transfers"), design, "ss_cold", transfers=((design.i1, design.i2),)))
+    assert "refused" not in found, found
+    case = decks.Case("op", design.i1, design.i2, op=True, ac=False, tran=False)
+    entry = execute(Job(str(tmp_path / "op"), design, "ss_cold", cases=(case,)))["op"]
+    assert "refused" not in entry, entry
+    for which in (1, 2):
+        assert found["headroom"][0][which - 1] == pytest.approx(headroom(entry, which), abs=2e-3)
+        assert 0.0 < abs(headroom(entry, which)) < 1.0
+
+
+@pytest.mark.parametrize("figures", [{}, {"op_0": {"tail1.vds": 0.3, "tail1.vdsat": 0.1, "tail2.vds": 0.3}},
+                                     {"op_1": {"tail1.vds": 0.3, "tail1.vdsat": 0.1, "tail2.vds": 0.3,
+                                               "tail2.vdsat": 0.1}}])
+def test_transfer_headroom_without_its_operating_point_fails(figures):
+    from analysis.runs import transfer_headroom
+    with pytest.raises(decks.RunError):
+        transfer_headroom(figures, 0)
+
+
+def test_transfer_headroom_of_each_tail():
+    from analysis.runs import transfer_headroom
+    figures = {"op_0": {"tail1.vds": 0.30, "tail1.vdsat": 0.10, "tail2.vds": 0.25, "tail2.vdsat": 0.20}}
+    assert transfer_headroom(figures, 0) == pytest.approx((0.20, 0.05))

@@ -11,7 +11,7 @@ import pytest
 
 from analysis import decks, slope
 from analysis.slope import CASES, STEP_DB, STEPS, SlopeError, fit_case, level_db, record_path
-from conftest import two_tone_record, write_record
+from conftest import damaged, two_tone_record, write_record
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_FILES = Path(__file__).resolve().parent / "cases"
@@ -112,12 +112,6 @@ def test_a_product_near_the_floor_is_refused(tmp_path, monkeypatch, capsys, marg
 @pytest.fixture(scope="module")
 def clean_folder(tmp_path_factory):
     return sweep_folder(tmp_path_factory.mktemp("clean"))
-
-
-def damaged(clean_folder, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(clean_folder, folder)
-    return folder
 
 
 def test_a_missing_record_fails(clean_folder, tmp_path, monkeypatch, capsys):
