@@ -8,7 +8,8 @@ def specification(path=SPECIFICATION):
     """The specification's rows by name, from the project's copy of the locked limits."""
     rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
     for name, bound in (("gain", "min"), ("bandwidth", "min"), ("improvement", "min"), ("imd3", "max"),
-                        ("supply_current", "max"), ("improvement_typical", "min"), ("offset_3sigma", "max")):
+                        ("supply_current", "max"), ("improvement_typical", "min"), ("offset_3sigma", "max"),
+                        ("prediction", "max"), ("slope_composite", "max")):
         if not isinstance(rows.get(name, {}).get(bound), (int, float)):
             raise ValueError(f"{path}: no {bound} for row {name}")
     return rows
@@ -19,6 +20,10 @@ SPEC = specification()
 BANDWIDTH_MHZ = float(SPEC["bandwidth"]["min"])
 IMD3_DBC = float(SPEC["imd3"]["max"])
 IMPROVEMENT_DB = float(SPEC["improvement"]["min"])
+GAIN_DB = float(SPEC["gain"]["min"])
+SUPPLY_MA = float(SPEC["supply_current"]["max"])
+PREDICTION_ROW_DB = float(SPEC["prediction"]["max"])
+SLOPE_DB = float(SPEC["slope_composite"]["max"])
 
 # budgets of the sizing, where the architecture asks more than the specification
 SUPPLY_PLANNED_MA = 1.2

@@ -128,11 +128,15 @@ def method_text():
         f"{len(grid.ABOVE_NULL)} A2 currents from {grid.ABOVE_NULL[0]:g} to {grid.ABOVE_NULL[-1]:g} times its hottest "
         "null, with A2 alone at tt for the prediction. At each current the memoryless two-tone at the slope bench's "
         "five steps gives the improvement, the composite IMD3, the sign of the residual and the fixed 3:1 fit error, "
-        "and the least margin over the budgets is taken. The current with the greatest least margin is kept. "
+        "and the tails' headroom at ss_cold is read from an operating point before each transfer. A candidate "
+        "that holds every budget ranks by its least margin over the budgets. One that breaks a budget ranks below, "
+        "by its least margin over the specification's rows in their own units, and one that meets every row ranks "
+        "above one that misses a row. The current of the highest rank is kept. "
         f"Third, the best {grid.VERIFIED_CANDIDATES} run transient two-tones at every corner and crossing, at the five "
         "steps of the slope bench for A1 and the composite and at the top step for A2 alone, and the sign and fit "
-        "error are read from those runs. A finalist that meets every budget is taken before one that does not, and "
-        "then the greatest least margin. The corner tables below are those runs.\n")
+        "error are read from those runs. The finalists rank as in the second stage, with the bandwidth, the supply "
+        "current, the A1 margin and the crossings' other rows added, and the highest is chosen. The corner tables "
+        "below are those runs.\n")
 
 
 def grid_section(search):

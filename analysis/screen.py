@@ -5,8 +5,9 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from analysis import cancellation, decks, intercept, residual, slope
-from analysis.budgets import (CROSSING_GAIN_DB, CROSSING_IMPROVEMENT_DB, GAIN_TARGET_DB, HEADROOM_CORNER, HEADROOM_V,
-                              IMD3_BUDGET_DBC, IMPROVEMENT_BUDGET_DB, PREDICTION_DB)
+from analysis.budgets import (BANDWIDTH_MHZ, CROSSING_GAIN_DB, CROSSING_IMPROVEMENT_DB, GAIN_DB, GAIN_TARGET_DB,
+                              HEADROOM_CORNER, HEADROOM_V, IMD3_BUDGET_DBC, IMD3_DBC, IMPROVEMENT_BUDGET_DB,
+                              IMPROVEMENT_DB, PREDICTION_DB, PREDICTION_ROW_DB, SLOPE_DB, SUPPLY_MA)
 from analysis.runs import PIN_DB, PRODUCTS
 
 # bins of the tones in one period of the memoryless record
@@ -141,6 +142,58 @@ def least(table):
         raise ScreenError("no corner to screen")
     return min((item for corner, figures in table.items() for item in margins(figures, corner)),
                key=lambda item: item[0])
+
+
+def row_margins(figures, corner):
+    """(margin, text) of each specification row that the figures give at one corner, in the row's own unit.
+
+    The rows are those of the specification, not the budgets: improvement, IMD3, gain and the
+    composite's slope everywhere, the prediction where it is given, and the bandwidth and supply
+    current where the figures carry them.
+    """
+    out = [
+        (figures["improvement_db"] - IMPROVEMENT_DB, f"improvement {figures['improvement_db']:.1f} dB at {corner}"),
+        (IMD3_DBC - figures["imd3_dbc"], f"IMD3 {figures['imd3_dbc']:.1f} dBc at {corner}"),
+        (figures["gain_db"] - GAIN_DB, f"gain {figures['gain_db']:.2f} dB at {corner}"),
+        (SLOPE_DB - figures["fit_error_db"], f"fit error {figures['fit_error_db']:.2f} dB at {corner}"),
+    ]
+    if "prediction_db" in figures:
+        out.append((PREDICTION_ROW_DB - figures["prediction_db"], f"prediction {figures['prediction_db']:.2f} dB at {corner}"))
+    if "bw_mhz" in figures:
+        out.append((figures["bw_mhz"] - BANDWIDTH_MHZ, f"bandwidth {figures['bw_mhz']:.0f} MHz at {corner}"))
+    if "idd_ma" in figures:
+        out.append((SUPPLY_MA - figures["idd_ma"], f"supply {figures['idd_ma']:.3f} mA at {corner}"))
+    return [(m if math.isfinite(m) else -math.inf, text) for m, text in out]
+
+
+# tiers of a candidate's rank
+HOLDS_BUDGETS = 2
+MEETS_ROWS = 1
+MISSES_A_ROW = 0
+
+
+def rank(table, budgets_held=None):
+    """(tier, margin, text) of a candidate from {corner: figures}, greatest best.
+
+    A candidate that holds every budget ranks by its least margin over the budgets. One that does
+    not ranks below it, by its least margin over the specification's rows, and one that meets
+    every row ranks above one that misses a row. budgets_held, where given, overrides the reading
+    of the budgets from the table (a later stage checks budgets that the table does not carry).
+    """
+    budget, text = least(table)
+    held = budget >= 0 if budgets_held is None else budgets_held
+    if held:
+        return HOLDS_BUDGETS, budget, text
+    row, row_text = min((item for corner, figures in table.items() for item in row_margins(figures, corner)),
+                        key=lambda item: item[0])
+    return (MEETS_ROWS if row >= 0 else MISSES_A_ROW), row, row_text
+
+
+def undercancels(a1_table, table):
+    """Whether the composite's lower third-order product keeps the sign of A1's, from their transfers."""
+    own = residual.referred(two_tone(a1_table), PRODUCTS[0]).real
+    joint = residual.referred(two_tone(table), PRODUCTS[0]).real
+    return own * joint > 0
 
 
 def null(currents, a1_table, tables):

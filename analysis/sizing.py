@@ -32,7 +32,10 @@ def _transfers(readings):
 
 
 def nulls(designs, pool, work):
-    """The A2 current above which A2 undercancels, at each temperature of NULL_CORNERS; None where there is none."""
+    """The A2 current above which A2 undercancels, at each temperature of NULL_CORNERS.
+
+    It is 0 where A2 undercancels at every current of the ladder, and None where it overcancels at its top.
+    """
     jobs = []
     for design in designs:
         currents = ((design.i1, 0.0),) + tuple((design.i1, share * design.i1) for share in NULL_SHARES)
@@ -47,8 +50,16 @@ def nulls(designs, pool, work):
             reasons += problems_
             if tables is not None:
                 found[name] = screen.null([share * design.i1 for share in NULL_SHARES], tables[0], tables[1:])
+                # no turn, and undercancelled at the top of the ladder, is undercancelled at every current of it
+                if found[name] is None and screen.undercancels(tables[0], tables[-1]):
+                    found[name] = 0.0
         results.append((design, found, reasons))
     return results
+
+
+# what a candidate's least margin is taken over, by its tier
+TIERS = {screen.HOLDS_BUDGETS: "holds every budget", screen.MEETS_ROWS: "meets every row, a budget broken",
+         screen.MISSES_A_ROW: "misses a row"}
 
 
 # stage 2: DC transfers at the corners and crossings that bound the budgets, above the hottest null
@@ -64,13 +75,14 @@ class Screened:
     least: float
     text: str
     figures: dict = field(default_factory=dict)
+    tier: int = screen.MISSES_A_ROW
 
 
 def transfer_screen(found, pool, work, names=SCREEN_CORNERS):
     """Each candidate at the A2 currents above its hottest null, with the A2 current of the greatest least margin."""
     jobs, kept = [], []
     for design, by_temperature, reasons in found:
-        if reasons or any(value is None for value in by_temperature.values()):
+        if reasons or any(value is None for value in by_temperature.values()) or not max(by_temperature.values()):
             continue
         top = max(by_temperature.values())
         currents = [top * step for step in ABOVE_NULL]
@@ -95,10 +107,10 @@ def transfer_screen(found, pool, work, names=SCREEN_CORNERS):
                 a2 = tables[1 + len(currents) + k] if name == "tt" else None
                 tails = headroom_[1 + k] if name == HEADROOM_CORNER else None
                 table[name] = screen.corner_figures(tables[0], tables[1 + k], a2, tails)
-            least, text = screen.least(table)
-            if best is None or least > best.least:
+            tier, least, text = screen.rank(table)
+            if best is None or (tier, least) > (best.tier, best.least):
                 best = Screened(design.with_(i2=current, tail_fingers2=tail_fingers(current)), by_temperature,
-                                least, text, table)
+                                least, text, table, tier)
         results.append(best)
     return results
 
@@ -236,15 +248,19 @@ def verified_violations(figures):
     return broken
 
 
-def least_margin(figures):
-    """The least margin over every budget of the cancellation at every corner and crossing, and its text."""
+def least_margin(figures, broken):
+    """The rank of a verified candidate at every corner and crossing: (tier, margin, text), as screen.rank.
+
+    broken is the list of budgets it breaks, from verified_violations, which also reads the budgets
+    that the screen's table does not carry.
+    """
     table = {}
     for name, row in figures.items():
         table[name] = {key: row[key] for key in ("improvement_db", "imd3_dbc", "gain_db", "fit_error_db",
-                                                 "undercancels")}
+                                                 "undercancels", "bw_mhz", "idd_ma")}
         if name == "tt":
             table[name]["prediction_db"] = row["prediction_error_db"]
-    return screen.least(table)
+    return screen.rank(table, budgets_held=not broken)
 
 
 def screened_and_verified(designs, pool, work, corners, log=print):
@@ -254,9 +270,9 @@ def screened_and_verified(designs, pool, work, corners, log=print):
     log(f"stage 1: {len(cancelling)} of {len(designs)} candidates undercancel above a null at "
         f"{', '.join(NULL_CORNERS)}")
     screened = [item for item in transfer_screen(cancelling, pool, work / "screen") if math.isfinite(item.least)]
-    screened.sort(key=lambda item: -item.least)
-    log(f"stage 2: {len(screened)} candidates screened at {', '.join(SCREEN_CORNERS)}; best least margin "
-        + (f"{screened[0].least:.2f} ({screened[0].text})" if screened else "none"))
+    screened.sort(key=lambda item: (-item.tier, -item.least))
+    log(f"stage 2: {len(screened)} candidates screened at {', '.join(SCREEN_CORNERS)}; best "
+        + (f"{TIERS[screened[0].tier]}, least margin {screened[0].least:.2f} ({screened[0].text})" if screened else "none"))
     if not screened:
         raise SizingError("no candidate could be screened")
     finalists = [quantised(item.design) for item in screened[:VERIFIED_CANDIDATES]]
@@ -264,14 +280,15 @@ def screened_and_verified(designs, pool, work, corners, log=print):
     verified = []
     for design, figures, reasons in third:
         if figures is None:
-            verified.append((design, None, reasons, -math.inf, ""))
+            verified.append((design, None, reasons, -math.inf, "", screen.MISSES_A_ROW))
             continue
-        least, text = least_margin(figures)
-        verified.append((design, figures, verified_violations(figures), least, text))
+        broken = verified_violations(figures)
+        tier, least, text = least_margin(figures, broken)
+        verified.append((design, figures, broken, least, text, tier))
     readable = [item for item in verified if item[1] is not None]
     if not readable:
         raise SizingError("no verified candidate could be read: " + "; ".join(verified[0][2][:3]))
-    pick = max(readable, key=lambda item: (not item[2], item[3]))
+    pick = max(readable, key=lambda item: (item[5], item[3]))
     counts = [
         (f"Null at {', '.join(NULL_CORNERS)}", len(designs), len(cancelling), len(designs) * len(NULL_CORNERS)),
         (f"DC screen at {', '.join(SCREEN_CORNERS)}", len(cancelling), len(screened),
@@ -390,10 +407,10 @@ def main(argv=None):
         counts, verified, pick, screened = resize(base, pool, work)
     else:
         counts, verified, pick, screened = search(pool, work)
-    design, figures, broken, least, text = pick
-    for candidate, _, candidate_broken, candidate_least, candidate_text in verified:
+    design, figures, broken, least, text, tier = pick
+    for candidate, _, candidate_broken, candidate_least, candidate_text, candidate_tier in verified:
         print(f"sizing: verified {label(candidate)}, A2 current {candidate.i2 * 1e6:.1f} uA, "
-              f"least margin {candidate_least:.2f} ({candidate_text})"
+              f"{TIERS[candidate_tier]}, least margin {candidate_least:.2f} ({candidate_text})"
               + (f", breaks {'; '.join(candidate_broken)}" if candidate_broken else ""))
     crossing_figures = {name: {key: value for key, value in row.items() if not isinstance(value, dict)}
                         for name, row in figures.items() if CORNER[name].crossing}
@@ -401,11 +418,13 @@ def main(argv=None):
     run = {"commit": commit, "ngspice": ngspice_version(), "jobs": arguments.jobs}
     results = {"search": counts, "crossings": crossing_figures,
                "screened": [{"label": label(item.design), "i2_ua": item.design.i2 * 1e6, "least": item.least,
-                             "text": item.text, "nulls_ua": {name: value * 1e6 for name, value in item.nulls.items()}}
+                             "text": item.text, "tier": TIERS[item.tier],
+                             "nulls_ua": {name: value * 1e6 for name, value in item.nulls.items()}}
                             for item in screened],
                "verified": [{"label": label(candidate), "i2_ua": candidate.i2 * 1e6, "least": candidate_least,
-                             "text": candidate_text, "broken": candidate_broken}
-                            for candidate, _, candidate_broken, candidate_least, candidate_text in verified]}
+                             "text": candidate_text, "tier": TIERS[candidate_tier], "broken": candidate_broken}
+                            for candidate, _, candidate_broken, candidate_least, candidate_text, candidate_tier
+                            in verified]}
     if arguments.crossings:
         results["resizing"] = {"base": label(base)}
     if arguments.study_inputs:
@@ -417,7 +436,7 @@ def main(argv=None):
     if arguments.study_inputs:
         report.save_inputs(arguments.study_inputs, design, figures, results, run)
     report.write(arguments.study, design, figures, results, run)
-    print(f"sizing: chose {label(design)}, A2 current {design.i2 * 1e6:.1f} uA, least margin {least:.2f} ({text}); "
+    print(f"sizing: chose {label(design)}, A2 current {design.i2 * 1e6:.1f} uA, {TIERS[tier]}, least margin {least:.2f} ({text}); "
           f"wrote {arguments.record} and {arguments.study}")
     if broken:
         print("sizing: budgets not met: " + "; ".join(broken))

@@ -142,3 +142,65 @@ def test_headroom_is_carried_into_the_figures():
 def test_garbled_headroom_fails(headroom):
     with pytest.raises(ScreenError):
         screen.corner_figures(cubic(2.0, -20.0), cubic(1.5, -5.0), headroom=headroom)
+
+
+# the rank: budgets first, then the specification's rows in their own units
+
+@pytest.mark.parametrize("key, past, inside", [
+    ("improvement_db", 9.99, 10.01),
+    ("imd3_dbc", -49.99, -50.01),
+    ("gain_db", 5.99, 6.01),
+    ("fit_error_db", 1.01, 0.99),
+    ("prediction_db", 3.01, 2.99),
+    ("bw_mhz", 299.0, 301.0),
+    ("idd_ma", 2.21, 2.19),
+])
+def test_row_just_past_and_inside(key, past, inside):
+    base = dict(INSIDE, bw_mhz=400.0, idd_ma=1.0)
+    assert min(screen.row_margins(dict(base, **{key: past}), "tt"))[0] < 0
+    assert min(screen.row_margins(dict(base, **{key: inside}), "tt"))[0] > 0
+
+
+def test_rank_of_a_candidate_that_holds_every_budget():
+    tier, margin, text = screen.rank({"tt": dict(INSIDE)})
+    assert tier == screen.HOLDS_BUDGETS and margin == pytest.approx(1.0) and "gain" in text
+
+
+def test_rank_of_a_broken_budget_is_over_the_rows():
+    tier, margin, text = screen.rank({"tt": dict(INSIDE, fit_error_db=0.8)})
+    assert tier == screen.MEETS_ROWS and margin == pytest.approx(0.2) and "fit error" in text
+
+
+def test_rank_of_a_missed_row():
+    tier, margin, text = screen.rank({"tt": dict(INSIDE, gain_db=5.9)})
+    assert tier == screen.MISSES_A_ROW and margin == pytest.approx(-0.1) and "gain" in text
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_cold"), ("ff_cold", "tt")])
+def test_rank_takes_the_smaller_row_margin_in_both_orders(order):
+    fits = {"tt": 0.75, "ff_cold": 0.9}
+    tier, margin, text = screen.rank({name: dict(INSIDE, fit_error_db=fits[name]) for name in order})
+    assert tier == screen.MEETS_ROWS and margin == pytest.approx(0.1) and "ff_cold" in text
+
+
+def test_rank_with_budgets_broken_elsewhere_is_over_the_rows():
+    tier, margin, _ = screen.rank({"tt": dict(INSIDE)}, budgets_held=False)
+    assert tier == screen.MEETS_ROWS and margin == pytest.approx(0.7)
+
+
+def test_rank_of_a_figure_that_is_not_a_number_misses_a_row():
+    tier, margin, _ = screen.rank({"tt": dict(INSIDE, gain_db=math.nan)})
+    assert tier == screen.MISSES_A_ROW and margin == -math.inf
+
+
+def test_ranks_order_budgets_before_rows():
+    held = screen.rank({"tt": dict(INSIDE, gain_db=6.51)})
+    rows = screen.rank({"tt": dict(INSIDE, fit_error_db=0.71)})
+    missed = screen.rank({"tt": dict(INSIDE, gain_db=5.99)})
+    assert held[:2] > rows[:2] > missed[:2]
+
+
+@pytest.mark.parametrize("a1_c3, c3, expected", [(-20.0, -5.0, True), (-20.0, 5.0, False), (20.0, 5.0, True),
+                                                 (20.0, -5.0, False)])
+def test_undercancels_with_each_sign_of_a1(a1_c3, c3, expected):
+    assert screen.undercancels(cubic(2.0, a1_c3), cubic(1.5, c3)) == expected
