@@ -6,13 +6,13 @@ from analysis.decks import Design
 LENGTH = 1.0
 FINGER_WIDTH = 2.0
 # A1 and A2 fingers, each pair of the A2 length
-PAIRS = ((20, 10), (24, 12))
+PAIRS = ((20, 9), (22, 10), (24, 11))
 A2_LENGTHS = (1.0,)
-TAIL_CURRENTS = (0.60e-3, 0.70e-3)
+TAIL_CURRENTS = (0.60e-3, 0.65e-3, 0.70e-3, 0.75e-3)
 # the drop of each load at the expected A2 current, which sets the load
-LOAD_DROPS = (0.9, 1.0, 1.1)
+LOAD_DROPS = (0.9,)
 EXPECTED_A2_SHARE = 0.35
-INPUT_COMMON_MODES = (1.0,)
+INPUT_COMMON_MODES = (0.95, 0.97)
 
 TAIL_FINGER_W = 4.0
 TAIL_FINGER_L = 1.0
@@ -32,7 +32,7 @@ RESIZE_CANDIDATES = 8
 NULL_SHARES = (0.10, 0.125, 0.16, 0.2, 0.25, 0.315, 0.4, 0.5, 0.63, 0.8)
 ABOVE_NULL = (1.0, 1.08, 1.17, 1.26, 1.36, 1.47, 1.6)
 SCREENED_CANDIDATES = 24
-VERIFIED_CANDIDATES = 3
+VERIFIED_CANDIDATES = 4
 
 
 def load_length(kohm, width=LOAD_W, segments=LOAD_SEGMENTS):

@@ -28,6 +28,7 @@ FIGURES = {
     "improvement_db": (2, 0.05),
     "residual_db": (2, 0.05),
     "prediction_error_db": (2, 0.05),
+    "fit_error_db": (2, 0.05),
 }
 
 

@@ -6,6 +6,7 @@ import numpy as np
 
 from analysis import budgets, decks, grid, study
 from analysis.decks import CORNERS, Design
+from analysis.runs import label as runs_label
 from analysis.runs import worst_of
 
 GENERATOR = "python -m analysis.sizing --study-inputs (analysis/sizing.py), from the runs of the sizing search"
@@ -156,6 +157,35 @@ def grid_section(search):
     return text
 
 
+def _null(value_ua):
+    return "undercancels throughout" if value_ua == 0 else f"{value_ua:.1f}"
+
+
+def candidates_section(results, design):
+    """The nulls and ranks of the screened candidates, the finalists, and the budgets the chosen design breaks."""
+    text = ["\nThe A2 current of the null at -40, 27 and 125 C (tt), from the first stage, and the rank of each "
+            "screened candidate at the A2 current the second stage kept. A candidate with no null at a temperature, "
+            "where A2 undercancels at every current of the ladder, shows so. The margin is over the budgets for a "
+            "candidate that holds them all, and over the specification's rows otherwise.\n"]
+    text.append(table(["Candidate", "Null -40 C (uA)", "Null 27 C (uA)", "Null 125 C (uA)", "A2 kept (uA)", "Rank",
+                       "Least margin", "Set by"],
+                      [[item["label"]] + [_null(item["nulls_ua"][name]) for name in ("tt_cold", "tt", "tt_hot")]
+                       + [_f(item["i2_ua"], 1), item["tier"], _f(item["least"], 2), item["text"]]
+                       for item in results["screened"]]))
+    text.append("\nThe finalists from the transient runs at every corner and crossing:\n")
+    text.append(table(["Candidate", "A2 (uA)", "Rank", "Least margin", "Set by", "Budgets broken"],
+                      [[item["label"], _f(item["i2_ua"], 1), item["tier"], _f(item["least"], 2), item["text"],
+                        str(len(item["broken"]))] for item in results["verified"]]))
+    chosen = [item for item in results["verified"] if item["label"] == runs_label(design)]
+    if chosen and chosen[0]["broken"]:
+        text.append("\nNo finalist holds every budget. The chosen design breaks these budgets, each with its figure:\n")
+        text += [f"- {item}" for item in chosen[0]["broken"]]
+        text.append("")
+    elif chosen:
+        text.append("\nThe chosen design holds every budget at every corner and crossing.\n")
+    return text
+
+
 def resizing_section(resizing, search):
     text = [f"The pairs, the mirror and the load width are those of the recorded design {resizing['base']}. "
             "This bounded re-sizing chooses the A1 tail current, the load and the input common mode again. "
@@ -240,6 +270,7 @@ def write(path, design, figures, results, run):
         text += resizing_section(results["resizing"], search)
     else:
         text += grid_section(search)
+    text += candidates_section(results, design)
 
     text.append("\nCorners\n-------\n")
     text.append("Tail currents are given against N times their reference.\n")
