@@ -376,6 +376,17 @@ def verify_record(path, pool, work):
     return 1 if differences else 0
 
 
+def candidate_lists(screened, verified):
+    """The screened candidates and the finalists as the study's inputs keep them."""
+    return {"screened": [{"label": label(item.design), "i2_ua": item.design.i2 * 1e6, "least": item.least,
+                          "text": item.text, "tier": TIERS[item.tier],
+                          "nulls_ua": {name: value * 1e6 for name, value in item.nulls.items()}}
+                         for item in screened],
+            "verified": [{"label": label(candidate), "i2_ua": candidate.i2 * 1e6, "least": least, "text": text,
+                          "tier": TIERS[tier], "broken": broken}
+                         for candidate, _, broken, least, text, tier in verified]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m analysis.sizing")
     parser.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1))
@@ -416,15 +427,7 @@ def main(argv=None):
                         for name, row in figures.items() if CORNER[name].crossing}
     figures = {c.name: figures[c.name] for c in CORNERS}
     run = {"commit": commit, "ngspice": ngspice_version(), "jobs": arguments.jobs}
-    results = {"search": counts, "crossings": crossing_figures,
-               "screened": [{"label": label(item.design), "i2_ua": item.design.i2 * 1e6, "least": item.least,
-                             "text": item.text, "tier": TIERS[item.tier],
-                             "nulls_ua": {name: value * 1e6 for name, value in item.nulls.items()}}
-                            for item in screened],
-               "verified": [{"label": label(candidate), "i2_ua": candidate.i2 * 1e6, "least": candidate_least,
-                             "text": candidate_text, "tier": TIERS[candidate_tier], "broken": candidate_broken}
-                            for candidate, _, candidate_broken, candidate_least, candidate_text, candidate_tier
-                            in verified]}
+    results = {"search": counts, "crossings": crossing_figures, **candidate_lists(screened, verified)}
     if arguments.crossings:
         results["resizing"] = {"base": label(base)}
     if arguments.study_inputs:

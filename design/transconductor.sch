@@ -89,7 +89,7 @@ C {devices/iopin.sym} -640 -660 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -640 -620 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RP1
 W=1.41
-L=4.15
+L=2.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 360 -900 0 0 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 400 -830 0 0 {name=l3 lab=rp_1}
 C {sky130_fd_pr/res_high_po.sym} 400 -800 0 0 {name=RP2
 W=1.41
-L=4.15
+L=2.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 400 -750 0 1 {name=l4 lab=outp}
 C {devices/lab_pin.sym} 360 -800 0 0 {name=l5 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 -900 0 0 {name=RN1
 W=1.41
-L=4.15
+L=2.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 560 -900 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 600 -830 0 0 {name=l8 lab=rn_1}
 C {sky130_fd_pr/res_high_po.sym} 600 -800 0 0 {name=RN2
 W=1.41
-L=4.15
+L=2.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -123,14 +123,14 @@ C {devices/lab_pin.sym} 600 -750 0 1 {name=l9 lab=outn}
 C {devices/lab_pin.sym} 560 -800 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 850 -850 0 0 {name=RD[1:0]
 W=1.41
-L=4.15
+L=2.65
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 850 -900 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 850 -800 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 810 -850 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -520 0 0 {name=M1[19:0]
+C {sky130_fd_pr/nfet_01v8.sym} 0 -520 0 0 {name=M1[23:0]
 L=1
 W=2
 nf=1
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 20 -570 0 1 {name=l14 lab=outn}
 C {devices/lab_pin.sym} -40 -520 0 0 {name=l15 lab=inp}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l16 lab=tail1}
 C {devices/lab_pin.sym} 100 -520 0 1 {name=l17 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -520 0 1 {name=M2[19:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 -520 0 1 {name=M2[23:0]
 L=1
 W=2
 nf=1
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 280 -570 0 0 {name=l18 lab=outp}
 C {devices/lab_pin.sym} 340 -520 0 1 {name=l19 lab=inn}
 C {devices/lab_pin.sym} 280 -470 0 0 {name=l20 lab=tail1}
 C {devices/lab_pin.sym} 200 -520 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -520 0 0 {name=M3[11:0]
+C {sky130_fd_pr/nfet_01v8.sym} 700 -520 0 0 {name=M3[10:0]
 L=1
 W=2
 nf=1
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 720 -570 0 1 {name=l22 lab=outp}
 C {devices/lab_pin.sym} 660 -520 0 0 {name=l23 lab=inp}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l24 lab=tail2}
 C {devices/lab_pin.sym} 800 -520 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -520 0 1 {name=M4[11:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -520 0 1 {name=M4[10:0]
 L=1
 W=2
 nf=1
@@ -292,7 +292,7 @@ C {devices/lab_pin.sym} -280 -130 0 1 {name=l46 lab=ibias1}
 C {devices/lab_pin.sym} -340 -80 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} -280 -30 0 1 {name=l48 lab=vss}
 C {devices/lab_pin.sym} -200 -80 0 1 {name=l49 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M7[9:0]
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M7[14:0]
 L=1
 W=4
 nf=1
@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l50 lab=ibias1}
 C {devices/lab_pin.sym} -40 -80 0 0 {name=l51 lab=ibias1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 100 -80 0 1 {name=l53 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M5[39:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M5[59:0]
 L=1
 W=4
 nf=1
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l54 lab=tail1}
 C {devices/lab_pin.sym} 260 -80 0 0 {name=l55 lab=ibias1}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 400 -80 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=M6[11:0]
+C {sky130_fd_pr/nfet_01v8.sym} 700 -80 0 0 {name=M6[15:0]
 L=1
 W=4
 nf=1
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 720 -130 0 1 {name=l58 lab=tail2}
 C {devices/lab_pin.sym} 660 -80 0 0 {name=l59 lab=ibias2}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 800 -80 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=M8[2:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -80 0 0 {name=M8[3:0]
 L=1
 W=4
 nf=1

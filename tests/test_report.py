@@ -8,6 +8,7 @@ import pytest
 
 from analysis import budgets, report, sizing
 from analysis.decks import CORNERS, Design
+from analysis.runs import label
 from analysis.report import ReportError, _f, budget_rows, corner_rows, read_inputs, save_inputs, table, write_saved
 
 CASES = Path(__file__).parent / "cases"
@@ -27,9 +28,15 @@ def test_saved_study_renders_byte_for_byte(tmp_path):
 
 def test_sizing_saves_the_inputs_of_the_page_it_writes(tmp_path, monkeypatch):
     design, figures, results, run = read_inputs(STUDY_INPUTS)
-    searched = {key: value for key, value in results.items() if key != "search"}
-    worst, corner = min((figures[c.name]["improvement_db"], c.name) for c in CORNERS)
-    monkeypatch.setattr(sizing, "search", lambda pool, work: (results["search"], [], (design, figures, [], worst, corner)))
+    kept = ("search", "crossings", "screened", "verified")
+    searched = {key: value for key, value in results.items() if key not in kept}
+    every = dict(figures, **results["crossings"])
+    chosen, = [item for item in results["verified"] if item["label"] == label(design)]
+    tier = {text: tier for tier, text in sizing.TIERS.items()}[chosen["tier"]]
+    pick = (design, every, chosen["broken"], chosen["least"], chosen["text"], tier)
+    monkeypatch.setattr(sizing, "search", lambda pool, work: (results["search"], [], pick, []))
+    monkeypatch.setattr(sizing, "candidate_lists", lambda screened, verified: {
+        "screened": results["screened"], "verified": results["verified"]})
     monkeypatch.setattr(sizing, "study_of", lambda design, figures, pool, work: copy.deepcopy(searched))
     monkeypatch.setattr(sizing, "git_commit", lambda: run["commit"])
     monkeypatch.setattr(sizing, "ngspice_version", lambda: run["ngspice"])
@@ -194,6 +201,6 @@ def test_a_resizing_run_without_a_crossing_fails(tmp_path):
         report.write(tmp_path / "sizing.rst", design, figures, results, run)
 
 
-def test_the_study_page_is_the_resizing_runs(tmp_path):
-    write_saved(CASES / "resizing_study.json", tmp_path / "sizing.rst")
+def test_the_study_page_is_the_search_runs(tmp_path):
+    write_saved(STUDY_INPUTS, tmp_path / "sizing.rst")
     assert (tmp_path / "sizing.rst").read_bytes() == (Path(__file__).parent.parent / "doc/sizing.rst").read_bytes()
