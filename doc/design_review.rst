@@ -204,3 +204,52 @@ The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing``
        A tuning bias from the PNP and resistor primitives, which sets the tail currents against the load's own sheet resistance, stays for the next release.
      - The section Load at the hot corners of ``doc/sizing.rst``, and ``make crossings`` in ``doc/crossings.rst``.
      - closed on the schematic: every binding row that the shortest benches measure is met at the 22 crossings in ``make crossings`` at commit c49ac0c, the tightest being the gain, 6.05 dB at ss_hot_low; the crossings on the layout are not run, since it is not built
+
+Undercancelled at every corner
+------------------------------
+
+The architecture's budgets were changed for the repair of the sizing (the design review's fifth turn): A2 undercancels at every corner and crossing, the composite's 3:1 fit error is at most 0.7 dB, the improvement at least 12 dB at the corners and 10 dB at the crossings, the composite IMD3 -52 dBc or better, the gain 6.5 dB at the worst corner and 6 dB at every crossing, and the prediction at most 2.5 dB at tt. The search that answers these rows is ``python -m analysis.sizing`` at commit cf185aa (``doc/sizing.rst``), and its design is signed off on the schematic in ``signoff run signoff/transconductor.toml`` at commit @SIGNOFF@ and run at the crossings with ``make crossings`` at commit @CROSSINGS@ (``doc/crossings.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - U1
+     - On the pairs recorded before the repair no value of ibias2 alone met the budgets: a 0.7 dB fit needed 48 uA of ibias2 or more, 12 dB of improvement at ff_cold 48.5 uA or less, and the gain at ss_hot fell to 6.1 dB.
+     - high
+     - The search varies A1's and A2's fingers, A2's length, the A1 tail current, the load and the input common mode, ranks by the budgets and then by the specification's rows, and adopts the candidate with the greatest least margin over the rows where none holds every budget. In the run at cf185aa both lengths stay at 1 um; an earlier run of the same search, not committed, had A2 at 1.5 um as well, and no candidate with it had a null.
+       No candidate of the 24 held every budget. The adopted one (A1 24 and A2 11 fingers, 750 uA in A1's tail, 172.8 uA in A2's, 0.97 V input common mode) meets every row at every corner and crossing in the search's decks, with 0.23 dB of least margin (gain 6.23 dB at ss_hot_low).
+       Two budgets give way: the improvement at tt_cold, ff_cold and sf_cold is 11.8, 11.1 and 11.2 dB against 12 dB, and the tails' headroom at ss_cold is -14 and 35 mV against 50 mV.
+     - ``python -m analysis.sizing`` at cf185aa, and ``signoff run signoff/transconductor.toml`` at @SIGNOFF@ on the schematic.
+     - @U1@
+   * - U2
+     - A prediction budget of 2 dB contradicted 12 dB of improvement, since the one-pair runs move the output common mode.
+     - high
+     - The prediction budget is 2.5 dB on the schematic at tt. The search's decks give 1.53 dB at tt for the adopted design.
+     - The prediction row at tt in ``signoff run signoff/transconductor.toml`` at @SIGNOFF@ on the schematic; the run after extraction is not made, since the layout is not built.
+     - @U2@
+   * - U3
+     - The low-supply crossing ff_hot_1v62 was not in the search, and the A2 current that undercancels ff_hot at 1.8 V gave about 8.3 dB of improvement there.
+     - high
+     - ff_hot_1v62 is a crossing of the search, held to the specification's rows and the crossings' budgets. The search's decks give 10.8 dB of improvement and 8.08 dB of gain there for the adopted design, and the DC screen of the second stage runs it for every candidate.
+     - ``make crossings`` at @CROSSINGS@.
+     - @U3@
+   * - U4
+     - At 12 dB of improvement at ff_cold the composite IMD3 reads -53.7 dBc, near the -50 dBc row.
+     - medium
+     - An IMD3 budget of -52 dBc at every corner and crossing. The search's decks give -54.8 dBc at worst, at ff_cold_low, for the adopted design.
+     - The imd3 row at the 11 corners in ``signoff run signoff/transconductor.toml`` at @SIGNOFF@, and ``make crossings`` at @CROSSINGS@.
+     - @U4@
+   * - U5
+     - The risk row credited the next release's tuning bias with following the null, but that bias scales both references together.
+     - low
+     - The architecture's risk row says that following the null needs a reference for A2 with its own temperature coefficient. No such bias is built.
+       For the adopted pairs the null is at 126.0 uA of A2 current at 27 C and 147.7 uA at 125 C, and A2 undercancels at every current of the first stage's ladder at -40 C; the review gave about 140 and 164 uA at -40 and 125 C for the pairs recorded before.
+     - The tracking crossings of ``make crossings`` at @CROSSINGS@.
+     - @U5@

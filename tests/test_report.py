@@ -179,24 +179,18 @@ def test_budget_rows_follow_the_budgets(monkeypatch):
 
 def test_a_resizing_run_writes_its_search_and_the_crossings(tmp_path):
     design, figures, results, run = read_inputs(STUDY_INPUTS)
-    crossings = {c.name: {"gain_db": 6.5 + k, "bw_mhz": 350.0, "out_v": 0.9, "idd_ma": 0.7, "imd3_dbc": -60.0,
-                          "improvement_db": 12.25} for k, c in enumerate(sizing.CROSSINGS)}
-    results["resizing"] = {"base": "l1_a20_b12_i500_r4p86_v1p1", "screen": list(sizing.RESIZE_SCREEN),
-                           "ranked": list(sizing.RESIZE_RANKED), "crossings": crossings}
-    results["search"] = [["Cancellation at tt", 18, 18, 18]]
+    results["resizing"] = {"base": "l1_m1_a20_b12_i500_r4p86_v1p1_t4"}
     report.write(tmp_path / "sizing.rst", design, figures, results, run)
     text = (tmp_path / "sizing.rst").read_text()
-    assert "recorded design l1_a20_b12_i500_r4p86_v1p1" in text and "22 crossings" in text
-    assert "Channel length of both pairs" not in text
-    assert "\nCrossings\n---------\n" in text
+    assert "recorded design l1_m1_a20_b12_i500_r4p86_v1p1_t4" in text
+    assert "A1 and A2 fingers of 2 um" not in text
     section = text.split("\nCrossings\n---------\n")[1].split("\nBudgets\n")[0]
-    assert section.count("   * - ") == 23 and "   * - ss_hot_low\n" in section
-    assert "     - 12.2\n" in section or "     - 12.3\n" in section
+    assert section.count("   * - ") == 1 + len(sizing.CROSSINGS) and "   * - ff_hot_1v62\n" in section
 
 
-def test_a_resizing_run_without_a_crossing_fails(tmp_path):
+def test_a_run_without_a_crossing_fails(tmp_path):
     design, figures, results, run = read_inputs(STUDY_INPUTS)
-    results["resizing"] = {"base": "b", "screen": [], "ranked": [], "crossings": {}}
+    results["crossings"] = {}
     with pytest.raises(KeyError):
         report.write(tmp_path / "sizing.rst", design, figures, results, run)
 
