@@ -81,19 +81,26 @@ Two mends were run. Each holds every binding row at every crossing of the passiv
 
 The tracking references keep the output common mode within 0.891 to 0.999 V at every crossing. They mend every row that the high set missed, but they need a reference current that follows the sheet resistance, which this release does not build, so the block's ports would still be fed with the bench conditions' fixed currents.
 
-The re-sizing, ``python -m analysis.sizing --crossings``, keeps the pairs, the mirror and the load width of the recorded design and chooses the A1 tail current, the load and the input common mode again from 18 candidates, over the 11 corners and the 22 crossings together. Its method and every figure of its run are in ``doc/sizing.rst``. It chose a load of 2.467 kOhm at tt, two segments of 1.41 by 4.15 um, and 149.1 uA in A2's tail, with A1's 500 uA and the 1.1 V input common mode unchanged. The lower drop raises the output common mode at ff_hot_high from 0.773 to 0.886 V, and the improvement there from 2.53 to 17.49 dB. The cost is in gain, which falls by about 1 dB at every corner, so the least gain at the 11 corners is 7.21 dB at ss_hot, from 8.22 dB, and the least at the crossings is 6.05 dB at ss_hot_low, only 0.05 dB over the row. The least improvement at the 11 corners falls from 19.7 to 15.7 dB, at ss_hot in both. The supply current rises by 7 uA at tt, and the body of each load segment is 15% shorter. ``design/sizing.toml``, the schematic, ``benches/conditions.spice`` and ``signoff/crossings.toml`` now hold the re-sized design.
+The re-sizing, ``python -m analysis.sizing --crossings``, keeps the pairs, the mirror and the load width of the recorded design and chooses the A1 tail current, the load and the input common mode again from 18 candidates, over the 11 corners and the 22 crossings together. Its method and every figure of its run were in ``doc/sizing.rst`` as committed at c49ac0c; that page now comes from the search at cf185aa. It chose a load of 2.467 kOhm at tt, two segments of 1.41 by 4.15 um, and 149.1 uA in A2's tail, with A1's 500 uA and the 1.1 V input common mode unchanged. The lower drop raises the output common mode at ff_hot_high from 0.773 to 0.886 V, and the improvement there from 2.53 to 17.49 dB. The cost is in gain, which falls by about 1 dB at every corner, so the least gain at the 11 corners is 7.21 dB at ss_hot, from 8.22 dB, and the least at the crossings is 6.05 dB at ss_hot_low, only 0.05 dB over the row. The least improvement at the 11 corners falls from 19.7 to 15.7 dB, at ss_hot in both. The supply current rises by 7 uA at tt, and the body of each load segment is 15% shorter. ``design/sizing.toml``, the schematic, ``benches/conditions.spice`` and ``signoff/crossings.toml`` now hold the re-sized design.
 
 Re-sized design
 ---------------
 
-``make crossings`` at commit c49ac0c ran the re-sized design. No binding row is missed at any crossing, and ``ff_hot_1v62`` also meets every row, with 12.09 dB of improvement at 0.816 V. With tracking references the re-sized design still meets every row, with the least improvement 11.22 dB at ss_hot_low_tracking. There both references rise by 17%, the output common mode sits at 1.031 V, near the 1.020 V of ss_hot with typical passives, and the improvement is 3.3 dB lower than at ss_hot_low with fixed references.
+``make crossings`` at commit c49ac0c ran the re-sized design. No binding row was missed at any crossing, and ``ff_hot_1v62`` also met every row, with 12.09 dB of improvement at 0.816 V. With tracking references the re-sized design still met every row, with the least improvement 11.22 dB at ss_hot_low_tracking. That design missed the composite's slope row at 7 of the 11 corners on the schematic, so the sizing was searched again.
+
+Design adopted by the search
+----------------------------
+
+``python -m analysis.sizing`` at commit cf185aa searched again, with the crossings among its corners (``doc/sizing.rst``). It adopted A1 24 and A2 11 fingers, 750 uA in A1's tail and 172.8 uA in A2's, loads of two 1.41 by 2.65 um segments (1.776 kOhm at tt) and 0.97 V of input common mode. ``make crossings`` at commit a2c203d ran it, from a tree that differed from that commit in ``signoff/pending`` alone. For the 2.65 um segments the high set raises the load at tt to 2.016 kOhm, 1.1351 times, and the low set lowers it to 1.524 kOhm, 0.8580 times.
+
+With the references of the bench conditions no binding row is missed at any of the 23 crossings. The least gain is 6.18 dB at ss_hot_low, and the least improvement 10.86 dB at ``ff_hot_1v62``, at 0.876 V of output common mode. The least IMD3 margin is at ff_cold_low, with -55.19 dBc. With tracking references two crossings miss the improvement row: ff_cold_high_tracking with 9.72 dB and sf_cold_high_tracking with 9.93 dB, where both references are divided by the high set's ratio. They stand in ``signoff/pending`` as ``gatil:crossings:ff_cold_high_tracking`` and ``gatil:crossings:sf_cold_high_tracking``. No tracking bias is built in this release, so the block's ports are fed with the fixed currents of the bench conditions.
 
 .. include:: crossings_results.rst
 
 Checks
 ------
 
-The output common mode at ss_hot_high is compared with a hand calculation in ``tests/test_crossings_run.py``, which runs the dc and load benches there through ``signoff sim``. The supply less N times both references, shared by two loads, times the load that the load bench reads at that crossing, gives 0.852 V, against 0.914 V simulated, in the runs of ``make crossings`` at commit c49ac0c. The tails carry 0.930 and 0.952 of N times their references there, and with those ratios the hand figure is 0.913 V. The test asks for the simulated drop to lie between 0.9 and 1 times the plain hand figure and within 2% of the one with the tail ratios. The same test holds the load bench's 2.467 kOhm at tt equal to the sizing run's load within 0.1%.
+The output common mode at ss_hot_high is compared with a hand calculation in ``tests/test_crossings_run.py``, which runs the dc and load benches there through ``signoff sim``. The supply less N times both references, shared by two loads, times the load that the load bench reads at that crossing, gives 0.834 V, against 1.026 V simulated, in a run of the same two benches at tt and ss_hot_high with ``signoff sim`` at commit a2c203d. The tails carry 0.781 and 0.900 of N times their references there, and with those ratios the hand figure is 1.024 V. The test asks for the simulated drop to lie within 2% of the hand figure with the tail ratios. Its case that asks for the drop to lie between 0.9 and 1 times the plain hand figure is a listed miss (a strict xfail), since tail 1 of the adopted design runs with its Vds below its Vdsat and carries less of its reference (``gatil:review:U1``). The same test holds the load bench's 1.776 kOhm at tt equal to the sizing run's load within 0.1%.
 
 The table reader is tested in ``tests/test_crossings.py`` with a figure just inside and just past each limit, a missing run folder, a missing log, a garbled record in five forms, a load off the recorded ratio, and the worst crossing picked with two crossings in both orders.
 

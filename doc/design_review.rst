@@ -190,6 +190,7 @@ The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing``
      - The prediction error at tt is 1.78 dB at the chosen A2 current of 143.2 uA, inside the 2 dB budget, but 6.03 dB at 5% more A2 current and 8.66 dB at 5% less.
        The one-pair runs put the null at 0.90 times the chosen current, and the composite is deepest at 1.05 times it, so the budget holds only where the predicted and simulated curves cross.
        In the re-sizing run at 1d01f41 the error is 1.41 dB at 149.1 uA, 5.53 dB at 5% more and 13.04 dB at 5% less, and the sign-off bench at commit cb0f968 reads 2.77 dB.
+       On the design adopted by the search at cf185aa, where A2 undercancels at every corner, the error is 1.53 dB at 172.8 uA, 1.33 dB at 5% more and 1.81 dB at 5% less, and the sign-off bench at commit 15d5e17 reads 1.57 dB.
      - medium
      - None in the sizing. The prediction row at tt is measured on the extracted layout, and a shift of the composite by a few percent of A2 current there takes the error past the row's 3 dB.
      - The section Prediction against depth of ``doc/sizing.rst``, and the prediction row at tt.
@@ -208,7 +209,7 @@ The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing``
 Undercancelled at every corner
 ------------------------------
 
-The architecture's budgets were changed for the repair of the sizing (the design review's fifth turn): A2 undercancels at every corner and crossing, the composite's 3:1 fit error is at most 0.7 dB, the improvement at least 12 dB at the corners and 10 dB at the crossings, the composite IMD3 -52 dBc or better, the gain 6.5 dB at the worst corner and 6 dB at every crossing, and the prediction at most 2.5 dB at tt. The search that answers these rows is ``python -m analysis.sizing`` at commit cf185aa (``doc/sizing.rst``), and its design is signed off on the schematic in ``signoff run signoff/transconductor.toml`` at commit @SIGNOFF@ and run at the crossings with ``make crossings`` at commit @CROSSINGS@ (``doc/crossings.rst``).
+The architecture's budgets were changed for the repair of the sizing (the design review's fifth turn): A2 undercancels at every corner and crossing, the composite's 3:1 fit error is at most 0.7 dB, the improvement at least 12 dB at the corners and 10 dB at the crossings, the composite IMD3 -52 dBc or better, the gain 6.5 dB at the worst corner and 6 dB at every crossing, and the prediction at most 2.5 dB at tt. The search that answers these rows is ``python -m analysis.sizing`` at commit cf185aa (``doc/sizing.rst``), and its design is signed off on the schematic in ``signoff run signoff/transconductor.toml`` at commit 15d5e17 and run at the crossings with ``make crossings`` at commit a2c203d (``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -226,30 +227,30 @@ The architecture's budgets were changed for the repair of the sizing (the design
      - The search varies A1's and A2's fingers, A2's length, the A1 tail current, the load and the input common mode, ranks by the budgets and then by the specification's rows, and adopts the candidate with the greatest least margin over the rows where none holds every budget. In the run at cf185aa both lengths stay at 1 um; an earlier run of the same search, not committed, had A2 at 1.5 um as well, and no candidate with it had a null.
        No candidate of the 24 held every budget. The adopted one (A1 24 and A2 11 fingers, 750 uA in A1's tail, 172.8 uA in A2's, 0.97 V input common mode) meets every row at every corner and crossing in the search's decks, with 0.23 dB of least margin (gain 6.23 dB at ss_hot_low).
        Two budgets give way: the improvement at tt_cold, ff_cold and sf_cold is 11.8, 11.1 and 11.2 dB against 12 dB, and the tails' headroom at ss_cold is -14 and 35 mV against 50 mV.
-     - ``python -m analysis.sizing`` at cf185aa, and ``signoff run signoff/transconductor.toml`` at @SIGNOFF@ on the schematic.
-     - @U1@
+     - ``python -m analysis.sizing`` at cf185aa, and ``signoff run signoff/transconductor.toml`` at 15d5e17 on the schematic.
+     - closed on the schematic: every binding row is met at the 11 corners in the sign-off run at 15d5e17, ``slope_composite`` at most 0.65 dB at ff_cold; the budgets that give way stand in ``signoff/pending`` as gatil:review:U1
    * - U2
      - A prediction budget of 2 dB contradicted 12 dB of improvement, since the one-pair runs move the output common mode.
      - high
      - The prediction budget is 2.5 dB on the schematic at tt. The search's decks give 1.53 dB at tt for the adopted design.
-     - The prediction row at tt in ``signoff run signoff/transconductor.toml`` at @SIGNOFF@ on the schematic; the run after extraction is not made, since the layout is not built.
-     - @U2@
+     - The prediction row at tt in ``signoff run signoff/transconductor.toml`` at 15d5e17 on the schematic; the run after extraction is not made, since the layout is not built.
+     - met on the schematic with 1.57 dB at tt in the sign-off run at 15d5e17; the run after extraction is open in the pending row transconductor:spec:prediction, since the layout is not built
    * - U3
      - The low-supply crossing ff_hot_1v62 was not in the search, and the A2 current that undercancels ff_hot at 1.8 V gave about 8.3 dB of improvement there.
      - high
      - ff_hot_1v62 is a crossing of the search, held to the specification's rows and the crossings' budgets. The search's decks give 10.8 dB of improvement and 8.08 dB of gain there for the adopted design, and the DC screen of the second stage runs it for every candidate.
-     - ``make crossings`` at @CROSSINGS@.
-     - @U3@
+     - ``make crossings`` at a2c203d.
+     - closed on the schematic: ``ff_hot_1v62`` meets every binding row in ``make crossings`` at a2c203d, with 10.86 dB of improvement and 8.03 dB of gain
    * - U4
      - At 12 dB of improvement at ff_cold the composite IMD3 reads -53.7 dBc, near the -50 dBc row.
      - medium
      - An IMD3 budget of -52 dBc at every corner and crossing. The search's decks give -54.8 dBc at worst, at ff_cold_low, for the adopted design.
-     - The imd3 row at the 11 corners in ``signoff run signoff/transconductor.toml`` at @SIGNOFF@, and ``make crossings`` at @CROSSINGS@.
-     - @U4@
+     - The imd3 row at the 11 corners in ``signoff run signoff/transconductor.toml`` at 15d5e17, and ``make crossings`` at a2c203d.
+     - met on the schematic: -55.6 dBc at worst, at ff_cold, at the 11 corners in the sign-off run at 15d5e17, and -55.19 dBc at worst, at ff_cold_low, in ``make crossings`` at a2c203d; the run after extraction is not made
    * - U5
      - The risk row credited the next release's tuning bias with following the null, but that bias scales both references together.
      - low
      - The architecture's risk row says that following the null needs a reference for A2 with its own temperature coefficient. No such bias is built.
        For the adopted pairs the null is at 126.0 uA of A2 current at 27 C and 147.7 uA at 125 C, and A2 undercancels at every current of the first stage's ladder at -40 C; the review gave about 140 and 164 uA at -40 and 125 C for the pairs recorded before.
-     - The tracking crossings of ``make crossings`` at @CROSSINGS@.
-     - @U5@
+     - The tracking crossings of ``make crossings`` at a2c203d.
+     - open: no tracking bias is built, and with tracking references ff_cold_high_tracking and sf_cold_high_tracking miss the improvement row with 9.72 and 9.93 dB, listed as gatil:crossings:ff_cold_high_tracking and gatil:crossings:sf_cold_high_tracking

@@ -149,13 +149,13 @@ The figures that the post scripts make are each compared once with a second read
 Results on the schematic
 ------------------------
 
-Until the layout exists every row of the specification is measured on the schematic's netlist, as sign-off's item ``ROW/schematic``. The tables below come from ``signoff run signoff/transconductor.toml`` at commit cb0f968, on the design re-sized over the crossings (``doc/crossings.rst``), and ``python -m analysis.corner_table`` writes them into ``doc/schematic_results.rst`` from that run's ``spec/values.csv`` and the dc bench's run logs. Every binding row is met at every corner it is asked at, except ``slope_composite``. The prediction row reads 2.77 dB at tt, inside the row's 3 dB but over the sizing's 2 dB budget, which the sizing run's own decks met with 1.41 dB. Near the null the error moves by several dB for a few percent of A2 current (finding S1 of ``doc/design_review.rst``), so the two benches' small differences in tolerances and time steps show up there. The prediction row is asked at tt only, and the mismatch rows run at tt.
+Until the layout exists every row of the specification is measured on the schematic's netlist, as sign-off's item ``ROW/schematic``. The tables below come from ``signoff run signoff/transconductor.toml`` at commit 15d5e17, on the design adopted by the sizing search at commit cf185aa (``doc/sizing.rst``), and ``python -m analysis.corner_table`` writes them into ``doc/schematic_results.rst`` from that run's ``spec/values.csv`` and the dc bench's run logs. Every binding row is met at every corner it is asked at. The prediction row reads 1.57 dB at tt, inside the row's 3 dB and the sizing's 2.5 dB budget, and the sizing run's own decks give 1.53 dB there. The prediction row is asked at tt only, and the mismatch rows run at tt. The stretch row ``improvement_typical`` reads 13.8 dB at tt against 20 dB and is missed, since A2 now undercancels at every corner.
 
 .. include:: schematic_results.rst
 
-The supply current counts the two references. Each tail delivers 92 to 96% of N times its reference, since the output fingers sit at the tail voltage while the references sit at their own gate voltage.
+The supply current counts the two references. Tail 2 delivers 88 to 93% of N times its reference. Tail 1 delivers only 77 to 88%, since its drain sits at 95 to 166 mV, below its Vdsat at 8 of the 11 corners in the sizing run's decks (``doc/sizing.rst``). The input common mode of 0.97 V leaves tail 1 short of headroom: the study's input common-mode window gives 5 mV of tail 1 headroom at ss_cold at 1.0 V and 42 mV at 1.05 V. This is the headroom budget that gives way (``gatil:review:U1`` in ``signoff/pending``).
 
-The composite's slope fit misses its 1 dB at 7 of the 11 corners, by up to 4.23 dB at ff_cold. A1 and A2 alone are each close to a pure third-order line, with free slopes within 0.02 of 3 and fit errors under 0.21 dB, but the cancellation takes their third-order products down by 20 to 25 dB and leaves the small fifth-order terms of both, which then bend the composite's line by as much. The miss does not come from the floor, since the slope bench refuses a product within 20 dB of the floor measured in its empty bins, and every run of the sweep was read. Detuning A2 alone does not mend the row. The table below moves ``ibias2`` from 0.9 to 1.1 times its value, with ``signoff sim signoff/transconductor.toml slope --corner ss_cold,sf_hot,tt,ff_cold --schematic --at ibias2=3.35475e-05,3.541125e-05,3.7275e-05,3.913875e-05,4.10025e-05`` at commit cb0f968, whose steps at 1.00 give the sign-off run's figures again. The composite's error moves by up to 2.4 dB between neighbouring steps, because near the null the composite product is the small difference of two large ones, and at every step ss_cold or ff_cold stays over 1 dB.
+The composite's slope fit holds its 1 dB at every corner, at most 0.65 dB at ff_cold. The design recorded before this one missed the row at 7 of the 11 corners, by up to 4.23 dB at ff_cold (sign-off run at commit cb0f968), because its A2 current sat near the null of the cancellation, where the composite is dominated by the fifth-order terms that the cancellation leaves, and the null moves with temperature. Detuning A2 alone did not mend that design:
 
 .. list-table::
    :header-rows: 1
@@ -191,12 +191,12 @@ The composite's slope fit misses its 1 dB at 7 of the 11 corners, by up to 4.23 
      - 1.89
      - 2.34
 
-Neither the grid search nor the re-sizing over the crossings takes this row into account, and the row stands in ``signoff/pending``.
+The table is from ``signoff sim`` of the slope bench at commit cb0f968 on that design. The sizing search now runs the slope bench's five steps for its finalists at every corner and crossing, and holds A2 above the null at each, so that the composite's third-order product keeps A1's sign (``doc/sizing.rst``).
 
 Faults
 ------
 
-Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the sign-off run at commit cb0f968 both are caught by ``spec:improvement/schematic``.
+Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the sign-off run at commit 15d5e17 both are caught by ``spec:improvement/schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +206,7 @@ Two faults of ``signoff/transconductor.toml`` are planted in the schematic until
      - Improvement read
    * - ``a2_width_doubled``
      - M3 and M4 twice as wide
-     - -11.9 to -5.3 dB over the 11 corners
+     - -9.7 to -2.7 dB over the 11 corners
    * - ``a2_uncrossed``
      - M3's drain on outn and M4's on outp
-     - -6.0 to -2.8 dB over the 11 corners
+     - -3.9 to -2.5 dB over the 11 corners
