@@ -409,10 +409,6 @@ def test_a_table_that_cannot_be_read_is_refused(table, message, bad):
 
 # the two readings at tt
 
-@pytest.mark.xfail(strict=True, raises=ResidualError,
-                   reason="known miss: at tt the composite's products at 90 and 120 MHz stand 104 and 99 degrees from "
-                          "A1's, inside the band about quadrature, so the two-tone sign is undecided; the DC "
-                          "transfer reads -1")
 def test_the_two_tone_and_dc_signs_agree_at_tt(tmp_path):
     design, _ = record.read(ROOT / "design/sizing.toml")
     cases = (Case("a1", design.i1, 0.0, op=False, ac=False),
