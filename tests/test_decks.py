@@ -203,7 +203,9 @@ def test_a_crossing_takes_the_kits_files_of_its_set():
 
 
 def test_the_crossings_cover_both_sets_at_every_corner():
-    assert len(decks.CROSSINGS) == 2 * len(decks.CORNERS)
+    assert len(decks.CROSSINGS) == 2 * len(decks.CORNERS) + 1
+    assert (decks.LOW_SUPPLY.process, decks.LOW_SUPPLY.temp, decks.LOW_SUPPLY.vdd) == ("ff", 125, 1.62)
+    assert decks.LOW_SUPPLY in decks.CROSSINGS and decks.LOW_SUPPLY.crossing
     for corner in decks.CORNERS:
         for passives in decks.PASSIVE_SETS:
             crossing = CORNER[f"{corner.name}_{passives}"]
