@@ -49,6 +49,9 @@ def _value(value, places=None):
 
 
 def design_tables(design):
+    # the record, the schematic and the conditions carry one channel length for both pairs
+    if design.l2 != design.l:
+        raise RecordError(f"A2's length {design.l2:g} um differs from A1's {design.l:g} um, which the record cannot hold")
     return {
         "bias": {
             "vdd_v": decks.VDD,
@@ -62,7 +65,7 @@ def design_tables(design):
         },
         "a1": {"device": decks.NFET, "w_um": design.w1, "l_um": design.l, "fingers": design.fingers1,
                "dummies": design.dummies},
-        "a2": {"device": decks.NFET, "w_um": design.w2, "l_um": design.l, "fingers": design.fingers2,
+        "a2": {"device": decks.NFET, "w_um": design.w2, "l_um": design.l2, "fingers": design.fingers2,
                "dummies": design.dummies},
         "tail1": {"device": decks.NFET, "w_um": design.tail_w, "l_um": design.tail_l,
                   "reference_fingers": design.tail_fingers1, "output_fingers": design.tail_fingers1 * design.ratio,

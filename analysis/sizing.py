@@ -264,7 +264,7 @@ def least_margin(figures, broken):
 
 
 def screened_and_verified(designs, pool, work, corners, log=print):
-    """Stages 1 to 3 over the given candidates; the pick meets every budget, or has the greatest least margin."""
+    """Stages 1 to 3 over the given candidates; the pick is the finalist of the highest rank, as screen.rank gives it."""
     found = nulls(designs, pool, work / "nulls")
     cancelling = [item for item in found if not item[2] and all(v is not None for v in item[1].values())]
     log(f"stage 1: {len(cancelling)} of {len(designs)} candidates undercancel above a null at "

@@ -73,7 +73,7 @@ Every finger is one kit device with the diffusion of an unshared finger, as the 
 Search
 ------
 
-The search runs in three stages, each bounded by a count of candidates. First, DC transfers at tt_cold, tt and tt_hot, with A1 alone and with the composite at 10 A2 currents from 0.1 to 0.8 times the A1 current, give the A2 current of the null at -40, 27 and 125 C. The null is where the composite's third-order product, read from a memoryless two-tone through the transfer, turns from A2's sign to A1's going up in current. A candidate with no null at one of the three is dropped. Second, each candidate runs DC transfers at the corners and crossings that bound the budgets, at 7 A2 currents from 1 to 1.6 times its hottest null, with A2 alone at tt for the prediction. At each current the memoryless two-tone at the slope bench's five steps gives the improvement, the composite IMD3, the sign of the residual and the fixed 3:1 fit error, and the tails' headroom at ss_cold is read from an operating point before each transfer. A candidate that holds every budget ranks by its least margin over the budgets. One that breaks a budget ranks below, by its least margin over the specification's rows in their own units, and one that meets every row ranks above one that misses a row. The current of the highest rank is kept. Third, the best 4 run transient two-tones at every corner and crossing, at the five steps of the slope bench for A1 and the composite and at the top step for A2 alone, and the sign and fit error are read from those runs. The finalists rank as in the second stage, with the bandwidth, the supply current, the A1 margin and the crossings' other rows added, and the highest is chosen. The corner tables below are those runs.
+The search runs in three stages, each bounded by a count of candidates. First, DC transfers at tt_cold, tt and tt_hot, with A1 alone and with the composite at 10 A2 currents from 0.1 to 0.8 times the A1 current, give the A2 current of the null at -40, 27 and 125 C. The null is where the composite's third-order product, read from a memoryless two-tone through the transfer, turns from A2's sign to A1's going up in current. A candidate whose A2 still overcancels at the top of the ladder at one of the three is dropped, and one whose A2 undercancels at every current of the ladder at a temperature has no null there and is kept. Second, each candidate runs DC transfers at the corners and crossings that bound the budgets, at 7 A2 currents from 1 to 1.6 times its hottest null, with A2 alone at tt for the prediction. At each current the memoryless two-tone at the slope bench's five steps gives the improvement, the composite IMD3, the sign of the residual and the fixed 3:1 fit error, and the tails' headroom at ss_cold is read from an operating point before each transfer. A candidate that holds every budget ranks by its least margin over the budgets. One that breaks a budget ranks below, by its least margin over the specification's rows in their own units, and one that meets every row ranks above one that misses a row. The current of the highest rank is kept. Third, the best 4 run transient two-tones at every corner and crossing, at the five steps of the slope bench for A1 and the composite and at the top step for A2 alone, and the sign and fit error are read from those runs. The finalists rank as in the second stage, with the bandwidth, the supply current, the A1 margin and the crossings' other rows added, and the highest is chosen. The corner tables below are those runs.
 
 .. list-table::
    :header-rows: 1

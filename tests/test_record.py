@@ -109,3 +109,10 @@ def test_record_refuses_a_figure_that_is_not_finite(tmp_path):
     figures["tt"]["bw_mhz"] = float("nan")
     with pytest.raises(RecordError):
         write(tmp_path / "sizing.toml", DESIGN, figures, NOTES)
+
+
+def test_record_refuses_an_a2_length_of_its_own(tmp_path):
+    figures = {c.name: {key: 1.0 for key in FIGURES} for c in CORNERS}
+    with pytest.raises(RecordError, match="A2's length 1.5 um"):
+        write(tmp_path / "sizing.toml", DESIGN.with_(l2=1.5), figures, {})
+    assert not (tmp_path / "sizing.toml").exists()
