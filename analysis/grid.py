@@ -22,11 +22,11 @@ LOAD_W = 1.41
 # a common-centroid load array needs at least two segments a load
 LOAD_SEGMENTS = 2
 
-# the re-sizing over the crossings, around the pairs of the recorded design
-RESIZE_TAIL_CURRENTS = (0.40e-3, 0.45e-3, 0.50e-3)
-RESIZE_LOADS_KOHM = (2.47, 2.63, 2.8)
-RESIZE_INPUT_COMMON_MODES = (1.0, 1.1)
-RESIZE_CANDIDATES = 8
+# the re-sizing over the crossings, around the recorded design: shares of its A1 tail current and of its
+# load, and steps of its input common mode
+RESIZE_TAIL_SHARES = (0.9, 1.0, 1.1)
+RESIZE_LOAD_SHARES = (0.94, 1.0, 1.06)
+RESIZE_INPUT_STEPS = (0.0, 0.03)
 
 # steps of the search
 NULL_SHARES = (0.10, 0.125, 0.16, 0.2, 0.25, 0.315, 0.4, 0.5, 0.63, 0.8)
@@ -45,6 +45,13 @@ def load_length(kohm, width=LOAD_W, segments=LOAD_SEGMENTS):
     return round((kohm * 1e3 / segments - head) / body - 0.247, 2)
 
 
+def load_kohm(length, width=LOAD_W, segments=LOAD_SEGMENTS):
+    """The load at 27 C of segments of the given length, the inverse of load_length before its rounding."""
+    head = 345.8312 / (width - 0.001 + 0.1558)
+    body = 325.0 / (width - 0.001)
+    return segments * (head + body * (length + 0.247)) / 1e3
+
+
 def tail_fingers(current):
     return max(1, math.ceil(current / (RATIO * TAIL_FINGER_CURRENT)))
 
@@ -61,7 +68,13 @@ def designs():
 
 
 def resizing_designs(base):
-    """The recorded design's pairs with each tail current, load and input common mode of the re-sizing."""
-    for i1, kohm, vcm in itertools.product(RESIZE_TAIL_CURRENTS, RESIZE_LOADS_KOHM, RESIZE_INPUT_COMMON_MODES):
-        yield base.with_(tail_fingers1=tail_fingers(i1), tail_fingers2=tail_fingers(0.2 * i1), i1=i1, i2=0.2 * i1,
-                         load_l=load_length(kohm, base.load_w, base.load_segments), vcm=vcm)
+    """The recorded design with each share of its A1 tail current and load and each step of its input common mode.
+
+    A2's current keeps its share of A1's until the search finds its null again.
+    """
+    kohm = load_kohm(base.load_l, base.load_w, base.load_segments)
+    for tail_share, load_share, step in itertools.product(RESIZE_TAIL_SHARES, RESIZE_LOAD_SHARES, RESIZE_INPUT_STEPS):
+        i1, i2 = tail_share * base.i1, tail_share * base.i2
+        yield base.with_(tail_fingers1=tail_fingers(i1), tail_fingers2=tail_fingers(i2), i1=i1, i2=i2,
+                         load_l=load_length(load_share * kohm, base.load_w, base.load_segments),
+                         vcm=round(base.vcm + step, 3))

@@ -192,9 +192,9 @@ def resizing_section(resizing, search):
             "This bounded re-sizing chooses the A1 tail current, the load and the input common mode again. "
             + method_text()]
     text.append(table(["Variable", "Values"], [
-        ["A1 tail current", ", ".join(f"{v * 1e3:g}" for v in grid.RESIZE_TAIL_CURRENTS) + " mA"],
-        ["Load at 27 C", ", ".join(f"{v:g}" for v in grid.RESIZE_LOADS_KOHM) + " kOhm"],
-        ["Input common mode", ", ".join(f"{v:g}" for v in grid.RESIZE_INPUT_COMMON_MODES) + " V"],
+        ["A1 tail current against the recorded", ", ".join(f"{v:g}" for v in grid.RESIZE_TAIL_SHARES)],
+        ["Load at 27 C against the recorded", ", ".join(f"{v:g}" for v in grid.RESIZE_LOAD_SHARES)],
+        ["Input common mode above the recorded", ", ".join(f"{v:g}" for v in grid.RESIZE_INPUT_STEPS) + " V"],
     ]))
     text.append("\n" + stage_table(search))
     return text

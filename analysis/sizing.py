@@ -415,9 +415,14 @@ def main(argv=None):
         except record.RecordError as error:
             print(f"sizing: {error}")
             return 1
-        counts, verified, pick, screened = resize(base, pool, work)
-    else:
-        counts, verified, pick, screened = search(pool, work)
+    try:
+        if arguments.crossings:
+            counts, verified, pick, screened = resize(base, pool, work)
+        else:
+            counts, verified, pick, screened = search(pool, work)
+    except SizingError as error:
+        print(f"sizing: {error}")
+        return 1
     design, figures, broken, least, text, tier = pick
     for candidate, _, candidate_broken, candidate_least, candidate_text, candidate_tier in verified:
         print(f"sizing: verified {label(candidate)}, A2 current {candidate.i2 * 1e6:.1f} uA, "

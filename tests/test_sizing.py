@@ -212,3 +212,37 @@ def test_transfer_headroom_of_each_tail():
     from analysis.runs import transfer_headroom
     figures = {"op_0": {"tail1.vds": 0.30, "tail1.vdsat": 0.10, "tail2.vds": 0.25, "tail2.vdsat": 0.20}}
     assert transfer_headroom(figures, 0) == pytest.approx((0.20, 0.05))
+
+
+# the re-sizing grid around the recorded design
+
+@pytest.mark.parametrize("length", [2.65, 4.15, 12.23])
+def test_load_kohm_is_the_inverse_of_load_length(length):
+    assert load_length(grid.load_kohm(length)) == pytest.approx(length, abs=0.005)
+
+
+def test_resizing_designs_lie_around_the_recorded_design():
+    designs = list(grid.resizing_designs(DESIGN))
+    assert len(designs) == len(grid.RESIZE_TAIL_SHARES) * len(grid.RESIZE_LOAD_SHARES) * len(grid.RESIZE_INPUT_STEPS)
+    base_kohm = grid.load_kohm(DESIGN.load_l, DESIGN.load_w, DESIGN.load_segments)
+    assert {round(d.i1 / DESIGN.i1, 6) for d in designs} == set(grid.RESIZE_TAIL_SHARES)
+    assert {round(d.vcm - DESIGN.vcm, 6) for d in designs} == set(grid.RESIZE_INPUT_STEPS)
+    shares = {round(grid.load_kohm(d.load_l, d.load_w, d.load_segments) / base_kohm, 2) for d in designs}
+    assert shares == set(grid.RESIZE_LOAD_SHARES)
+    assert all(d.i2 / d.i1 == pytest.approx(DESIGN.i2 / DESIGN.i1) for d in designs)
+    assert all((d.fingers1, d.fingers2, d.l, d.l2) == (DESIGN.fingers1, DESIGN.fingers2, DESIGN.l, DESIGN.l2)
+               for d in designs)
+
+
+def test_a_search_that_screens_no_candidate_fails(tmp_path, monkeypatch, capsys):
+    from analysis import sizing
+
+    def nothing(pool, work, log=print):
+        raise sizing.SizingError("no candidate could be screened")
+
+    monkeypatch.setattr(sizing, "search", nothing)
+    monkeypatch.setattr(sizing, "git_commit", lambda: "0000000")
+    assert sizing.main(["--jobs", "1", "--work", str(tmp_path / "work"), "--record", str(tmp_path / "sizing.toml"),
+                        "--study", str(tmp_path / "sizing.rst")]) == 1
+    assert "sizing: no candidate could be screened" in capsys.readouterr().out
+    assert not (tmp_path / "sizing.toml").exists()
