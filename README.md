@@ -102,7 +102,7 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 
 `python -m analysis.sizing` writes schematic-level decks of the transconductor, runs them with ngspice, one thread and one folder a run, and chooses the sizes and bias in three stages, each bounded by a count of candidates: the A2 current of the null at -40, 27 and 125 C from DC transfers, a screen of memoryless two-tones through DC transfers at the corners and crossings that bound the budgets (`analysis.screen`), and transient two-tones of the finalists at the slope bench's five steps at the 11 corners and the 23 crossings, whose residual sign and fit error `analysis.residual` reads. A candidate that holds every budget ranks first, then one that meets every row of the specification, each by its least margin. It writes `design/sizing.toml` and the study `doc/sizing.rst`, and with `--study-inputs FILE` it also saves the study's inputs as JSON, from which `analysis.report.write_saved` writes the page again without the runs. The specification's rows and the sizing budgets live in `analysis.budgets`, the search grid in `analysis.grid`, and the run pool and the figures of one reading in `analysis.runs`, which `analysis.sizing`, `analysis.study` and `analysis.report` import without a circle. `tests/cases/sizing_study.json` holds the inputs saved by the whole sizing run at commit cf185aa, from which the record and `doc/sizing.rst` come, and pytest writes `tests/cases/sizing_study.rst` and `doc/sizing.rst` from them again byte for byte. `python -m analysis.sizing --verify`, run by `make test`, runs the recorded design again at every corner and fails when a figure differs from the record by more than its tolerance.
 
-`python -m analysis.sizing --crossings` (`make sizing-crossings`) keeps the recorded pairs, mirror and load width and chooses the A1 tail current, the load and the input common mode again over the 11 corners and the 23 crossings, 22 where the resistors and capacitors sit at the kit's high or low set and ff at 125 C and 1.62 V, with the same three stages. The sizing decks take the passive sets from the kit's files in place of the typical ones. It was not run on the design adopted at cf185aa.
+`python -m analysis.sizing --crossings` (`make sizing-crossings`) keeps the recorded pairs, mirror and load width and chooses the A1 tail current, the load and the input common mode again over the 11 corners and the 23 crossings, 22 where the resistors and capacitors sit at the kit's high or low set and ff at 125 C and 1.62 V, with the same three stages. The sizing decks take the passive sets from the kit's files in place of the typical ones. Its record and study are not committed: `design/sizing.toml` and `doc/sizing.rst` come from the search.
 
 ## Transconductor
 
