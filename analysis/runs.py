@@ -125,9 +125,8 @@ def headroom(entry, which):
 
 def transfer_headroom(figures, k):
     """Vds less Vdsat of tail 1 and tail 2 at the operating point before transfer k."""
-    op = figures.get(f"op_{k}", {})
     try:
-        return tuple(op[f"tail{which}.vds"] - op[f"tail{which}.vdsat"] for which in (1, 2))
+        return tuple(headroom({"op": figures.get(f"op_{k}", {})}, which) for which in (1, 2))
     except KeyError:
         raise decks.RunError(f"no operating point of the tails before transfer {k}") from None
 

@@ -189,11 +189,20 @@ def rank(table, budgets_held=None):
     return (MEETS_ROWS if row >= 0 else MISSES_A_ROW), row, row_text
 
 
+def _own(a1_table):
+    return residual.referred(two_tone(a1_table), PRODUCTS[0]).real
+
+
+def _kept(own, table):
+    """The composite's lower third-order product in size, signed + where it keeps A1's sign own, else - or 0."""
+    reading = two_tone(table)
+    joint = residual.referred(reading, PRODUCTS[0]).real
+    return math.copysign(abs(reading.phasors[PRODUCTS[0]]), own * joint) if own * joint else 0.0
+
+
 def undercancels(a1_table, table):
     """Whether the composite's lower third-order product keeps the sign of A1's, from their transfers."""
-    own = residual.referred(two_tone(a1_table), PRODUCTS[0]).real
-    joint = residual.referred(two_tone(table), PRODUCTS[0]).real
-    return own * joint > 0
+    return _kept(_own(a1_table), table) > 0
 
 
 def null(currents, a1_table, tables):
@@ -204,12 +213,8 @@ def null(currents, a1_table, tables):
     """
     if len(currents) != len(tables) or len(currents) < 2 or any(b <= a for a, b in zip(currents, currents[1:])):
         raise ScreenError("the currents must rise and match the transfers")
-    own = residual.referred(two_tone(a1_table), PRODUCTS[0]).real
-    values = []
-    for table in tables:
-        reading = two_tone(table)
-        joint = residual.referred(reading, PRODUCTS[0]).real
-        values.append(math.copysign(abs(reading.phasors[PRODUCTS[0]]), own * joint) if own * joint else 0.0)
+    own = _own(a1_table)
+    values = [_kept(own, table) for table in tables]
     for k in range(len(values) - 1, 0, -1):
         if values[k] > 0 >= values[k - 1]:
             x = values[k - 1] / (values[k - 1] - values[k])

@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis import budgets, decks, grid
+from analysis import budgets, decks, grid, sizing
 from analysis.budgets import HOT, SPECIFICATION, specification
 from analysis.decks import CORNERS, Design
 from analysis.grid import load_length
-from analysis.runs import PRODUCTS, improvement, residual, worst_of
+from analysis.runs import PRODUCTS, Job, execute, headroom, improvement, residual, transfer_headroom, worst_of
 from analysis.sizing import violations
 
 CASES = Path(__file__).parent / "cases"
@@ -187,7 +187,6 @@ def test_a_figure_of_nan_breaks_a_crossing():
 # the tails' headroom of the DC-transfer deck
 
 def test_transfer_headroom_against_the_operating_point_case(tmp_path):
-    from analysis.runs import Job, execute, headroom
     design = DESIGN.with_(vcm=1.0)
     found = execute(Job(str(tmp_path / "transfers"), design, "ss_cold", transfers=((design.i1, design.i2),)))
     assert "refused" not in found, found
@@ -203,13 +202,11 @@ def test_transfer_headroom_against_the_operating_point_case(tmp_path):
                                      {"op_1": {"tail1.vds": 0.3, "tail1.vdsat": 0.1, "tail2.vds": 0.3,
                                                "tail2.vdsat": 0.1}}])
 def test_transfer_headroom_without_its_operating_point_fails(figures):
-    from analysis.runs import transfer_headroom
     with pytest.raises(decks.RunError):
         transfer_headroom(figures, 0)
 
 
 def test_transfer_headroom_of_each_tail():
-    from analysis.runs import transfer_headroom
     figures = {"op_0": {"tail1.vds": 0.30, "tail1.vdsat": 0.10, "tail2.vds": 0.25, "tail2.vdsat": 0.20}}
     assert transfer_headroom(figures, 0) == pytest.approx((0.20, 0.05))
 
@@ -235,8 +232,6 @@ def test_resizing_designs_lie_around_the_recorded_design():
 
 
 def test_a_search_that_screens_no_candidate_fails(tmp_path, monkeypatch, capsys):
-    from analysis import sizing
-
     def nothing(pool, work, log=print):
         raise sizing.SizingError("no candidate could be screened")
 
