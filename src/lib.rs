@@ -69,7 +69,7 @@ fn remove_views(out: &Path, cell: &str, keep_exact: bool) -> Vec<String> {
 
 // read past bad bytes, so that a description refused as text still names its cell
 fn cell_line(description_path: &Path) -> Option<(String, usize)> {
-    let bytes = std::fs::read(description_path).ok()?;
+    let bytes = reader::read_bounded(description_path).ok()?;
     let text =
         reader::decode(&bytes).unwrap_or_else(|_| String::from_utf8_lossy(&bytes).into_owned());
     reader::cell_line(&text)
@@ -137,6 +137,15 @@ pub fn build_all(description_paths: &[PathBuf], out: &Path) -> Vec<Result<String
     results
 }
 
+// "1 finger", "4 fingers"
+fn count(number: usize, noun: &str) -> String {
+    if number == 1 {
+        format!("1 {noun}")
+    } else {
+        format!("{number} {noun}s")
+    }
+}
+
 fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String> {
     let tile = reader::read_tile(description_path).map_err(|error| error.to_string())?;
     let (layout, spice, ground, power, summary) = match &tile {
@@ -145,7 +154,7 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let fingers = mos::fingers(description)?;
             let layout = mos::draw(description)?;
             let ground = description.ring.as_ref().map(|ring| ring.net.clone());
-            let summary = format!("{} fingers", fingers.len());
+            let summary = count(fingers.len(), "finger");
             let spice = netlist::subcircuit(description, &fingers);
             (layout, spice, ground, None, summary)
         }
@@ -156,21 +165,21 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
                 description::Tile::Resistors(_) => {
                     let segments = resistor::segments(array);
                     let layout = resistor::draw(array, &segments)?;
-                    (segments, layout, "segments")
+                    (segments, layout, "segment")
                 }
                 description::Tile::Pnps(_) => {
                     let units = bipolar::units(array);
                     let layout = bipolar::draw(array, &units)?;
-                    (units, layout, "units")
+                    (units, layout, "unit")
                 }
                 _ => {
                     let units = capacitor::units(array);
                     let layout = capacitor::draw(array, &units)?;
-                    (units, layout, "units")
+                    (units, layout, "unit")
                 }
             };
             let ground = array.ring.as_ref().map(|ring| ring.net.clone());
-            let summary = format!("{} {noun}", elements.len());
+            let summary = count(elements.len(), noun);
             let spice = match &tile {
                 description::Tile::Pnps(_) => netlist::pnp_subcircuit(array, &elements),
                 _ => netlist::passive_subcircuit(array, &elements),

@@ -10,6 +10,10 @@ fn main() -> ExitCode {
     match arguments.first().and_then(|word| word.to_str()) {
         Some("build") => build(&arguments[1..]),
         Some("rings") => rings(&arguments[1..]),
+        Some("--help" | "-h" | "help") => {
+            println!("{USAGE}");
+            ExitCode::SUCCESS
+        }
         _ => {
             eprintln!("{USAGE}");
             ExitCode::from(2)
@@ -36,6 +40,15 @@ fn build(arguments: &[OsString]) -> ExitCode {
     }
     if tiles.is_empty() {
         eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    }
+    // the views' folder is made or refused once, before any description is read
+    if out.exists() && !out.is_dir() {
+        eprintln!("gatil: --out {}: not a folder", out.display());
+        return ExitCode::from(2);
+    }
+    if let Err(error) = std::fs::create_dir_all(&out) {
+        eprintln!("gatil: --out {}: cannot make the folder: {error}", out.display());
         return ExitCode::from(2);
     }
     let mut failed = false;

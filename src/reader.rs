@@ -13,6 +13,11 @@ use crate::tech::{self, KIT};
 // subcircuit, and which keeps every view's file name short
 pub const CELL_NAME_LIMIT: usize = 32;
 
+// the longest net name measured in every reader of the views: Magic's extraction, KLayout and
+// OpenROAD's LEF reader kept a net of 4096 characters whole, netgen failed the pins when its last
+// character changed, and ngspice solved a deck on it; longer names were not measured
+pub const NET_NAME_LIMIT: usize = 4096;
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ParseError {
     pub file: String,
@@ -40,9 +45,29 @@ pub fn read_tile(path: &Path) -> Result<Tile, ParseError> {
         line,
         message,
     };
-    let bytes = std::fs::read(path).map_err(|error| refuse(0, format!("cannot read: {error}")))?;
+    let bytes = read_bounded(path).map_err(|message| refuse(0, message))?;
     let text = decode(&bytes).map_err(|(line, message)| refuse(line, message))?;
     parse_tile(&file, &text)
+}
+
+// the largest description read, so that a device file or a wrong path is refused before it
+// fills the memory; each of the library's descriptions holds a few hundred bytes
+pub const DESCRIPTION_LIMIT: u64 = 1_000_000;
+
+// the file's bytes, refused once it holds more than DESCRIPTION_LIMIT, whatever its length says
+pub fn read_bounded(path: &Path) -> Result<Vec<u8>, String> {
+    use std::io::Read;
+    let file = std::fs::File::open(path).map_err(|error| format!("cannot read: {error}"))?;
+    let mut bytes = Vec::new();
+    file.take(DESCRIPTION_LIMIT + 1)
+        .read_to_end(&mut bytes)
+        .map_err(|error| format!("cannot read: {error}"))?;
+    if bytes.len() as u64 > DESCRIPTION_LIMIT {
+        return Err(format!(
+            "holds more than {DESCRIPTION_LIMIT} bytes, the most a description may hold"
+        ));
+    }
+    Ok(bytes)
 }
 
 // UTF-8, or UTF-16 after its byte-order mark, as editors save text
@@ -157,6 +182,13 @@ impl Parser<'_> {
                 text.len()
             ));
         }
+        if what != "cell" && text.len() > NET_NAME_LIMIT {
+            return self.fail(format!(
+                "{what} name {}... is {} characters, over the {NET_NAME_LIMIT} that every reader of the views takes",
+                &text[..16],
+                text.len()
+            ));
+        }
         if let Some(reason) = reserved(what, text) {
             return self.fail(format!("{what} name {text} is {reason}"));
         }
@@ -252,6 +284,7 @@ fn is_name(text: &str) -> bool {
 enum Line<'a> {
     Row(&'a str),
     Words(Vec<&'a str>),
+    Garbled(String),
 }
 
 // numbered lines without comments and blanks; indented lines after a rows line are rows
@@ -260,18 +293,60 @@ fn lines(text: &str) -> Vec<(usize, Line<'_>)> {
     let mut lines = Vec::new();
     let mut in_rows = false;
     for (index, raw) in text.lines().enumerate() {
-        let content = raw.split('#').next().unwrap_or("");
+        let number = index + 1;
+
+        // a lone carriage return would join every line of the file into one
+        if raw.contains('\r') {
+            lines.push((
+                number,
+                Line::Garbled(
+                    "garbled line: it holds a carriage return (CR), as a file whose lines end in CR alone does; lines end in LF or CR LF"
+                        .to_string(),
+                ),
+            ));
+            continue;
+        }
+
+        let (content, hash) = match raw.find('#') {
+            Some(at) if at == 0 || raw[..at].ends_with(char::is_whitespace) => (&raw[..at], None),
+            Some(at) => (raw, Some(at)),
+            None => (raw, None),
+        };
+        if let Some(at) = hash {
+            let start = raw[..at]
+                .rfind(char::is_whitespace)
+                .map_or(0, |space| space + raw[space..].chars().next().unwrap().len_utf8());
+            let word = raw[start..].split(char::is_whitespace).next().unwrap_or("");
+            lines.push((
+                number,
+                Line::Garbled(format!(
+                    "garbled line: '#' inside the word '{word}'; a comment starts at the start of a line or after white space"
+                )),
+            ));
+            continue;
+        }
         if content.trim().is_empty() {
             continue;
         }
-        let indented = content.starts_with(' ') || content.starts_with('\t');
-        if in_rows && indented {
-            lines.push((index + 1, Line::Row(content.trim())));
+
+        let indent = &content[..content.len() - content.trim_start().len()];
+        if let Some(odd) = indent.chars().find(|c| *c != ' ' && *c != '\t') {
+            lines.push((
+                number,
+                Line::Garbled(format!(
+                    "garbled line: indented with U+{:04X}, which is neither a space nor a tab; rows are indented with spaces or tabs",
+                    odd as u32
+                )),
+            ));
+            continue;
+        }
+        if in_rows && !indent.is_empty() {
+            lines.push((number, Line::Row(content.trim())));
             continue;
         }
         let words: Vec<&str> = content.split_whitespace().collect();
         in_rows = words[0] == "rows";
-        lines.push((index + 1, Line::Words(words)));
+        lines.push((number, Line::Words(words)));
     }
     lines
 }
@@ -337,6 +412,7 @@ pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
         match line {
             Line::Row(row) => read_row(&parser, row, &mut collected)?,
             Line::Words(words) => read_line(&parser, words, &mut collected)?,
+            Line::Garbled(message) => return parser.fail(message),
         }
     }
     whole(&mut parser, collected)
@@ -356,6 +432,9 @@ fn read_line<'a>(
         "dummy" => read_dummy(parser, &words, collected),
         "rows" => read_rows(parser, &words, collected),
         "ring" => read_ring(parser, &words, collected),
+        other if other.chars().all(|c| c.is_ascii_uppercase() || c == '.') => parser.fail(format!(
+            "unknown key '{other}'; a row is indented with spaces or tabs on a line after the rows line"
+        )),
         other => parser.fail(format!("unknown key '{other}'")),
     }
 }

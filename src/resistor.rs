@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 
 use crate::array::*;
 use crate::description::{Passive, Site};
-use crate::geometry::{bounding, snap_down, Nm, Rect};
+use crate::geometry::{bounding, snap_down, snap_up, Nm, Rect};
 use crate::layout::{ContactArray, Layout};
 use crate::netlist::Element;
 use crate::tech::*;
@@ -30,6 +30,7 @@ const _: () = assert!(SEGMENT_GAP >= POLY_2 && SEGMENT_GAP >= LI_3);
 const _: () = assert!(TRACK_SPACING >= M2_2 && TRACK_SPACING >= M1_2);
 const _: () = assert!(SEGMENT_GAP + 2 * PAD_INSET >= M1_2);
 const _: () = assert!(SEGMENT_GAP + 350 - STRAP_WIDTH >= M1_2);
+const _: () = assert!(2 * HEAD + 2 * RPM_3 >= RPM_1A);
 const _: () = assert!(PAD_INSET + LICON_8A >= 0 && PAD_BELOW_SLOT <= LI_5);
 const _: () = assert!(
     RING_CLEARANCE + IMPLANT_MARGIN + RPM_3 - PSD_5B - RES_PSDM_ENCLOSURE >= PSD_1
@@ -236,7 +237,7 @@ pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {
         if let Some(all) = bounding(polys) {
             layout.add(Layer::Psdm, all.grow(RES_PSDM_ENCLOSURE));
             layout.add(Layer::Npc, all.grow(RES_NPC_ENCLOSURE));
-            let marker = all.grow(RPM_3);
+            let marker = widened(all.grow(RPM_3));
             layout.add(Layer::Rpm, marker);
             implants.push(marker);
         }
@@ -277,6 +278,17 @@ pub fn draw(array: &Passive, segments: &[Element]) -> Result<Layout, String> {
 
     to_origin(&mut layout);
     Ok(layout)
+}
+
+// a lone narrow column's marker grows about its centre to the marker's least width
+fn widened(marker: Rect) -> Rect {
+    let short = RPM_1A - marker.width();
+    if short <= 0 {
+        return marker;
+    }
+    let left = snap_up(short / 2);
+    let right = snap_up(short - left);
+    Rect::new(marker.x0 - left, marker.y0, marker.x1 + right, marker.y1)
 }
 
 // a contact head whose slots start at y0: slots, local interconnect, a metal 1 pad and its

@@ -366,13 +366,15 @@ fn a_path_that_is_not_utf8_builds() {
 fn patterns_past_the_bounds_are_refused_before_they_are_drawn() {
     let out = scratch("early");
     let square: Vec<String> = (0..300).map(|_| "A".repeat(300)).collect();
-    let long_row = vec![format!("A{}A", ".".repeat(999_998))];
+    let long_row = vec![format!("A{}A", ".".repeat(99_998))];
+    let longer_row = vec![format!("A{}A", ".".repeat(999_998))];
     let mut tall: Vec<String> = vec![".".to_string(); 70_000];
     tall[0] = "A".to_string();
     tall[69_999] = "A".to_string();
     for (cell, w, rows, ending) in [
         ("square", "1", &square, ":1: 90000 fingers write at least 5760000 bytes of GDS, over the 50000-byte limit"),
-        ("long_row", "1", &long_row, ":1: 1000000 sites in a row span at least 150000 um, over the 10000 um bound on a cell's side"),
+        ("long_row", "1", &long_row, ":1: 100000 sites in a row span at least 15000 um, over the 10000 um bound on a cell's side"),
+        ("longer_row", "1", &longer_row, "longer_row.tile: holds more than 1000000 bytes, the most a description may hold"),
         ("tall", "0.42", &tall, ":1: 70000 rows span at least 29400 um, over the 10000 um bound on a cell's side"),
     ] {
         let path = out.join(format!("{cell}.tile"));
@@ -506,4 +508,97 @@ fn a_mirror_with_shorted_end_dummies_builds_with_both_dummies_in_its_netlist() {
     let report =
         gatil::rings::check_file(&out.join("gds/mirror_shorted.gds"), "mirror_shorted").unwrap();
     assert!(report.passed(), "{}", report.last_line());
+}
+
+#[test]
+fn an_out_that_is_a_file_is_refused_once_before_any_description_is_read() {
+    let folder = scratch("out_file");
+    let file = folder.join("a_file");
+    std::fs::write(&file, "not a folder\n").unwrap();
+    // the second description does not exist: it is never read
+    let output = gatil_paths(
+        &file,
+        &[case("minimum"), folder.join("no_such_description.tile")],
+    );
+    assert_eq!(output.status.code(), Some(2));
+    let errors = String::from_utf8(output.stderr).unwrap();
+    assert_eq!(
+        errors,
+        format!("gatil: --out {}: not a folder\n", file.display())
+    );
+    assert!(output.stdout.is_empty());
+
+    // a folder that cannot be made under that file is refused the same way
+    let output = gatil_paths(&file.join("views"), &[case("minimum")]);
+    assert_eq!(output.status.code(), Some(2));
+    let errors = String::from_utf8(output.stderr).unwrap();
+    assert!(errors.starts_with("gatil: --out "), "{errors}");
+    assert!(errors.contains("cannot make the folder"), "{errors}");
+    assert_eq!(errors.lines().count(), 1, "{errors}");
+}
+
+#[test]
+fn help_prints_the_usage_on_standard_output_and_exits_zero() {
+    for word in ["--help", "-h", "help"] {
+        let output = Command::new(env!("CARGO_BIN_EXE_gatil"))
+            .arg(word)
+            .output()
+            .unwrap();
+        assert_eq!(output.status.code(), Some(0), "{word}");
+        let usage = String::from_utf8(output.stdout).unwrap();
+        assert!(
+            usage.starts_with("usage: gatil build [--out DIR] TILE...\n"),
+            "{usage}"
+        );
+        assert!(usage.contains("gatil rings GDS CELL"), "{usage}");
+    }
+    // a word that is no command is still a fault
+    let output = Command::new(env!("CARGO_BIN_EXE_gatil"))
+        .arg("--helpp")
+        .output()
+        .unwrap();
+    assert_eq!(output.status.code(), Some(2));
+    assert!(output.stdout.is_empty());
+}
+
+#[test]
+fn the_summary_counts_one_in_the_singular_and_more_in_the_plural() {
+    let out = scratch("singular");
+    for (cell, text, summary) in [
+        (
+            "one_finger",
+            "cell one_finger\ndevice nfet_01v8 w=1.0 l=0.15\nunit A d=d g=g s=s\nrows\n  A\nring ptap net=vss\n",
+            "one_finger: 1 finger, GDS ",
+        ),
+        (
+            "one_capacitor",
+            "cell one_capacitor\ndevice cap_mim_m3_1 w=4.0 l=3.0\nunit A top=t bottom=b\nrows\n  A\nring ptap net=vss\n",
+            "one_capacitor: 1 unit, GDS ",
+        ),
+        (
+            "one_pnp",
+            "cell one_pnp\ndevice pnp_05v5 w=0.68 l=0.68\nunit A e=e b=vss\nrows\n  A\nring ptap net=vss\n",
+            "one_pnp: 1 unit, GDS ",
+        ),
+        (
+            "two_fingers",
+            "cell two_fingers\ndevice nfet_01v8 w=1.0 l=0.15\nunit A d=d g=g s=s\nrows\n  AA\nring ptap net=vss\n",
+            "two_fingers: 2 fingers, GDS ",
+        ),
+    ] {
+        let path = out.join(format!("{cell}.tile"));
+        std::fs::write(&path, text).unwrap();
+        let built = gatil::build(&path, &out).unwrap();
+        assert!(built.starts_with(summary), "{built}");
+    }
+    let built = gatil::build(&library_tile("resistors_narrow_single"), &out).unwrap();
+    assert!(
+        built.starts_with("resistors_narrow_single: 1 segment, GDS "),
+        "{built}"
+    );
+    let built = gatil::build(&library_tile("resistors_narrow_column"), &out).unwrap();
+    assert!(
+        built.starts_with("resistors_narrow_column: 3 segments, GDS "),
+        "{built}"
+    );
 }

@@ -304,3 +304,120 @@ fn no_refused_case_names_line_zero() {
     }
     assert!(refusals >= 40, "{refusals}");
 }
+
+#[test]
+fn a_hash_inside_a_word_is_refused_and_a_comment_after_white_space_is_read_past() {
+    refused_at(
+        "hash_inside_net",
+        3,
+        "garbled line: '#' inside the word 's=tail#1'",
+    );
+    refused_at(
+        "hash_inside_length",
+        2,
+        "garbled line: '#' inside the word 'l=0.25#5'",
+    );
+    let Tile::Array(description) = reader::read_tile(&case("comments")).unwrap() else {
+        panic!("comments is not a transistor array");
+    };
+    assert_eq!(description.cell, "comments");
+    assert_eq!(description.l, 250);
+    assert_eq!(description.rows.len(), 1);
+    assert_eq!(description.rows[0].len(), 6);
+    assert!(description.net_lines.contains_key("tail"));
+}
+
+#[test]
+fn a_row_not_indented_or_indented_with_another_space_is_refused_at_its_line() {
+    refused_at(
+        "row_not_indented",
+        7,
+        "unknown key 'DABBAD'; a row is indented with spaces or tabs",
+    );
+    refused_at(
+        "row_indented_nbsp",
+        7,
+        "garbled line: indented with U+00A0, which is neither a space nor a tab",
+    );
+}
+
+#[test]
+fn lines_that_end_in_cr_alone_are_refused_and_cr_lf_is_read() {
+    refused_at(
+        "cr_line_ends",
+        1,
+        "garbled line: it holds a carriage return (CR), as a file whose lines end in CR alone does",
+    );
+    assert_eq!(
+        reader::read_tile(&case("crlf_line_ends")).unwrap().cell(),
+        "crlf_line_ends"
+    );
+}
+
+fn pair_with_net(cell: &str, net: &str) -> String {
+    format!(
+        "cell {cell}\ndevice nfet_01v8 w=1.0 l=0.25\nunit A d=outn g=inp s={net}\n\
+         unit B d=outp g=inn s={net}\ndummy g=vss s=vss\nrows\n  DABBAD\nring ptap net=vss\n"
+    )
+}
+
+fn scratch_file(name: &str, contents: &[u8]) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("descriptions");
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join(name);
+    std::fs::write(&path, contents).unwrap();
+    path
+}
+
+#[test]
+fn a_net_name_at_the_bound_is_read_and_one_past_it_is_refused_at_its_line() {
+    assert_eq!(reader::NET_NAME_LIMIT, 4096);
+    reader::read_tile(&case("net_name_at_bound")).unwrap();
+    refused_at(
+        "net_name_past_bound",
+        3,
+        "net name txxxxxxxxxxxxxxx... is 4097 characters, over the 4096",
+    );
+
+    // the net of 100,000 characters that reached the GDS encoder, written here, not committed
+    let path = scratch_file(
+        "net_100000.tile",
+        pair_with_net("net_100000", &"n".repeat(100_000)).as_bytes(),
+    );
+    let error = reader::read_tile(&path).unwrap_err();
+    assert_eq!(error.line, 3, "{error}");
+    assert!(error.message.contains("is 100000 characters"), "{error}");
+}
+
+#[test]
+fn a_description_over_one_megabyte_is_refused_before_it_is_read_whole() {
+    assert_eq!(reader::DESCRIPTION_LIMIT, 1_000_000);
+    let text = pair_with_net("megabyte", "tail");
+    let padding = |total: usize| {
+        // a comment line that brings the file to the total given
+        let mut line = String::from("#");
+        line.push_str(&"x".repeat(total - text.len() - 2));
+        line.push('\n');
+        format!("{text}{line}")
+    };
+    let at = padding(1_000_000);
+    assert_eq!(at.len(), 1_000_000);
+    let path = scratch_file("at_bound.tile", at.as_bytes());
+    assert_eq!(reader::read_tile(&path).unwrap().cell(), "megabyte");
+
+    let past = padding(1_000_001);
+    let path = scratch_file("past_bound.tile", past.as_bytes());
+    let error = reader::read_tile(&path).unwrap_err();
+    assert_eq!(error.line, 0, "{error}");
+    assert!(
+        error.message.starts_with("holds more than 1000000 bytes"),
+        "{error}"
+    );
+
+    // a device that never ends is refused after the bound, not read on
+    let error = reader::read_tile(Path::new("/dev/zero")).unwrap_err();
+    assert!(
+        error.message.starts_with("holds more than 1000000 bytes"),
+        "{error}"
+    );
+}

@@ -235,7 +235,7 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
     let names = library();
-    assert_eq!(names.len(), 25, "{names:?}");
+    assert_eq!(names.len(), 27, "{names:?}");
     for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
@@ -371,6 +371,8 @@ fn every_net_is_one_piece_and_no_two_nets_touch() {
         "resistors_large",
         "resistors_min_narrow",
         "resistors_min_wide",
+        "resistors_narrow_single",
+        "resistors_narrow_column",
     ] {
         let Tile::Resistors(array) = reader::read_tile(&tile(name)).unwrap() else {
             panic!("{name} is not a resistor array");

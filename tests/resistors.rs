@@ -197,3 +197,39 @@ fn every_segment_has_the_drawn_body_and_two_heads() {
         assert!(slots >= 2 * bodies.len(), "{name}: {slots} slots");
     }
 }
+
+#[test]
+fn every_rpm_marker_is_at_least_the_least_marker_width_at_one_and_two_columns() {
+    let kind = gatil::tech::device("res_high_po").unwrap();
+    for (w, _) in kind.widths {
+        let w = gatil::geometry::format_um(*w);
+        for (units, rows) in [
+            ("unit A p=ra n=rb\n", "  A\n"),
+            ("unit A p=ra n=rb series=3\n", "  A\n  A\n  A\n"),
+            ("unit A p=ra n=rb series=2\n", "  AA\n"),
+            ("unit A p=ra n=rb series=2\nunit B p=rc n=rd series=2\n", "  AB\n  BA\n"),
+        ] {
+            let text = format!(
+                "cell narrow\ndevice res_high_po w={w} l=0.51\n{units}rows\n{rows}ring ptap net=vss\n"
+            );
+            let Tile::Resistors(array) = reader::parse_tile("narrow.tile", &text).unwrap() else {
+                panic!("not a resistor array: {text}");
+            };
+            let layout = resistor::draw(&array, &resistor::segments(&array)).unwrap();
+            let markers: Vec<Rect> = layout
+                .shapes
+                .iter()
+                .filter(|shape| shape.layer == Layer::Rpm)
+                .map(|shape| shape.rect)
+                .collect();
+            assert!(!markers.is_empty(), "no rpm in {text}");
+            for marker in markers {
+                assert!(
+                    marker.width() >= gatil::tech::RPM_1A && marker.height() >= gatil::tech::RPM_1A,
+                    "rpm {marker:?} under {} nm in {text}",
+                    gatil::tech::RPM_1A
+                );
+            }
+        }
+    }
+}

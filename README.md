@@ -37,6 +37,14 @@ The plan names gds21 and lef21. The crate registry serves both at 0.2.0 as the l
 
 ## Descriptions
 
+```
+gatil build [--out DIR] TILE...   # builds each description into DIR/gds, DIR/spice and DIR/lef (DIR is build unless given)
+gatil rings GDS CELL              # the closed-ring check on one built cell (Rings, below)
+gatil --help                      # prints these lines on standard output and exits 0
+```
+
+`gatil build` refuses an `--out` that names a file, or a folder it cannot make, once and before any description is read, with exit status 2, as it does a command line it cannot read.
+
 A description under `tiles/` names the cell, the device and its size, the nets of each unit, the dummy connection, the rows of the pattern and the ring around it.
 
 ```
@@ -58,17 +66,20 @@ ring ptap net=vss
 | `device nfet_01v8 w=W l=L` | finger width and length in um, on the 5 nm grid, not under the kit's minimum (0.42 and 0.15 um) and not over the compiler's maximum (1000 and 20 um) |
 | `unit X d= g= s= [b=]` | nets of one capital letter's fingers; the body is the substrate, so it defaults to the ring's net (`vss` without a ring) and every body must be that one net |
 | `dummy g= s= [b=]` | gate and far side of every `D` finger, and the body as for a unit; a net that no finger or ring carries is refused; a dummy whose near side lands on its far side's net is drawn and netlisted shorted |
-| `device res_high_po w=W l=L` | segment width and body length in um; W is one of the kit's fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) and L is at least 0.51 um, since Magic reads the body 0.16 um shorter than drawn and holds it to the 0.35 um of P+ poly.1a |
+| `device res_high_po w=W l=L` | segment width and body length in um; W is one of the kit's fixed widths (0.35, 0.69, 1.41, 2.85 and 5.73 um) and L is at least 0.51 um, since Magic reads the body 0.16 um shorter than drawn and holds it to the 0.35 um of P+ poly.1a; the rpm marker is drawn at least the 1.27 um of rpm.1a wide, so a single column of 0.35 or 0.69 um segments gets a marker wider than its column |
 | `unit X p= n= [series=S] [parallel=P]` | ends of one letter's resistor; its segments, in reading order, make P branches of S segments in series, and the rows must hold exactly S times P of them |
 | `device cap_mim_m3_1 w=W l=L` | capacitor unit size in um, from 2 to 30 um as the kit's device generator allows |
 | `unit X top= bottom=` | plates of one letter's capacitor, whose units are in parallel |
 | `device pnp_05v5 w=W l=W` | square emitter side in um, one of the kit's two fixed emitters (0.68 and 3.4 um) |
 | `unit X e= b=` | emitter and base of one letter's pnp, whose units are in parallel; the collector is the substrate, so a pnp array needs its ring, whose net is the collector, and a base on that net is tied to the ring |
 | `dummy net=NET` | the net that both ends of every `D` resistor segment or capacitor unit are tied to, and the emitter and base of every `D` pnp, which must be the ring's net |
-| `rows` | the pattern, one indented line a row, read top to bottom, rows of equal length; `.` is an empty site |
+| `rows` | the pattern, one line a row indented with spaces or tabs, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
 | `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; W and H are at least 0.63 um, where the implants of opposite sides keep their 0.38 um spacing (psd.1, nsd.1); the n-well ring's well covers its inner area |
 | (any cell) | at most 10,000 um on each side, rings and well included, and under 50,000 bytes of GDS |
+| `# text` | a comment, from a `#` at the start of a line or after white space to the line's end; a `#` inside a word, such as `s=tail#1` or `l=0.25#5`, is refused at its line |
+
+A line ends in LF or in CR LF; a line that holds a CR elsewhere, as every line of a file whose lines end in CR alone does, is refused at the first such line. A row line is indented with spaces or tabs, and one indented with another white space, such as a no-break space, is refused at its line, as is a row that is not indented at all, whose message says how rows are indented. A description of more than 1,000,000 bytes is refused, and no more than one byte past that bound is read. A net name is at most 4096 characters and is refused at the line that names it when longer. At 4096 characters (`tests/cases/net_name_at_bound.tile`) the cell passed sign-off's drc, lvs, pex and lef, netgen compared the extracted netlist with the compiler's and told a change in the name's last character at 512 and 4096 characters, KLayout read the GDS text at its full length, OpenROAD read the LEF pin, and ngspice solved an operating point on the net, in runs made for issue 33 and not kept; no name longer than 4096 characters was tried there, and a name of 65,000 characters made a GDS file of 71,768 bytes, over the 50,000-byte limit.
 
 A resistor array is a description of the same form (`tiles/resistors_medium.tile`), in which each letter is one res_high_po segment. The inner nodes of a series group are named from the letter, the branch and the place in the chain (`a1_1` joins the first two segments of A's first branch), and a name that a port already has gets an underscore. A capacitor array takes one cap_mim_m3_1 unit a letter, and a pnp array one pnp_05v5 unit a letter (`tiles/pnp_medium.tile`), each in its own n-well, with the single unit of a ratio at the middle of the pattern. The resistor, capacitor and pnp arrays take a `ring ptap` line only, their ports are the units' nets in the order of their lines with the ring's net last, and their dummies are shorted devices that sign-off's LVS drops.
 
