@@ -184,7 +184,7 @@ impl Parser<'_> {
         }
         if what != "cell" && text.len() > NET_NAME_LIMIT {
             return self.fail(format!(
-                "{what} name {}... is {} characters, over the {NET_NAME_LIMIT} that every reader of the views takes",
+                "{what} name {}... is {} characters, over the {NET_NAME_LIMIT}, the longest measured to pass every reader of the views",
                 &text[..16],
                 text.len()
             ));
