@@ -296,8 +296,26 @@ The netlist has one kit device for each segment, named by its fixed width (``sky
      - 36,694
      - 1022.6
      - 120.1
+   * - ``resistors_narrow_single``
+     - 0.35
+     - 0.51
+     - ``A``
+     - A only, 1 segment
+     - 3.34 by 7.66
+     - 3,408
+     - 25.58
+     - 1.469
+   * - ``resistors_narrow_column``
+     - 0.35
+     - 0.51
+     - ``A`` over ``A`` over ``A``
+     - A only, 3 in series
+     - 5.08 by 20.32
+     - 6,056
+     - 103.2
+     - 6.173
 
-The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each resistor cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``resistors_large`` chains each unit across both rows, so its fifth segment joins the fourth through a jumper. ``resistors_medium`` is extracted with wire resistance (``parasitics = "rc"``), since its value takes in the drop across the heads, straps and tracks. ``resistors_min_narrow`` and ``resistors_min_wide`` are drawn at the least length, at the narrowest and the widest fixed width. Their GDS bytes, sizes, areas and wiring capacitance come from ``make views`` and ``signoff run signoff/tiles.toml`` at commit 283ab08, in which both pass DRC in both decks, LVS, extraction and the LEF check, and ``make rings`` passes on both.
+The GDS bytes come from ``make views`` at commit 0c38e11, and the sizes, areas and wiring capacitance from ``signoff run signoff/tiles.toml`` on the same build, in which each resistor cell passes DRC in the KLayout deck and in Magic's full rules, LVS against its own netlist, extraction and the LEF check. ``resistors_large`` chains each unit across both rows, so its fifth segment joins the fourth through a jumper. ``resistors_medium`` is extracted with wire resistance (``parasitics = "rc"``), since its value takes in the drop across the heads, straps and tracks. ``resistors_min_narrow`` and ``resistors_min_wide`` are drawn at the least length, at the narrowest and the widest fixed width. Their GDS bytes, sizes, areas and wiring capacitance come from ``make views`` and ``signoff run signoff/tiles.toml`` at commit 283ab08, in which both pass DRC in both decks, LVS, extraction and the LEF check, and ``make rings`` passes on both. ``resistors_narrow_single`` and ``resistors_narrow_column`` are single columns at the narrowest width, whose rpm marker about the segments alone would be 0.75 um wide, under the 1.27 um of rpm.1a, so the compiler widens it about the column to 1.27 um. Their GDS bytes come from ``make views`` on commit fbe13a6, and their sizes, areas and wiring capacitance from a ``signoff run`` of drc, lvs, pex and lef on those two cells alone on that build, in which both pass DRC in both decks, LVS, extraction and the LEF check. The compiler before fbe13a6 drew them with one rpm.1a error in the KLayout deck on the single segment and three on the column.
 
 Least length
 ~~~~~~~~~~~~

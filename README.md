@@ -95,7 +95,7 @@ How the cells are drawn, and the cells of this release with their figures, are g
 
 The description's types are in `src/description.rs`. `src/reader.rs` reads the text, one function a line kind, and checks the whole description once every line is read; a new kind of line is added to its `read_line`. `src/sites.rs` walks the rows into sites and checks the common centroid. The primitives are drawn by `src/mos.rs`, `src/resistor.rs`, `src/capacitor.rs`, `src/bipolar.rs` and `src/ring.rs` on the shared steps of `src/array.rs`, and `src/gds.rs`, `src/netlist.rs` and `src/lef.rs` write the three views. No two modules of `src/` import each other, and no function is longer than 150 lines, which `tests/source_structure.rs` checks.
 
-`make views-record` builds every description under `tiles/` and every case under `tests/cases/` alone and records the sha256 of each GDS, SPICE and LEF file and the message of each refused case in `tests/cases/views_record.json`. `make views-compare` builds them again and fails on any file or message that differs from that record, or on a description added or dropped. Neither runs in CI. The record holds the compiler at commit 6396d30.
+`make views-record` builds every description under `tiles/` and every case under `tests/cases/` alone and records the sha256 of each GDS, SPICE and LEF file and the message of each refused case in `tests/cases/views_record.json`. `make views-compare` builds them again and fails on any file or message that differs from that record, or on a description added or dropped. Neither runs in CI. The record holds the compiler at commit a838073.
 
 ## Rings
 
