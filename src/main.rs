@@ -48,7 +48,10 @@ fn build(arguments: &[OsString]) -> ExitCode {
         return ExitCode::from(2);
     }
     if let Err(error) = std::fs::create_dir_all(&out) {
-        eprintln!("gatil: --out {}: cannot make the folder: {error}", out.display());
+        eprintln!(
+            "gatil: --out {}: cannot make the folder: {error}",
+            out.display()
+        );
         return ExitCode::from(2);
     }
     let mut failed = false;

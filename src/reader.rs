@@ -313,9 +313,9 @@ fn lines(text: &str) -> Vec<(usize, Line<'_>)> {
             None => (raw, None),
         };
         if let Some(at) = hash {
-            let start = raw[..at]
-                .rfind(char::is_whitespace)
-                .map_or(0, |space| space + raw[space..].chars().next().unwrap().len_utf8());
+            let start = raw[..at].rfind(char::is_whitespace).map_or(0, |space| {
+                space + raw[space..].chars().next().unwrap().len_utf8()
+            });
             let word = raw[start..].split(char::is_whitespace).next().unwrap_or("");
             lines.push((
                 number,

@@ -33,6 +33,16 @@ fn drawn(path: &Path) -> (Passive, Layout) {
     }
 }
 
+// every shape drawn on one layer
+fn on(layout: &Layout, layer: Layer) -> Vec<Rect> {
+    layout
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == layer)
+        .map(|shape| shape.rect)
+        .collect()
+}
+
 #[test]
 fn a_width_the_kit_does_not_model_is_refused_at_its_line() {
     let error = refusal(&case("resistors_width_off_kit"), "resistors_width_off_kit");
@@ -148,12 +158,7 @@ fn a_ring_is_drawn_closed_around_each_resistor_cell() {
 
         // the ring's inner edge holds every piece of the resistors
         let (_, layout) = drawn(&tile(name));
-        let tap: Vec<Rect> = layout
-            .shapes
-            .iter()
-            .filter(|s| s.layer == Layer::Tap)
-            .map(|s| s.rect)
-            .collect();
+        let tap = on(&layout, Layer::Tap);
         assert_eq!(tap.len(), 4, "{name}");
         let inner = bounding(tap).unwrap().grow(-gatil::ring::WIDTH);
         for shape in &layout.shapes {
@@ -178,22 +183,13 @@ fn a_ring_is_drawn_closed_around_each_resistor_cell() {
 fn every_segment_has_the_drawn_body_and_two_heads() {
     for name in ["resistors_small", "resistors_medium", "resistors_large"] {
         let (array, layout) = drawn(&tile(name));
-        let bodies: Vec<Rect> = layout
-            .shapes
-            .iter()
-            .filter(|s| s.layer == Layer::PolyRes)
-            .map(|s| s.rect)
-            .collect();
+        let bodies = on(&layout, Layer::PolyRes);
         let sites = array.rows.iter().flatten().filter(|s| **s != Site::Empty);
         assert_eq!(bodies.len(), sites.count(), "{name}");
         for body in &bodies {
             assert_eq!((body.width(), body.height()), (array.w, array.l), "{name}");
         }
-        let slots = layout
-            .shapes
-            .iter()
-            .filter(|s| s.layer == Layer::Licon)
-            .count();
+        let slots = on(&layout, Layer::Licon).len();
         assert!(slots >= 2 * bodies.len(), "{name}: {slots} slots");
     }
 }
@@ -207,7 +203,10 @@ fn every_rpm_marker_is_at_least_the_least_marker_width_at_one_and_two_columns() 
             ("unit A p=ra n=rb\n", "  A\n"),
             ("unit A p=ra n=rb series=3\n", "  A\n  A\n  A\n"),
             ("unit A p=ra n=rb series=2\n", "  AA\n"),
-            ("unit A p=ra n=rb series=2\nunit B p=rc n=rd series=2\n", "  AB\n  BA\n"),
+            (
+                "unit A p=ra n=rb series=2\nunit B p=rc n=rd series=2\n",
+                "  AB\n  BA\n",
+            ),
         ] {
             let text = format!(
                 "cell narrow\ndevice res_high_po w={w} l=0.51\n{units}rows\n{rows}ring ptap net=vss\n"
@@ -216,12 +215,7 @@ fn every_rpm_marker_is_at_least_the_least_marker_width_at_one_and_two_columns() 
                 panic!("not a resistor array: {text}");
             };
             let layout = resistor::draw(&array, &resistor::segments(&array)).unwrap();
-            let markers: Vec<Rect> = layout
-                .shapes
-                .iter()
-                .filter(|shape| shape.layer == Layer::Rpm)
-                .map(|shape| shape.rect)
-                .collect();
+            let markers = on(&layout, Layer::Rpm);
             assert!(!markers.is_empty(), "no rpm in {text}");
             for marker in markers {
                 assert!(
