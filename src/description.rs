@@ -1,8 +1,8 @@
 use std::collections::BTreeMap;
 
-use crate::geometry::Nm;
+use crate::geometry::{Nm, Rect};
 use crate::ring::{Ring, RingCell};
-use crate::tech;
+use crate::tech::{self, Layer};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Terminals {
@@ -70,6 +70,53 @@ pub struct Passive {
     pub ring: Option<Ring>,
 }
 
+// a child cell of a block, built from the description of its own name beside the block's,
+// its lower left corner at x, y
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Part {
+    pub cell: String,
+    pub x: Nm,
+    pub y: Nm,
+    pub line: usize,
+}
+
+// a rectangle of block metal on one net; a pin track carries the net's label
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Track {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+    pub pin: bool,
+    pub line: usize,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Block {
+    pub file: String,
+    pub kit: String,
+    pub cell: String,
+    pub cell_line: usize,
+    pub parts: Vec<Part>,
+    pub tracks: Vec<Track>,
+}
+
+impl Block {
+    pub fn at(&self, line: usize, message: String) -> String {
+        format!("{}:{line}: {message}", self.file)
+    }
+
+    // the nets of the pin tracks, in the order of their first pin
+    pub fn ports(&self) -> Vec<String> {
+        let mut ports: Vec<String> = Vec::new();
+        for track in self.tracks.iter().filter(|track| track.pin) {
+            if !ports.contains(&track.net) {
+                ports.push(track.net.clone());
+            }
+        }
+        ports
+    }
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Tile {
     Array(Description),
@@ -77,6 +124,7 @@ pub enum Tile {
     Capacitors(Passive),
     Pnps(Passive),
     Ring(RingCell),
+    Block(Block),
 }
 
 impl Tile {
@@ -85,6 +133,7 @@ impl Tile {
             Tile::Array(description) => &description.cell,
             Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => &array.cell,
             Tile::Ring(ring) => &ring.cell,
+            Tile::Block(block) => &block.cell,
         }
     }
 
@@ -93,6 +142,7 @@ impl Tile {
             Tile::Array(description) => &description.file,
             Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => &array.file,
             Tile::Ring(ring) => &ring.file,
+            Tile::Block(block) => &block.file,
         }
     }
 
@@ -101,6 +151,7 @@ impl Tile {
             Tile::Array(description) => description.cell_line,
             Tile::Resistors(array) | Tile::Capacitors(array) | Tile::Pnps(array) => array.cell_line,
             Tile::Ring(ring) => ring.cell_line,
+            Tile::Block(block) => block.cell_line,
         }
     }
 }

@@ -167,8 +167,110 @@ pub fn library(layout: &Layout) -> Result<GdsLibrary, String> {
 
 // the stream in memory, refused before any file is written when it passes the limit
 pub fn encode(layout: &Layout) -> Result<Vec<u8>, String> {
+    encode_library(library(layout)?)
+}
+
+// a block's own cell, which names its parts by reference and leaves them to their own files
+pub fn encode_block(layout: &Layout, references: &[(String, i64, i64)]) -> Result<Vec<u8>, String> {
+    let mut library = library(layout)?;
+    let top = library
+        .structs
+        .last_mut()
+        .expect("the library holds its top cell");
+    for (name, x, y) in references {
+        top.elems
+            .push(GdsElement::GdsStructRef(gds21::GdsStructRef {
+                name: name.clone(),
+                xy: point(*x, *y)?,
+                ..Default::default()
+            }));
+    }
+    encode_library(library)
+}
+
+fn referenced(cell: &GdsStruct) -> impl Iterator<Item = &str> {
+    cell.elems.iter().filter_map(|element| match element {
+        GdsElement::GdsStructRef(reference) => Some(reference.name.as_str()),
+        GdsElement::GdsArrayRef(array) => Some(array.name.as_str()),
+        _ => None,
+    })
+}
+
+// a block's own file and, for every cell that it names and does not hold, that cell's own file
+// in folder, as one library with the block's cell last; a cell held by two files must be the
+// same in both. The merged stream holds several cells' files, so it is not held to the limit
+// of one.
+pub fn merge(block: &std::path::Path, folder: &std::path::Path) -> Result<Vec<u8>, String> {
+    let read = |path: &std::path::Path| {
+        GdsLibrary::load(path)
+            .map_err(|error| format!("{}: cannot read GDS: {error:?}", path.display()))
+    };
+    let mut library = read(block)?;
+    let top = library
+        .structs
+        .pop()
+        .ok_or_else(|| format!("{}: holds no cell", block.display()))?;
+    let mut sources: Vec<String> = vec![block.display().to_string(); library.structs.len()];
+    loop {
+        let missing = referenced(&top)
+            .chain(library.structs.iter().flat_map(referenced))
+            .find(|name| !library.structs.iter().any(|cell| cell.name == *name))
+            .map(str::to_string);
+        let Some(name) = missing else { break };
+        let path = folder.join(format!("{name}.gds"));
+        if !path.exists() {
+            return Err(format!(
+                "{}: cell {name} is not built: {} does not exist",
+                block.display(),
+                path.display()
+            ));
+        }
+        let other = read(&path)?;
+        if other.units != library.units {
+            return Err(format!(
+                "{}: its units differ from the block's",
+                path.display()
+            ));
+        }
+        if !other.structs.iter().any(|cell| cell.name == name) {
+            return Err(format!("{}: holds no cell {name}", path.display()));
+        }
+        for cell in other.structs {
+            match library
+                .structs
+                .iter()
+                .position(|held| held.name == cell.name)
+            {
+                Some(index) if library.structs[index] != cell => {
+                    return Err(format!(
+                        "cell {} differs between {} and {}",
+                        cell.name,
+                        sources[index],
+                        path.display()
+                    ));
+                }
+                Some(_) => {}
+                None => {
+                    library.structs.push(cell);
+                    sources.push(path.display().to_string());
+                }
+            }
+        }
+    }
+    if library.structs.iter().any(|cell| cell.name == top.name) {
+        return Err(format!("cell {} is held by a part's file too", top.name));
+    }
+    library.structs.push(top);
     let mut stream = Vec::new();
-    library(layout)?
+    library
+        .write(&mut stream)
+        .map_err(|error| format!("cannot encode GDS: {error:?}"))?;
+    Ok(stream)
+}
+
+fn encode_library(library: GdsLibrary) -> Result<Vec<u8>, String> {
+    let mut stream = Vec::new();
+    library
         .write(&mut stream)
         .map_err(|error| format!("cannot encode GDS: {error:?}"))?;
     check_size(stream.len() as u64)?;

@@ -2,7 +2,8 @@ use std::ffi::OsString;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: gatil build [--out DIR] TILE...\n       gatil rings GDS CELL";
+const USAGE: &str =
+    "usage: gatil build [--out DIR] TILE...\n       gatil merge [--out DIR] CELL\n       gatil rings GDS CELL";
 
 fn main() -> ExitCode {
     // paths are taken as the system gives them, which need not be UTF-8
@@ -10,6 +11,7 @@ fn main() -> ExitCode {
     match arguments.first().and_then(|word| word.to_str()) {
         Some("build") => build(&arguments[1..]),
         Some("rings") => rings(&arguments[1..]),
+        Some("merge") => merge(&arguments[1..]),
         Some("--help" | "-h" | "help") => {
             println!("{USAGE}");
             ExitCode::SUCCESS
@@ -70,6 +72,34 @@ fn build(arguments: &[OsString]) -> ExitCode {
         ExitCode::FAILURE
     } else {
         ExitCode::SUCCESS
+    }
+}
+
+fn merge(arguments: &[OsString]) -> ExitCode {
+    let (out, cell) = match arguments {
+        [cell] => (PathBuf::from("build"), cell),
+        [flag, folder, cell] if flag == "--out" => (PathBuf::from(folder), cell),
+        _ => {
+            eprintln!("{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+    let Some(cell) = cell.to_str() else {
+        eprintln!(
+            "gatil: the cell name {} is not UTF-8",
+            cell.to_string_lossy()
+        );
+        return ExitCode::from(2);
+    };
+    match gatil::merge(cell, &out) {
+        Ok(summary) => {
+            println!("{summary}");
+            ExitCode::SUCCESS
+        }
+        Err(message) => {
+            eprintln!("gatil: {message}");
+            ExitCode::FAILURE
+        }
     }
 }
 

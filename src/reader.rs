@@ -2,8 +2,10 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::path::Path;
 
-use crate::description::{Description, Passive, Site, Terminals, Tile, TwoEnds, Unit};
-use crate::geometry::{format_um, parse_um, Nm, GRID};
+use crate::description::{
+    Block, Description, Part, Passive, Site, Terminals, Tile, Track, TwoEnds, Unit,
+};
+use crate::geometry::{format_um, parse_um, Nm, Rect, GRID};
 use crate::layout::EXTENT_LIMIT;
 use crate::ring::{Ring, RingCell, RingKind};
 use crate::sites;
@@ -125,6 +127,11 @@ fn array(tile: Tile) -> Result<Description, ParseError> {
             file: array.file,
             line: array.cell_line,
         }),
+        Tile::Block(block) => Err(ParseError {
+            message: format!("{} is a block of parts, not a device array", block.cell),
+            file: block.file,
+            line: block.cell_line,
+        }),
     }
 }
 
@@ -226,6 +233,24 @@ impl Parser<'_> {
             return self.fail(format!(
                 "{key}={text} is over the maximum of {} um for {device}",
                 format_um(maximum)
+            ));
+        }
+        Ok(value)
+    }
+
+    // a block coordinate in um, on the grid and inside the cell bound
+    fn coordinate(&self, key: &str, text: &str) -> Result<Nm, ParseError> {
+        let value = match parse_um(text) {
+            Ok(value) => value,
+            Err(message) => return self.fail(format!("garbled line: {key}: {message}")),
+        };
+        if value % GRID != 0 {
+            return self.fail(format!("{key}={text} is off the {GRID} nm grid"));
+        }
+        if !(0..=EXTENT_LIMIT).contains(&value) {
+            return self.fail(format!(
+                "{key}={text} lies outside the cell bound of 0 to {} um",
+                format_um(EXTENT_LIMIT)
             ));
         }
         Ok(value)
@@ -395,12 +420,15 @@ struct Collected<'a> {
     kit: Option<String>,
     cell: Option<(String, usize)>,
     device: Option<(&'static tech::Device, Nm, Nm)>,
+    device_line: Option<usize>,
     units: Vec<(char, Vec<&'a str>, usize)>,
     dummy: Option<(Vec<&'a str>, usize)>,
     rows: Vec<(String, usize)>,
     rows_line: Option<usize>,
     ring: Option<(Ring, usize)>,
     inner: Option<(Nm, Nm)>,
+    parts: Vec<Part>,
+    tracks: Vec<Track>,
 }
 
 pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
@@ -432,6 +460,8 @@ fn read_line<'a>(
         "dummy" => read_dummy(parser, &words, collected),
         "rows" => read_rows(parser, &words, collected),
         "ring" => read_ring(parser, &words, collected),
+        "part" => read_part(parser, &words, collected),
+        "track" => read_track(parser, &words, collected),
         other if other.chars().all(|c| c.is_ascii_uppercase() || c == '.') => parser.fail(format!(
             "unknown key '{other}'; a row is indented with spaces or tabs on a line after the rows line"
         )),
@@ -521,6 +551,7 @@ fn read_device(
             pairs["l"], pairs["w"], kind.name
         ));
     }
+    collected.device_line.get_or_insert(parser.line);
     if collected.device.replace((kind, w, l)).is_some() {
         return parser.fail("garbled line: device given twice");
     }
@@ -592,6 +623,117 @@ fn read_ring(parser: &Parser, words: &[&str], collected: &mut Collected) -> Resu
     Ok(())
 }
 
+// part NAME at X Y
+fn read_part(parser: &Parser, words: &[&str], collected: &mut Collected) -> Result<(), ParseError> {
+    if words.len() != 5 || words[2] != "at" {
+        return parser.fail("garbled line: part takes a cell name, 'at' and the x and y of its lower left corner in um");
+    }
+    let cell = parser.name("cell", words[1])?;
+    if let Some(other) = collected
+        .parts
+        .iter()
+        .find(|part| part.cell.eq_ignore_ascii_case(&cell))
+    {
+        return parser.fail(format!(
+            "part {cell} is placed again, after line {}",
+            other.line
+        ));
+    }
+    let x = parser.coordinate("x", words[3])?;
+    let y = parser.coordinate("y", words[4])?;
+    collected.parts.push(Part {
+        cell,
+        x,
+        y,
+        line: parser.line,
+    });
+    Ok(())
+}
+
+// track NET LAYER X0 Y0 X1 Y1 [pin]
+fn read_track(
+    parser: &Parser,
+    words: &[&str],
+    collected: &mut Collected,
+) -> Result<(), ParseError> {
+    let pin = words.len() == 8 && words[7] == "pin";
+    if words.len() != 7 && !pin {
+        return parser.fail(
+            "garbled line: track takes a net, a metal, x0 y0 x1 y1 in um and an optional 'pin'",
+        );
+    }
+    let net = parser.name("net", words[1])?;
+    let Some(layer) = tech::ROUTING
+        .iter()
+        .find(|(name, _, _)| *name == words[2])
+        .map(|(_, layer, _)| *layer)
+    else {
+        let names: Vec<&str> = tech::ROUTING.iter().map(|(name, _, _)| *name).collect();
+        return parser.fail(format!(
+            "unknown metal '{}': tracks are drawn on {}",
+            words[2],
+            names.join(", ")
+        ));
+    };
+    let mut corners = Vec::new();
+    for (key, text) in ["x0", "y0", "x1", "y1"].iter().zip(&words[3..7]) {
+        corners.push(parser.coordinate(key, text)?);
+    }
+    if corners[0] >= corners[2] || corners[1] >= corners[3] {
+        return parser.fail("garbled line: a track's x1 and y1 must be greater than its x0 and y0");
+    }
+    let rect = Rect::new(corners[0], corners[1], corners[2], corners[3]);
+    let least = tech::least_width(layer);
+    if rect.width().min(rect.height()) < least {
+        return parser.fail(format!(
+            "track of {} um is under the {} um least width of {}",
+            format_um(rect.width().min(rect.height())),
+            format_um(least),
+            words[2]
+        ));
+    }
+    collected.tracks.push(Track {
+        net,
+        layer,
+        rect,
+        pin,
+        line: parser.line,
+    });
+    Ok(())
+}
+
+// a block holds parts and tracks, and no line of a device array
+fn block(parser: &mut Parser, cell: Cell, collected: Collected) -> Result<Tile, ParseError> {
+    let array_line = [
+        collected.device_line,
+        collected.rows_line,
+        collected.units.first().map(|(_, _, line)| *line),
+        collected.dummy.as_ref().map(|(_, line)| *line),
+        collected.ring.as_ref().map(|(_, line)| *line),
+    ]
+    .into_iter()
+    .flatten()
+    .min();
+    if let Some(line) = array_line {
+        parser.line = line;
+        return parser.fail(
+            "a block of parts takes part and track lines, and no device, unit, dummy, rows or ring",
+        );
+    }
+    if collected.parts.is_empty() {
+        parser.line = collected.tracks[0].line;
+        return parser.fail(format!("block {} has tracks and no part line", cell.cell));
+    }
+    Ok(Tile::Block(Block {
+        file: cell.file.to_string(),
+        kit: cell.kit,
+        cell: cell.cell,
+        cell_line: cell.cell_line,
+        parts: collected.parts,
+        tracks: collected.tracks,
+    }))
+}
+
 struct Cell<'a> {
     file: &'a str,
     kit: String,
@@ -601,8 +743,8 @@ struct Cell<'a> {
 
 // the whole description: a missing line is named at the cell line, or at the first line
 // where there is none
-fn whole(parser: &mut Parser, collected: Collected) -> Result<Tile, ParseError> {
-    let Some((cell, cell_line)) = collected.cell else {
+fn whole(parser: &mut Parser, mut collected: Collected) -> Result<Tile, ParseError> {
+    let Some((cell, cell_line)) = collected.cell.take() else {
         parser.line = collected.first.unwrap_or(0);
         return parser.fail(if parser.line == 0 {
             "the description is empty, with no cell line"
@@ -611,12 +753,16 @@ fn whole(parser: &mut Parser, collected: Collected) -> Result<Tile, ParseError> 
         });
     };
     parser.line = cell_line;
+    let kit = collected.kit.take();
     let cell = Cell {
         file: parser.file,
-        kit: collected.kit.unwrap_or_else(|| KIT.to_string()),
+        kit: kit.unwrap_or_else(|| KIT.to_string()),
         cell,
         cell_line,
     };
+    if !collected.parts.is_empty() || !collected.tracks.is_empty() {
+        return block(parser, cell, collected);
+    }
 
     // a ring with an inner size is a cell of its own and holds nothing else
     if let Some((inner_w, inner_h)) = collected.inner {

@@ -131,6 +131,63 @@ pub const VIA2_1A: Nm = 200;
 pub const VIA2_4: Nm = 40;
 pub const VIA2_4A: Nm = 85;
 pub const M3_4: Nm = 65;
+pub const M1_1: Nm = 140;
+pub const M2_1: Nm = 140;
+pub const VIA2_2: Nm = 200;
+
+// the metals that a block's tracks are drawn on, with the rules of each: least width and
+// spacing, then the cut to the metal above with its size, spacing and the larger enclosure
+// that either metal asks of it
+pub const ROUTING: [(&str, Layer, (Nm, Nm)); 3] = [
+    ("met1", Layer::Met1, (M1_1, M1_2)),
+    ("met2", Layer::Met2, (M2_1, M2_2)),
+    ("met3", Layer::Met3, (M3_1, M3_2)),
+];
+
+pub fn least_width(layer: Layer) -> Nm {
+    ROUTING
+        .iter()
+        .find(|(_, routed, _)| *routed == layer)
+        .map_or(0, |(_, _, (width, _))| *width)
+}
+
+pub fn least_spacing(layer: Layer) -> Nm {
+    ROUTING
+        .iter()
+        .find(|(_, routed, _)| *routed == layer)
+        .map_or(0, |(_, _, (_, spacing))| *spacing)
+}
+
+// the cut between a metal and the one above it
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Cut {
+    pub layer: Layer,
+    pub size: Nm,
+    pub spacing: Nm,
+    // enclosure by both metals on every side, and on two opposite sides
+    pub around: Nm,
+    pub ends: Nm,
+}
+
+pub fn cut_above(layer: Layer) -> Option<Cut> {
+    match layer {
+        Layer::Met1 => Some(Cut {
+            layer: Layer::Via,
+            size: VIA_1A,
+            spacing: VIA_2,
+            around: VIA_4A.max(M2_4),
+            ends: VIA_5A.max(M2_5),
+        }),
+        Layer::Met2 => Some(Cut {
+            layer: Layer::Via2,
+            size: VIA2_1A,
+            spacing: VIA2_2,
+            around: VIA2_4.max(M3_4),
+            ends: VIA2_4A.max(M3_4),
+        }),
+        _ => None,
+    }
+}
 
 // n-wells of separate bases
 pub const NWELL_2A: Nm = 1_270;

@@ -45,6 +45,7 @@ fn drawn(name: &str) -> Layout {
         Tile::Capacitors(array) => capacitor::draw(&array, &capacitor::units(&array)).unwrap(),
         Tile::Pnps(array) => gatil::bipolar::draw(&array, &gatil::bipolar::units(&array)).unwrap(),
         Tile::Ring(cell) => ring::cell(&cell),
+        Tile::Block(block) => panic!("{} is a block of parts", block.cell),
     }
 }
 
