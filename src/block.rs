@@ -351,7 +351,37 @@ fn check_joined(
     Ok(())
 }
 
+// parts may abut at their rings' outer edges but not overlap
+fn check_places(block: &Block, children: &[Child]) -> Result<(), String> {
+    let placed: Vec<Option<Rect>> = children
+        .iter()
+        .map(|child| {
+            child
+                .layout
+                .bounds()
+                .map(|rect| rect.shift(child.part.x, child.part.y))
+        })
+        .collect();
+    for (index, child) in children.iter().enumerate() {
+        for (other, earlier) in children.iter().enumerate().take(index) {
+            if let (Some(a), Some(b)) = (placed[index], placed[other]) {
+                if overlap(&a, &b).is_some() {
+                    return Err(block.at(
+                        child.part.line,
+                        format!(
+                            "part {} overlaps part {} of line {}",
+                            child.part.cell, earlier.part.cell, earlier.part.line
+                        ),
+                    ));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 pub fn draw(block: &Block, children: &[Child]) -> Result<Drawn, String> {
+    check_places(block, children)?;
     let (mut pieces, mut taken) = part_pieces(children);
     for (index, track) in block.tracks.iter().enumerate() {
         pieces.push(Piece {

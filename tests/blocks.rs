@@ -174,6 +174,7 @@ fn description_errors_of_a_block_are_refused_at_their_line() {
         ("block_unrouted", ":2: net bias of part block_child_tail reaches no track"),
         ("block_pin_no_part", ":8: net vdd reaches no part"),
         ("block_part_twice", ":3: part block_child_pair is placed again, after line 2"),
+        ("block_parts_overlap", ":3: part block_child_pair overlaps part block_child_tail of line 2"),
         ("block_with_rows", ":3: a block of parts takes part and track lines, and no device, unit, dummy, rows or ring"),
         ("block_off_origin", ":1: the block's lower left corner lies at 1 0 um and not at 0 0"),
         ("block_track_backwards", ":3: garbled line: a track's x1 and y1 must be greater than its x0 and y0"),
