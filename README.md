@@ -39,6 +39,7 @@ The plan names gds21 and lef21. The crate registry serves both at 0.2.0 as the l
 
 ```
 gatil build [--out DIR] TILE...   # builds each description into DIR/gds, DIR/spice and DIR/lef (DIR is build unless given)
+gatil merge [--out DIR] CELL      # merges a block's own cell and its parts' cells into DIR/gds/CELL.gds (Blocks, below)
 gatil rings GDS CELL              # the closed-ring check on one built cell (Rings, below)
 gatil --help                      # prints these lines on standard output and exits 0
 ```
@@ -90,6 +91,19 @@ The maximum finger size lies inside the bins of the kit's nfet_01v8 model (`doc/
 A description is UTF-8 text, or UTF-16 after a byte-order mark. A refused description leaves no GDS, netlist or LEF of the cell on its first `cell` line, not even those of an earlier build, and a built one replaces the views of an earlier cell whose name differs from it only in case. `gatil build` refuses a cell name given by two descriptions in one call, naming both files and lines, and builds a file named twice, by any path or link, once. The exit status is 1 when any description is refused.
 
 How the cells are drawn, and the cells of this release with their figures, are given in `doc/tiles.rst`.
+
+## Blocks
+
+A block is a description of parts and tracks (`tests/cases/block_joined.tile`). Each part is the cell of the description of the same name in the block's folder, drawn from it and placed with its lower left corner at the given point, so a block holds primitives only. Each track is a rectangle of metal on one net, and a pin track also carries the net's label and makes the net a port of the block, in the order of the first pin of each net.
+
+| Line | Meaning |
+| --- | --- |
+| `part NAME at X Y` | the cell NAME from NAME's description, its lower left corner at X, Y um |
+| `track NET METAL X0 Y0 X1 Y1 [pin]` | a rectangle on met1, met2 or met3 from X0, Y0 to X1, Y1 um, at least the metal's least width across |
+
+Where a track overlaps metal of its own net on the metal below or above, a track's or a part's, the compiler draws as many vias as fit in the overlap with the wider enclosure along the side that holds more of them, clear of every via already there. A via2 needs 0.33 by 0.37 um of overlap, so it does not fit on a part's 0.26 um metal 2 track, and a metal 2 track over the part's track is drawn first as a pad. A track that touches metal of another net, or comes nearer to it than the metal's least spacing, is refused at its line as a short, and so are a part that overlaps another, a part that is not built, a part's net that reaches no track, a pin on a net that no part uses, and a net whose pieces are not joined, which is named as left open. The block's lower left corner, over all its parts and tracks, lies at 0, 0.
+
+`gatil build` writes a block's own cell, its tracks and vias with a reference to each part, into DIR/block/CELL.gds under the 50,000-byte limit, its netlist with each part's subcircuit and one instance of it into DIR/spice, and its abstract, in which every part's metal is obstruction and the pin tracks are the pins, into DIR/lef. `gatil merge` then writes DIR/gds/CELL.gds from the block's own cell and each part's file in DIR/gds, refusing a part whose file is not built and a cell that differs between two files. The merged file is the input of sign-off and of the ring check, and holds every part's cell, so it may pass the limit of one cell's file.
 
 ## Compiler
 
