@@ -110,7 +110,7 @@ rings: views
 
 # sign-off's lvs refuses a schematic without a device, so the ring cells' extractions are
 # compared with their netlists here
-RING_CELLS := $(filter %_ring_min %_ring_small %_ring_medium %_ring_large,$(CELLS))
+RING_CELLS := $(filter %_ring_min %_ring_small %_ring_medium %_ring_large %_ring_block,$(CELLS))
 ring-lvs: views venv
 	rm -f $(RING_CELLS:%=build/extracted/%.spice)
 	signoff extract signoff/tiles.toml $(RING_CELLS)

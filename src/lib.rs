@@ -191,7 +191,7 @@ fn draw_and_write(description_path: &Path, out: &Path) -> Result<String, String>
             let net = Some(ring_cell.ring.net.clone());
             let (ground, power) = match ring_cell.ring.kind {
                 ring::RingKind::Ptap => (net, None),
-                ring::RingKind::Nwell => (None, net),
+                ring::RingKind::Nwell | ring::RingKind::Ntap => (None, net),
             };
             let spice = netlist::ring_subcircuit(ring_cell);
             (layout, spice, ground, power, "ring".to_string())

@@ -232,13 +232,23 @@ impl Parser<'_> {
     }
 
     // WIDTHxHEIGHT in um, such as 30x20
-    fn inner(&self, text: &str) -> Result<(Nm, Nm), ParseError> {
+    fn inner(&self, text: &str, kind: RingKind) -> Result<(Nm, Nm), ParseError> {
         let Some((width, height)) = text.split_once('x') else {
             return self.fail(format!("garbled line: inner={text} is not WIDTHxHEIGHT"));
         };
-        let range = (crate::ring::MIN_INNER, Nm::MAX);
-        let width = self.length("inner width", width, range, "a ring", None)?;
-        let height = self.length("inner height", height, range, "a ring", None)?;
+        let range = (crate::ring::min_inner(kind), Nm::MAX);
+        let (ring, source) = match kind {
+            RingKind::Ntap => (
+                "an ntap ring",
+                Some(format!(
+                    "the least at which its n-well's inner edges keep the {} um spacing of nwell.2a",
+                    format_um(crate::tech::NWELL_2A)
+                )),
+            ),
+            RingKind::Ptap | RingKind::Nwell => ("a ring", None),
+        };
+        let width = self.length("inner width", width, range, ring, source.as_deref())?;
+        let height = self.length("inner height", height, range, ring, source.as_deref())?;
         if width.max(height) > EXTENT_LIMIT {
             return self.fail(format!(
                 "inner={text} is over the {} um bound on a cell's side",
@@ -578,12 +588,13 @@ fn read_ring(parser: &Parser, words: &[&str], collected: &mut Collected) -> Resu
     let kind = match words[1] {
         "ptap" => RingKind::Ptap,
         "nwell" => RingKind::Nwell,
+        "ntap" => RingKind::Ntap,
         other => return parser.fail(format!("unknown ring kind '{other}'")),
     };
     let pairs = parser.pairs("ring", &words[2..], &["net", "inner"], &["net"])?;
     let net = parser.name("net", &pairs["net"])?;
     if let Some(size) = pairs.get("inner") {
-        collected.inner = Some(parser.inner(size)?);
+        collected.inner = Some(parser.inner(size, kind)?);
     }
     if collected.ring.is_some() {
         return parser.fail("garbled line: ring given twice");

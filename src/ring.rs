@@ -1,4 +1,4 @@
-use crate::geometry::{snap_down, Nm, Rect};
+use crate::geometry::{snap_down, Nm, Rect, GRID};
 use crate::layout::{ContactArray, Label, Layout};
 use crate::tech::*;
 
@@ -6,6 +6,7 @@ use crate::tech::*;
 pub enum RingKind {
     Ptap,
     Nwell,
+    Ntap,
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -31,13 +32,27 @@ pub const WIDTH: Nm = LICON_1 + 2 * LICON_7;
 // the implants of opposite sides reach into the inner area and must keep their spacing there
 pub const MIN_INNER: Nm = max(PSD_1 + 2 * PSD_5B, NSD_1 + 2 * NSD_5B);
 
+// the n-tap ring's well is a band under the tap alone, as wide as nwell.1 asks and centred on it
+pub const BAND_ENCLOSURE: Nm = max(DIFFTAP_10, (NWELL_1 - WIDTH) / 2);
+
+// the inner edges of the band face each other across the inner area and keep nwell.2a there
+pub const NTAP_MIN_INNER: Nm = max(MIN_INNER, NWELL_2A + 2 * BAND_ENCLOSURE);
+
 const LICON_PITCH: Nm = LICON_1 + LICON_2;
 const MCON_PITCH: Nm = CT_1 + CT_2;
 
 const _: () = assert!(MIN_INNER >= DIFFTAP_3 && MIN_INNER >= LI_3 && MIN_INNER >= M1_2);
 const _: () = assert!(MIN_INNER * MIN_INNER >= M1_7);
+const _: () = assert!(WIDTH + 2 * BAND_ENCLOSURE >= NWELL_1 && BAND_ENCLOSURE % GRID == 0);
 const _: () =
     assert!(side_cuts(MIN_INNER, LICON_PITCH).1 >= 1 && side_cuts(MIN_INNER, MCON_PITCH).1 >= 1);
+
+pub const fn min_inner(kind: RingKind) -> Nm {
+    match kind {
+        RingKind::Ntap => NTAP_MIN_INNER,
+        RingKind::Ptap | RingKind::Nwell => MIN_INNER,
+    }
+}
 
 const fn max(a: Nm, b: Nm) -> Nm {
     if a > b {
@@ -90,7 +105,7 @@ pub fn grid(
     let sides: Vec<Rect> = across.chain(up).collect();
     let (implant, enclosure) = match kind {
         RingKind::Ptap => (Layer::Psdm, PSD_5B),
-        RingKind::Nwell => (Layer::Nsdm, NSD_5B),
+        RingKind::Nwell | RingKind::Ntap => (Layer::Nsdm, NSD_5B),
     };
     if kind == RingKind::Nwell {
         layout.add(Layer::Nwell, outer.grow(DIFFTAP_10));
@@ -98,6 +113,9 @@ pub fn grid(
     for side in sides {
         layout.add(Layer::Tap, side);
         layout.add(implant, side.grow(enclosure));
+        if kind == RingKind::Ntap {
+            layout.add(Layer::Nwell, side.grow(BAND_ENCLOSURE));
+        }
         layout.add_net(Layer::Li, side, net);
         layout.add_net(Layer::Met1, side, net);
     }

@@ -132,7 +132,8 @@ pub const VIA2_4: Nm = 40;
 pub const VIA2_4A: Nm = 85;
 pub const M3_4: Nm = 65;
 
-// n-wells of separate bases
+// n-well width, and the spacing of separate wells and across a hole in one
+pub const NWELL_1: Nm = 840;
 pub const NWELL_2A: Nm = 1_270;
 
 // high-resistance poly heads, as the kit's device is drawn: a 0.19 by 2.0 um contact slot

@@ -410,6 +410,10 @@ fn a_ring_one_step_under_the_least_inner_size_is_refused_and_the_least_builds() 
             "nwell",
             "inner height=0.625 is under the kit's minimum of 0.63 um for a ring",
         ),
+        (
+            "ntap",
+            "inner height=1.695 is under 1.7 um, the least at which its n-well's inner edges keep the 1.27 um spacing of nwell.2a, for an ntap ring",
+        ),
     ] {
         at_and_past(
             &format!("least_{kind}"),
@@ -424,7 +428,7 @@ fn a_ring_one_step_under_the_least_inner_size_is_refused_and_the_least_builds() 
 #[test]
 fn the_rings_at_the_least_inner_size_are_closed() {
     let out = scratch("least_closed");
-    for kind in ["ptap", "nwell"] {
+    for kind in ["ptap", "nwell", "ntap"] {
         gatil::build(&case(&format!("{kind}_ring_minimum")), &out).unwrap();
         let cell = format!("{kind}_least");
         let report = gatil::rings::check_file(&out.join(format!("gds/{cell}.gds")), &cell).unwrap();

@@ -187,9 +187,41 @@ fn a_ring_cell_takes_no_devices_and_an_array_no_nwell_ring() {
     assert_eq!(error.line, 8, "{error}");
     assert!(error.message.contains("takes no device"), "{error}");
 
-    let error = refused("nwell_ring_around_nfet");
-    assert_eq!(error.line, 8, "{error}");
-    assert!(error.message.contains("takes a ptap ring"), "{error}");
+    for name in ["nwell_ring_around_nfet", "ntap_ring_around_nfet"] {
+        let error = refused(name);
+        assert_eq!(error.line, 8, "{error}");
+        assert!(error.message.contains("takes a ptap ring"), "{error}");
+    }
+}
+
+#[test]
+fn an_ntap_ring_cell_is_read_at_its_least_inner_size() {
+    let tile = reader::read_tile(&case("ntap_ring_minimum")).unwrap();
+    let Tile::Ring(ring) = tile else {
+        panic!("{tile:?} is not a ring cell")
+    };
+    assert_eq!((ring.inner_w, ring.inner_h), (1_700, 1_700));
+    assert_eq!(ring.ring.kind, RingKind::Ntap);
+    assert_eq!(ring.ring.net, "vdd");
+}
+
+#[test]
+fn an_ntap_ring_under_its_least_inner_size_or_garbled_is_refused_at_its_line() {
+    let error = refused("ntap_ring_under_minimum");
+    assert_eq!(error.line, 2, "{error}");
+    assert!(
+        error.message.ends_with(
+            "inner height=1.695 is under 1.7 um, the least at which its n-well's inner edges keep the 1.27 um spacing of nwell.2a, for an ntap ring"
+        ),
+        "{error}"
+    );
+
+    let error = refused("ntap_ring_inner_garbled");
+    assert_eq!(error.line, 2, "{error}");
+    assert_eq!(
+        error.message,
+        "garbled line: inner height: '' is not a length in um"
+    );
 }
 
 #[test]

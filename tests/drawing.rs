@@ -235,7 +235,7 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
     let names = library();
-    assert_eq!(names.len(), 27, "{names:?}");
+    assert_eq!(names.len(), 29, "{names:?}");
     for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
@@ -497,4 +497,79 @@ fn an_nwell_ring_sits_in_a_well_that_covers_its_inner_area() {
         (layout.labels[0].text.as_str(), layout.labels[0].layer),
         ("vdd", Layer::Met1)
     );
+}
+
+#[test]
+fn an_ntap_ring_keeps_its_well_to_a_band_under_the_tap() {
+    let layout = drawn("ntap_ring_block");
+    let on = |layer: Layer| -> Vec<Rect> {
+        layout
+            .shapes
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .collect()
+    };
+    let taps = on(Layer::Tap);
+    let wells = on(Layer::Nwell);
+    assert_eq!((taps.len(), wells.len()), (4, 4));
+
+    // difftap.10 and nwell.1
+    for tap in &taps {
+        assert!(
+            wells.iter().any(|well| contains(well, &tap.grow(180))),
+            "{tap:?}"
+        );
+    }
+    for well in &wells {
+        assert!(well.width().min(well.height()) >= 840, "{well:?}");
+    }
+
+    // the inner area is substrate but for the band's inner 0.215 um
+    let outer = taps.iter().skip(1).fold(taps[0], |all, tap| all.union(tap));
+    let inner = outer.grow(-ring::WIDTH);
+    assert_eq!((inner.width(), inner.height()), (140_000, 160_000));
+    let hole = inner.grow(-215);
+    for well in &wells {
+        let overlap = Rect::new(
+            well.x0.max(hole.x0),
+            well.y0.max(hole.y0),
+            well.x1.min(hole.x1),
+            well.y1.min(hole.y1),
+        );
+        assert!(
+            overlap.width() <= 0 || overlap.height() <= 0,
+            "{well:?} reaches into {hole:?}"
+        );
+    }
+    assert!(layout.shapes.iter().all(|s| s.layer != Layer::Psdm));
+    assert_eq!(
+        (layout.labels[0].text.as_str(), layout.labels[0].layer),
+        ("vdd", Layer::Met1)
+    );
+    let bytes = gds::encode(&layout).unwrap().len();
+    assert!(bytes < 4_000, "{bytes}");
+}
+
+#[test]
+fn the_least_ntap_ring_keeps_nwell_spacing_across_its_inner_area() {
+    let Tile::Ring(cell) = reader::read_tile(&case("ntap_ring_minimum")).unwrap() else {
+        panic!("not a ring cell")
+    };
+    let layout = ring::cell(&cell);
+    let wells: Vec<Rect> = layout
+        .shapes
+        .iter()
+        .filter(|s| s.layer == Layer::Nwell)
+        .map(|s| s.rect)
+        .collect();
+    let upright: Vec<&Rect> = wells.iter().filter(|w| w.height() > w.width()).collect();
+    let lying: Vec<&Rect> = wells.iter().filter(|w| w.width() > w.height()).collect();
+    assert_eq!((upright.len(), lying.len()), (2, 2), "{wells:?}");
+
+    // nwell.2a across the hole, which one step less would break
+    let across = |a: &Rect, b: &Rect| a.x0.max(b.x0) - a.x1.min(b.x1);
+    let up = |a: &Rect, b: &Rect| a.y0.max(b.y0) - a.y1.min(b.y1);
+    assert_eq!(across(upright[0], upright[1]), 1_270);
+    assert_eq!(up(lying[0], lying[1]), 1_270);
 }

@@ -1,6 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use gatil::geometry::Rect;
+use gatil::ring::{self, RingKind};
+use gatil::tech::Layer;
 use gds21::{
     GdsArrayRef, GdsBoundary, GdsBox, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStrans,
     GdsStruct, GdsStructRef, GdsUnits,
@@ -655,5 +658,91 @@ fn capacitor_without_a_ring_fails() {
     fails(
         "capacitor_no_ring",
         "top holds 1 resistor or capacitor body and no ring",
+    );
+}
+
+// the n-tap ring around the whole block
+
+#[test]
+fn built_ntap_ring_passes() {
+    let tile = Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles/ntap_ring_block.tile");
+    let out = scratch("ntap_ring_block");
+    gatil::build(&tile, &out).unwrap();
+    let outcome = rings(&out.join("gds/ntap_ring_block.gds"), "ntap_ring_block");
+    assert_eq!(outcome.status, 0, "{}", outcome.text);
+    assert_eq!(
+        outcome.text.trim(),
+        "ntap_ring_block: pass (0 p-tap rings, 1 n-tap ring, 0 device diffusions, 0 n-wells with devices)"
+    );
+}
+
+// pair_medium drawn by the compiler, with or without its ring line, inside an n-tap ring whose
+// well keeps difftap.11 from the pair's tap and difftap.9 from its diffusion
+fn pair_in_ntap_ring(name: &str, keep_ptap: bool) -> PathBuf {
+    let tile = Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles/pair_medium.tile");
+    let text = std::fs::read_to_string(&tile).unwrap();
+    let kept: Vec<&str> = text
+        .lines()
+        .filter(|line| keep_ptap || line.trim() != "ring ptap net=vss")
+        .collect();
+    assert_eq!(kept.len() + usize::from(!keep_ptap), text.lines().count());
+    let description = gatil::reader::parse("pair_medium.tile", &kept.join("\n")).unwrap();
+    let mut layout = gatil::mos::draw(&description).unwrap();
+
+    let on = |layout: &gatil::layout::Layout, layer: Layer| -> Vec<Rect> {
+        layout
+            .shapes
+            .iter()
+            .filter(|shape| shape.layer == layer)
+            .map(|shape| shape.rect)
+            .collect()
+    };
+    let taps = on(&layout, Layer::Tap);
+    let diffusions = on(&layout, Layer::Diff);
+    let cleared = taps
+        .iter()
+        .map(|tap| tap.grow(130))
+        .chain(diffusions.iter().map(|diffusion| diffusion.grow(340)))
+        .fold(layout.bounds().unwrap(), |all, rect| all.union(&rect));
+    let inner = cleared.grow(ring::BAND_ENCLOSURE);
+    ring::draw(&mut layout, RingKind::Ntap, inner, "vdd");
+
+    let hole = inner.grow(-ring::BAND_ENCLOSURE);
+    for tap in &taps {
+        assert!(contains(&hole.grow(-130), tap), "{tap:?}");
+    }
+    for diffusion in &diffusions {
+        assert!(contains(&hole.grow(-340), diffusion), "{diffusion:?}");
+    }
+
+    let path = scratch("nested").join(format!("{name}.gds"));
+    std::fs::write(&path, gatil::gds::encode(&layout).unwrap()).unwrap();
+    path
+}
+
+fn contains(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && inner.x1 <= outer.x1 && outer.y0 <= inner.y0 && inner.y1 <= outer.y1
+}
+
+#[test]
+fn nfet_array_in_its_ptap_ring_inside_an_ntap_ring_passes() {
+    let outcome = rings(&pair_in_ntap_ring("with_ptap", true), "pair_medium");
+    assert_eq!(outcome.status, 0, "{}", outcome.text);
+    assert_eq!(
+        outcome.text.trim(),
+        "pair_medium: pass (1 p-tap ring, 1 n-tap ring, 2 device diffusions, 0 n-wells with devices)"
+    );
+}
+
+#[test]
+fn ntap_ring_alone_around_an_nfet_array_fails() {
+    let outcome = rings(&pair_in_ntap_ring("without_ptap", false), "pair_medium");
+    assert_eq!(outcome.status, 1, "{}", outcome.text);
+    assert!(
+        outcome
+            .text
+            .contains("pair_medium holds 2 device diffusions and no ring"),
+        "{}",
+        outcome.text
     );
 }
