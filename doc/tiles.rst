@@ -1,7 +1,7 @@
 Tile library
 ============
 
-The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the res_high_po resistor array, the cap_mim_m3_1 capacitor array, the pnp_05v5 array, the p-tap guard ring and the n-well guard ring, each at three sizes, and each guard ring also at the least inner area that the rules allow.
+The tile library holds the matched primitives that the transconductor is built from. Each cell is drawn by ``gatil`` from a description under ``tiles/``, with every shape placed from the kit's drawing layers and rules. This release holds the common-centroid nfet_01v8 pair, the nfet_01v8 current mirror, the res_high_po resistor array, the cap_mim_m3_1 capacitor array, the pnp_05v5 array, the p-tap guard ring and the n-well guard ring, each at three sizes, and each guard ring also at the least inner area that the rules allow. The n-tap guard ring is built at the size of the transconductor's block and at its least inner area.
 
 Common-centroid pair
 --------------------
@@ -636,7 +636,7 @@ The bench on the compiler netlist at tt and 27 C reads 54.447 mV and 1.232%, wit
 Guard rings
 -----------
 
-A ring cell is a closed ring of tap around an empty inner area of the given size, 0.41 um wide, with one row of contacts under local interconnect and one row of mcon under metal 1 along its whole length. Each row of cuts is one array reference of a one-cut cell, so a ring of any size writes eight arrays. The p-tap ring has its tap in p+ implant. The n-well ring has its tap in n+ implant, and its n-well covers the ring and the whole inner area, so that a device drawn inside sits in the well that the ring contacts. The pair and mirror cells draw their p-tap ring with the same code, 0.4 um outside their content.
+A ring cell is a closed ring of tap around an empty inner area of the given size, 0.41 um wide, with one row of contacts under local interconnect and one row of mcon under metal 1 along its whole length. Each row of cuts is one array reference of a one-cut cell, so a ring of any size writes eight arrays. The p-tap ring has its tap in p+ implant. The n-well ring has its tap in n+ implant, and its n-well covers the ring and the whole inner area, so that a device drawn inside sits in the well that the ring contacts. The n-tap ring has its tap in n+ implant too, but its n-well is a closed band under the tap alone, so that the inner area stays substrate. It is the guard ring tied to ``vdd`` around the whole transconductor, whose nfet arrays sit inside it in their own p-tap rings, and it collects the carriers in the substrate around them. The pair and mirror cells draw their p-tap ring with the same code, 0.4 um outside their content.
 
 .. list-table::
    :header-rows: 1
@@ -695,10 +695,28 @@ A ring cell is a closed ring of tap around an empty inner area of the given size
      - 60 by 60
      - 61.18 by 61.18
      - 2,006
+   * - ``ntap_ring_min``
+     - n-tap
+     - ``vdd``
+     - 1.7 by 1.7
+     - 2.95 by 2.95
+     - 2,196
+   * - ``ntap_ring_block``
+     - n-tap
+     - ``vdd``
+     - 140 by 160
+     - 141.25 by 161.25
+     - 2,198
 
 The inner area is at least 0.63 um on each side. The implant of each side reaches 0.125 um past the tap into the inner area (psd.5b, nsd.5b), and the implants of opposite sides must keep the 0.38 um spacing of psd.1 and nsd.1 across it. At that size each side still holds a licon and an mcon cut between the corner rows, and the hole in the metal 1 is larger than the 0.14 um\ :sup:`2` of m1.7. ``ptap_ring_min`` and ``nwell_ring_min`` are drawn at it. In a DRC run of a scratch configuration on rings built by the compiler at commit 761a40d, which still took 0.27 um, inner areas of 0.5, 0.6 and 0.625 um square failed psdm.1 or nsdm.1 in the kit's KLayout deck, while 0.63 and 0.8 um square, 0.63 by 20 um and 20 by 0.63 um passed. The number of cuts on a side changes every 0.34 um for licon and 0.36 um for mcon, so every square inner area from 0.63 to 1.4 um in 5 nm steps, 155 of each kind built at commit 9b639a6, was run through DRC in the same way, and all 310 passed.
 
+The n-tap ring's band is 0.84 um wide, the width of nwell.1, and is centred on the 0.41 um tap, so it encloses the tap by 0.215 um on each side, more than the 0.18 um of difftap.10. Its inner edges, 0.215 um inside the inner area, face each other across it, and the space between them must keep the 1.27 um of nwell.2a, which both the kit's KLayout deck and Magic's rules apply across a hole in one well. The inner area of an n-tap ring is therefore at least 1.7 um on each side, and a smaller one is refused at its line. ``ntap_ring_min`` is drawn at it. The sizes and GDS bytes of the two n-tap cells come from ``make views`` at commit 84118e6. In a DRC run of a scratch configuration on cells drawn by the compiler at that commit, n-tap rings with an inner area of 1.695 by 1.7 um and 1.7 by 1.695 um, drawn by ``ring::cell`` past the reader's refusal, failed nwell.2a in both decks, and the ring at 1.7 by 1.7 um passed.
+
 The port is the ring's own net on metal 1. In the sign-off run at commit 85fa61d every ring cell passes DRC, extraction and the LEF check, and so do the two cells at the least size in the run at commit 9b639a6. Sign-off's LVS fails each of them with "the schematic holds no device", because a ring holds none, so those items stay open in ``signoff/pending`` with a 'tool:' reason. ``make ring-lvs`` stands in: it extracts each ring cell with ``signoff extract`` and compares the extraction with the compiler netlist, which must have the same ports and no device on either side. The n-well rings extract with their well capacitance to the substrate, 18.7 fF for the small and 470 fF for the large.
+
+``ntap_ring_block`` and ``ntap_ring_min`` are not listed in ``signoff/tiles.toml`` yet. A sign-off run of drc, pex and lef on a configuration that lists only these two cells, on the views of commit 84118e6, passed DRC in both decks, extraction and the LEF check for both. Sign-off's LVS fails both with "the schematic holds no device", and ``make ring-lvs`` stops on them, since ``signoff extract signoff/tiles.toml`` refuses a cell that the configuration does not list. The two steps of that target, run by hand with the same two-cell configuration, found the same port and no device in each extraction and netlist. ``ntap_ring_block`` extracts 150 fF from ``vdd`` to the substrate in that run. The band's 505.4 um\ :sup:`2` accounts for 60.6 fF of it at the 120 aF/um\ :sup:`2` of n-well in Magic's extraction rules, and the rest comes from the edges of the band and of the ring's local interconnect and metal 1, for which no hand figure was made.
+
+A block that places its arrays inside an n-tap ring keeps them clear of the band. An nfet's diffusion keeps 0.34 um from the n-well (difftap.9), 0.555 um from the tap's inner edge, and its n+ implant keeps 0.38 um from the ring's n+ implant (nsd.1) unless the two merge. With both implants 0.125 um past their diffusion and tap, that puts the diffusion 0.63 um from the tap's inner edge. A p-tap keeps 0.13 um from the n-well (difftap.11), 0.345 um from the tap's inner edge, so an array whose p-tap ring is its outermost shape, with its p+ implant 0.125 um past that tap, keeps its bounding box 0.22 um inside the ring's inner edge. In the DRC run of the scratch configuration at commit 84118e6, ``pair_medium`` and an empty p-tap ring, each inside an n-tap ring at that clearance, passed both decks, and one 5 nm step closer both failed in Magic's rules. Magic's GDS input reads p-well 0.13 um around every tap and diffusion outside the n-well, which cuts the band below its 0.84 um, so Magic reports nwell.1 there rather than difftap.11. A bare n+ diffusion failed difftap.9 in Magic's rules one step inside 0.34 um of the well, and nsdm.1 in the KLayout deck one step inside 0.63 um of the tap's inner edge. Having no p-tap, it also failed LU.2 at both distances. The KLayout deck has neither difftap.9 nor difftap.11.
 
 Closed-ring check
 -----------------

@@ -75,7 +75,7 @@ ring ptap net=vss
 | `dummy net=NET` | the net that both ends of every `D` resistor segment or capacitor unit are tied to, and the emitter and base of every `D` pnp, which must be the ring's net |
 | `rows` | the pattern, one line a row indented with spaces or tabs, read top to bottom, rows of equal length; `.` is an empty site |
 | `ring ptap net=NET` | a closed p-tap ring tied to NET |
-| `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; W and H are at least 0.63 um, where the implants of opposite sides keep their 0.38 um spacing (psd.1, nsd.1); the n-well ring's well covers its inner area |
+| `ring ptap net=NET inner=WxH`, `ring nwell net=NET inner=WxH`, `ring ntap net=NET inner=WxH` | a ring cell of its own around an empty W by H um area, with no other line than `kit` and `cell`; W and H are at least 0.63 um, where the implants of opposite sides keep their 0.38 um spacing (psd.1, nsd.1); the n-well ring's well covers its inner area, while the n-tap ring's well is a band under the tap alone, so its W and H are at least 1.7 um, where the band's inner edges keep the 1.27 um spacing of nwell.2a |
 | (any cell) | at most 10,000 um on each side, rings and well included, and under 50,000 bytes of GDS |
 | `# text` | a comment, from a `#` at the start of a line or after white space to the line's end; a `#` inside a word, such as `s=tail#1` or `l=0.25#5`, is refused at its line |
 
@@ -95,11 +95,13 @@ How the cells are drawn, and the cells of this release with their figures, are g
 
 The description's types are in `src/description.rs`. `src/reader.rs` reads the text, one function a line kind, and checks the whole description once every line is read; a new kind of line is added to its `read_line`. `src/sites.rs` walks the rows into sites and checks the common centroid. The primitives are drawn by `src/mos.rs`, `src/resistor.rs`, `src/capacitor.rs`, `src/bipolar.rs` and `src/ring.rs` on the shared steps of `src/array.rs`, and `src/gds.rs`, `src/netlist.rs` and `src/lef.rs` write the three views. No two modules of `src/` import each other, and no function is longer than 150 lines, which `tests/source_structure.rs` checks.
 
-`make views-record` builds every description under `tiles/` and every case under `tests/cases/` alone and records the sha256 of each GDS, SPICE and LEF file and the message of each refused case in `tests/cases/views_record.json`. `make views-compare` builds them again and fails on any file or message that differs from that record, or on a description added or dropped. Neither runs in CI. The record holds the compiler at commit a838073.
+`make views-record` builds every description under `tiles/` and every case under `tests/cases/` alone and records the sha256 of each GDS, SPICE and LEF file and the message of each refused case in `tests/cases/views_record.json`. `make views-compare` builds them again and fails on any file or message that differs from that record, or on a description added or dropped. Neither runs in CI. The record holds the compiler at commit a838073. It does not hold the six descriptions of the n-tap ring, two under `tiles/` and four cases, so `make views-compare` at commit 84118e6 failed on those six as not in the record, with every other view and message equal to it.
 
 ## Rings
 
 `gatil rings GDS CELL` reads a built cell back and fails when a diffusion, a poly resistor body or a MIM capacitor lies outside a closed p-tap ring, a diffusion in an n-well lies outside a closed n-tap ring, a ring is open by any gap, or a ring lacks contacts, local interconnect or metal 1 along its length. `make rings` runs it on every cell. Sign-off's LVS refuses a cell whose schematic holds no device, which every ring cell is, so `make ring-lvs` compares the ring cells' extractions with their netlists instead, and those LVS items stand in `signoff/pending` with a 'tool:' reason.
+
+The n-tap ring (`ring ntap`) is the guard ring tied to `vdd` around the whole transconductor, whose devices are all nfets on the p substrate. Its n-well is a closed band under the tap alone, 0.84 um wide (nwell.1) and centred on the tap, so that the inner area stays substrate and the arrays, each in its own p-tap ring, are placed inside it. `ntap_ring_block` is the ring at the block's size and `ntap_ring_min` the ring at the least size. `signoff/tiles.toml` does not list them yet, so sign-off's full run does not judge them, and `signoff extract`, and with it `make ring-lvs`, refuses them as cells that are not in the configuration.
 
 ## Resistor sizes
 
@@ -138,4 +140,4 @@ The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run
 
 ## Status
 
-The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic and benches are built, and every binding row but `slope_composite` is met on the schematic at the 11 corners, and the shortest benches meet every binding row at the crossings of the passive sets. The transconductor layout and the hand-over views are not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The n-tap ring cell is built at the block's size and at its least inner area, and both pass DRC, extraction and the LEF check in a sign-off run of their own (`doc/tiles.rst`, Guard rings), but they are not in `signoff/tiles.toml` yet. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic and benches are built, and every binding row but `slope_composite` is met on the schematic at the 11 corners, and the shortest benches meet every binding row at the crossings of the passive sets. The transconductor layout and the hand-over views are not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
