@@ -215,7 +215,7 @@ fn draw_primitive(tile: &description::Tile) -> Result<Primitive, String> {
             let net = Some(ring_cell.ring.net.clone());
             let (ground, power) = match ring_cell.ring.kind {
                 ring::RingKind::Ptap => (net, None),
-                ring::RingKind::Nwell => (None, net),
+                ring::RingKind::Nwell | ring::RingKind::Ntap => (None, net),
             };
             Primitive {
                 layout: ring::cell(ring_cell),

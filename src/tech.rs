@@ -189,7 +189,8 @@ pub fn cut_above(layer: Layer) -> Option<Cut> {
     }
 }
 
-// n-wells of separate bases
+// n-well width, and the spacing of separate wells and across a hole in one
+pub const NWELL_1: Nm = 840;
 pub const NWELL_2A: Nm = 1_270;
 
 // high-resistance poly heads, as the kit's device is drawn: a 0.19 by 2.0 um contact slot
