@@ -351,29 +351,37 @@ fn check_joined(
     Ok(())
 }
 
-// parts may abut at their rings' outer edges but not overlap
+// a part's shape may not reach into another part's area, so parts abut at most, and a ring
+// cell's part holds others in its open inner area
 fn check_places(block: &Block, children: &[Child]) -> Result<(), String> {
-    let placed: Vec<Option<Rect>> = children
+    let placed: Vec<(Option<Rect>, Vec<Rect>)> = children
         .iter()
         .map(|child| {
-            child
-                .layout
-                .bounds()
-                .map(|rect| rect.shift(child.part.x, child.part.y))
+            let (dx, dy) = (child.part.x, child.part.y);
+            let flat = child.layout.flat();
+            let shapes = flat.shapes.iter().map(|shape| shape.rect.shift(dx, dy));
+            (
+                flat.bounds().map(|rect| rect.shift(dx, dy)),
+                shapes.collect(),
+            )
         })
         .collect();
+    let reaches = |from: usize, into: usize| {
+        let (Some(area), shapes) = (&placed[into].0, &placed[from].1) else {
+            return false;
+        };
+        shapes.iter().any(|shape| overlap(shape, area).is_some())
+    };
     for (index, child) in children.iter().enumerate() {
         for (other, earlier) in children.iter().enumerate().take(index) {
-            if let (Some(a), Some(b)) = (placed[index], placed[other]) {
-                if overlap(&a, &b).is_some() {
-                    return Err(block.at(
-                        child.part.line,
-                        format!(
-                            "part {} overlaps part {} of line {}",
-                            child.part.cell, earlier.part.cell, earlier.part.line
-                        ),
-                    ));
-                }
+            if reaches(index, other) && reaches(other, index) {
+                return Err(block.at(
+                    child.part.line,
+                    format!(
+                        "part {} overlaps part {} of line {}",
+                        child.part.cell, earlier.part.cell, earlier.part.line
+                    ),
+                ));
             }
         }
     }

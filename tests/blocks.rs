@@ -175,6 +175,7 @@ fn description_errors_of_a_block_are_refused_at_their_line() {
         ("block_pin_no_part", ":8: net vdd reaches no part"),
         ("block_part_twice", ":3: part block_child_pair is placed again, after line 2"),
         ("block_parts_overlap", ":3: part block_child_pair overlaps part block_child_tail of line 2"),
+        ("block_across_ring", ":3: part block_child_tail overlaps part block_child_ring of line 2"),
         ("block_with_rows", ":3: a block of parts takes part and track lines, and no device, unit, dummy, rows or ring"),
         ("block_off_origin", ":1: the block's lower left corner lies at 1 0 um and not at 0 0"),
         ("block_track_backwards", ":3: garbled line: a track's x1 and y1 must be greater than its x0 and y0"),
@@ -232,4 +233,22 @@ fn a_refused_block_leaves_no_view_of_an_earlier_build() {
         assert!(!path.exists(), "{} was left behind", path.display());
     }
     assert!(!out.join("block/block_joined.gds").exists());
+}
+
+#[test]
+fn parts_inside_a_ring_part_build_and_pass_the_ring_check() {
+    let out = scratch("in_ring");
+    for tile in [
+        "block_child_pair",
+        "block_child_tail",
+        "block_child_ring",
+        "block_in_ring",
+    ] {
+        gatil::build(&case(tile), &out).unwrap();
+    }
+    gatil::merge("block_in_ring", &out).unwrap();
+    let report =
+        gatil::rings::check_file(&out.join("gds/block_in_ring.gds"), "block_in_ring").unwrap();
+    assert!(report.passed(), "{:?}", report.faults);
+    assert_eq!((report.ptap_rings, report.ntap_rings), (2, 1));
 }
