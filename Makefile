@@ -22,8 +22,12 @@ $(VENV)/bin/python: analysis/requirements.txt
 $(GATIL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked
 
+# blocks of parts, each merged with its parts' own files into build/gds
+BLOCKS := $(notdir $(basename $(shell grep -l '^part ' $(TILES) 2>/dev/null)))
+
 views: $(GATIL) $(TILES)
 	$(GATIL) build --out build $(TILES)
+	@for block in $(BLOCKS); do $(GATIL) merge --out build $$block || exit 1; done
 
 # every description under tiles/ and every case under tests/cases built alone, its views' sha256
 # and its refusal message recorded, and compared with that record after a change of the compiler

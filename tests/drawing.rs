@@ -25,17 +25,22 @@ fn tile(name: &str) -> PathBuf {
         .join(format!("{name}.tile"))
 }
 
-// every description under tiles/, by cell name
-fn library() -> Vec<String> {
+// every description under tiles/, by cell name, the primitives or the blocks of parts
+fn descriptions(blocks: bool) -> Vec<String> {
     let mut names: Vec<String> =
         std::fs::read_dir(Path::new(env!("CARGO_MANIFEST_DIR")).join("tiles"))
             .unwrap()
             .map(|entry| entry.unwrap().path())
             .filter(|path| path.extension().is_some_and(|e| e == "tile"))
+            .filter(|path| matches!(reader::read_tile(path), Ok(Tile::Block(_))) == blocks)
             .map(|path| path.file_stem().unwrap().to_string_lossy().into_owned())
             .collect();
     names.sort();
     names
+}
+
+fn library() -> Vec<String> {
+    descriptions(false)
 }
 
 fn drawn(name: &str) -> Layout {
@@ -230,6 +235,18 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 
     assert!(gds::check_size(gds::SIZE_LIMIT).is_ok());
     assert!(gds::check_size(gds::SIZE_LIMIT + 1).is_err());
+}
+
+#[test]
+fn each_block_writes_its_own_cell_under_the_limit() {
+    let folder = scratch("blocks");
+    for name in descriptions(true) {
+        gatil::build(&tile(&name), &folder).unwrap();
+        let bytes = std::fs::metadata(folder.join("block").join(format!("{name}.gds")))
+            .unwrap()
+            .len();
+        assert!(bytes <= gds::SIZE_LIMIT, "{name}: {bytes}");
+    }
 }
 
 #[test]
