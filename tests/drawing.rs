@@ -235,7 +235,7 @@ fn size_check_refuses_a_cell_just_over_the_limit() {
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
     let names = library();
-    assert_eq!(names.len(), 27, "{names:?}");
+    assert_eq!(names.len(), 32, "{names:?}");
     for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
@@ -373,6 +373,7 @@ fn every_net_is_one_piece_and_no_two_nets_touch() {
         "resistors_min_wide",
         "resistors_narrow_single",
         "resistors_narrow_column",
+        "resistors_load",
     ] {
         let Tile::Resistors(array) = reader::read_tile(&tile(name)).unwrap() else {
             panic!("{name} is not a resistor array");
