@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
 
 all: venv views conditions crossings-config schematic
 
@@ -28,6 +28,13 @@ BLOCKS := $(notdir $(basename $(shell grep -l '^part ' $(TILES) 2>/dev/null)))
 views: $(GATIL) $(TILES)
 	$(GATIL) build --out build $(TILES)
 	@for block in $(BLOCKS); do $(GATIL) merge --out build $$block || exit 1; done
+
+# the transconductor's description and its ring, written again from the parts' LEF views
+PARTS := resistors_load pair_a1 pair_a2 mirror_tail2 mirror_tail1
+
+floorplan: $(GATIL) venv
+	$(GATIL) build --out build $(PARTS:%=tiles/%.tile)
+	$(VENV)/bin/python -m analysis.floorplan --lef build/lef --tiles tiles
 
 # every description under tiles/ and every case under tests/cases built alone, its views' sha256
 # and its refusal message recorded, and compared with that record after a change of the compiler
@@ -114,7 +121,7 @@ rings: views
 
 # sign-off's lvs refuses a schematic without a device, so the ring cells' extractions are
 # compared with their netlists here
-RING_CELLS := $(filter %_ring_min %_ring_small %_ring_medium %_ring_large %_ring_block,$(CELLS))
+RING_CELLS := $(filter ptap_ring_% nwell_ring_% ntap_ring_%,$(CELLS))
 ring-lvs: views venv
 	rm -f $(RING_CELLS:%=build/extracted/%.spice)
 	signoff extract signoff/tiles.toml $(RING_CELLS)

@@ -98,6 +98,7 @@ pub struct Block {
     pub cell_line: usize,
     pub parts: Vec<Part>,
     pub tracks: Vec<Track>,
+    pub order: Option<(Vec<String>, usize)>,
 }
 
 impl Block {
@@ -105,8 +106,11 @@ impl Block {
         format!("{}:{line}: {message}", self.file)
     }
 
-    // the nets of the pin tracks, in the order of their first pin
+    // the nets of the pin tracks, in the order of the ports line or of their first pin
     pub fn ports(&self) -> Vec<String> {
+        if let Some((order, _)) = &self.order {
+            return order.clone();
+        }
         let mut ports: Vec<String> = Vec::new();
         for track in self.tracks.iter().filter(|track| track.pin) {
             if !ports.contains(&track.net) {

@@ -439,6 +439,7 @@ struct Collected<'a> {
     inner: Option<(Nm, Nm)>,
     parts: Vec<Part>,
     tracks: Vec<Track>,
+    ports: Option<(Vec<String>, usize)>,
 }
 
 pub fn parse_tile(file: &str, text: &str) -> Result<Tile, ParseError> {
@@ -472,6 +473,7 @@ fn read_line<'a>(
         "ring" => read_ring(parser, &words, collected),
         "part" => read_part(parser, &words, collected),
         "track" => read_track(parser, &words, collected),
+        "ports" => read_ports(parser, &words, collected),
         other if other.chars().all(|c| c.is_ascii_uppercase() || c == '.') => parser.fail(format!(
             "unknown key '{other}'; a row is indented with spaces or tabs on a line after the rows line"
         )),
@@ -713,6 +715,29 @@ fn read_track(
     Ok(())
 }
 
+// ports NET... gives the order of a block's ports
+fn read_ports(
+    parser: &Parser,
+    words: &[&str],
+    collected: &mut Collected,
+) -> Result<(), ParseError> {
+    if words.len() < 2 {
+        return parser.fail("garbled line: ports takes the block's port nets in order");
+    }
+    let mut nets: Vec<String> = Vec::new();
+    for word in &words[1..] {
+        let net = parser.name("net", word)?;
+        if nets.iter().any(|other| other.eq_ignore_ascii_case(&net)) {
+            return parser.fail(format!("garbled line: port {net} given twice"));
+        }
+        nets.push(net);
+    }
+    if collected.ports.replace((nets, parser.line)).is_some() {
+        return parser.fail("garbled line: ports given twice");
+    }
+    Ok(())
+}
+
 // a block holds parts and tracks, and no line of a device array
 fn block(parser: &mut Parser, cell: Cell, collected: Collected) -> Result<Tile, ParseError> {
     let array_line = [
@@ -732,8 +757,33 @@ fn block(parser: &mut Parser, cell: Cell, collected: Collected) -> Result<Tile, 
         );
     }
     if collected.parts.is_empty() {
-        parser.line = collected.tracks[0].line;
-        return parser.fail(format!("block {} has tracks and no part line", cell.cell));
+        parser.line = collected
+            .tracks
+            .first()
+            .map_or_else(|| collected.ports.as_ref().unwrap().1, |track| track.line);
+        return parser.fail(format!("block {} has no part line", cell.cell));
+    }
+
+    // the ports line names exactly the nets that carry a pin
+    if let Some((order, line)) = &collected.ports {
+        let mut pinned: Vec<&str> = Vec::new();
+        for track in collected.tracks.iter().filter(|track| track.pin) {
+            if !pinned.contains(&track.net.as_str()) {
+                pinned.push(&track.net);
+            }
+        }
+        parser.line = *line;
+        if let Some(net) = order.iter().find(|net| !pinned.contains(&net.as_str())) {
+            return parser.fail(format!("port {net} has no pin track"));
+        }
+        if let Some(net) = pinned
+            .iter()
+            .find(|net| !order.iter().any(|port| port == *net))
+        {
+            return parser.fail(format!(
+                "net {net} has a pin track and is not in the ports line"
+            ));
+        }
     }
     Ok(Tile::Block(Block {
         file: cell.file.to_string(),
@@ -742,6 +792,7 @@ fn block(parser: &mut Parser, cell: Cell, collected: Collected) -> Result<Tile, 
         cell_line: cell.cell_line,
         parts: collected.parts,
         tracks: collected.tracks,
+        order: collected.ports,
     }))
 }
 
@@ -771,7 +822,7 @@ fn whole(parser: &mut Parser, mut collected: Collected) -> Result<Tile, ParseErr
         cell,
         cell_line,
     };
-    if !collected.parts.is_empty() || !collected.tracks.is_empty() {
+    if !collected.parts.is_empty() || !collected.tracks.is_empty() || collected.ports.is_some() {
         return block(parser, cell, collected);
     }
 

@@ -175,6 +175,8 @@ fn description_errors_of_a_block_are_refused_at_their_line() {
         ("block_pin_no_part", ":8: net vdd reaches no part"),
         ("block_part_twice", ":3: part block_child_pair is placed again, after line 2"),
         ("block_parts_overlap", ":3: part block_child_pair overlaps part block_child_tail of line 2"),
+        ("block_port_without_pin", ":2: port vdd has no pin track"),
+        ("block_pin_not_in_ports", ":2: net bias has a pin track and is not in the ports line"),
         ("block_across_ring", ":3: part block_child_tail overlaps part block_child_ring of line 2"),
         ("block_with_rows", ":3: a block of parts takes part and track lines, and no device, unit, dummy, rows or ring"),
         ("block_off_origin", ":1: the block's lower left corner lies at 1 0 um and not at 0 0"),
@@ -251,4 +253,17 @@ fn parts_inside_a_ring_part_build_and_pass_the_ring_check() {
         gatil::rings::check_file(&out.join("gds/block_in_ring.gds"), "block_in_ring").unwrap();
     assert!(report.passed(), "{:?}", report.faults);
     assert_eq!((report.ptap_rings, report.ntap_rings), (2, 1));
+}
+
+#[test]
+fn a_ports_line_orders_the_subcircuit() {
+    let out = scratch("ports");
+    for tile in ["block_child_pair", "block_child_tail", "block_ports_order"] {
+        gatil::build(&case(tile), &out).unwrap();
+    }
+    let spice = std::fs::read_to_string(out.join("spice/block_ports_order.spice")).unwrap();
+    assert!(
+        spice.contains(".subckt block_ports_order inp inn outp outn bias vss\n"),
+        "{spice}"
+    );
 }

@@ -253,7 +253,7 @@ fn each_block_writes_its_own_cell_under_the_limit() {
 fn library_cells_build_under_the_limit() {
     let folder = scratch("library");
     let names = library();
-    assert_eq!(names.len(), 34, "{names:?}");
+    assert_eq!(names.len(), 35, "{names:?}");
     for name in &names {
         let summary = gatil::build(&tile(name), &folder).unwrap();
         assert!(summary.starts_with(name), "{summary}");
