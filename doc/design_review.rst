@@ -70,7 +70,7 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - The pattern has an empty site ``.``, so a dummy can be replaced by a gap.
        The fault is planted in a pair, whose dummies sit on outp and outn, with ``build = "make"``.
      - The ``dummy_dropped`` fault on lvs, and a test that the patched pattern builds.
-     - open: pending row gatil:review:7 (the empty site exists and a cargo test builds a pattern with one, but the ``dummy_dropped`` fault and the build of its patched pattern are not built)
+     - closed: the ``dummy_dropped`` fault of ``signoff/transconductor.toml`` replaces the left dummy of ``pair_a1``'s second row, beside a drain on outp, with an empty site, and fails lvs against the schematic's netlist in ``signoff run signoff/transconductor.toml`` at commit 2c5ca19; ``tests/test_dummy_dropped.py`` builds the patched pattern and the block, with one dummy fewer on outp
    * - 8
      - The slope rows need a lower numerical floor.
        A composite of -80 dBc reads -100 dBc at the bottom of the sweep, only 10 dB above a floor of -110 dBc, and the fixed-slope fit then errs by 1.06 dB.
@@ -102,13 +102,13 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - medium
      - Contact rows are arrays (AREF) of a one-contact cell, and the ring check expands arrays and references.
      - ``the_largest_ring_and_a_far_larger_one_stay_under_the_limit`` of ``tests/drawing.rs`` (1,942 bytes for the 60 by 60 um ring and under 4,000 for a ring around 1 mm square), and the ring cells in ``signoff/tiles.toml``.
-     - closed for size: the test passes at commit 85fa61d, and the ring cells pass DRC, extraction and LEF there; their LVS stands in the 'tool:' rows ``tiles:lvs:ptap_ring_*`` and ``tiles:lvs:nwell_ring_*``
+     - closed for size: the test passes at commit 85fa61d, and the ring cells pass DRC, extraction and LEF there; their LVS stands in the 'tool:' rows ``tiles:lvs:ptap_ring_*``, ``tiles:lvs:nwell_ring_*`` and ``tiles:lvs:ntap_ring_*``. The n-tap ring around the transconductor, ``ntap_ring_transconductor``, 30.735 by 115.5 um, is a GDS file of 2,206 bytes from ``make`` at commit 2c5ca19, and passes DRC and extraction in ``signoff run signoff/tiles.toml`` there
    * - 12
      - W2 = 6 um written as a single nf = 4 instance at L = 0.5 um stops ngspice 45, because Pclm falls below zero in one model bin.
      - low
      - Netlists write one instance for each finger and put no m= on a subcircuit of the project's own.
      - Compiler netlist tests, and every bench run.
-     - closed: the schematic writes one kit device a finger as a vector instance, ``python -m analysis.schematic`` refuses m, mult or nf other than 1, and every bench of ``signoff run signoff/transconductor.toml`` at commit cb0f968 ran
+     - closed: the schematic writes one kit device a finger as a vector instance, ``python -m analysis.schematic`` refuses m, mult or nf other than 1, and every bench of ``signoff run signoff/transconductor.toml`` at commit cb0f968 ran. The block's compiler netlist instances each part's subcircuit once, with one kit device a finger in the part, and every bench of ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 ran on the extracted netlist of the layout
    * - 13
      - The offset stretch row is out of reach at these areas.
        The 3 sigma offset is about 17 mV against 5 mV, from an input-pair sigma of 4.6 mV and a load sigma of 3.2 mV.

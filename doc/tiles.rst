@@ -714,7 +714,7 @@ The n-tap ring's band is 0.84 um wide, the width of nwell.1, and is centred on t
 
 The port is the ring's own net on metal 1. In the sign-off run at commit 85fa61d every ring cell passes DRC, extraction and the LEF check, and so do the two cells at the least size in the run at commit 9b639a6. Sign-off's LVS fails each of them with "the schematic holds no device", because a ring holds none, so those items stay open in ``signoff/pending`` with a 'tool:' reason. ``make ring-lvs`` stands in: it extracts each ring cell with ``signoff extract`` and compares the extraction with the compiler netlist, which must have the same ports and no device on either side. The n-well rings extract with their well capacitance to the substrate, 18.7 fF for the small and 470 fF for the large.
 
-``ntap_ring_block`` and ``ntap_ring_min`` are not listed in ``signoff/tiles.toml`` yet. A sign-off run of drc, pex and lef on a configuration that lists only these two cells, on the views of commit 84118e6, passed DRC in both decks, extraction and the LEF check for both. Sign-off's LVS fails both with "the schematic holds no device", and ``make ring-lvs`` stops on them, since ``signoff extract signoff/tiles.toml`` refuses a cell that the configuration does not list. The two steps of that target, run by hand with the same two-cell configuration, found the same port and no device in each extraction and netlist. ``ntap_ring_block`` extracts 150 fF from ``vdd`` to the substrate in that run. The band's 505.4 um\ :sup:`2` accounts for 60.6 fF of it at the 120 aF/um\ :sup:`2` of n-well in Magic's extraction rules, and the rest comes from the edges of the band and of the ring's local interconnect and metal 1, for which no hand figure was made.
+``ntap_ring_block``, ``ntap_ring_min`` and ``ntap_ring_transconductor``, the ring around the transconductor, are listed in ``signoff/tiles.toml``, and in ``signoff run signoff/tiles.toml`` at commit 2c5ca19 they pass DRC in both decks, extraction and the LEF check. Sign-off's LVS fails each with "the schematic holds no device", which stands in the 'tool:' row ``tiles:lvs:ntap_ring_*``, and ``make ring-lvs`` finds the same port and no device in each extraction and netlist at that commit. A sign-off run of drc, pex and lef on the first two alone, on the views of commit 84118e6, gave the same results. ``ntap_ring_block`` extracts 150 fF from ``vdd`` to the substrate in that run. The band's 505.4 um\ :sup:`2` accounts for 60.6 fF of it at the 120 aF/um\ :sup:`2` of n-well in Magic's extraction rules, and the rest comes from the edges of the band and of the ring's local interconnect and metal 1, for which no hand figure was made.
 
 A block that places its arrays inside an n-tap ring keeps them clear of the band. An nfet's diffusion keeps 0.34 um from the n-well (difftap.9), 0.555 um from the tap's inner edge, and its n+ implant keeps 0.38 um from the ring's n+ implant (nsd.1) unless the two merge. With both implants 0.125 um past their diffusion and tap, that puts the diffusion 0.63 um from the tap's inner edge. A p-tap keeps 0.13 um from the n-well (difftap.11), 0.345 um from the tap's inner edge, so an array whose p-tap ring is its outermost shape, with its p+ implant 0.125 um past that tap, keeps its bounding box 0.22 um inside the ring's inner edge. In the DRC run of the scratch configuration at commit 84118e6, ``pair_medium`` and an empty p-tap ring, each inside an n-tap ring at that clearance, passed both decks, and one 5 nm step closer both failed in Magic's rules. Magic's GDS input reads p-well 0.13 um around every tap and diffusion outside the n-well, which cuts the band below its 0.84 um, so Magic reports nwell.1 there rather than difftap.11. A bare n+ diffusion failed difftap.9 in Magic's rules one step inside 0.34 um of the well, and nsdm.1 in the KLayout deck one step inside 0.63 um of the tap's inner edge. Having no p-tap, it also failed LU.2 at both distances. The KLayout deck has neither difftap.9 nor difftap.11.
 

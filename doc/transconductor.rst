@@ -146,6 +146,58 @@ The figures that the post scripts make are each compared once with a second read
      - a fixed 3:1 fit worked in closed form from the same five records, within 2e-4 dB
      - ``tests/test_slope_run.py``
 
+Layout
+------
+
+The block is ``tiles/transconductor.tile``, a description of parts and tracks that the compiler builds like any other cell. Its parts are primitives drawn from their own descriptions at the sizes of ``design/sizing.toml``, each in its own p-tap ring on ``vss``, stacked on one vertical axis inside an n-tap guard ring on ``vdd``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Rows
+     - Size (um)
+     - GDS (bytes)
+   * - ``resistors_load``
+     - RP and RN, two 1.41 by 2.65 um segments each, two dummies
+     - ``DABBAD``
+     - 13.43 by 13.8
+     - 9,838
+   * - ``pair_a1``
+     - M1 and M2, 24 fingers each, two dummies on each drain net
+     - ``ABBAABBAABBAAB`` ``DBAABB..AABBAD`` ``DABBAA..BBAABD`` ``BAABBAABBAABBA``
+     - 22.55 by 24.47
+     - 32,926
+   * - ``pair_a2``
+     - M3 and M4, 11 fingers each, drains crossed, two dummies on each drain net
+     - ``ABBAABB.AABBAAB`` ``DABBAD...DBAABD``
+     - 23.83 by 12.99
+     - 18,250
+   * - ``mirror_tail2``
+     - M8 (4 fingers) and M6 (16), two dummies on ``ibias2``
+     - ``DRAAAAAAAARD`` ``DAAAARRAAAAD``
+     - 19.085 by 14.94
+     - 16,044
+   * - ``mirror_tail1``
+     - M7 (15 fingers) and M5 (60), four dummies on ``ibias1``
+     - ``AAARRAAA.AAARRAAA`` ``DRAAAAAADAAAAAARD`` ``AAAAAA.RRR.AAAAAA`` ``DRAAAAAADAAAAAARD`` ``AAARRAAA.AAARRAAA``
+     - 25.485 by 35.05
+     - 47,846
+   * - ``ntap_ring_transconductor``
+     - the n-tap ring, 29.485 by 114.25 um inside
+     - 
+     - 30.735 by 115.5
+     - 2,206
+
+Fingers share diffusion, so a letter's finger count has the parity of the number of run ends where its drain faces out. The schematic's dummies (two on each drain net of a pair, four and two on the references) leave A2's 11 fingers a side and tail 1's 15 reference fingers with a drain end facing an empty site or the row's edge, which is why those rows hold ``.`` sites and unit fingers at their ends. Every letter's centroid lies on the common centroid, as the compiler requires. A mirror's dummy beside a source on ``vss`` is shorted and dropped by LVS on both sides.
+
+The tracks are drawn on metal 3 along the axis and on metal 2 and metal 1 where they meet the parts. Tail 1's trunk, 1 um wide, runs on the axis from its mirror to A1's sources, and tail 2's two trunks run either side of it. The inputs run from the bottom edge to both pairs' gates, inp left of the axis and inn right of it at the same distance, so both halves' trunks have equal lengths. The outputs run from A2's and A1's drains up to the loads' ends and on over the loads, where they turn in to the axis and leave on metal 2 as a pair to the top edge, with a ``vss`` track beside each, a ``vss`` strip on metal 1 below and one on metal 3 above. The references leave at the bottom edge, ``vss`` joins the parts' rings across the gaps on metal 1 and leaves at the bottom edge on metal 3, and ``vdd`` runs from the loads to the ring's top side and the top edge. The pins are on the tracks' ends at the edges, in the order of the schematic's symbol. Each half of the routing is the mirror image of the other about the axis, except the two references, which leave on opposite sides, and the parts' own jumpers, which the primitives draw on their left.
+
+``python -m analysis.floorplan`` (``make floorplan``) writes the block's description and its ring from the parts' LEF views: the parts' places, 1.5 um apart and 2 um inside the ring, 5 um of the ring's inner area above the loads for the output pair, and the tracks from the positions of the parts' strips. ``tests/test_floorplan.py`` holds the committed descriptions equal to its output.
+
+``make`` builds the block's own cell into ``build/block/transconductor.gds`` (7,116 bytes) and merges it with its parts' files into ``build/gds/transconductor.gds`` (132,158 bytes), which sign-off reads. In ``signoff run signoff/tiles.toml`` at commit 2c5ca19 the block passes DRC, LVS against the compiler's netlist (189 devices and 8 ports), extraction (465.9 fF of wiring) and the LEF check (30.735 by 115.5 um, 3549.9 um\ :sup:`2`), and each part passes on its own, the ring's LVS standing in the 'tool:' row of every ring cell. In ``signoff run signoff/transconductor.toml`` at the same commit it passes DRC and LVS against ``build/xschem/transconductor.spice`` (185 devices, the mirrors' shorted dummies dropped), and ``make rings`` passes on it with 5 p-tap rings and 1 n-tap ring. ``make resistor-sizes`` finds the load's six segments and two shorted dummies equal in length to the compiler's netlist.
+
 Results on the schematic
 ------------------------
 

@@ -107,7 +107,7 @@ Where a track overlaps metal of its own net on the metal below or above, a track
 
 ## Compiler
 
-The description's types are in `src/description.rs`. `src/reader.rs` reads the text, one function a line kind, and checks the whole description once every line is read; a new kind of line is added to its `read_line`. `src/sites.rs` walks the rows into sites and checks the common centroid. The primitives are drawn by `src/mos.rs`, `src/resistor.rs`, `src/capacitor.rs`, `src/bipolar.rs` and `src/ring.rs` on the shared steps of `src/array.rs`, and `src/gds.rs`, `src/netlist.rs` and `src/lef.rs` write the three views. No two modules of `src/` import each other, and no function is longer than 150 lines, which `tests/source_structure.rs` checks.
+The description's types are in `src/description.rs`. `src/reader.rs` reads the text, one function a line kind, and checks the whole description once every line is read; a new kind of line is added to its `read_line`. `src/sites.rs` walks the rows into sites and checks the common centroid. The primitives are drawn by `src/mos.rs`, `src/resistor.rs`, `src/capacitor.rs`, `src/bipolar.rs` and `src/ring.rs` on the shared steps of `src/array.rs`, and `src/gds.rs`, `src/netlist.rs` and `src/lef.rs` write the three views. `src/block.rs` places a block's parts, joins its tracks to them with vias and checks its nets, and `src/gds.rs` also merges a block with its parts' files. No two modules of `src/` import each other, and no function is longer than 150 lines, which `tests/source_structure.rs` checks.
 
 `make views-record` builds every description under `tiles/` and every case under `tests/cases/` alone and records the sha256 of each GDS, SPICE and LEF file and the message of each refused case in `tests/cases/views_record.json`. `make views-compare` builds them again and fails on any file or message that differs from that record, or on a description added or dropped. Neither runs in CI. The record holds the compiler at commit a838073. It does not hold the six descriptions of the n-tap ring, two under `tiles/` and four cases, so `make views-compare` at commit 84118e6 failed on those six as not in the record, with every other view and message equal to it.
 
@@ -135,7 +135,9 @@ The package `analysis` holds the two-tone relation and the intercepts (`analysis
 
 The block's schematic is `design/transconductor.sch` (xschem 3.4 with the kit's symbols), with its symbol `design/transconductor.sym`. `make schematic`, part of `make`, netlists it to `build/xschem/transconductor.spice`, with a home folder of its own under `build/` so that xschem runs under an empty `HOME`. `make` also writes `benches/conditions.spice`, the reference currents, input common mode, tone amplitude, load capacitance and mirror ratio of every bench, from `design/sizing.toml` with `python -m analysis.conditions`. `python -m analysis.schematic` compares the schematic's netlist with the sizing record device by device and the conditions with the record, and refuses ideal elements, models outside the kit and instances with a multiplier, and `tests/test_schematic.py` runs it.
 
-The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run by `signoff run signoff/transconductor.toml` at the 11 corners, and the mismatch rows over 40 fixed-seed samples at tt. Until the layout exists every row is measured on the schematic as its item `ROW/schematic`. `doc/transconductor.rst` gives the circuit, its ports, the benches and the results on the schematic, which `python -m analysis.corner_table` writes from a sign-off run's `spec/values.csv` and the dc bench's run logs.
+The block's layout is `tiles/transconductor.tile`, a block of the parts `resistors_load`, `pair_a1`, `pair_a2`, `mirror_tail2` and `mirror_tail1` inside the n-tap ring `ntap_ring_transconductor`, which `python -m analysis.floorplan` (`make floorplan`) writes from the parts' LEF views after a part changes. `make` merges it into `build/gds/transconductor.gds`. `signoff/tiles.toml` signs it off against the compiler's netlist and `signoff/transconductor.toml` against the schematic's.
+
+The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run by `signoff run signoff/transconductor.toml` at the 11 corners on the extracted netlist of the layout, and the mismatch rows over 40 fixed-seed samples at tt. `doc/transconductor.rst` gives the circuit, its ports, the benches and the results on the schematic, which `python -m analysis.corner_table` writes from a sign-off run's `spec/values.csv` and the dc bench's run logs.
 
 `make crossings`, outside CI, runs the dc, ac, twotone and load benches on the schematic at the crossings of the passive sets with the transistor corners, at ff 125 C and 1.62 V, and with reference currents that track the load, through `signoff sim signoff/crossings.toml`. `python -m analysis.crossings config` writes that configuration from `design/sizing.toml`, and `python -m analysis.crossings table` reads the run folders into `doc/crossings_results.rst`, failing on a missing run or an unread figure. `doc/crossings.rst` gives the study and its mends.
 
@@ -154,4 +156,4 @@ The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run
 
 ## Status
 
-The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The n-tap ring cell is built at the block's size and at its least inner area, and both pass DRC, extraction and the LEF check in a sign-off run of their own (`doc/tiles.rst`, Guard rings), but they are not in `signoff/tiles.toml` yet. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic and benches are built, and every binding row but `slope_composite` is met on the schematic at the 11 corners, and the shortest benches meet every binding row at the crossings of the passive sets. The transconductor layout and the hand-over views are not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
+The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The n-tap ring cell is built at a large size, at its least inner area and around the transconductor, and all three pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic and benches are built, and every binding row but `slope_composite` is met on the schematic at the 11 corners, and the shortest benches meet every binding row at the crossings of the passive sets. The transconductor layout and the hand-over views are not built yet, and every row, cell and fault of the specification that it owes stands in `signoff/pending`.
