@@ -109,7 +109,7 @@ Where a track overlaps metal of its own net on the metal below or above, a track
 
 The description's types are in `src/description.rs`. `src/reader.rs` reads the text, one function a line kind, and checks the whole description once every line is read; a new kind of line is added to its `read_line`. `src/sites.rs` walks the rows into sites and checks the common centroid. The primitives are drawn by `src/mos.rs`, `src/resistor.rs`, `src/capacitor.rs`, `src/bipolar.rs` and `src/ring.rs` on the shared steps of `src/array.rs`, and `src/gds.rs`, `src/netlist.rs` and `src/lef.rs` write the three views. `src/block.rs` places a block's parts, joins its tracks to them with vias and checks its nets, and `src/gds.rs` also merges a block with its parts' files. No two modules of `src/` import each other, and no function is longer than 150 lines, which `tests/source_structure.rs` checks.
 
-`make views-record` builds every description under `tiles/` and every case under `tests/cases/` alone and records the sha256 of each GDS, SPICE and LEF file and the message of each refused case in `tests/cases/views_record.json`. `make views-compare` builds them again and fails on any file or message that differs from that record, or on a description added or dropped. Neither runs in CI. The record holds the compiler at commit a838073. It does not hold the six descriptions of the n-tap ring, two under `tiles/` and four cases, so `make views-compare` at commit 84118e6 failed on those six as not in the record, with every other view and message equal to it.
+`make views-record` builds every description under `tiles/` and every case under `tests/cases/` alone and records the sha256 of each GDS, SPICE and LEF file and the message of each refused case in `tests/cases/views_record.json`. `make views-compare` builds them again and fails on any file or message that differs from that record, or on a description added or dropped. Neither runs in CI. The record holds the compiler at commit 7cb0372. It does not hold the six descriptions of the n-tap ring, two under `tiles/` and four cases, so `make views-compare` at commit 84118e6 failed on those six as not in the record, with every other view and message equal to it.
 
 ## Rings
 
