@@ -22,7 +22,7 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - The tail voltage is budgeted 50 mV above Vdsat at ss cold.
        The dc bench reports each tail current against N times its reference, and the first estimates are marked as made with starved tails.
      - Tail currents of the dc bench at every corner, and the headroom table under Corners in ``doc/sizing.rst``, which also gives each tail current against N times its reference.
-     - closed on the schematic: the dc bench reports each tail against N times its reference at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, 0.92 to 0.96 (``doc/transconductor.rst``); the rows on the layout stay pending as not built
+     - closed on the schematic: the dc bench reports each tail against N times its reference at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, 0.92 to 0.96 (``doc/transconductor.rst``); the tails after extraction are not tabled yet
    * - 2
      - The output common-mode floor of 0.85 V does not protect the improvement.
        At ff 125 C the improvement is 14.3 dB at 0.97 V, 11.0 dB at 0.92 V and 6.4 dB at 0.85 V, because the drain-side nonlinearity of A1 is not cancelled.
@@ -30,7 +30,7 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - The output common mode is chosen for distortion and proved by the improvement at the hot corners.
        The saturation margin is kept only as a floor.
      - The section Output common mode at the hot corners in ``doc/sizing.rst``, the improvement row at every corner, and the improvement at the crossings of the passive sets in ``doc/crossings.rst``.
-     - closed on the schematic: the improvement row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, least 15.7 dB at ss_hot, and at the 22 crossings of the passive sets in ``make crossings`` at commit c49ac0c, least 14.49 dB at ss_hot_low, where the output common mode at ff_hot_high is 0.886 V; the row on the layout stays pending as not built
+     - closed on the schematic: the improvement row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, least 15.7 dB at ss_hot, and at the 22 crossings of the passive sets in ``make crossings`` at commit c49ac0c, least 14.49 dB at ss_hot_low, where the output common mode at ff_hot_high is 0.886 V; on the extracted layout the row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 (``doc/transconductor.rst``, Results after extraction)
    * - 3
      - Gain and headroom leave almost no window for the load.
        The 6 dB gain row at ss 125 C needs R of at least 2.81 kOhm, while the 0.85 V floor allows at most 2.82 kOhm, so 9.5 dB nominal cannot be reached.
@@ -38,7 +38,7 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - The gain target is 6.5 dB at the worst corner.
        The sizing trades gm per current, L, R and common mode together, with the output common mode set as in finding 2.
      - The section Load at the hot corners and the gain budget in the Budgets table of ``doc/sizing.rst``, the gain row at every corner, and the gain at the crossings of the passive sets in ``doc/crossings.rst``.
-     - closed on the schematic: the gain row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, least 7.21 dB at ss_hot, and at the 22 crossings in ``make crossings`` at commit c49ac0c, least 6.05 dB at ss_hot_low, 0.05 dB over the row; the row on the layout stays pending as not built
+     - closed on the schematic: the gain row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968, least 7.21 dB at ss_hot, and at the 22 crossings in ``make crossings`` at commit c49ac0c, least 6.05 dB at ss_hot_low, 0.05 dB over the row; on the extracted layout the row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 (``doc/transconductor.rst``, Results after extraction)
    * - 4
      - Zeroing one tail moves the drains of the other pair, A1 by 0.19 V and A2 by 0.66 V, and A1 alone swings 4.5 dB more.
        At L = 0.5 um the predicted composite misses the simulated one by 5 to 34 dB near the tt null, so the prediction row fails where the sizing places tt.
@@ -46,7 +46,7 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - Both pairs use L of 1 um or more.
        A prediction error of 2 dB or less at tt is a constraint of the sizing, tt is kept off the exact null, and the study records the error against the depth of cancellation.
      - Prediction row at tt, and the section Prediction against depth in ``doc/sizing.rst``. The search keeps only A2 currents with 2 dB or less of prediction error at tt.
-     - closed on the schematic: the prediction row reads 2.77 dB at tt in ``signoff run signoff/transconductor.toml`` at commit cb0f968, inside the row's 3 dB but over the 2 dB budget that the sizing run's decks met with 1.41 dB; the row on the layout stays pending as not built. Row S1 below records what the table shows.
+     - closed on the schematic: the prediction row reads 2.77 dB at tt in ``signoff run signoff/transconductor.toml`` at commit cb0f968, inside the row's 3 dB but over the 2 dB budget that the sizing run's decks met with 1.41 dB; on the extracted layout the row is met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 (``doc/transconductor.rst``, Results after extraction). Row S1 below records what the table shows.
    * - 5
      - A cancellation budget of 2.5 dB gives only 5.0 to 7.5 dB of improvement, because the composite has 4.5 dB less gain than A1 alone.
      - high
@@ -79,7 +79,7 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - The floor is -130 dBc or lower at the lowest amplitude, and a bench refuses a product within 20 dB of its measured floor.
        The tt corner is kept off the null.
      - Slope rows, and the spectrum test cases of a product within 20 dB of the floor in ``tests/test_spectrum.py``, which must be refused.
-     - closed for the floor: the slope bench refuses a product within 20 dB of its measured floor, and slope_a1 and slope_a2 are met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968. slope_composite misses at 7 of 11 corners for another reason, the fifth order that the cancellation leaves, and stands in the pending row transconductor:spec:slope_composite/schematic
+     - closed for the floor: the slope bench refuses a product within 20 dB of its measured floor, and slope_a1 and slope_a2 are met at the 11 corners in ``signoff run signoff/transconductor.toml`` at commit cb0f968. slope_composite missed at 7 of 11 corners there for another reason, the fifth order that the cancellation left on the design recorded then. On the adopted design all three slope rows are met at the 11 corners on the extracted layout in ``signoff run signoff/transconductor.toml`` at commit 2c5ca19, slope_composite at most 0.64 dB at ff_cold
    * - 9
      - The temperature coefficient of res_high_po, about +0.5e-3 per K or +5.5% at 125 C, was left out.
        A load of 3.2 kOhm at 27 C becomes 3.38 kOhm hot, which gives 294 MHz with 160 fF and lowers the output common mode by about 50 mV.
@@ -108,7 +108,7 @@ A finding whose test or run does not exist yet stands in ``signoff/pending`` as 
      - low
      - Netlists write one instance for each finger and put no m= on a subcircuit of the project's own.
      - Compiler netlist tests, and every bench run.
-     - closed: the schematic writes one kit device a finger as a vector instance, ``python -m analysis.schematic`` refuses m, mult or nf other than 1, and every bench of ``signoff run signoff/transconductor.toml`` at commit cb0f968 ran. The block's compiler netlist instances each part's subcircuit once, with one kit device a finger in the part, and every bench of ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 ran on the extracted netlist of the layout
+     - closed: the schematic writes one kit device a finger as a vector instance, ``python -m analysis.schematic`` refuses m, mult or nf other than 1, and every bench of ``signoff run signoff/transconductor.toml`` at commit cb0f968 ran. The block's compiler netlist instances each part's subcircuit once, with one kit device a finger in the part, and the dc, ac, twotone, slope and offset benches of ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 ran on the extracted netlist of the layout; the vamodel bench is not built
    * - 13
      - The offset stretch row is out of reach at these areas.
        The 3 sigma offset is about 17 mV against 5 mV, from an input-pair sigma of 4.6 mV and a load sigma of 3.2 mV.
@@ -194,7 +194,7 @@ The sizing study, ``doc/sizing.rst`` as written by ``python -m analysis.sizing``
      - medium
      - None in the sizing. The prediction row at tt is measured on the extracted layout, and a shift of the composite by a few percent of A2 current there takes the error past the row's 3 dB.
      - The section Prediction against depth of ``doc/sizing.rst``, and the prediction row at tt.
-     - open: pending row transconductor:spec:prediction (the layout is not built; the row is met on the schematic)
+     - closed: the prediction row reads 1.40 dB at tt on the extracted layout in ``signoff run signoff/transconductor.toml`` at commit 2c5ca19, against 1.57 dB on the schematic at 15d5e17
    * - S2
      - The improvement at the hot corners falls fast with the load value, because the output common mode moves with it.
        At 7.5% more load the improvement is 11.1 dB at ff_hot and 10.7 dB at sf_hot, and at 15% more it is 4.0 and 3.5 dB, in the grid run at 1e5eaba.
@@ -233,8 +233,8 @@ The architecture's budgets were changed for the repair of the sizing (the design
      - A prediction budget of 2 dB contradicted 12 dB of improvement, since the one-pair runs move the output common mode.
      - high
      - The prediction budget is 2.5 dB on the schematic at tt. The search's decks give 1.53 dB at tt for the adopted design.
-     - The prediction row at tt in ``signoff run signoff/transconductor.toml`` at 15d5e17 on the schematic; the run after extraction is not made, since the layout is not built.
-     - met on the schematic with 1.57 dB at tt in the sign-off run at 15d5e17; the run after extraction is open in the pending row transconductor:spec:prediction, since the layout is not built
+     - The prediction row at tt in ``signoff run signoff/transconductor.toml`` at 15d5e17 on the schematic, and at 2c5ca19 on the extracted layout.
+     - met on the schematic with 1.57 dB at tt in the sign-off run at 15d5e17, and on the extracted layout with 1.40 dB at tt in the sign-off run at 2c5ca19
    * - U3
      - The low-supply crossing ff_hot_1v62 was not in the search, and the A2 current that undercancels ff_hot at 1.8 V gave about 8.3 dB of improvement there.
      - high

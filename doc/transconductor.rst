@@ -198,6 +198,67 @@ The tracks are drawn on metal 3 along the axis and on metal 2 and metal 1 where 
 
 ``make`` builds the block's own cell into ``build/block/transconductor.gds`` (7,116 bytes) and merges it with its parts' files into ``build/gds/transconductor.gds`` (132,158 bytes), which sign-off reads. In ``signoff run signoff/tiles.toml`` at commit 2c5ca19 the block passes DRC, LVS against the compiler's netlist (189 devices and 8 ports), extraction (465.9 fF of wiring) and the LEF check (30.735 by 115.5 um, 3549.9 um\ :sup:`2`), and each part passes on its own, the ring's LVS standing in the 'tool:' row of every ring cell. In ``signoff run signoff/transconductor.toml`` at the same commit it passes DRC and LVS against ``build/xschem/transconductor.spice`` (185 devices, the mirrors' shorted dummies dropped), and ``make rings`` passes on it with 5 p-tap rings and 1 n-tap ring. ``make resistor-sizes`` finds the load's six segments and two shorted dummies equal in length to the compiler's netlist.
 
+Results after extraction
+------------------------
+
+With the layout present, sign-off extracts ``build/gds/transconductor.gds`` with its wiring capacitance and runs every row on that netlist. In ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 every binding row is met at every corner it is asked at. The model rows are not measured, since the Verilog-A model and its bench are not built. The schematic's figures beside the extracted ones, and the extraction with wire resistance, are not tabled yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst after extraction
+     - At
+   * - ``supply_current``
+     - at most 2.2 mA
+     - 1.046 mA
+     - sf_cold
+   * - ``gain``
+     - at least 6 dB
+     - 7.45 dB
+     - ss_hot
+   * - ``bandwidth``
+     - at least 300 MHz
+     - 436.7 MHz
+     - fs_hot
+   * - ``improvement``
+     - at least 10 dB
+     - 10.93 dB
+     - ff_cold
+   * - ``imd3``
+     - at most -50 dBc
+     - -55.03 dBc
+     - ff_cold
+   * - ``improvement_yield``
+     - at least 0.9
+     - 1 (40 of 40)
+     - tt
+   * - ``prediction``
+     - at most 3 dB
+     - 1.40 dB
+     - tt
+   * - ``slope_a1``
+     - at most 1 dB
+     - 0.171 dB
+     - ff_cold
+   * - ``slope_a2``
+     - at most 1 dB
+     - 0.196 dB
+     - sf_cold
+   * - ``slope_composite``
+     - at most 1 dB
+     - 0.641 dB
+     - ff_cold
+   * - ``improvement_typical`` (stretch)
+     - at least 20 dB
+     - 13.42 dB, missed
+     - tt
+   * - ``offset_3sigma`` (stretch)
+     - within 5 mV
+     - -13.6 to +13.3 mV, missed
+     - tt
+
 Results on the schematic
 ------------------------
 
@@ -248,7 +309,7 @@ The table is from ``signoff sim`` of the slope bench at commit cb0f968 on that d
 Faults
 ------
 
-Two faults of ``signoff/transconductor.toml`` are planted in the schematic until the description exists, each rebuilt with ``make schematic``. In the sign-off run at commit 15d5e17 both are caught by ``spec:improvement/schematic``.
+The two A2 faults of ``signoff/transconductor.toml`` are planted in the schematic and in ``tiles/pair_a2.tile``, and each is rebuilt with ``make floorplan && make``, so that the block's tracks follow the patched part. In ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 both are caught by ``spec:improvement`` on the extracted netlist, a2_width_doubled with -9.56 to -2.32 dB and a2_uncrossed with -3.86 to -2.49 dB over the 11 corners. The third, ``dummy_dropped``, replaces the left dummy of ``pair_a1``'s second row with an empty site and leaves the schematic unchanged. It is rebuilt with ``make`` and is caught by lvs in the same run, which finds the outp dummies 6 um wide in the layout against 8 um in the schematic once netgen has merged parallel devices. The table below gives the A2 faults as they were caught on the schematic alone, in the sign-off run at commit 15d5e17, before the layout existed.
 
 .. list-table::
    :header-rows: 1
