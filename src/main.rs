@@ -75,6 +75,18 @@ fn build(arguments: &[OsString]) -> ExitCode {
     }
 }
 
+// a cell name from the command line, which must be UTF-8 to match a GDS structure
+fn utf8_cell(word: &OsString) -> Option<&str> {
+    let cell = word.to_str();
+    if cell.is_none() {
+        eprintln!(
+            "gatil: the cell name {} is not UTF-8",
+            word.to_string_lossy()
+        );
+    }
+    cell
+}
+
 fn merge(arguments: &[OsString]) -> ExitCode {
     let (out, cell) = match arguments {
         [cell] => (PathBuf::from("build"), cell),
@@ -84,11 +96,7 @@ fn merge(arguments: &[OsString]) -> ExitCode {
             return ExitCode::from(2);
         }
     };
-    let Some(cell) = cell.to_str() else {
-        eprintln!(
-            "gatil: the cell name {} is not UTF-8",
-            cell.to_string_lossy()
-        );
+    let Some(cell) = utf8_cell(cell) else {
         return ExitCode::from(2);
     };
     match gatil::merge(cell, &out) {
@@ -108,11 +116,7 @@ fn rings(arguments: &[OsString]) -> ExitCode {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     };
-    let Some(cell) = cell.to_str() else {
-        eprintln!(
-            "gatil: the cell name {} is not UTF-8",
-            cell.to_string_lossy()
-        );
+    let Some(cell) = utf8_cell(cell) else {
         return ExitCode::from(2);
     };
     match gatil::rings::check_file(Path::new(gds), cell) {

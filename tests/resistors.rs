@@ -2,10 +2,10 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::tile;
+use common::{on, tile};
 
 use gatil::description::{Passive, Site, Tile};
-use gatil::geometry::{bounding, Rect};
+use gatil::geometry::bounding;
 use gatil::layout::Layout;
 use gatil::reader;
 use gatil::resistor;
@@ -31,16 +31,6 @@ fn drawn(path: &Path) -> (Passive, Layout) {
         }
         other => panic!("{} is not a resistor array: {other:?}", path.display()),
     }
-}
-
-// every shape drawn on one layer
-fn on(layout: &Layout, layer: Layer) -> Vec<Rect> {
-    layout
-        .shapes
-        .iter()
-        .filter(|shape| shape.layer == layer)
-        .map(|shape| shape.rect)
-        .collect()
 }
 
 #[test]

@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+#[allow(dead_code)]
 pub fn tile(name: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR"))
         .join("tiles")
@@ -37,4 +38,15 @@ pub fn refusal(group: &str, path: &Path, name: &str) -> String {
     assert!(!output.status.success(), "{name} was built");
     assert!(!out.join("gds").join(format!("{name}.gds")).exists());
     String::from_utf8(output.stderr).unwrap()
+}
+
+// every shape drawn on one layer
+#[allow(dead_code)]
+pub fn on(layout: &gatil::layout::Layout, layer: gatil::tech::Layer) -> Vec<gatil::geometry::Rect> {
+    layout
+        .shapes
+        .iter()
+        .filter(|shape| shape.layer == layer)
+        .map(|shape| shape.rect)
+        .collect()
 }
