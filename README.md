@@ -94,12 +94,13 @@ How the cells are drawn, and the cells of this release with their figures, are g
 
 ## Blocks
 
-A block is a description of parts and tracks (`tests/cases/block_joined.tile`). Each part is the cell of the description of the same name in the block's folder, drawn from it and placed with its lower left corner at the given point, so a block holds primitives only. Each track is a rectangle of metal on one net, and a pin track also carries the net's label and makes the net a port of the block, in the order of the first pin of each net.
+A block is a description of parts and tracks (`tests/cases/block_joined.tile`). Each part is the cell of the description of the same name in the block's folder, drawn from it and placed with its lower left corner at the given point, so a block holds primitives only. Each track is a rectangle of metal on one net, and a pin track also carries the net's label and makes the net a port of the block, in the order of the `ports` line or else of the first pin of each net.
 
 | Line | Meaning |
 | --- | --- |
 | `part NAME at X Y` | the cell NAME from NAME's description, its lower left corner at X, Y um |
 | `track NET METAL X0 Y0 X1 Y1 [pin]` | a rectangle on met1, met2 or met3 from X0, Y0 to X1, Y1 um, at least the metal's least width across |
+| `ports NET...` | optional; the order of the block's ports, which must be exactly the nets that carry a pin |
 
 Where a track overlaps metal of its own net on the metal below or above, a track's or a part's, the compiler draws as many vias as fit in the overlap with the wider enclosure along the side that holds more of them, clear of every via already there. A via2 needs 0.33 by 0.37 um of overlap, so it does not fit on a part's 0.26 um metal 2 track, and a metal 2 track over the part's track is drawn first as a pad. A track that touches metal of another net, or comes nearer to it than the metal's least spacing, is refused at its line as a short, and so are a part that overlaps another, a part that is not built, a part's net that reaches no track, a pin on a net that no part uses, and a net whose pieces are not joined, which is named as left open. The block's lower left corner, over all its parts and tracks, lies at 0, 0.
 
