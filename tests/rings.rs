@@ -1,5 +1,10 @@
+#[allow(dead_code)]
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
+
+use common::on;
 
 use gatil::geometry::Rect;
 use gatil::ring::{self, RingKind};
@@ -689,14 +694,6 @@ fn pair_in_ntap_ring(name: &str, keep_ptap: bool) -> PathBuf {
     let description = gatil::reader::parse("pair_medium.tile", &kept.join("\n")).unwrap();
     let mut layout = gatil::mos::draw(&description).unwrap();
 
-    let on = |layout: &gatil::layout::Layout, layer: Layer| -> Vec<Rect> {
-        layout
-            .shapes
-            .iter()
-            .filter(|shape| shape.layer == layer)
-            .map(|shape| shape.rect)
-            .collect()
-    };
     let taps = on(&layout, Layer::Tap);
     let diffusions = on(&layout, Layer::Diff);
     let cleared = taps
