@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-classes extraction-tables clean
 
 all: venv views conditions crossings-config schematic
 
@@ -137,14 +137,63 @@ resistor-sizes: views venv
 	signoff extract signoff/tiles.toml $$cells && \
 	$(VENV)/bin/python -m analysis.resistor_sizes --extracted build/extracted --netlist build/spice $$cells
 
-# both configurations run, either verdict can fail the target, and both verdicts close the output
+# both configurations run, either verdict can fail the target, and both verdicts close the output;
+# the transconductor is extracted with capacitance alone here, since its spec group on the extraction
+# with wire resistance takes about 30 core-hours (gatil:extraction:rc in signoff/pending)
+TRANSCONDUCTOR_VARS := -D parasitics=c
+
 signoff: views
 	@status=0; for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml | tee build/signoff-$$config.txt; \
+		vars=; [ $$config != transconductor ] || vars="$(TRANSCONDUCTOR_VARS)"; \
+		signoff run signoff/$$config.toml $$vars | tee build/signoff-$$config.txt; \
 		[ $${PIPESTATUS[0]} = 0 ] || status=1; \
 	done; \
 	echo "verdicts:"; for config in $(CONFIGS); do tail -n 1 build/signoff-$$config.txt; done; \
 	exit $$status
+
+# the transconductor's benches beside its sign-off: on the schematic, on the extraction with and
+# without wire resistance at EXTRACTION_CORNERS, and on the drawn devices with one class of parasitics
+# at a time; a run on the extraction with wire resistance takes about an hour a corner and core
+EXTRACTION := build/signoff/extraction
+EXTRACTION_CORNERS ?= tt,ff_cold,sf_cold
+EXTRACTION_BENCHES ?= dc ac twotone slope
+CLASSES := drawn output_c coupling_c other_c tail_r vss_r other_r
+CLASSES_RUN ?= $(CLASSES)
+COMMIT = $$(git describe --always --abbrev=7 --dirty=+changes)
+
+extraction-schematic: views schematic
+	@start=$$SECONDS; signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic \
+		--out $(EXTRACTION)/schematic && echo "extraction-schematic: $$((SECONDS - start)) s"
+
+extraction-c extraction-rc: extraction-%: views
+	@start=$$SECONDS; signoff sim signoff/transconductor.toml $(EXTRACTION_BENCHES) --corner $(EXTRACTION_CORNERS) \
+		--samples 0 -D parasitics=$* --out $(EXTRACTION)/$* && echo "extraction-$*: $$((SECONDS - start)) s"
+
+extraction-classes: venv
+	@for class in $(CLASSES_RUN); do \
+		keep=$${class/drawn/}; \
+		$(VENV)/bin/python -m analysis.parasitics $(EXTRACTION)/rc/netlists/transconductor.spice --keep "$$keep" \
+			--out $(EXTRACTION)/$$class.spice || exit 1; \
+		start=$$SECONDS; signoff sim signoff/transconductor.toml $(EXTRACTION_BENCHES) --corner $(EXTRACTION_CORNERS) \
+			--samples 0 --schematic -D schematic=$(EXTRACTION)/$$class.spice --out $(EXTRACTION)/class-$$class \
+			|| exit 1; echo "extraction-classes: $$class $$((SECONDS - start)) s"; \
+	done
+
+# the tables of doc/transconductor.rst from the runs above and the sign-off run in build/signoff,
+# each named by the commit that it ran at
+SIGNOFF_COMMIT ?= $(COMMIT)
+SCHEMATIC_COMMIT ?= $(COMMIT)
+RC_COMMIT ?= $(COMMIT)
+
+extraction-tables: venv
+	$(VENV)/bin/python -m analysis.corner_table build/signoff/transconductor/spec/values.csv --netlist layout \
+		--run "the extraction (signoff run at $(SIGNOFF_COMMIT))" --dc build/signoff/transconductor/spec/dc \
+		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \
+		--beside-run "the schematic (make extraction-schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_results.rst
+	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc/spec/values.csv --netlist layout \
+		--run "rc (make extraction-rc at $(RC_COMMIT))" --dc $(EXTRACTION)/rc/spec/dc \
+		--beside $(EXTRACTION)/c/spec/values.csv --beside-netlist layout --beside-dc $(EXTRACTION)/c/spec/dc \
+		--beside-run "c (make extraction-c at $(RC_COMMIT))" --corners $(EXTRACTION_CORNERS) --out doc/extraction_rc.rst
 
 clean:
 	rm -rf build target
