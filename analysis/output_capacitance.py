@@ -525,6 +525,10 @@ def node_devices(path, cell=CELL):
         if len(nodes) != 4:
             raise CapacitanceError(f"{path}:{line_number}: {name} has {len(nodes)} terminals, and {model} takes 4")
         drain, gate, source, _ = nodes
+        for key in ("m", "mult", "nf"):
+            if parameters.get(key, "1") not in ("1", "1.0"):
+                raise CapacitanceError(f"{path}:{line_number}: {name} has {key}={parameters[key]}, and only "
+                                       "one finger a line is read")
         for side, node, other in (("d", drain, source), ("s", source, drain)):
             if node not in OUTPUTS:
                 continue

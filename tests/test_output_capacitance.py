@@ -261,6 +261,13 @@ def test_a_device_on_an_output_that_is_neither_pair_nor_dummy_fails(tmp_path):
         oc.node_devices(path)
 
 
+@pytest.mark.parametrize("key", ["m", "mult", "nf"])
+def test_a_device_of_more_than_one_finger_fails(tmp_path, key):
+    path = written(tmp_path, "node", "ps=4.57 w=2 l=1\nX5", f"ps=4.57 w=2 l=1 {key}=2\nX5")
+    with pytest.raises(CapacitanceError, match=re.escape(f"{path}:9: X4 has {key}=2")):
+        oc.node_devices(path)
+
+
 def test_an_output_without_a_load_fails(tmp_path):
     path = written(tmp_path, "node", "X12 outn mid_n", "X12 vss mid_n")
     with pytest.raises(CapacitanceError, match=re.escape(f"{path}:4: no sky130_fd_pr__res_high_po segment") + ".* on outn"):
