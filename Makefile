@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-classes extraction-tables clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-tails extraction-classes extraction-tables output-capacitance clean
 
 all: venv views conditions crossings-config schematic
 
@@ -169,6 +169,10 @@ extraction-c extraction-rc: extraction-%: views
 	@start=$$SECONDS; signoff sim signoff/transconductor.toml $(EXTRACTION_BENCHES) --corner $(EXTRACTION_CORNERS) \
 		--samples 0 -D parasitics=$* --out $(EXTRACTION)/$* && echo "extraction-$*: $$((SECONDS - start)) s"
 
+# the dc bench alone on the extraction with wire resistance, at every corner
+extraction-tails: views
+	signoff sim signoff/transconductor.toml dc -D parasitics=rc --out $(EXTRACTION)/tails
+
 extraction-classes: venv
 	@for class in $(CLASSES_RUN); do \
 		keep=$${class/drawn/}; \
@@ -179,6 +183,11 @@ extraction-classes: venv
 			|| exit 1; echo "extraction-classes: $$class $$((SECONDS - start)) s"; \
 	done
 
+# the outputs' wiring in the sign-off run's extraction against a hand estimate, and the whole output
+# node against its budget of 60 fF, which it fails (gatil:budget:output_capacitance)
+output-capacitance: views venv
+	$(VENV)/bin/python -m analysis.output_capacitance --node
+
 # the tables of doc/transconductor.rst from the runs above and the sign-off run in build/signoff,
 # each named by the commit that it ran at
 SIGNOFF_COMMIT ?= $(COMMIT)
@@ -187,13 +196,17 @@ RC_COMMIT ?= $(COMMIT)
 
 extraction-tables: venv
 	$(VENV)/bin/python -m analysis.corner_table build/signoff/transconductor/spec/values.csv --netlist layout \
-		--run "the extraction (signoff run at $(SIGNOFF_COMMIT))" --dc build/signoff/transconductor/spec/dc \
+		--run "c (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --dc build/signoff/transconductor/spec/dc \
 		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \
-		--beside-run "the schematic (make extraction-schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_results.rst
+		--beside-run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_results.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc/spec/values.csv --netlist layout \
-		--run "rc (make extraction-rc at $(RC_COMMIT))" --dc $(EXTRACTION)/rc/spec/dc \
+		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" --dc $(EXTRACTION)/rc/spec/dc \
 		--beside $(EXTRACTION)/c/spec/values.csv --beside-netlist layout --beside-dc $(EXTRACTION)/c/spec/dc \
-		--beside-run "c (make extraction-c at $(RC_COMMIT))" --corners $(EXTRACTION_CORNERS) --out doc/extraction_rc.rst
+		--beside-run "c (signoff sim -D parasitics=c at $(RC_COMMIT))" --corners $(EXTRACTION_CORNERS) --out doc/extraction_rc.rst
+	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/tails/spec/values.csv --netlist layout \
+		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" --dc $(EXTRACTION)/tails/spec/dc \
+		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \
+		--beside-run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_tails.rst
 
 clean:
 	rm -rf build target

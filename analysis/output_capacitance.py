@@ -19,7 +19,7 @@ CELL = "transconductor"
 OUTPUTS = ("outp", "outn")
 SUPPLY = "vdd"
 SUBSTRATE = "vss"
-NETLIST = "build/signoff/outcap/netlists/transconductor.spice"
+NETLIST = "build/signoff/transconductor/netlists/transconductor.spice"
 TILE = "tiles/transconductor.tile"
 LEF = "build/lef"
 WORK = "build/output_capacitance"
@@ -803,9 +803,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m analysis.output_capacitance",
         description="The wiring capacitance of outp and outn in an extraction with capacitance alone, as "
-                    "`signoff sim signoff/transconductor.toml dc --corner tt -D parasitics=c -j 1 "
-                    "--out build/signoff/outcap` writes it, against a hand estimate of the outputs' metal, "
-                    "and with --node the whole output node against its budget.")
+                    "the sign-off run of `make signoff` writes it, against a hand estimate of the outputs' "
+                    "metal, and with --node the whole output node against its budget.")
     parser.add_argument("--netlist", default=NETLIST, help=f"the extracted netlist (default {NETLIST})")
     parser.add_argument("--cell", default=CELL)
     parser.add_argument("--tile", default=TILE, help="the block's description")
