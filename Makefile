@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-tails extraction-classes extraction-tables output-capacitance clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-all extraction-classes extraction-tables output-capacitance clean
 
 all: venv views conditions crossings-config schematic
 
@@ -157,7 +157,7 @@ signoff: views
 EXTRACTION := build/signoff/extraction
 EXTRACTION_CORNERS ?= tt,ff_cold,sf_cold
 EXTRACTION_BENCHES ?= dc ac twotone slope
-CLASSES := drawn output_c coupling_c other_c tail_r vss_r other_r
+CLASSES := drawn output_c coupling_c other_c tail_r vss_r input_r output_r vdd_r other_r
 CLASSES_RUN ?= $(CLASSES)
 COMMIT = $$(git describe --always --abbrev=7 --dirty=+changes)
 
@@ -169,9 +169,9 @@ extraction-c extraction-rc: extraction-%: views
 	@start=$$SECONDS; signoff sim signoff/transconductor.toml $(EXTRACTION_BENCHES) --corner $(EXTRACTION_CORNERS) \
 		--samples 0 -D parasitics=$* --out $(EXTRACTION)/$* && echo "extraction-$*: $$((SECONDS - start)) s"
 
-# the dc bench alone on the extraction with wire resistance, at every corner
-extraction-tails: views
-	signoff sim signoff/transconductor.toml dc -D parasitics=rc --out $(EXTRACTION)/tails
+# the dc and ac benches, which run in seconds on it, on the extraction with wire resistance at every corner
+extraction-rc-all: views
+	signoff sim signoff/transconductor.toml dc ac -D parasitics=rc --out $(EXTRACTION)/rc-all
 
 extraction-classes: venv
 	@for class in $(CLASSES_RUN); do \
@@ -193,6 +193,8 @@ output-capacitance: views venv
 SIGNOFF_COMMIT ?= $(COMMIT)
 SCHEMATIC_COMMIT ?= $(COMMIT)
 RC_COMMIT ?= $(COMMIT)
+RC_ALL_COMMIT ?= $(COMMIT)
+CLASSES_COMMIT ?= $(COMMIT)
 
 extraction-tables: venv
 	$(VENV)/bin/python -m analysis.corner_table build/signoff/transconductor/spec/values.csv --netlist layout \
@@ -203,10 +205,15 @@ extraction-tables: venv
 		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" --dc $(EXTRACTION)/rc/spec/dc \
 		--beside $(EXTRACTION)/c/spec/values.csv --beside-netlist layout --beside-dc $(EXTRACTION)/c/spec/dc \
 		--beside-run "c (signoff sim -D parasitics=c at $(RC_COMMIT))" --corners $(EXTRACTION_CORNERS) --out doc/extraction_rc.rst
-	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/tails/spec/values.csv --netlist layout \
-		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" --dc $(EXTRACTION)/tails/spec/dc \
+	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-all/spec/values.csv --netlist layout \
+		--run "rc (signoff sim -D parasitics=rc at $(RC_ALL_COMMIT))" --dc $(EXTRACTION)/rc-all/spec/dc \
 		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \
-		--beside-run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_tails.rst
+		--beside-run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_rc_all.rst
+	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/schematic/spec/values.csv \
+		--run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT)) and of the layout's devices with one class of parasitics at a time (make extraction-classes at $(CLASSES_COMMIT))" \
+		--drawn $(EXTRACTION)/class-drawn/spec/values.csv \
+		$(foreach class,$(filter-out drawn,$(CLASSES)),--class $(class)=$(EXTRACTION)/class-$(class)/spec/values.csv) \
+		--corners $(EXTRACTION_CORNERS) --out doc/extraction_classes.rst
 
 clean:
 	rm -rf build target

@@ -6,6 +6,7 @@ from pathlib import Path
 
 HALVES = ({"inp", "outp"}, {"inn", "outn"})
 OUTPUTS = {"outp", "outn"}
+INPUTS = {"inp", "inn"}
 TAILS = {"tail1", "tail2"}
 CLASSES = {
     "output_c": "capacitance between an output and a net of neither half",
@@ -13,6 +14,9 @@ CLASSES = {
     "other_c": "every other capacitance",
     "tail_r": "resistance of the tail1 and tail2 wires",
     "vss_r": "resistance of the vss wires",
+    "input_r": "resistance of the inp and inn wires",
+    "output_r": "resistance of the outp and outn wires",
+    "vdd_r": "resistance of the vdd wires",
     "other_r": "every other resistance",
 }
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
@@ -39,7 +43,11 @@ def kind(element, first, second):
             raise ParasiticsError(f"a resistor joins {a} and {b}")
         if a in TAILS:
             return "tail_r"
-        return "vss_r" if a == "vss" else "other_r"
+        if a in INPUTS:
+            return "input_r"
+        if a in OUTPUTS:
+            return "output_r"
+        return {"vss": "vss_r", "vdd": "vdd_r"}.get(a, "other_r")
     if {half(a), half(b)} == {0, 1}:
         return "coupling_c"
     if a in OUTPUTS or b in OUTPUTS:

@@ -31,7 +31,10 @@ def netlist(tmp_path, text=NETLIST):
 @pytest.mark.parametrize("element, first, second, expected", [
     ("R", "tail1", "tail1__a_1t0", "tail_r"),
     ("R", "vss__label6xt1", "vss", "vss_r"),
-    ("R", "outp", "outp__label1xt2", "other_r"),
+    ("R", "outp", "outp__label1xt2", "output_r"),
+    ("R", "inn__label3xt8", "inn", "input_r"),
+    ("R", "vdd", "vdd__label7xn1", "vdd_r"),
+    ("R", "ibias1", "ibias1__label4xt88", "other_r"),
     ("C", "outn", "outp", "coupling_c"),
     ("C", "outp", "inn__label3xn1", "coupling_c"),
     ("C", "inn", "outp", "coupling_c"),
