@@ -138,8 +138,8 @@ resistor-sizes: views venv
 	$(VENV)/bin/python -m analysis.resistor_sizes --extracted build/extracted --netlist build/spice $$cells
 
 # both configurations run, either verdict can fail the target, and both verdicts close the output;
-# the transconductor is extracted with capacitance alone here, since its spec group on the extraction
-# with wire resistance takes about 30 core-hours (gatil:extraction:rc in signoff/pending)
+# the transconductor is extracted with capacitance alone here, since its spec group and faults on the
+# extraction with wire resistance take about 13 core-hours (gatil:extraction:rc in signoff/pending)
 TRANSCONDUCTOR_VARS := -D parasitics=c
 
 signoff: views
@@ -153,7 +153,8 @@ signoff: views
 
 # the transconductor's benches beside its sign-off: on the schematic, on the extraction with and
 # without wire resistance at EXTRACTION_CORNERS, and on the drawn devices with one class of parasitics
-# at a time; a run on the extraction with wire resistance takes about an hour a corner and core
+# at a time; the four benches on the extraction with wire resistance take about half an hour a corner
+# and core
 EXTRACTION := build/signoff/extraction
 EXTRACTION_CORNERS ?= tt,ff_cold,sf_cold
 EXTRACTION_BENCHES ?= dc ac twotone slope
