@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-all extraction-classes extraction-tables output-capacitance clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-all extraction-classes extraction-tables output-capacitance clean
 
 all: venv views conditions crossings-config schematic
 
@@ -160,6 +160,7 @@ EXTRACTION_CORNERS ?= tt,ff_cold,sf_cold
 EXTRACTION_BENCHES ?= dc ac twotone slope
 CLASSES := drawn output_c coupling_c other_c tail_r vss_r input_r output_r vdd_r other_r
 CLASSES_RUN ?= $(CLASSES)
+CLASS_CORNERS ?= tt,ff_cold,sf_cold,ss_hot,fs_hot
 COMMIT = $$(git describe --always --abbrev=7 --dirty=+changes)
 
 extraction-schematic: views schematic
@@ -170,6 +171,13 @@ extraction-c extraction-rc: extraction-%: views
 	@start=$$SECONDS; signoff sim signoff/transconductor.toml $(EXTRACTION_BENCHES) --corner $(EXTRACTION_CORNERS) \
 		--samples 0 -D parasitics=$* --out $(EXTRACTION)/$* && echo "extraction-$*: $$((SECONDS - start)) s"
 
+# the twotone bench on the extraction with wire resistance at the other corners
+OTHER_CORNERS ?= tt_cold,tt_hot,ss_cold,ss_hot,ff_hot,sf_hot,fs_cold,fs_hot
+
+extraction-rc-twotone: views
+	signoff sim signoff/transconductor.toml twotone --corner $(OTHER_CORNERS) --samples 0 -D parasitics=rc \
+		--out $(EXTRACTION)/rc-twotone
+
 # the dc and ac benches, which run in seconds on it, on the extraction with wire resistance at every corner
 extraction-rc-all: views
 	signoff sim signoff/transconductor.toml dc ac -D parasitics=rc --out $(EXTRACTION)/rc-all
@@ -179,7 +187,7 @@ extraction-classes: venv
 		keep=$${class/drawn/}; \
 		$(VENV)/bin/python -m analysis.parasitics $(EXTRACTION)/rc/netlists/transconductor.spice --keep "$$keep" \
 			--out $(EXTRACTION)/$$class.spice || exit 1; \
-		start=$$SECONDS; signoff sim signoff/transconductor.toml $(EXTRACTION_BENCHES) --corner $(EXTRACTION_CORNERS) \
+		start=$$SECONDS; signoff sim signoff/transconductor.toml dc ac twotone --corner $(CLASS_CORNERS) \
 			--samples 0 --schematic -D schematic=$(EXTRACTION)/$$class.spice --out $(EXTRACTION)/class-$$class \
 			|| exit 1; echo "extraction-classes: $$class $$((SECONDS - start)) s"; \
 	done
@@ -206,6 +214,11 @@ extraction-tables: venv
 		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" --dc $(EXTRACTION)/rc/spec/dc \
 		--beside $(EXTRACTION)/c/spec/values.csv --beside-netlist layout --beside-dc $(EXTRACTION)/c/spec/dc \
 		--beside-run "c (signoff sim -D parasitics=c at $(RC_COMMIT))" --corners $(EXTRACTION_CORNERS) --out doc/extraction_rc.rst
+	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-twotone/spec/values.csv --netlist layout \
+		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" \
+		--beside build/signoff/transconductor/spec/values.csv --beside-netlist layout \
+		--beside-run "c (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --corners $(OTHER_CORNERS) \
+		--out doc/extraction_rc_twotone.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-all/spec/values.csv --netlist layout \
 		--run "rc (signoff sim -D parasitics=rc at $(RC_ALL_COMMIT))" --dc $(EXTRACTION)/rc-all/spec/dc \
 		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \
@@ -214,7 +227,7 @@ extraction-tables: venv
 		--run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT)) and of the layout's devices with one class of parasitics at a time (make extraction-classes at $(CLASSES_COMMIT))" \
 		--drawn $(EXTRACTION)/class-drawn/spec/values.csv \
 		$(foreach class,$(filter-out drawn,$(CLASSES)),--class $(class)=$(EXTRACTION)/class-$(class)/spec/values.csv) \
-		--corners $(EXTRACTION_CORNERS) --out doc/extraction_classes.rst
+		--corners $(CLASS_CORNERS) --out doc/extraction_classes.rst
 
 clean:
 	rm -rf build target
