@@ -207,20 +207,20 @@ CLASSES_COMMIT ?= $(COMMIT)
 
 extraction-tables: venv
 	$(VENV)/bin/python -m analysis.corner_table build/signoff/transconductor/spec/values.csv --netlist layout \
-		--run "c (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --dc build/signoff/transconductor/spec/dc \
+		--run "capacitance alone (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --dc build/signoff/transconductor/spec/dc \
 		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \
 		--beside-run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_results.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc/spec/values.csv --netlist layout \
-		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" --dc $(EXTRACTION)/rc/spec/dc \
+		--run "wire resistance (signoff sim -D parasitics=rc at $(RC_COMMIT))" --dc $(EXTRACTION)/rc/spec/dc \
 		--beside $(EXTRACTION)/c/spec/values.csv --beside-netlist layout --beside-dc $(EXTRACTION)/c/spec/dc \
-		--beside-run "c (signoff sim -D parasitics=c at $(RC_COMMIT))" --corners $(EXTRACTION_CORNERS) --out doc/extraction_rc.rst
+		--beside-run "capacitance alone (signoff sim -D parasitics=c at $(RC_COMMIT))" --corners $(EXTRACTION_CORNERS) --out doc/extraction_rc.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-twotone/spec/values.csv --netlist layout \
-		--run "rc (signoff sim -D parasitics=rc at $(RC_COMMIT))" \
+		--run "wire resistance (signoff sim -D parasitics=rc at $(RC_COMMIT))" \
 		--beside build/signoff/transconductor/spec/values.csv --beside-netlist layout \
-		--beside-run "c (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --corners $(OTHER_CORNERS) \
+		--beside-run "capacitance alone (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --corners $(OTHER_CORNERS) \
 		--out doc/extraction_rc_twotone.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-all/spec/values.csv --netlist layout \
-		--run "rc (signoff sim -D parasitics=rc at $(RC_ALL_COMMIT))" --dc $(EXTRACTION)/rc-all/spec/dc \
+		--run "wire resistance (signoff sim -D parasitics=rc at $(RC_ALL_COMMIT))" --dc $(EXTRACTION)/rc-all/spec/dc \
 		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \
 		--beside-run "the schematic (signoff sim --schematic at $(SCHEMATIC_COMMIT))" --out doc/extraction_rc_all.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/schematic/spec/values.csv \

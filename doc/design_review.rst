@@ -254,3 +254,44 @@ The architecture's budgets were changed for the repair of the sizing (the design
        For the adopted pairs the null is at 126.0 uA of A2 current at 27 C and 147.7 uA at 125 C, and A2 undercancels at every current of the first stage's ladder at -40 C; the review gave about 140 and 164 uA at -40 and 125 C for the pairs recorded before.
      - The tracking crossings of ``make crossings`` at a2c203d.
      - open: no tracking bias is built, and with tracking references ff_cold_high_tracking and sf_cold_high_tracking miss the improvement row with 9.72 and 9.93 dB, listed as gatil:crossings:ff_cold_high_tracking and gatil:crossings:sf_cold_high_tracking
+
+Sign-off on the extraction
+--------------------------
+
+The change reviewed: ``signoff/transconductor.toml`` extracts with wire resistance by default and solves with KLU, CI's sign-off passes ``-D parasitics=c``, since the spec group on the extraction with wire resistance does not fit CI's hour, and the ``make extraction-*`` targets run that extraction outside CI. The review worked its cases on the runs of commits e6a2660 and 1dcaf55 and on its own runs of the same commands on one core, which are not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - E1
+     - CI's sign-off reports more than twice the bandwidth margin that wire resistance leaves: 436.7 MHz against 359.0 MHz at fs_hot, 78 to 111 MHz lower at every corner.
+       The inputs' wiring puts each gate 240 to 1280 Ohm from its port, and with the inputs' resistors shorted the bandwidth at tt comes back from 372.8 to 458.3 MHz.
+     - medium
+     - The bandwidth row is run with wire resistance at every corner outside CI, and the class of the inputs' resistance is traced in ``doc/transconductor.rst``. A layout with gate straps on the pairs is left to the closing of the rows after extraction.
+     - ``make extraction-rc-all`` at b7ef047, ``make extraction-classes`` at 8c4e145.
+     - open: met with 359.0 MHz at fs_hot, listed with the other figures in ``gatil:extraction:rc``
+   * - E2
+     - The corners of the first comparison, tt, ff_cold and sf_cold, are those where wire resistance raises the improvement. At the hot corners it lowers it, by 2.08 dB at ss_hot and 2.02 dB at fs_hot, and the least improvement with wire resistance is at fs_cold.
+     - medium
+     - The twotone bench runs with wire resistance at all 11 corners, and the parasitic classes at ss_hot and fs_hot as well.
+     - ``make extraction-rc`` and ``make extraction-rc-twotone`` at e6a2660.
+     - closed for the twotone rows: least improvement 11.40 dB at fs_cold; the slope bench with wire resistance is run at three corners only
+   * - E3
+     - The dc bench's ``tail1_v`` with wire resistance is read at the pairs' end of the tail wiring and rises by about 10 mV, while the mirror devices' own drain-source voltage falls by about 20 mV: 81 to 90 mV at ss_cold, 76 to 84 mV at fs_cold, against 102 and 95 mV with capacitance alone.
+     - medium
+     - ``doc/transconductor.rst`` says where the figure is read and restates the headroom with the mirror's own voltage. The dc bench cannot name the mirror's terminals in an extraction.
+     - The review's operating point of the extraction of commit 1dcaf55 with the tail devices' terminals printed.
+     - open: the headroom budget gives way by about -33 mV at ss_cold, in ``gatil:review:U1``
+   * - E4
+     - The run times first written in the Makefile, an hour a corner and 30 core-hours, were two to three times the runs with KLU: about 31 minutes a corner and 13 core-hours with the faults.
+     - low
+     - The Makefile and ``doc/transconductor.rst`` give the measured times.
+     - ``make extraction-rc`` at e6a2660, 1,888 s on three cores for three corners.
+     - closed

@@ -201,68 +201,207 @@ The tracks are drawn on metal 3 along the axis and on metal 2 and metal 1 where 
 Results after extraction
 ------------------------
 
-With the layout present, sign-off extracts ``build/gds/transconductor.gds`` with its wiring capacitance and runs every row on that netlist. In ``signoff run signoff/transconductor.toml`` at commit 2c5ca19 every binding row is met at every corner it is asked at. The model rows are not measured, since the Verilog-A model and its bench are not built. The schematic's figures beside the extracted ones, and the extraction with wire resistance, are not tabled yet.
+The specification holds every row on the extracted netlist. ``signoff/transconductor.toml`` extracts with wire resistance and capacitance (``parasitics = "rc"``) by default, and CI's sign-off passes ``-D parasitics=c``, which extracts wiring capacitance alone. On the extraction with wire resistance the ``vss`` net alone holds 15,770 resistors among 429 nodes, many of them above 1 MOhm, and a twotone run at one corner takes about 445 s against 19 s with capacitance alone, so the spec group and the faults would take about 13 core-hours, six and a half hours on two cores. That extraction is run outside CI by the ``make extraction-*`` targets, and ``gatil:extraction:rc`` in ``signoff/pending`` holds the sign-off open until a whole run on it exists. The solver is ngspice's KLU, which runs the extraction with wire resistance about three times as fast as the default solver, and the sign-off run at commit e6a2660 gives every figure of the run at commit 828b313, made with the default solver, to the last printed digit.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst after extraction
-     - At
+     - Worst with capacitance alone
+     - Worst with wire resistance
+     - Schematic
    * - ``supply_current``
      - at most 2.2 mA
-     - 1.046 mA
-     - sf_cold
+     - 1.046 mA, sf_cold
+     - 1.010 mA, sf_cold
+     - 1.045 mA, sf_cold
    * - ``gain``
      - at least 6 dB
-     - 7.45 dB
-     - ss_hot
+     - 7.45 dB, ss_hot
+     - 7.15 dB, ss_hot
+     - 7.40 dB, ss_hot
    * - ``bandwidth``
      - at least 300 MHz
-     - 436.7 MHz
-     - fs_hot
+     - 436.7 MHz, fs_hot
+     - 359.0 MHz, fs_hot
+     - 563.3 MHz, fs_hot
    * - ``improvement``
      - at least 10 dB
-     - 10.93 dB
-     - ff_cold
+     - 10.93 dB, ff_cold
+     - 11.40 dB, fs_cold
+     - 11.33 dB, ff_cold
    * - ``imd3``
      - at most -50 dBc
-     - -55.03 dBc
-     - ff_cold
+     - -55.03 dBc, ff_cold
+     - -55.86 dBc, fs_cold
+     - -55.59 dBc, ff_cold
    * - ``improvement_yield``
      - at least 0.9
-     - 1 (40 of 40)
-     - tt
+     - 1 (40 of 40), tt
+     - not run
+     - 1 (40 of 40), tt
    * - ``prediction``
      - at most 3 dB
-     - 1.40 dB
-     - tt
+     - 1.40 dB, tt
+     - 0.66 dB, tt
+     - 1.57 dB, tt
    * - ``slope_a1``
      - at most 1 dB
-     - 0.171 dB
-     - ff_cold
+     - 0.171 dB, ff_cold
+     - 0.160 dB, sf_cold (three corners)
+     - 0.172 dB, ff_cold
    * - ``slope_a2``
      - at most 1 dB
-     - 0.196 dB
-     - sf_cold
+     - 0.196 dB, sf_cold
+     - 0.196 dB, sf_cold (three corners)
+     - 0.200 dB, sf_cold
    * - ``slope_composite``
      - at most 1 dB
-     - 0.641 dB
-     - ff_cold
+     - 0.641 dB, ff_cold
+     - 0.619 dB, ff_cold (three corners)
+     - 0.649 dB, ff_cold
    * - ``improvement_typical`` (stretch)
      - at least 20 dB
      - 13.42 dB, missed
-     - tt
+     - 13.52 dB, missed
+     - 13.83 dB, missed
    * - ``offset_3sigma`` (stretch)
      - within 5 mV
      - -13.6 to +13.3 mV, missed
-     - tt
+     - not run
+     - -12.6 to +9.8 mV, missed
+
+The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit e6a2660, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` at commit 828b313, whose design is unchanged since. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc``: the dc and ac benches at the 11 corners (``make extraction-rc-all`` at commit b7ef047), and at commit e6a2660 the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold, and ``make extraction-rc-twotone`` at the other eight), and the slope bench at tt, ff_cold and sf_cold alone. The mismatch rows were not run on it. The model rows are not measured, since the Verilog-A model and its bench are not built.
+
+Wire resistance against capacitance alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two extractions were compared at tt and at ff_cold and sf_cold, the corners of least improvement with capacitance alone, with ``make extraction-rc`` and ``make extraction-c`` at commit e6a2660, each on three cores of this machine with one ngspice run a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - dc, ac, twotone and slope at three corners
+     - One twotone run (three transients)
+   * - capacitance alone
+     - 116 s
+     - 19 s
+   * - wire resistance and capacitance
+     - 1,888 s
+     - 438 to 450 s
+
+They do not agree within 0.2 dB in gain and improvement or within 2% in bandwidth, so the extraction with capacitance alone cannot stand for the other. Wire resistance lowers the bandwidth by 78 to 111 MHz (17 to 23%) and the gain by 0.18 to 0.51 dB over the 11 corners. It raises the improvement by 0.1 dB at tt and 1.1 to 1.2 dB at ff_cold and sf_cold, and lowers it by up to 2.1 dB at the hot corners, so that the least improvement moves from ff_cold to fs_cold, 11.40 dB against 12.03 dB with capacitance alone. Every binding row that was run on it is still met. The tables below give both at the three corners, written by ``python -m analysis.corner_table`` (``make extraction-tables``), and then the twotone bench at the other eight.
+
+.. include:: extraction_rc.rst
+
+.. include:: extraction_rc_twotone.rst
+
+The slope bench was not run with wire resistance at fs_cold and fs_hot, which are now the corners of least improvement.
+
+Every group was timed in CI under ``taskset -c 0,1`` on a clean clone (see Sign-off time below). The benches' short form, with half the points a period and ``reltol`` of 1e-4, runs a transient on the extraction with wire resistance 3.2 times as fast (6.0 s against 19.2 s for 20 ns on one core), which leaves the spec group at about 2.5 hours on two cores. It was therefore not compared with today's form, and every bench keeps its long form.
+
+The schematic beside the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tables give every row at each corner on the extraction with capacitance alone, on the schematic, and their difference. They are written by ``python -m analysis.corner_table`` from the values of the two runs named in their first line.
+
+.. include:: extraction_results.rst
+
+The three largest shifts from the schematic are the bandwidth, the improvement and the composite IMD3, and with wire resistance also the supply current and the gain. ``make extraction-classes`` traces them. ``python -m analysis.parasitics`` takes the extraction with wire resistance, keeps one class of parasitics, shorts every other resistor and drops every other capacitor, and the benches run on that netlist in place of the schematic. The first line of the table is the layout's devices alone against the schematic, and each other line one class added to the layout's devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - What it keeps
+   * - ``output_c``
+     - capacitance between an output and a net of neither half (``vss``, ``tail1``, ``tail2``, ``vdd``, the loads' middle nodes)
+   * - ``coupling_c``
+     - capacitance between a net of one half (``inp``, ``outp``) and one of the other (``inn``, ``outn``)
+   * - ``other_c``
+     - every other capacitance
+   * - ``tail_r``, ``vss_r``, ``input_r``, ``output_r``, ``vdd_r``
+     - the resistance of the ``tail1`` and ``tail2``, ``vss``, ``inp`` and ``inn``, ``outp`` and ``outn``, and ``vdd`` wires
+   * - ``other_r``
+     - every other resistance (``ibias1``, ``ibias2`` and the loads' middle nodes)
+
+.. include:: extraction_classes.rst
+
+The classes moved the rows as follows:
+
+- Bandwidth. The layout's devices raise it by 49 to 64 MHz, since shared drains halve the junction area of the schematic's single fingers. The outputs' capacitance to the common nets takes 151 to 179 MHz and the coupling between the halves 60 to 74 MHz. The inputs' wire resistance takes another 137 to 199 MHz on the devices alone, since the gates of the 70 pair fingers sit behind the resistance of the ``inp`` and ``inn`` wiring, and it is the class that lowers the bandwidth by a further 17 to 23% with wire resistance.
+- Improvement and composite IMD3. The layout's devices lower the improvement by 0.18 to 0.25 dB at tt and the cold corners and leave it within 0.04 dB at ss_hot and fs_hot, and the three capacitance classes lower it by another 0.15 to 0.28 dB, which with capacitance alone leaves 10.93 dB at ff_cold. With wire resistance, the tails' resistance raises it by 0.5 dB at ff_cold and sf_cold, and at ss_hot and fs_hot the tails' and the ``vss`` resistance each lower it by 1.4 to 1.5 dB. Both lower A1's tail current, and the composite's third-order product moves with A1's current against A2's (``doc/sizing.rst``, Prediction against depth). The inputs' resistance raises it by 0.34 to 1.06 dB, since the inputs' low-pass lowers the tones at the gates. Those three classes make the fall of 2.0 to 2.1 dB at ss_hot and fs_hot with wire resistance.
+- Supply current, gain and the tails. The tails' and the ``vss`` resistance lower the supply current by 0.013 to 0.026 mA each and the gain by 0.10 to 0.28 dB each. Both degenerate the mirrors: the references' sources and the tail devices' sources sit on different pieces of ``vss``, and tail 1's 60 fingers carry 0.6 mA through the wiring of its part.
+
+The output nodes
+~~~~~~~~~~~~~~~~
+
+``python -m analysis.output_capacitance`` (``make output-capacitance``) sums the capacitance of each output to every other net in the extraction with capacitance alone, estimates the same wiring by hand from the block's and the parts' metal and the kit's extraction coefficients, and with ``--node`` adds the pair devices' junctions and the load's body from an ngspice operating point at tt. The figures are from the extraction at commit 828b313, whose layout is unchanged since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance at tt (fF)
+     - outp
+     - outn
+   * - wiring to ``vss``
+     - 17.73
+     - 18.32
+   * - wiring to ``tail1``
+     - 14.30
+     - 13.95
+   * - wiring to ``tail2``
+     - 6.60
+     - 6.91
+   * - wiring to ``inp`` and ``inn``
+     - 9.76
+     - 9.94
+   * - wiring to the other output
+     - 4.36
+     - 4.36
+   * - wiring to ``vdd`` and the loads' middle nodes
+     - 2.36
+     - 1.91
+   * - wiring, extracted
+     - 55.12
+     - 55.40
+   * - wiring, estimated by hand
+     - 65.88
+     - 66.15
+   * - pair drains (A1 24, A2 11 and 4 dummy fingers)
+     - 21.29
+     - 21.29
+   * - load body
+     - 1.06
+     - 1.06
+   * - node, less the 100 fF load
+     - 77.47
+     - 77.75
+
+The output node holds 77.5 fF against the architecture's budget of 60 fF, of which the wiring alone takes 55 fF. Most of it lies inside the parts, where the outputs' metal-2 straps run 0.22 um from the ``tail1`` and ``vss`` straps of the A1 and A2 pairs. The metal-2 pair of the block's own tracks carries about 13 fF. The hand estimate is 19 to 20% above the extraction in total. By net it puts too much on ``vss`` (33 fF against 18 fF) and too little on the inputs (5 fF against 10 fF), since the parts' views hold no poly or local interconnect, and those six comparisons are listed misses in ``tests/test_output_capacitance.py``. The budget stands in ``signoff/pending`` as ``gatil:budget:output_capacitance``. The bandwidth row still holds, at 436.7 MHz with capacitance alone and 359.0 MHz with wire resistance, both at fs_hot.
+
+The bandwidth's shift agrees with the load resistance times the added capacitance. At tt the schematic's dc bench gives 0.693 V across each load at 391 uA, so R is 1.77 kOhm. The bandwidth of 677 MHz on the layout's devices alone and 468 MHz with capacitance alone then need 59.3 fF more on each output. The extraction gives 55.1 fF of wiring on each output. The 4.4 fF between the outputs counts twice for the differential mode, and the 10 fF from the inputs about 1.4 fF more for the gain of 2.95 across them, which makes about 61 fF, 3% above the figure from the bandwidth.
+
+The tails
+~~~~~~~~~
+
+The dc bench's figures do not move with capacitance alone (the tables above). With wire resistance the tails deliver less:
+
+.. include:: extraction_rc_all.rst
+
+Tail 1 delivers 71 to 84% of N times its reference with wire resistance, against 77 to 88% on the schematic, and tail 2 87 to 93% against 88 to 93%. The fall is largest at fs_cold and ss_cold, where the gain falls most, by 0.51 and 0.45 dB. ``tail1_v`` and ``tail2_v`` are read at the nets' named pieces, which with wire resistance lie at the pairs' sources, above the mirrors' drains by the drop in the tails' wiring, so the 8 to 12 mV that they rise is not headroom. The mirror's own drain-source voltage is not printed by the dc bench, since its devices' terminals have no fixed names in the extraction. An operating point of the same extraction with the tail devices' terminals printed (design review E3) gave 81 to 90 mV at ss_cold against 102 mV with capacitance alone, so the headroom budget of 50 mV at ss_cold (``gatil:review:U1``) gives way further: about -33 mV against -14 mV on the schematic, with the sizing run's Vdsat of 0.116 V, while tail 1 carries 8% less current there.
+
+Sign-off time
+~~~~~~~~~~~~~
+
+CITIME
 
 Results on the schematic
 ------------------------
 
-Until the layout exists every row of the specification is measured on the schematic's netlist, as sign-off's item ``ROW/schematic``. The tables below come from ``signoff run signoff/transconductor.toml`` at commit 15d5e17, on the design adopted by the sizing search at commit cf185aa (``doc/sizing.rst``), and ``python -m analysis.corner_table`` writes them into ``doc/schematic_results.rst`` from that run's ``spec/values.csv`` and the dc bench's run logs. Every binding row is met at every corner it is asked at. The prediction row reads 1.57 dB at tt, inside the row's 3 dB and the sizing's 2.5 dB budget, and the sizing run's own decks give 1.53 dB there. The prediction row is asked at tt only, and the mismatch rows run at tt. The stretch row ``improvement_typical`` reads 13.8 dB at tt against 20 dB and is missed, since A2 now undercancels at every corner.
+Before the layout existed every row of the specification was measured on the schematic's netlist, as sign-off's item ``ROW/schematic``. The tables below come from ``signoff run signoff/transconductor.toml`` at commit 15d5e17, on the design adopted by the sizing search at commit cf185aa (``doc/sizing.rst``), and ``python -m analysis.corner_table`` writes them into ``doc/schematic_results.rst`` from that run's ``spec/values.csv`` and the dc bench's run logs. Every binding row is met at every corner it is asked at. The prediction row reads 1.57 dB at tt, inside the row's 3 dB and the sizing's 2.5 dB budget, and the sizing run's own decks give 1.53 dB there. The prediction row is asked at tt only, and the mismatch rows run at tt. The stretch row ``improvement_typical`` reads 13.8 dB at tt against 20 dB and is missed, since A2 now undercancels at every corner.
 
 .. include:: schematic_results.rst
 
