@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-all extraction-classes extraction-tables output-capacitance clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-slope extraction-rc-all extraction-classes extraction-tables output-capacitance clean
 
 all: venv views conditions crossings-config schematic
 
@@ -177,6 +177,13 @@ OTHER_CORNERS ?= tt_cold,tt_hot,ss_cold,ss_hot,ff_hot,sf_hot,fs_cold,fs_hot
 extraction-rc-twotone: views
 	signoff sim signoff/transconductor.toml twotone --corner $(OTHER_CORNERS) --samples 0 -D parasitics=rc \
 		--out $(EXTRACTION)/rc-twotone
+
+# the slope bench on the extraction with wire resistance at the corners of least improvement on it
+SLOPE_CORNERS ?= fs_cold,fs_hot
+
+extraction-rc-slope: views
+	signoff sim signoff/transconductor.toml slope --corner $(SLOPE_CORNERS) --samples 0 -D parasitics=rc \
+		--out $(EXTRACTION)/rc-slope
 
 # the dc and ac benches, which run in seconds on it, on the extraction with wire resistance at every corner
 extraction-rc-all: views
