@@ -210,6 +210,7 @@ SIGNOFF_COMMIT ?= $(COMMIT)
 SCHEMATIC_COMMIT ?= $(COMMIT)
 RC_COMMIT ?= $(COMMIT)
 RC_ALL_COMMIT ?= $(COMMIT)
+RC_SLOPE_COMMIT ?= $(COMMIT)
 CLASSES_COMMIT ?= $(COMMIT)
 
 extraction-tables: venv
@@ -226,6 +227,11 @@ extraction-tables: venv
 		--beside build/signoff/transconductor/spec/values.csv --beside-netlist layout \
 		--beside-run "capacitance alone (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --corners $(OTHER_CORNERS) \
 		--out doc/extraction_rc_twotone.rst
+	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-slope/spec/values.csv --netlist layout \
+		--run "wire resistance (signoff sim -D parasitics=rc at $(RC_SLOPE_COMMIT))" \
+		--beside build/signoff/transconductor/spec/values.csv --beside-netlist layout \
+		--beside-run "capacitance alone (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --corners $(SLOPE_CORNERS) \
+		--out doc/extraction_rc_slope.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-all/spec/values.csv --netlist layout \
 		--run "wire resistance (signoff sim -D parasitics=rc at $(RC_ALL_COMMIT))" --dc $(EXTRACTION)/rc-all/spec/dc \
 		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \

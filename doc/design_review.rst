@@ -282,7 +282,7 @@ The change reviewed: ``signoff/transconductor.toml`` extracts with wire resistan
      - medium
      - The twotone bench runs with wire resistance at all 11 corners, and the parasitic classes at ss_hot and fs_hot as well.
      - ``make extraction-rc`` and ``make extraction-rc-twotone`` at e6a2660.
-     - closed for the twotone rows: least improvement 11.40 dB at fs_cold; the slope bench with wire resistance is run at three corners only
+     - closed for the twotone rows: least improvement 11.40 dB at fs_cold; the slope bench with wire resistance is run at five corners, fs_cold and fs_hot among them (make extraction-rc-slope at 65f81a1)
    * - E3
      - The dc bench's ``tail1_v`` with wire resistance is read at the pairs' end of the tail wiring and rises by about 10 mV, while the mirror devices' own drain-source voltage falls by about 20 mV: 81 to 90 mV at ss_cold, 76 to 84 mV at fs_cold, against 102 and 95 mV with capacitance alone.
      - medium

@@ -249,17 +249,17 @@ The specification holds every row on the extracted netlist. ``signoff/transcondu
    * - ``slope_a1``
      - at most 1 dB
      - 0.171 dB, ff_cold
-     - 0.160 dB, sf_cold (three corners)
+     - 0.160 dB, sf_cold (five corners)
      - 0.172 dB, ff_cold
    * - ``slope_a2``
      - at most 1 dB
      - 0.196 dB, sf_cold
-     - 0.196 dB, sf_cold (three corners)
+     - 0.196 dB, sf_cold (five corners)
      - 0.200 dB, sf_cold
    * - ``slope_composite``
      - at most 1 dB
      - 0.641 dB, ff_cold
-     - 0.619 dB, ff_cold (three corners)
+     - 0.619 dB, ff_cold (five corners)
      - 0.649 dB, ff_cold
    * - ``improvement_typical`` (stretch)
      - at least 20 dB
@@ -272,7 +272,7 @@ The specification holds every row on the extracted netlist. ``signoff/transcondu
      - not run
      - -12.6 to +9.8 mV, missed
 
-The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit e6a2660, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` at commit 828b313, whose design is unchanged since. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc``: the dc and ac benches at the 11 corners (``make extraction-rc-all`` at commit b7ef047), and at commit e6a2660 the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold, and ``make extraction-rc-twotone`` at the other eight), and the slope bench at tt, ff_cold and sf_cold alone. The mismatch rows were not run on it. The model rows are not measured, since the Verilog-A model and its bench are not built.
+The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit e6a2660, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` at commit 828b313, whose design is unchanged since. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc``: the dc and ac benches at the 11 corners (``make extraction-rc-all`` at commit b7ef047), and at commit e6a2660 the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold, and ``make extraction-rc-twotone`` at the other eight), and the slope bench at tt, ff_cold and sf_cold and, with ``make extraction-rc-slope`` at commit 65f81a1, at fs_cold and fs_hot. The mismatch rows were not run on it. The model rows are not measured, since the Verilog-A model and its bench are not built.
 
 Wire resistance against capacitance alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -298,9 +298,11 @@ They do not agree within 0.2 dB in gain and improvement or within 2% in bandwidt
 
 .. include:: extraction_rc_twotone.rst
 
-The slope bench was not run with wire resistance at fs_cold and fs_hot, which are now the corners of least improvement.
+The slope bench was run with wire resistance at fs_cold and fs_hot as well, which are now the corners of least improvement, and not at the other six corners.
 
-Every group was timed in CI under ``taskset -c 0,1`` on a clean clone (see Sign-off time below). The benches' short form, with half the points a period and ``reltol`` of 1e-4, runs a transient on the extraction with wire resistance 3.2 times as fast (6.0 s against 19.2 s for 20 ns on one core), which leaves the spec group at about 2.5 hours on two cores. It was therefore not compared with today's form, and every bench keeps its long form.
+.. include:: extraction_rc_slope.rst
+
+The benches' short form, with half the points a period and ``reltol`` of 1e-4, runs a transient on the extraction with wire resistance 3.2 times as fast (6.0 s against 19.2 s for 20 ns on one core), which leaves the spec group at about 2.5 hours on two cores. It was therefore not compared with today's form, and every bench keeps its long form.
 
 The schematic beside the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -396,7 +398,34 @@ Tail 1 delivers 71 to 84% of N times its reference with wire resistance, against
 Sign-off time
 ~~~~~~~~~~~~~
 
-CITIME
+``bash .ci/run`` on a clean clone of commit 801f425, with an empty ``HOME`` under ``taskset -c 0,1``, took 2,426 s in all. Sign-off's own groups took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - drc
+     - lvs
+     - pex
+     - lef
+     - spec
+     - faults
+   * - ``tiles``
+     - 17 s
+     - 26 s
+     - 26 s
+     - 2 s
+     - 28 s
+     - 29 s
+   * - ``transconductor``, capacitance alone
+     - 5 s
+     - 1 s
+     - 1 s
+     - not applicable
+     - 1,112 s
+     - 247 s
+
+pytest took 433 s, and the build, the cargo tests, ``make sizing-verify``, ``lef-read``, ``rings``, ``ring-lvs`` and ``resistor-sizes`` the other 499 s. The transconductor's spec group took 1,173 s in the CI run at commit 828b313 with ngspice's default solver. On the extraction with wire resistance the same group and faults would take about 13 core-hours, so CI stays at capacitance alone and keeps every corner, row and sample.
 
 Results on the schematic
 ------------------------
