@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-slope extraction-rc-all extraction-classes extraction-tables output-capacitance clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-slope extraction-rc-samples extraction-rc-all extraction-classes extraction-tables output-capacitance clean
 
 all: venv views conditions crossings-config schematic
 
@@ -184,6 +184,10 @@ SLOPE_CORNERS ?= fs_cold,fs_hot
 extraction-rc-slope: views
 	signoff sim signoff/transconductor.toml slope --corner $(SLOPE_CORNERS) --samples 0 -D parasitics=rc \
 		--out $(EXTRACTION)/rc-slope
+
+# the mismatch rows with wire resistance, over the sign-off's 40 samples at tt
+extraction-rc-samples: views
+	signoff sim signoff/transconductor.toml twotone offset --corner tt -D parasitics=rc --out $(EXTRACTION)/rc-samples
 
 # the dc and ac benches, which run in seconds on it, on the extraction with wire resistance at every corner
 extraction-rc-all: views

@@ -146,7 +146,7 @@ These targets run outside CI, each into its own folder under `build/signoff/extr
 | --- | --- |
 | `make extraction-schematic` | every bench on the schematic at the 11 corners, and the mismatch rows |
 | `make extraction-c`, `make extraction-rc` | the dc, ac, twotone and slope benches with capacitance alone and with wire resistance, at tt, ff_cold and sf_cold (`EXTRACTION_CORNERS`); the second takes about half an hour a corner and core |
-| `make extraction-rc-twotone` | the twotone bench with wire resistance at the other eight corners |
+| `make extraction-rc-twotone`, `make extraction-rc-slope`, `make extraction-rc-samples` | the twotone bench with wire resistance at the other eight corners, the slope bench at fs_cold and fs_hot, and the mismatch rows over 40 samples at tt |
 | `make extraction-rc-all` | the dc and ac benches with wire resistance at the 11 corners |
 | `make extraction-classes` | the dc, ac and twotone benches on the layout's devices with one class of parasitics at a time, which `python -m analysis.parasitics` keeps from the extraction with wire resistance |
 | `make extraction-tables` | the tables of `doc/transconductor.rst` from those runs and the sign-off run in `build/signoff/transconductor` |
@@ -169,4 +169,4 @@ These targets run outside CI, each into its own folder under `build/signoff/extr
 
 ## Status
 
-The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The n-tap ring cell is built at a large size, at its least inner area and around the transconductor, and all three pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic, benches and layout are built. The layout passes DRC and LVS against both netlists, every binding row is met at the 11 corners on its extracted netlist with wiring capacitance, and its three faults are caught. With wire resistance as well, every binding row that was run is met, the slope rows at five corners only and the mismatch rows not at all, and that sign-off stays open. The output node is over its 60 fF budget. The shortest benches meet every binding row on the schematic at the crossings of the passive sets. The Verilog-A model, the hand-over views, the datasheet and the 500-sample Monte Carlo are not built yet, and every row, cell and fault of the specification that they owe stands in `signoff/pending`.
+The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The n-tap ring cell is built at a large size, at its least inner area and around the transconductor, and all three pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic, benches and layout are built. The layout passes DRC and LVS against both netlists, every binding row is met at the 11 corners on its extracted netlist with wiring capacitance, and its three faults are caught. With wire resistance as well, every binding row that was run is met, the slope rows at five corners only, and that sign-off stays open. The output node is over its 60 fF budget. The shortest benches meet every binding row on the schematic at the crossings of the passive sets. The Verilog-A model, the hand-over views, the datasheet and the 500-sample Monte Carlo are not built yet, and every row, cell and fault of the specification that they owe stands in `signoff/pending`.
