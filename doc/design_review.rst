@@ -281,7 +281,7 @@ The change reviewed: ``signoff/transconductor.toml`` extracts with wire resistan
      - The corners of the first comparison, tt, ff_cold and sf_cold, are those where wire resistance raises the improvement. At the hot corners it lowers it, by 2.08 dB at ss_hot and 2.02 dB at fs_hot, and the least improvement with wire resistance is at fs_cold.
      - medium
      - The twotone bench runs with wire resistance at all 11 corners, and the parasitic classes at ss_hot and fs_hot as well.
-     - ``make extraction-rc`` and ``make extraction-rc-twotone`` at e6a2660.
+     - ``make extraction-rc`` at e6a2660, and the command of ``make extraction-rc-twotone`` run at the same commit.
      - closed for the twotone rows: least improvement 11.40 dB at fs_cold; the slope bench with wire resistance is run at five corners, fs_cold and fs_hot among them (make extraction-rc-slope at 65f81a1)
    * - E3
      - The dc bench's ``tail1_v`` with wire resistance is read at the pairs' end of the tail wiring and rises by about 10 mV, while the mirror devices' own drain-source voltage falls by about 20 mV: 81 to 90 mV at ss_cold, 76 to 84 mV at fs_cold, against 102 and 95 mV with capacitance alone.

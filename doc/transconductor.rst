@@ -272,7 +272,7 @@ The specification holds every row on the extracted netlist. ``signoff/transcondu
      - -13.5 to +13.0 mV, missed
      - -12.6 to +9.8 mV, missed
 
-The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit e6a2660, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` at commit 828b313, whose design is unchanged since. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc``: the dc and ac benches at the 11 corners (``make extraction-rc-all`` at commit b7ef047), and at commit e6a2660 the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold, and ``make extraction-rc-twotone`` at the other eight), and the slope bench at tt, ff_cold and sf_cold and, with ``make extraction-rc-slope`` at commit 65f81a1, at fs_cold and fs_hot. The mismatch rows ran with wire resistance over the same 40 samples at tt (``make extraction-rc-samples`` at commit b7ef047), where the least improvement of a sample is 12.43 dB and the median 13.41 dB, against 12.33 and 13.37 dB with capacitance alone and 12.76 and 13.76 dB on the schematic. The model rows are not measured, since the Verilog-A model and its bench are not built.
+The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit e6a2660, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` at commit 828b313, whose design is unchanged since. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc``: the dc and ac benches at the 11 corners (``make extraction-rc-all`` at commit b7ef047), and at commit e6a2660 the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold, and at the other eight with the command that ``make extraction-rc-twotone`` now runs), and the slope bench at tt, ff_cold and sf_cold and, with ``make extraction-rc-slope`` at commit 65f81a1, at fs_cold and fs_hot. The mismatch rows ran with wire resistance over the same 40 samples at tt (at commit b7ef047, with the command that ``make extraction-rc-samples`` now runs), where the least improvement of a sample is 12.43 dB and the median 13.41 dB, against 12.33 and 13.37 dB with capacitance alone and 12.76 and 13.76 dB on the schematic. The model rows are not measured, since the Verilog-A model and its bench are not built.
 
 Wire resistance against capacitance alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
