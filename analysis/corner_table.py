@@ -152,9 +152,7 @@ def render_beside(first, second, runs, corners=CORNERS, extras=None):
     if extras:
         first_extra, second_extra = extras
         for title, figures in ((runs[0], first_extra), (runs[1], second_extra),
-                               (f"{runs[0]} less {runs[1]}",
-                                difference({name: values for name, values in first_extra.items()},
-                                           {name: values for name, values in second_extra.items()}))):
+                               (f"{runs[0]} less {runs[1]}", difference(first_extra, second_extra))):
             rows = [[corner.name] + [f"{figures[name][corner.name]:.{places}f}" for name, _, places in DC_FIGURES]
                     for corner in corners]
             lines += [f"{title[0].upper()}{title[1:]}, from the dc bench:", "",

@@ -225,3 +225,18 @@ def test_classes_command_line_refuses_a_garbled_class(tmp_path, extra):
     arguments = [str(path), "--run", "run", "--out", str(tmp_path / "out.rst"), "--drawn", str(path)]
     assert corner_table.main(arguments + extra) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_beside_dc_figures_give_the_first_less_the_second(tmp_path):
+    values = values_file(tmp_path, every_corner("supply_current", 1.0, unit="mA", netlist="layout"))
+    first = dc_logs(tmp_path / "first", lambda name: "out_cm_v = 1.1\ntail1_v = 0.14\ntail2_v = 0.18\n"
+                                                     "tail1_ratio = 0.78\ntail2_ratio = 0.90\n")
+    second = dc_logs(tmp_path / "second", lambda name: "out_cm_v = 1.1\ntail1_v = 0.13\ntail2_v = 0.18\n"
+                                                       "tail1_ratio = 0.83\ntail2_ratio = 0.91\n")
+    out = tmp_path / "out.rst"
+    assert corner_table.main([str(values), "--netlist", "layout", "--run", "rc", "--dc", str(first),
+                              "--beside", str(values), "--beside-netlist", "layout", "--beside-run", "c",
+                              "--beside-dc", str(second), "--corners", "tt", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "Rc less c, from the dc bench:" in text
+    assert "     - -0.050\n" in text and "     - 0.010\n" in text
