@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from analysis import netlists
+
 HALVES = ({"inp", "outp"}, {"inn", "outn"})
 OUTPUTS = {"outp", "outn"}
 INPUTS = {"inp", "inn"}
@@ -64,24 +66,20 @@ def value(path, number, text):
     return result
 
 
-def read(path):
+def read(path, cell="transconductor"):
     """The subcircuit line, its devices and its parasitics of an extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise ParasiticsError(f"{path}: no netlist")
-    header, devices, parasitics, ended = None, [], [], False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    try:
+        top = netlists.find(path, netlists.read(path).subcircuits, cell)
+    except netlists.NetlistError as error:
+        raise ParasiticsError(str(error)) from None
+    devices, parasitics = [], []
+    for number, line in top.lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         first = words[0][0].upper()
-        if words[0].lower() == ".subckt" and header is None:
-            header = words
-        elif words[0].lower() == ".ends" and header is not None and not ended:
-            ended = True
-        elif header is None or ended:
-            raise ParasiticsError(f"{path}:{number}: a line outside the subcircuit")
-        elif first in "RC" and len(words) == 4:
+        if first in "RC" and len(words) == 4:
             parasitics.append((first, words[1], words[2], value(path, number, words[3]), number))
         elif first == "X":
             model = next((i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
@@ -90,11 +88,9 @@ def read(path):
             devices.append(words)
         else:
             raise ParasiticsError(f"{path}:{number}: cannot read '{line}'")
-    if header is None or not ended:
-        raise ParasiticsError(f"{path}: no whole .subckt ... .ends")
     if not devices:
-        raise ParasiticsError(f"{path}: no device")
-    return header, devices, parasitics
+        raise ParasiticsError(f"{path}: no device in {cell}")
+    return [".subckt", top.name] + top.ports, devices, parasitics
 
 
 def reduce(header, devices, parasitics, keep):
