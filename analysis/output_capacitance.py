@@ -610,7 +610,7 @@ def node_figures(netlist, work, conditions=None, cell=CELL):
         raise CapacitanceError(f"{conditions}: no bench conditions")
     deck = node_deck(netlist, junctions, bodies, conditions, cell)
     try:
-        figures = run(deck, work, timeout=300)["node"]
+        figures = run(deck, work)["node"]
     except (RunError, KeyError) as error:
         raise CapacitanceError(f"the operating point did not run: {error}") from None
     return junctions, bodies, figures
