@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-slope extraction-rc-samples extraction-rc-all extraction-classes extraction-tables output-capacitance clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings crossings-rc schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-slope extraction-rc-samples extraction-rc-all extraction-classes extraction-tables output-capacitance clean
 
 all: venv views conditions crossings-config schematic
 
@@ -68,6 +68,18 @@ JOBS ?= 4
 crossings: venv conditions crossings-config schematic
 	set -o pipefail; signoff sim signoff/crossings.toml dc ac twotone load --schematic -j $(JOBS) --out $(CROSSINGS) | tee $(CROSSINGS).out
 	$(VENV)/bin/python -m analysis.crossings table $(CROSSINGS)/spec --source "make crossings at commit $$(git describe --always --abbrev=7 --dirty=+changes)"
+
+# the same benches on the extraction with wire resistance, at the typical passives, the passive sets and
+# ff 125 C 1.62 V, without the tracking references; about 40 minutes on six cores
+CROSSINGS_RC := build/crossings-rc
+CROSSINGS_RC_JOBS ?= 6
+
+crossings-rc: venv conditions crossings-config views
+	set -o pipefail; signoff sim signoff/crossings.toml dc ac twotone load -D "layout=build/gds/{cell}.gds" \
+		--corner $$($(VENV)/bin/python -m analysis.crossings names --untracked) -j $(CROSSINGS_RC_JOBS) \
+		--out $(CROSSINGS_RC) | tee $(CROSSINGS_RC).out
+	$(VENV)/bin/python -m analysis.crossings table $(CROSSINGS_RC)/spec --untracked --out doc/crossings_rc_results.rst \
+		--source "make crossings-rc at commit $$(git describe --always --abbrev=7 --dirty=+changes)"
 
 # the schematic's netlist; xschem exits 1 without a netlist when HOME holds no .xschem folder,
 # so it runs with a home of its own under build/

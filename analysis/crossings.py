@@ -97,7 +97,9 @@ def missed(figures, rows):
 def config(design):
     """signoff/crossings.toml: the shortest benches, and a corner for every run of the study."""
     lines = [CONFIG_HEADER.rstrip("\n"), 'kind = "analog"', 'kit = "sky130"', "",
-             "[library]", 'cells = ["transconductor"]', 'layout = ""',
+             "# make crossings runs the schematic; make crossings-rc sets layout to run the extraction",
+             "[vars]", 'layout = ""', 'parasitics = "rc"', "",
+             "[library]", 'cells = ["transconductor"]', 'layout = "$layout"', 'parasitics = "$parasitics"',
              'schematic = "build/xschem/transconductor.spice"', ""]
     for name in BENCHES:
         lines += ["[[bench]]", f'name = "{name}"', f'deck = "benches/{name}.sp"']
@@ -225,24 +227,30 @@ def main(argv=None):
     writer = commands.add_parser("config")
     writer.add_argument("--record", default="design/sizing.toml")
     writer.add_argument("--out", default="signoff/crossings.toml")
+    names = commands.add_parser("names", help="the runs' names, comma-separated, for signoff sim --corner")
+    names.add_argument("--untracked", action="store_true", help="leave out the runs with tracking references")
     reader = commands.add_parser("table")
     reader.add_argument("folder")
     reader.add_argument("--source", required=True)
     reader.add_argument("--out", default="doc/crossings_results.rst")
+    reader.add_argument("--untracked", action="store_true", help="read the runs without tracking references only")
     arguments = parser.parse_args(argv)
+    runs = [run for run in crossings() if not (arguments.command != "config" and arguments.untracked and run.tracking)]
+    if arguments.command == "names":
+        print(",".join(run.name for run in runs))
+        return 0
     try:
         if arguments.command == "config":
             design, _ = record.read(arguments.record)
             Path(arguments.out).write_text(config(design))
             return 0
-        values = read(arguments.folder)
-        check_sheet(values)
+        values = read(arguments.folder, runs)
+        check_sheet(values, runs)
     except (CrossingError, record.RecordError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    Path(arguments.out).write_text(render(values, arguments.source))
+    Path(arguments.out).write_text(render(values, arguments.source, runs))
     rows = limits()
-    runs = crossings()
     for run in runs:
         misses = missed(values[run.name], rows)
         if misses:
@@ -250,6 +258,8 @@ def main(argv=None):
     groups = (("at the crossings", [run for run in runs if run.name != run.beside and not run.tracking]),
               ("with tracking references", [run for run in runs if run.tracking]))
     for title, chosen in groups:
+        if not chosen:
+            continue
         for row, _ in ROWS:
             name, value = worst({run.name: values[run.name] for run in chosen}, row, rows)
             print(f"worst {row} {title}: {value:g} at {name}")
