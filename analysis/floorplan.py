@@ -28,6 +28,9 @@ OFFSET = {"tail1": 0, "tail2": 1300, "in": 2300, "out": 3300, "ibias": 4300, "vs
 # a metal 2 pad under a via2 is at least this tall
 PAD = 370
 
+# the outer edge of the vss straps over tail 1's mirror, by its distance from the axis
+VSS_OUTER = 10300
+
 
 class FloorplanError(Exception):
     pass
@@ -94,24 +97,38 @@ class Plan:
     def track(self, net, layer, x0, y0, x1, y1, pin=False):
         self.lines.append(f"track {net} {layer} {um(x0)} {um(y0)} {um(x1)} {um(y1)}" + (" pin" if pin else ""))
 
-    def strip(self, cell, net, layer, x, pick):
-        """The lowest or highest horizontal strip of a part's net that runs under x."""
+    def strips(self, cell, net, layer, x0, x1=None):
+        """The horizontal strips of a part's net that run under x0 to x1 with 250 nm to spare, lowest first."""
+        x1 = x0 if x1 is None else x1
         dx, dy = self.place[cell]
-        rects = [(x0 + dx, y0 + dy, x1 + dx, y1 + dy)
-                 for x0, y0, x1, y1 in self.parts[cell][2].get(net, {}).get(layer, [])]
-        under = sorted((r for r in rects if r[0] < x - 250 and r[2] > x + 250 and r[2] - r[0] > r[3] - r[1]),
+        rects = [(r0 + dx, s0 + dy, r1 + dx, s1 + dy)
+                 for r0, s0, r1, s1 in self.parts[cell][2].get(net, {}).get(layer, [])]
+        under = sorted((r for r in rects if r[0] < x0 - 250 and r[2] > x1 + 250 and r[2] - r[0] > r[3] - r[1]),
                        key=lambda r: r[1])
         if not under:
-            raise FloorplanError(f"{cell}: no {layer} strip of {net} runs under x = {um(x)} um")
+            raise FloorplanError(f"{cell}: no {layer} strip of {net} runs under x = {um(x0)} to {um(x1)} um")
+        return under
+
+    def strip(self, cell, net, layer, x, pick):
+        """The lowest or highest horizontal strip of a part's net that runs under x."""
+        under = self.strips(cell, net, layer, x)
         return under[0] if pick == "low" else under[-1]
 
-    def pad(self, cell, net, layer, x, pick, half=250):
-        """A metal 2 pad over a part's strip, tall enough for a via2; its bottom and top."""
-        _, y0, _, y1 = self.strip(cell, net, layer, x, pick)
+    def pad_over(self, net, strip, x0, x1):
+        """A metal 2 pad from x0 to x1 over one strip, tall enough for a via2; its bottom and top."""
+        _, y0, _, y1 = strip
         tall = max(y1 - y0, PAD)
         bottom = snap((y0 + y1) // 2 - tall // 2)
-        self.track(net, "met2", x - half, bottom, x + half, bottom + tall)
+        self.track(net, "met2", x0, bottom, x1, bottom + tall)
         return bottom, bottom + tall
+
+    def pad(self, cell, net, layer, x, pick, half=250):
+        """A metal 2 pad over a part's lowest or highest strip; its bottom and top."""
+        return self.pad_over(net, self.strip(cell, net, layer, x, pick), x - half, x + half)
+
+    def pads(self, cell, net, x0, x1):
+        """A metal 2 pad over every metal 2 strip of a part's net from x0 to x1; their bottoms and tops."""
+        return [self.pad_over(net, strip, x0, x1) for strip in self.strips(cell, net, "met2", x0, x1)]
 
     def trunk(self, net, x, y0, y1, half=250, pin=False):
         self.track(net, "met3", x - half, y0, x + half, y1, pin)
@@ -121,17 +138,18 @@ class Plan:
         self.lines.extend(f"# {comment}" for comment in comments)
 
     def tails(self):
-        self.note("tail 1 on the axis, from its mirror to A1's sources")
-        low = self.pad("mirror_tail1", "tail1", "met2", self.axis, "high", 500)
-        high = self.pad("pair_a1", "tail1", "met2", self.axis, "low", 500)
-        self.trunk("tail1", self.axis, low[0], high[1], 500)
+        self.note("tail 1 on the axis, from every row of its mirror to every row of A1's sources, so that",
+                  "no row's current runs along another row's strip or the parts' jumpers")
+        low = self.pads("mirror_tail1", "tail1", self.axis - 500, self.axis + 500)
+        high = self.pads("pair_a1", "tail1", self.axis - 500, self.axis + 500)
+        self.trunk("tail1", self.axis, low[0][0], high[-1][1], 500)
 
-        self.note("tail 2 either side of the axis, from its mirror to A2's sources")
+        self.note("tail 2 either side of the axis, from every row of its mirror to every row of A2's sources")
         for side in (-1, 1):
             x = self.axis + side * OFFSET["tail2"]
-            low = self.pad("mirror_tail2", "tail2", "met2", x, "high")
-            high = self.pad("pair_a2", "tail2", "met2", x, "low")
-            self.trunk("tail2", x, low[0], high[1])
+            low = self.pads("mirror_tail2", "tail2", x - 250, x + 250)
+            high = self.pads("pair_a2", "tail2", x - 250, x + 250)
+            self.trunk("tail2", x, low[0][0], high[-1][1])
 
     def inputs(self):
         self.note("the inputs from the bottom edge to both pairs' gates")
@@ -172,18 +190,26 @@ class Plan:
             self.trunk(net, x, 0, high[1], pin=True)
 
     def supplies(self):
-        self.note("vss: metal 1 across the gaps between the parts' rings, metal 3 from the lowest ring down")
+        self.note("vss: metal 1 across the gaps between the parts' rings")
         for upper, lower in zip(STACK, STACK[1:]):
             lower_top = self.place[lower][1] + self.parts[lower][1]
             upper_bottom = self.place[upper][1]
             for side in (-1, 1):
                 x = self.axis + side * OFFSET["vss"]
                 self.track("vss", "met1", x - 500, lower_top - 535, x + 500, upper_bottom + 535)
+        self.note("vss: metal 3 either side of the axis from the bottom edge over tail 1's mirror, joined to",
+                  "its ring's bottom and top sides and to every row's source strip, which carry the whole",
+                  "block's current")
         bottom = self.place["mirror_tail1"][1]
+        top = bottom + self.parts["mirror_tail1"][1]
         for side in (-1, 1):
-            x = self.axis + side * OFFSET["vss"]
-            self.track("vss", "met2", x - 250, bottom + 125, x + 250, bottom + 535)
-            self.trunk("vss", x, 0, bottom + 535, pin=side < 0)
+            inner = self.axis + side * (OFFSET["vss"] - 250)
+            outer = self.axis + side * VSS_OUTER
+            x0, x1 = sorted((inner, outer))
+            self.track("vss", "met2", x0, bottom + 125, x1, bottom + 535)
+            self.pads("mirror_tail1", "vss", x0, x1)
+            self.track("vss", "met2", x0, top - 535, x1, top - 125)
+            self.track("vss", "met3", x0, 0, x1, top - 125, pin=side < 0)
 
         self.note("vdd from the loads up to the ring's top side and the top edge")
         for side in (-1, 1):
