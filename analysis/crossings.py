@@ -116,6 +116,8 @@ def config(design):
             lines.append(f"params = {{ibias1 = {design.i1 / design.ratio * scale:.6g}, "
                          f"ibias2 = {design.i2 / design.ratio * scale:.6g}}}")
         lines.append("")
+    lines += ["# KLU, which ngspice has built in, solves the extraction with wire resistance about three times as",
+              "# fast as its default solver", "[spice]", 'options = "klu"', ""]
     return "\n".join(lines[:-1]) + "\n"
 
 
@@ -245,7 +247,10 @@ def main(argv=None):
             Path(arguments.out).write_text(config(design))
             return 0
         values = read(arguments.folder, runs)
-        check_sheet(values, runs)
+        # the recorded sheet ratios set the tracking references alone; on the extraction the loads carry
+        # their wiring as well, and a table without tracking runs assumes no ratio
+        if any(run.tracking for run in runs):
+            check_sheet(values, runs)
     except (CrossingError, record.RecordError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

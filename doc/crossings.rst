@@ -97,6 +97,15 @@ With the references of the bench conditions no binding row is missed at any of t
 
 .. include:: crossings_results.rst
 
+On the extraction with wire resistance
+--------------------------------------
+
+``make crossings-rc`` runs the same four benches on the layout's extraction with wire resistance and capacitance, through ``signoff sim signoff/crossings.toml -D layout=build/gds/{cell}.gds`` with ngspice's KLU solver, at the 11 corners, the 22 crossings of the passive sets and ``ff_hot_1v62``, without the tracking references. ``python -m analysis.crossings table --untracked`` writes ``doc/crossings_rc_results.rst``. It does not hold the loads to the recorded sheet ratios, which set the tracking references alone: on the extraction each load carries its wiring as well, and tt_low's load is 0.8616 times tt's against the recorded 0.8564. The run on the layout of commit 86b78c2 took 4,677 s on five cores of this machine.
+
+No binding row is missed at any of the 34 runs. The least gain is 6.32 dB at ss_hot_low, 0.32 dB over the row. The least bandwidth is 324.7 MHz at fs_hot_high, the least improvement 11.22 dB at ff_cold_low among the 22 crossings and 10.46 dB at ``ff_hot_1v62``, and the least IMD3 margin is at ff_cold_low, with -55.63 dBc.
+
+.. include:: crossings_rc_results.rst
+
 Checks
 ------
 
@@ -107,4 +116,4 @@ The table reader is tested in ``tests/test_crossings.py`` with a figure just ins
 What was not run
 ----------------
 
-The crossings were run on the schematic only, since the layout is not built. The slope, offset and model benches and the mismatch samples were not run at the crossings, and no crossing holds one passive set high and the other low. The specification asks none of these at the crossings, so they stand in no pending row.
+The tracking references were run on the schematic only. The slope, offset and model benches and the mismatch samples were not run at the crossings, and no crossing holds one passive set high and the other low. The specification asks none of these at the crossings, so they stand in no pending row.

@@ -136,3 +136,33 @@ def test_tracking_currents_follow_the_sheet():
     block = text.split('name = "ss_hot_high_tracking"')[1].split("[[corner]]")[0]
     ibias1 = design.i1 / design.ratio / crossings.SHEET["high"]
     assert f"ibias1 = {ibias1:.6g}," in block and 'res = "high"' in block and "temp = 125" in block
+
+
+def test_the_untracked_names_leave_out_every_tracking_run(capsys):
+    assert crossings.main(["names", "--untracked"]) == 0
+    names = capsys.readouterr().out.strip().split(",")
+    assert "ss_hot_low" in names and "tt" in names and "ff_hot_1v62" in names
+    assert not [name for name in names if name.endswith("_tracking")]
+    assert len(names) == len([run for run in crossings.crossings() if not run.tracking])
+
+
+def test_the_untracked_table_needs_no_tracking_run_and_fails_on_a_missing_one(tmp_path):
+    runs = [run for run in crossings.crossings() if not run.tracking]
+    for run in runs:
+        load = 2.7944 * crossings.SHEET.get(run.passives, 1.0)
+        write_run(tmp_path / "spec", run.name, dict(TYPICAL, load_kohm=load))
+    # a load off the recorded ratio, as the extraction's wiring gives, is read: no tracking run assumes the ratio
+    (tmp_path / "spec" / "load" / "tt_low" / "run.log").write_text(f"load_kohm = {2.7944 * 0.8616:g}\n")
+    out = tmp_path / "table.rst"
+    assert crossings.main(["table", str(tmp_path / "spec"), "--untracked", "--source", "make crossings-rc at commit abc1234",
+                           "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "   * - ss_hot_low\n" in text and "_tracking" not in text
+    # without --untracked the tracking runs are read, and their folders are missing
+    assert crossings.main(["table", str(tmp_path / "spec"), "--source", "x", "--out", str(out)]) == 1
+    # a missing untracked run fails too
+    for bench in crossings.BENCHES:
+        for child in (tmp_path / "spec" / bench / "ss_hot_low").iterdir():
+            child.unlink()
+        (tmp_path / "spec" / bench / "ss_hot_low").rmdir()
+    assert crossings.main(["table", str(tmp_path / "spec"), "--untracked", "--source", "x", "--out", str(out)]) == 1
