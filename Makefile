@@ -7,7 +7,7 @@ CONFIGS := tiles transconductor
 PYTHON ?= python3.11
 VENV := build/venv
 
-.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings crossings-rc schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-slope extraction-rc-samples extraction-rc-all extraction-classes extraction-tables output-capacitance clean
+.PHONY: all venv views floorplan views-record views-compare conditions crossings-config crossings crossings-rc schematic test cargo-test pytest sizing sizing-crossings sizing-verify lef-read rings ring-lvs resistor-sizes signoff extraction-schematic extraction-c extraction-rc extraction-rc-twotone extraction-rc-samples extraction-rc-all extraction-classes extraction-tables output-capacitance clean
 
 all: venv views conditions crossings-config schematic
 
@@ -165,7 +165,7 @@ signoff: views
 
 # the transconductor's benches beside its sign-off: on the schematic, on the extraction with and
 # without wire resistance at EXTRACTION_CORNERS, and on the drawn devices with one class of parasitics
-# at a time; the four benches on the extraction with wire resistance take about half an hour a corner
+# at a time; the four benches on the extraction with wire resistance take about an hour a corner
 # and core
 EXTRACTION := build/signoff/extraction
 EXTRACTION_CORNERS ?= tt,ff_cold,sf_cold
@@ -189,13 +189,6 @@ OTHER_CORNERS ?= tt_cold,tt_hot,ss_cold,ss_hot,ff_hot,sf_hot,fs_cold,fs_hot
 extraction-rc-twotone: views
 	signoff sim signoff/transconductor.toml twotone --corner $(OTHER_CORNERS) --samples 0 -D parasitics=rc \
 		--out $(EXTRACTION)/rc-twotone
-
-# the slope bench on the extraction with wire resistance at the corners of least improvement on it
-SLOPE_CORNERS ?= fs_cold,fs_hot
-
-extraction-rc-slope: views
-	signoff sim signoff/transconductor.toml slope --corner $(SLOPE_CORNERS) --samples 0 -D parasitics=rc \
-		--out $(EXTRACTION)/rc-slope
 
 # the mismatch rows with wire resistance, over the sign-off's 40 samples at tt
 extraction-rc-samples: views
@@ -226,7 +219,6 @@ SIGNOFF_COMMIT ?= $(COMMIT)
 SCHEMATIC_COMMIT ?= $(COMMIT)
 RC_COMMIT ?= $(COMMIT)
 RC_ALL_COMMIT ?= $(COMMIT)
-RC_SLOPE_COMMIT ?= $(COMMIT)
 CLASSES_COMMIT ?= $(COMMIT)
 
 extraction-tables: venv
@@ -243,11 +235,6 @@ extraction-tables: venv
 		--beside build/signoff/transconductor/spec/values.csv --beside-netlist layout \
 		--beside-run "capacitance alone (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --corners $(OTHER_CORNERS) \
 		--out doc/extraction_rc_twotone.rst
-	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-slope/spec/values.csv --netlist layout \
-		--run "wire resistance (signoff sim -D parasitics=rc at $(RC_SLOPE_COMMIT))" \
-		--beside build/signoff/transconductor/spec/values.csv --beside-netlist layout \
-		--beside-run "capacitance alone (signoff run -D parasitics=c at $(SIGNOFF_COMMIT))" --corners $(SLOPE_CORNERS) \
-		--out doc/extraction_rc_slope.rst
 	$(VENV)/bin/python -m analysis.corner_table $(EXTRACTION)/rc-all/spec/values.csv --netlist layout \
 		--run "wire resistance (signoff sim -D parasitics=rc at $(RC_ALL_COMMIT))" --dc $(EXTRACTION)/rc-all/spec/dc \
 		--beside $(EXTRACTION)/schematic/spec/values.csv --beside-dc $(EXTRACTION)/schematic/spec/dc \

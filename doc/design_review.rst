@@ -276,22 +276,28 @@ The change reviewed: ``signoff/transconductor.toml`` extracts with wire resistan
      - medium
      - The bandwidth row is run with wire resistance at every corner outside CI, and the class of the inputs' resistance is traced in ``doc/transconductor.rst``. A layout with gate straps on the pairs is left to the closing of the rows after extraction.
      - ``make extraction-rc-all`` at b7ef047, ``make extraction-classes`` at 8c4e145.
-     - open: met with 359.0 MHz at fs_hot, listed with the other figures in ``gatil:extraction:rc``
+     - open: met with 358.3 MHz at fs_hot on the layout of 86b78c2 (``make extraction-rc-all``), listed with the other figures in ``gatil:extraction:rc``
    * - E2
      - The corners of the first comparison, tt, ff_cold and sf_cold, are those where wire resistance raises the improvement. At the hot corners it lowers it, by 2.08 dB at ss_hot and 2.02 dB at fs_hot, and the least improvement with wire resistance is at fs_cold.
      - medium
      - The twotone bench runs with wire resistance at all 11 corners, and the parasitic classes at ss_hot and fs_hot as well.
      - ``make extraction-rc`` at e6a2660, and the command of ``make extraction-rc-twotone`` run at the same commit.
-     - closed for the twotone rows: least improvement 11.40 dB at fs_cold; the slope bench with wire resistance is run at five corners, fs_cold and fs_hot among them (make extraction-rc-slope at 65f81a1)
+     - closed for the twotone rows: on the layout of 86b78c2 wire resistance raises the improvement at every corner, least 11.66 dB at ff_cold; the slope bench with wire resistance is run at tt, ff_cold and sf_cold
    * - E3
      - The dc bench's ``tail1_v`` with wire resistance is read at the pairs' end of the tail wiring and rises by about 10 mV, while the mirror devices' own drain-source voltage falls by about 20 mV: 81 to 90 mV at ss_cold, 76 to 84 mV at fs_cold, against 102 and 95 mV with capacitance alone.
      - medium
      - ``doc/transconductor.rst`` says where the figure is read and restates the headroom with the mirror's own voltage. The dc bench cannot name the mirror's terminals in an extraction.
-     - The review's operating point of the extraction of commit 1dcaf55 with the tail devices' terminals printed.
-     - open: the headroom budget gives way by about -33 mV at ss_cold, in ``gatil:review:U1``
+     - The review's operating point of the extraction of commit 1dcaf55 with the tail devices' terminals printed, and the same on the extraction of 86b78c2.
+     - open: on the layout of 86b78c2 the mirror's own voltage is 98.5 to 99.4 mV at ss_cold and 91.7 to 92.6 mV at fs_cold, and the headroom budget gives way by about -17 mV at ss_cold, in ``gatil:review:U1``
    * - E4
      - The run times first written in the Makefile, an hour a corner and 30 core-hours, were two to three times the runs with KLU: about 31 minutes a corner and 13 core-hours with the faults.
      - low
      - The Makefile and ``doc/transconductor.rst`` give the measured times.
      - ``make extraction-rc`` at e6a2660, 1,888 s on three cores for three corners.
      - closed
+   * - E5
+     - Gain at ss_hot_low with wire resistance: 5.95 dB against 6 dB; tail 1's rows reached their trunks through 0.26 um strips.
+     - high
+     - Metal 3 straps join every tail and vss row.
+     - ``make crossings-rc`` at 86b78c2
+     - closed: 6.32 dB

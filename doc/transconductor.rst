@@ -192,16 +192,16 @@ The block is ``tiles/transconductor.tile``, a description of parts and tracks th
 
 Fingers share diffusion, so a letter's finger count has the parity of the number of run ends where its drain faces out. The schematic's dummies (two on each drain net of a pair, four and two on the references) leave A2's 11 fingers a side and tail 1's 15 reference fingers with a drain end facing an empty site or the row's edge, which is why those rows hold ``.`` sites and unit fingers at their ends. Every letter's centroid lies on the common centroid, as the compiler requires. A mirror's dummy beside a source on ``vss`` is shorted and dropped by LVS on both sides.
 
-The tracks are drawn on metal 3 along the axis and on metal 2 and metal 1 where they meet the parts. Tail 1's trunk, 1 um wide, runs on the axis from its mirror to A1's sources, and tail 2's two trunks run either side of it. The inputs run from the bottom edge to both pairs' gates, inp left of the axis and inn right of it at the same distance, so both halves' trunks have equal lengths. The outputs run from A2's and A1's drains up to the loads' ends and on over the loads, where they turn in to the axis and leave on metal 2 as a pair to the top edge, with a ``vss`` track beside each, a ``vss`` strip on metal 1 below and one on metal 3 above. The references leave at the bottom edge, ``vss`` joins the parts' rings across the gaps on metal 1 and leaves at the bottom edge on metal 3, and ``vdd`` runs from the loads to the ring's top side and the top edge. The pins are on the tracks' ends at the edges, in the order of the schematic's symbol. Each half of the routing is the mirror image of the other about the axis, except the two references, which leave on opposite sides, and the parts' own jumpers, which the primitives draw on their left.
+The tracks are drawn on metal 3 along the axis and on metal 2 and metal 1 where they meet the parts. Tail 1's trunk, 1 um wide, runs on the axis from its mirror to A1's sources, and tail 2's two trunks run either side of it. Each trunk meets every row's source or drain strip of its mirror and pair through a metal 2 pad and via2s, so that no row's current runs along another row's 0.26 um strip or the part's metal 1 jumper. The inputs run from the bottom edge to both pairs' gates, inp left of the axis and inn right of it at the same distance, so both halves' trunks have equal lengths. The outputs run from A2's and A1's drains up to the loads' ends and on over the loads, where they turn in to the axis and leave on metal 2 as a pair to the top edge, with a ``vss`` track beside each, a ``vss`` strip on metal 1 below and one on metal 3 above. The references leave at the bottom edge, ``vss`` joins the parts' rings across the gaps on metal 1, and two ``vss`` straps of metal 3, 5.25 um wide, run from the bottom edge over tail 1's mirror, joined to its ring's bottom and top sides and to every row's source strip, the left one the ``vss`` pin; and ``vdd`` runs from the loads to the ring's top side and the top edge. The pins are on the tracks' ends at the edges, in the order of the schematic's symbol. Each half of the routing is the mirror image of the other about the axis, except the two references, which leave on opposite sides, and the parts' own jumpers, which the primitives draw on their left.
 
 ``python -m analysis.floorplan`` (``make floorplan``) writes the block's description and its ring from the parts' LEF views: the parts' places, 1.5 um apart and 2 um inside the ring, 5 um of the ring's inner area above the loads for the output pair, and the tracks from the positions of the parts' strips. ``tests/test_floorplan.py`` holds the committed descriptions equal to its output.
 
-``make`` builds the block's own cell into ``build/block/transconductor.gds`` (7,116 bytes) and merges it with its parts' files into ``build/gds/transconductor.gds`` (132,158 bytes), which sign-off reads. In ``signoff run signoff/tiles.toml`` at commit 2c5ca19 the block passes DRC, LVS against the compiler's netlist (189 devices and 8 ports), extraction (465.9 fF of wiring) and the LEF check (30.735 by 115.5 um, 3549.9 um\ :sup:`2`), and each part passes on its own, the ring's LVS standing in the 'tool:' row of every ring cell. In ``signoff run signoff/transconductor.toml`` at the same commit it passes DRC and LVS against ``build/xschem/transconductor.spice`` (185 devices, the mirrors' shorted dummies dropped), and ``make rings`` passes on it with 5 p-tap rings and 1 n-tap ring. ``make resistor-sizes`` finds the load's six segments and two shorted dummies equal in length to the compiler's netlist.
+``make`` builds the block's own cell into ``build/block/transconductor.gds`` (17,428 bytes) and merges it with its parts' files into ``build/gds/transconductor.gds`` (142,470 bytes), which sign-off reads. In ``signoff run signoff/tiles.toml`` at commit 86b78c2 the block passes DRC, LVS against the compiler's netlist (189 devices and 8 ports), extraction (497.2 fF of wiring) and the LEF check (30.735 by 115.5 um, 3549.9 um\ :sup:`2`), and each part passes on its own, the ring's LVS standing in the 'tool:' row of every ring cell. In ``signoff run signoff/transconductor.toml`` at the same commit it passes DRC and LVS against ``build/xschem/transconductor.spice`` (185 devices, the mirrors' shorted dummies dropped), and ``make rings`` passes on it with 5 p-tap rings and 1 n-tap ring. ``make resistor-sizes`` finds the load's six segments and two shorted dummies equal in length to the compiler's netlist.
 
 Results after extraction
 ------------------------
 
-The specification holds every row on the extracted netlist. ``signoff/transconductor.toml`` extracts with wire resistance and capacitance (``parasitics = "rc"``) by default, and CI's sign-off passes ``-D parasitics=c``, which extracts wiring capacitance alone. On the extraction with wire resistance the ``vss`` net alone holds 15,770 resistors among 429 nodes, many of them above 1 MOhm, and a twotone run at one corner takes about 445 s against 19 s with capacitance alone, so the spec group and the faults would take about 13 core-hours, six and a half hours on two cores. That extraction is run outside CI by the ``make extraction-*`` targets, and ``gatil:extraction:rc`` in ``signoff/pending`` holds the sign-off open until a whole run on it exists. The solver is ngspice's KLU, which runs the extraction with wire resistance about three times as fast as the default solver, and the sign-off run at commit e6a2660 gives every figure of the run at commit 828b313, made with the default solver, to the last printed digit.
+The specification holds every row on the extracted netlist. ``signoff/transconductor.toml`` extracts with wire resistance and capacitance (``parasitics = "rc"``) by default, and CI's sign-off passes ``-D parasitics=c``, which extracts wiring capacitance alone. On the extraction with wire resistance the ``vss`` net alone holds 17,702 resistors among 416 nodes, up to 9.9e14 Ohm. With eight runs at once on this machine's eight cores, a twotone run at one corner took 10 to 11 minutes on it and a slope run about 42 minutes (``make crossings-rc`` and ``make extraction-rc`` at commit 86b78c2), against about 30 s for a twotone run with capacitance alone (the sign-off run at the same commit). At those times the spec group and the faults would take about 20 core-hours. That extraction is run outside CI by the ``make extraction-*`` targets, and ``gatil:extraction:rc`` in ``signoff/pending`` holds the sign-off open until a whole run on it exists. The solver is ngspice's KLU, which runs the extraction with wire resistance about three times as fast as the default solver, and the sign-off run at commit e6a2660 gives every figure of the run at commit 828b313, made with the default solver, to the last printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -214,70 +214,70 @@ The specification holds every row on the extracted netlist. ``signoff/transcondu
    * - ``supply_current``
      - at most 2.2 mA
      - 1.046 mA, sf_cold
-     - 1.010 mA, sf_cold
+     - 1.042 mA, sf_cold
      - 1.045 mA, sf_cold
    * - ``gain``
      - at least 6 dB
      - 7.45 dB, ss_hot
-     - 7.15 dB, ss_hot
+     - 7.51 dB, ss_hot
      - 7.40 dB, ss_hot
    * - ``bandwidth``
      - at least 300 MHz
-     - 436.7 MHz, fs_hot
-     - 359.0 MHz, fs_hot
+     - 435.9 MHz, fs_hot
+     - 358.3 MHz, fs_hot
      - 563.3 MHz, fs_hot
    * - ``improvement``
      - at least 10 dB
-     - 10.93 dB, ff_cold
-     - 11.40 dB, fs_cold
+     - 10.92 dB, ff_cold
+     - 11.66 dB, ff_cold
      - 11.33 dB, ff_cold
    * - ``imd3``
      - at most -50 dBc
      - -55.03 dBc, ff_cold
-     - -55.86 dBc, fs_cold
+     - -56.05 dBc, ff_cold
      - -55.59 dBc, ff_cold
    * - ``improvement_yield``
      - at least 0.9
      - 1 (40 of 40), tt
-     - 1 (40 of 40), tt
+     - not run
      - 1 (40 of 40), tt
    * - ``prediction``
      - at most 3 dB
-     - 1.40 dB, tt
-     - 0.66 dB, tt
+     - 1.39 dB, tt
+     - 1.14 dB, tt
      - 1.57 dB, tt
    * - ``slope_a1``
      - at most 1 dB
      - 0.171 dB, ff_cold
-     - 0.160 dB, sf_cold (five corners)
+     - 0.170 dB, ff_cold (three corners)
      - 0.172 dB, ff_cold
    * - ``slope_a2``
      - at most 1 dB
      - 0.196 dB, sf_cold
-     - 0.196 dB, sf_cold (five corners)
+     - 0.197 dB, sf_cold (three corners)
      - 0.200 dB, sf_cold
    * - ``slope_composite``
      - at most 1 dB
-     - 0.641 dB, ff_cold
-     - 0.619 dB, ff_cold (five corners)
+     - 0.640 dB, ff_cold
+     - 0.659 dB, ff_cold (three corners)
      - 0.649 dB, ff_cold
    * - ``improvement_typical`` (stretch)
      - at least 20 dB
-     - 13.42 dB, missed
-     - 13.52 dB, missed
+     - 13.40 dB, missed
+     - 14.13 dB, missed
      - 13.83 dB, missed
    * - ``offset_3sigma`` (stretch)
      - within 5 mV
      - -13.6 to +13.3 mV, missed
-     - -13.5 to +13.0 mV, missed
+     - -13.5 to +13.1 mV, missed
      - -12.6 to +9.8 mV, missed
 
-The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit e6a2660, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` at commit 828b313, whose design is unchanged since. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc``: the dc and ac benches at the 11 corners (``make extraction-rc-all`` at commit b7ef047), and at commit e6a2660 the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold, and at the other eight with the command that ``make extraction-rc-twotone`` now runs), and the slope bench at tt, ff_cold and sf_cold and, with ``make extraction-rc-slope`` at commit 65f81a1, at fs_cold and fs_hot. The mismatch rows ran with wire resistance over the same 40 samples at tt (at commit b7ef047, with the command that ``make extraction-rc-samples`` now runs), where the least improvement of a sample is 12.43 dB and the median 13.41 dB, against 12.33 and 13.37 dB with capacitance alone and 12.76 and 13.76 dB on the schematic. The model rows are not measured, since the Verilog-A model and its bench are not built.
+The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit 86b78c2, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` (``make extraction-schematic``) at commit a5c5d5c. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc`` on the layout of commit 86b78c2: the dc and ac benches at the 11 corners (``make extraction-rc-all``), the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold and ``make extraction-rc-twotone`` at the other eight), the slope bench at tt, ff_cold and sf_cold, the corners of least improvement with wire resistance, and the offset row over the sign-off's 40 samples at tt (``signoff sim signoff/transconductor.toml offset --corner tt -D parasitics=rc``). The twotone bench was not run over the 40 samples with wire resistance on this layout, about seven core-hours, so its ``improvement_yield`` is not measured there; with capacitance alone the least improvement of a sample is 12.31 dB and the median 13.34 dB, against 12.76 and 13.76 dB on the schematic. The model rows are not measured, since the Verilog-A model and its bench are not built.
 
 Wire resistance against capacitance alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The two extractions were compared at tt and at ff_cold and sf_cold, the corners of least improvement with capacitance alone, with ``make extraction-rc`` and ``make extraction-c`` at commit e6a2660, each on three cores of this machine with one ngspice run a corner.
+The two extractions were compared at tt and at ff_cold and sf_cold, the corners of least improvement, with ``make extraction-rc`` and ``make extraction-c`` at commit 86b78c2, each on three cores of this machine with one ngspice run a corner and bench, while five other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -286,23 +286,19 @@ The two extractions were compared at tt and at ff_cold and sf_cold, the corners 
      - dc, ac, twotone and slope at three corners
      - One twotone run (three transients)
    * - capacitance alone
-     - 116 s
-     - 19 s
+     - 169 s
+     - about 30 s
    * - wire resistance and capacitance
-     - 1,888 s
-     - 438 to 450 s
+     - 3,103 s
+     - 10 to 11 minutes
 
-They do not agree within 0.2 dB in gain and improvement or within 2% in bandwidth, so the extraction with capacitance alone cannot stand for the other. Wire resistance lowers the bandwidth by 78 to 111 MHz (17 to 23%) and the gain by 0.18 to 0.51 dB over the 11 corners. It raises the improvement by 0.1 dB at tt and 1.1 to 1.2 dB at ff_cold and sf_cold, and lowers it by up to 2.1 dB at the hot corners, so that the least improvement moves from ff_cold to fs_cold, 11.40 dB against 12.03 dB with capacitance alone. Every binding row that was run on it is still met. The tables below give both at the three corners, written by ``python -m analysis.corner_table`` (``make extraction-tables``), and then the twotone bench at the other eight.
+They agree within 0.1 dB in gain but not within 0.2 dB in improvement or within 2% in bandwidth, so the extraction with capacitance alone cannot stand for the other. Over the 11 corners wire resistance lowers the bandwidth by 78 to 110 MHz (18 to 22%) and the supply current by 0.004 to 0.009 mA, and raises the gain by 0.04 to 0.08 dB and the improvement by 0.38 to 0.79 dB, so that the least improvement is 11.66 dB at ff_cold against 10.92 dB with capacitance alone. Every binding row that was run on it is met. The tables below give both at the three corners, written by ``python -m analysis.corner_table`` (``make extraction-tables``), and then the twotone bench at the other eight.
 
 .. include:: extraction_rc.rst
 
 .. include:: extraction_rc_twotone.rst
 
-The slope bench was run with wire resistance at fs_cold and fs_hot as well, which are now the corners of least improvement, and not at the other six corners.
-
-.. include:: extraction_rc_slope.rst
-
-The benches' short form, with half the points a period and ``reltol`` of 1e-4, runs a transient on the extraction with wire resistance 3.2 times as fast (6.0 s against 19.2 s for 20 ns on one core), which leaves the spec group at about 2.5 hours on two cores. It was therefore not compared with today's form, and every bench keeps its long form.
+The benches' short form, with half the points a period and ``reltol`` of 1e-4, runs a transient on the extraction with wire resistance 3.2 times as fast (6.0 s against 19.2 s for 20 ns on one core, on the layout of commit e6a2660). It was not compared with today's form, and every bench keeps its long form.
 
 The schematic beside the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -311,7 +307,7 @@ The tables give every row at each corner on the extraction with capacitance alon
 
 .. include:: extraction_results.rst
 
-The three largest shifts from the schematic are the bandwidth, the improvement and the composite IMD3, and with wire resistance also the supply current and the gain. ``make extraction-classes`` traces them. ``python -m analysis.parasitics`` takes the extraction with wire resistance, keeps one class of parasitics, shorts every other resistor and drops every other capacitor, and the benches run on that netlist in place of the schematic. The first line of the table is the layout's devices alone against the schematic, and each other line one class added to the layout's devices.
+The three largest shifts from the schematic are the bandwidth, the improvement and the composite IMD3. ``make extraction-classes`` traces them. ``python -m analysis.parasitics`` takes the extraction with wire resistance, keeps one class of parasitics, shorts every other resistor and drops every other capacitor, and the benches run on that netlist in place of the schematic. The first line of the table is the layout's devices alone against the schematic, and each other line one class added to the layout's devices.
 
 .. list-table::
    :header-rows: 1
@@ -333,14 +329,14 @@ The three largest shifts from the schematic are the bandwidth, the improvement a
 
 The classes moved the rows as follows:
 
-- Bandwidth. The layout's devices raise it by 49 to 64 MHz, since shared drains halve the junction area of the schematic's single fingers. The outputs' capacitance to the common nets takes 151 to 179 MHz and the coupling between the halves 60 to 74 MHz. The inputs' wire resistance takes another 137 to 199 MHz on the devices alone, since the gates of the 70 pair fingers sit behind the resistance of the ``inp`` and ``inn`` wiring, and it is the class that lowers the bandwidth by a further 17 to 23% with wire resistance.
-- Improvement and composite IMD3. The layout's devices lower the improvement by 0.18 to 0.25 dB at tt and the cold corners and leave it within 0.04 dB at ss_hot and fs_hot, and the three capacitance classes lower it by another 0.15 to 0.28 dB, which with capacitance alone leaves 10.93 dB at ff_cold. With wire resistance, the tails' resistance raises it by 0.5 dB at ff_cold and sf_cold, and at ss_hot and fs_hot the tails' and the ``vss`` resistance each lower it by 1.4 to 1.5 dB. Both lower A1's tail current, and the composite's third-order product moves with A1's current against A2's (``doc/sizing.rst``, Prediction against depth). The inputs' resistance raises it by 0.34 to 1.06 dB, since the inputs' low-pass lowers the tones at the gates. Those three classes make the fall of 2.0 to 2.1 dB at ss_hot and fs_hot with wire resistance.
-- Supply current, gain and the tails. The tails' and the ``vss`` resistance lower the supply current by 0.013 to 0.026 mA each and the gain by 0.10 to 0.28 dB each. Both degenerate the mirrors: the references' sources and the tail devices' sources sit on different pieces of ``vss``, and tail 1's 60 fingers carry 0.6 mA through the wiring of its part.
+- Bandwidth. The layout's devices raise it by 49 to 64 MHz, since shared drains halve the junction area of the schematic's single fingers. The outputs' capacitance to the common nets takes 152 to 180 MHz and the coupling between the halves 60 to 73 MHz. The inputs' wire resistance takes another 137 to 199 MHz on the devices alone, since the gates of the 70 pair fingers sit behind the resistance of the ``inp`` and ``inn`` wiring, and it is the class that lowers the bandwidth by a further 18 to 22% with wire resistance.
+- Improvement and composite IMD3. The layout's devices lower the improvement by 0.18 to 0.25 dB at tt and the cold corners and leave it within 0.04 dB at ss_hot and fs_hot, and the three capacitance classes lower it by another 0.16 to 0.30 dB, which with capacitance alone leaves 10.92 dB at ff_cold. The inputs' resistance raises it by 0.34 to 1.06 dB, since the inputs' low-pass lowers the tones at the gates, and it is the most of the rise of 0.38 to 0.79 dB that wire resistance gives. The tails' resistance raises it by 0.12 to 0.19 dB at tt and the cold corners and lowers it by 0.25 to 0.26 dB at ss_hot and fs_hot, and the ``vss`` resistance lowers it by at most 0.16 dB: both move A1's tail current, and the composite's third-order product moves with A1's current against A2's (``doc/sizing.rst``, Prediction against depth).
+- Supply current, gain and the tails. The tails' resistance lowers the supply current by 0.004 to 0.006 mA and the gain by 0.05 to 0.07 dB, the ``vss`` resistance by at most 0.001 mA and 0.005 dB, since the tail trunks and the ``vss`` straps meet every row of the mirrors and pairs. The other resistance (``ibias1``, ``ibias2`` and the loads' middle nodes) raises the gain by 0.10 to 0.11 dB, so that with wire resistance the gain is 0.04 to 0.08 dB above that with capacitance alone.
 
 The output nodes
 ~~~~~~~~~~~~~~~~
 
-``python -m analysis.output_capacitance`` (``make output-capacitance``) sums the capacitance of each output to every other net in the extraction with capacitance alone, estimates the same wiring by hand from the block's and the parts' metal and the kit's extraction coefficients, and with ``--node`` adds the pair devices' junctions and the load's body from an ngspice operating point at tt. The figures are from the extraction at commit 828b313, whose layout is unchanged since.
+``python -m analysis.output_capacitance`` (``make output-capacitance``) sums the capacitance of each output to every other net in the extraction with capacitance alone, estimates the same wiring by hand from the block's and the parts' metal and the kit's extraction coefficients, and with ``--node`` adds the pair devices' junctions and the load's body from an ngspice operating point at tt. The figures are from the extraction of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit 86b78c2.
 
 .. list-table::
    :header-rows: 1
@@ -352,26 +348,26 @@ The output nodes
      - 17.73
      - 18.32
    * - wiring to ``tail1``
-     - 14.30
-     - 13.95
+     - 14.61
+     - 14.39
    * - wiring to ``tail2``
-     - 6.60
-     - 6.91
+     - 6.79
+     - 6.98
    * - wiring to ``inp`` and ``inn``
-     - 9.76
-     - 9.94
+     - 9.68
+     - 9.89
    * - wiring to the other output
-     - 4.36
-     - 4.36
+     - 4.33
+     - 4.33
    * - wiring to ``vdd`` and the loads' middle nodes
      - 2.36
      - 1.91
    * - wiring, extracted
-     - 55.12
-     - 55.40
+     - 55.50
+     - 55.81
    * - wiring, estimated by hand
-     - 65.88
-     - 66.15
+     - 66.64
+     - 67.04
    * - pair drains (A1 24, A2 11 and 4 dummy fingers)
      - 21.29
      - 21.29
@@ -379,21 +375,21 @@ The output nodes
      - 1.06
      - 1.06
    * - node, less the 100 fF load
-     - 77.47
-     - 77.75
+     - 77.86
+     - 78.16
 
-The output node holds 77.5 fF against the architecture's budget of 60 fF, of which the wiring alone takes 55 fF. Most of it lies inside the parts, where the outputs' metal-2 straps run 0.22 um from the ``tail1`` and ``vss`` straps of the A1 and A2 pairs. The metal-2 pair of the block's own tracks carries about 13 fF. The hand estimate is 19 to 20% above the extraction in total. By net it puts too much on ``vss`` (33 fF against 18 fF) and too little on the inputs (5 fF against 10 fF), since the parts' views hold no poly or local interconnect, and those six comparisons are listed misses in ``tests/test_output_capacitance.py``. The budget stands in ``signoff/pending`` as ``gatil:budget:output_capacitance``. The bandwidth row still holds, at 436.7 MHz with capacitance alone and 359.0 MHz with wire resistance, both at fs_hot.
+The output node holds 77.9 to 78.2 fF against the architecture's budget of 60 fF, of which the wiring alone takes 56 fF. Most of it lies inside the parts, where the outputs' metal-2 straps run 0.22 um from the ``tail1`` and ``vss`` straps of the A1 and A2 pairs. The metal-2 pair of the block's own tracks carries about 13 to 14 fF. The hand estimate is 20% above the extraction in total. By net it puts too much on ``vss`` (33 fF against 18 fF) and too little on the inputs (5 fF against 10 fF), since the parts' views hold no poly or local interconnect, and those six comparisons are listed misses in ``tests/test_output_capacitance.py``. The budget stands in ``signoff/pending`` as ``gatil:budget:output_capacitance``. The bandwidth row still holds, at 435.9 MHz with capacitance alone and 358.3 MHz with wire resistance, both at fs_hot.
 
-The bandwidth's shift agrees with the load resistance times the added capacitance. At tt the schematic's dc bench gives 0.693 V across each load at 391 uA, so R is 1.77 kOhm. The bandwidth of 677 MHz on the layout's devices alone and 468 MHz with capacitance alone then need 59.3 fF more on each output. The extraction gives 55.1 fF of wiring on each output. The 4.4 fF between the outputs counts twice for the differential mode, and the 10 fF from the inputs about 1.4 fF more for the gain of 2.95 across them, which makes about 61 fF, 3% above the figure from the bandwidth.
+The bandwidth's shift agrees with the load resistance times the added capacitance. At tt the schematic's dc bench gives 0.693 V across each load at 391 uA, so R is 1.77 kOhm. The bandwidth of 677 MHz on the layout's devices alone (``make extraction-classes`` at a5c5d5c) and 466.9 MHz with capacitance alone (the sign-off run at 86b78c2) then need 59.8 fF more on each output. The extraction gives 55.5 fF of wiring on each output. The 4.3 fF between the outputs counts twice for the differential mode, and the 10 fF from the inputs about 1.4 fF more for the gain of 2.95 across them, which makes about 61 fF, 2% above the figure from the bandwidth.
 
 The tails
 ~~~~~~~~~
 
-The dc bench's figures do not move with capacitance alone (the tables above). With wire resistance the tails deliver less:
+The dc bench's figures do not move with capacitance alone (the tables above). With wire resistance the tails deliver a little less:
 
 .. include:: extraction_rc_all.rst
 
-Tail 1 delivers 71 to 84% of N times its reference with wire resistance, against 77 to 88% on the schematic, and tail 2 87 to 93% against 88 to 93%. The fall is largest at fs_cold and ss_cold, where the gain falls most, by 0.51 and 0.45 dB. ``tail1_v`` and ``tail2_v`` are read at the nets' named pieces, which with wire resistance lie at the pairs' sources, above the mirrors' drains by the drop in the tails' wiring, so the 8 to 12 mV that they rise is not headroom. The mirror's own drain-source voltage is not printed by the dc bench, since its devices' terminals have no fixed names in the extraction. An operating point of the same extraction with the tail devices' terminals printed (design review E3) gave 81 to 90 mV at ss_cold against 102 mV with capacitance alone, so the headroom budget of 50 mV at ss_cold (``gatil:review:U1``) gives way further: about -33 mV against -14 mV on the schematic, with the sizing run's Vdsat of 0.116 V, while tail 1 carries 8% less current there.
+Tail 1 delivers 76 to 87% of N times its reference with wire resistance, within 0.9 points of the schematic at every corner, and tail 2 87 to 93%, as on the schematic. The gain with wire resistance is 0.10 to 0.14 dB above the schematic's. ``tail1_v`` and ``tail2_v`` are read at the nets' named pieces, which with wire resistance lie at the pairs' sources, above the mirrors' drains by the drop in the tails' wiring; ``tail1_v`` rises by 0.9 to 1.5 mV. The mirror's own drain-source voltage is not printed by the dc bench, since its devices' terminals have no fixed names in the extraction. An operating point of the extraction on the layout of commit 86b78c2 (the dc bench's deck with ``op`` and ``print all`` in its control block) gives the tail 1 devices' own voltage as 98.5 to 99.4 mV at ss_cold and 91.7 to 92.6 mV at fs_cold, their sources within 1.0 mV of the ``vss`` port, and A1's sources 3 to 4 mV above the mirror's drains at ss_cold. With the sizing run's Vdsat of 0.116 V the headroom budget of 50 mV at ss_cold (``gatil:review:U1``) gives way by about -17 mV, against -14 mV on the schematic.
 
 Sign-off time
 ~~~~~~~~~~~~~
@@ -425,7 +421,7 @@ Sign-off time
      - 1,112 s
      - 247 s
 
-pytest took 433 s, and the build, the cargo tests, ``make sizing-verify``, ``lef-read``, ``rings``, ``ring-lvs`` and ``resistor-sizes`` the other 499 s. The transconductor's spec group took 1,173 s in the CI run at commit 828b313 with ngspice's default solver. On the extraction with wire resistance the same group and faults would take about 13 core-hours, so CI stays at capacitance alone and keeps every corner, row and sample.
+pytest took 433 s, and the build, the cargo tests, ``make sizing-verify``, ``lef-read``, ``rings``, ``ring-lvs`` and ``resistor-sizes`` the other 499 s. The transconductor's spec group took 1,173 s in the CI run at commit 828b313 with ngspice's default solver. On the extraction with wire resistance the same group and faults would take about 20 core-hours, so CI stays at capacitance alone and keeps every corner, row and sample.
 
 Results on the schematic
 ------------------------

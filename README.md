@@ -138,21 +138,21 @@ The block's schematic is `design/transconductor.sch` (xschem 3.4 with the kit's 
 
 The block's layout is `tiles/transconductor.tile`, a block of the parts `resistors_load`, `pair_a1`, `pair_a2`, `mirror_tail2` and `mirror_tail1` inside the n-tap ring `ntap_ring_transconductor`, which `python -m analysis.floorplan` (`make floorplan`) writes from the parts' LEF views after a part changes. `make` merges it into `build/gds/transconductor.gds`. `signoff/tiles.toml` signs it off against the compiler's netlist and `signoff/transconductor.toml` against the schematic's.
 
-The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run by `signoff run signoff/transconductor.toml` at the 11 corners on the extracted netlist of the layout, and the mismatch rows over 40 fixed-seed samples at tt. The configuration extracts with wire resistance and capacitance by default, and `make signoff`, which CI runs, passes `-D parasitics=c` for capacitance alone: on the extraction with wire resistance the spec group and faults take about 13 core-hours, against about 25 minutes on two cores (`gatil:extraction:rc` in `signoff/pending`). `doc/transconductor.rst` gives the circuit, its ports, the benches and the results, which `python -m analysis.corner_table` writes from the runs' `spec/values.csv` and the dc bench's run logs.
+The benches `dc`, `ac`, `twotone`, `slope` and `offset` under `benches/` are run by `signoff run signoff/transconductor.toml` at the 11 corners on the extracted netlist of the layout, and the mismatch rows over 40 fixed-seed samples at tt. The configuration extracts with wire resistance and capacitance by default, and `make signoff`, which CI runs, passes `-D parasitics=c` for capacitance alone: on the extraction with wire resistance the spec group and faults would take about 20 core-hours, against about 25 minutes on two cores (`gatil:extraction:rc` in `signoff/pending`). `doc/transconductor.rst` gives the circuit, its ports, the benches and the results, which `python -m analysis.corner_table` writes from the runs' `spec/values.csv` and the dc bench's run logs.
 
 These targets run outside CI, each into its own folder under `build/signoff/extraction`:
 
 | Target | Runs |
 | --- | --- |
 | `make extraction-schematic` | every bench on the schematic at the 11 corners, and the mismatch rows |
-| `make extraction-c`, `make extraction-rc` | the dc, ac, twotone and slope benches with capacitance alone and with wire resistance, at tt, ff_cold and sf_cold (`EXTRACTION_CORNERS`); the second takes about half an hour a corner and core |
-| `make extraction-rc-twotone`, `make extraction-rc-slope`, `make extraction-rc-samples` | the twotone bench with wire resistance at the other eight corners, the slope bench at fs_cold and fs_hot, and the mismatch rows over 40 samples at tt |
+| `make extraction-c`, `make extraction-rc` | the dc, ac, twotone and slope benches with capacitance alone and with wire resistance, at tt, ff_cold and sf_cold (`EXTRACTION_CORNERS`), the corners of least improvement; the second takes about an hour a corner and core |
+| `make extraction-rc-twotone`, `make extraction-rc-samples` | the twotone bench with wire resistance at the other eight corners, and the mismatch rows over 40 samples at tt |
 | `make extraction-rc-all` | the dc and ac benches with wire resistance at the 11 corners |
 | `make extraction-classes` | the dc, ac and twotone benches on the layout's devices with one class of parasitics at a time, which `python -m analysis.parasitics` keeps from the extraction with wire resistance |
 | `make extraction-tables` | the tables of `doc/transconductor.rst` from those runs and the sign-off run in `build/signoff/transconductor` |
 | `make output-capacitance` | each output's wiring capacitance in the sign-off run's extraction against a hand estimate, and the output node against its 60 fF budget, which it fails |
 
-`make crossings`, outside CI, runs the dc, ac, twotone and load benches on the schematic at the crossings of the passive sets with the transistor corners, at ff 125 C and 1.62 V, and with reference currents that track the load, through `signoff sim signoff/crossings.toml`. `python -m analysis.crossings config` writes that configuration from `design/sizing.toml`, and `python -m analysis.crossings table` reads the run folders into `doc/crossings_results.rst`, failing on a missing run or an unread figure. `doc/crossings.rst` gives the study and its mends.
+`make crossings`, outside CI, runs the dc, ac, twotone and load benches on the schematic at the crossings of the passive sets with the transistor corners, at ff 125 C and 1.62 V, and with reference currents that track the load, through `signoff sim signoff/crossings.toml`. `python -m analysis.crossings config` writes that configuration from `design/sizing.toml`, and `python -m analysis.crossings table` reads the run folders into `doc/crossings_results.rst`, failing on a missing run or an unread figure. `make crossings-rc`, outside CI too, runs the same benches on the extraction with wire resistance at the 11 corners, the 22 crossings of the passive sets and ff 125 C 1.62 V, without the tracking references, and writes `doc/crossings_rc_results.rst`. `doc/crossings.rst` gives the study and its mends.
 
 ## Repository
 
@@ -169,4 +169,4 @@ These targets run outside CI, each into its own folder under `build/signoff/extr
 
 ## Status
 
-The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The n-tap ring cell is built at a large size, at its least inner area and around the transconductor, and all three pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic, benches and layout are built. The layout passes DRC and LVS against both netlists, every binding row is met at the 11 corners on its extracted netlist with wiring capacitance, and its three faults are caught. With wire resistance as well, every binding row that was run is met, the slope rows at five corners only, and that sign-off stays open. The output node is over its 60 fF budget. The shortest benches meet every binding row on the schematic at the crossings of the passive sets. The Verilog-A model, the hand-over views, the datasheet and the 500-sample Monte Carlo are not built yet, and every row, cell and fault of the specification that they owe stands in `signoff/pending`.
+The common-centroid pair, the current mirror, the res_high_po array, the cap_mim_m3_1 array and the pnp_05v5 array are built at three sizes each, and the res_high_po array also at its least length at the narrowest and widest width. All pass DRC, LVS, extraction and the LEF check, and the mirror ratio, resistor value, capacitor value and delta-VBE rows pass at the 11 corners after extraction. The p-tap and n-well ring cells are built at three sizes each and at the least inner area, and pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The n-tap ring cell is built at a large size, at its least inner area and around the transconductor, and all three pass DRC, extraction and the LEF check, with LVS stood in for by `make ring-lvs`. The closed-ring check and its `ring_removed` fault are built, and so is `make resistor-sizes` with its `resistor_segment_short` fault. The hand analysis, the sizing study and its re-sizing over the crossings are built, and the chosen sizes and bias stand in `design/sizing.toml`. The transconductor's schematic, benches and layout are built. The layout passes DRC and LVS against both netlists, every binding row is met at the 11 corners on its extracted netlist with wiring capacitance, and its three faults are caught. With wire resistance as well, every binding row that was run is met, the slope rows at three corners only, and that sign-off stays open. The output node is over its 60 fF budget. The shortest benches meet every binding row at the crossings of the passive sets, on the schematic and, without the tracking references, on the extraction with wire resistance. The Verilog-A model, the hand-over views, the datasheet and the 500-sample Monte Carlo are not built yet, and every row, cell and fault of the specification that they owe stands in `signoff/pending`.
