@@ -272,7 +272,7 @@ The specification holds every row on the extracted netlist. ``signoff/transcondu
      - -13.5 to +13.1 mV, missed
      - -12.6 to +9.8 mV, missed
 
-The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit 86b78c2, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` (``make extraction-schematic``) at commit a5c5d5c. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc`` on the layout of commit 86b78c2: the dc and ac benches at the 11 corners (``make extraction-rc-all``), the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold and ``make extraction-rc-twotone`` at the other eight), the slope bench at tt, ff_cold and sf_cold, the corners of least improvement with wire resistance, and the offset row over the sign-off's 40 samples at tt (``signoff sim signoff/transconductor.toml offset --corner tt -D parasitics=rc``). The twotone bench was not run over the 40 samples with wire resistance on this layout, about seven core-hours, so its ``improvement_yield`` is not measured there; with capacitance alone the least improvement of a sample is 12.31 dB and the median 13.34 dB, against 12.76 and 13.76 dB on the schematic. The model rows are not measured, since the Verilog-A model and its bench are not built.
+The figures with capacitance alone are those of ``signoff run signoff/transconductor.toml -D parasitics=c`` at commit 86b78c2, in which every binding row is met at every corner it is asked at, and the schematic's figures are those of ``signoff sim signoff/transconductor.toml dc ac twotone slope offset --schematic`` (``make extraction-schematic``) at commit a5c5d5c. The figures with wire resistance come from ``signoff sim ... -D parasitics=rc`` on the layout of commit 86b78c2: the dc and ac benches at the 11 corners (``make extraction-rc-all``), the twotone bench at the 11 corners (``make extraction-rc`` at tt, ff_cold and sf_cold and ``make extraction-rc-twotone`` at the other eight), the slope bench at tt and at ff_cold and sf_cold, the corners of least improvement with wire resistance, and the offset row over the sign-off's 40 samples at tt (``signoff sim signoff/transconductor.toml offset --corner tt -D parasitics=rc``). The twotone bench was not run over the 40 samples with wire resistance on this layout, about seven core-hours, so its ``improvement_yield`` is not measured there; with capacitance alone the least improvement of a sample is 12.31 dB and the median 13.34 dB, against 12.76 and 13.76 dB on the schematic. The model rows are not measured, since the Verilog-A model and its bench are not built.
 
 Wire resistance against capacitance alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

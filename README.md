@@ -145,7 +145,7 @@ These targets run outside CI, each into its own folder under `build/signoff/extr
 | Target | Runs |
 | --- | --- |
 | `make extraction-schematic` | every bench on the schematic at the 11 corners, and the mismatch rows |
-| `make extraction-c`, `make extraction-rc` | the dc, ac, twotone and slope benches with capacitance alone and with wire resistance, at tt, ff_cold and sf_cold (`EXTRACTION_CORNERS`), the corners of least improvement; the second takes about an hour a corner and core |
+| `make extraction-c`, `make extraction-rc` | the dc, ac, twotone and slope benches with capacitance alone and with wire resistance, at tt and at ff_cold and sf_cold (`EXTRACTION_CORNERS`), the corners of least improvement; the second takes about an hour a corner and core |
 | `make extraction-rc-twotone`, `make extraction-rc-samples` | the twotone bench with wire resistance at the other eight corners, and the mismatch rows over 40 samples at tt |
 | `make extraction-rc-all` | the dc and ac benches with wire resistance at the 11 corners |
 | `make extraction-classes` | the dc, ac and twotone benches on the layout's devices with one class of parasitics at a time, which `python -m analysis.parasitics` keeps from the extraction with wire resistance |
