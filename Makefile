@@ -70,7 +70,7 @@ crossings: venv conditions crossings-config schematic
 	$(VENV)/bin/python -m analysis.crossings table $(CROSSINGS)/spec --source "make crossings at commit $$(git describe --always --abbrev=7 --dirty=+changes)"
 
 # the same benches on the extraction with wire resistance, at the typical passives, the passive sets and
-# ff 125 C 1.62 V, without the tracking references; about 40 minutes on six cores
+# ff 125 C 1.62 V, without the tracking references; 4,677 s on five cores at 86b78c2
 CROSSINGS_RC := build/crossings-rc
 CROSSINGS_RC_JOBS ?= 6
 

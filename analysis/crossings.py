@@ -237,7 +237,8 @@ def main(argv=None):
     reader.add_argument("--out", default="doc/crossings_results.rst")
     reader.add_argument("--untracked", action="store_true", help="read the runs without tracking references only")
     arguments = parser.parse_args(argv)
-    runs = [run for run in crossings() if not (arguments.command != "config" and arguments.untracked and run.tracking)]
+    untracked = getattr(arguments, "untracked", False)
+    runs = [run for run in crossings() if not (untracked and run.tracking)]
     if arguments.command == "names":
         print(",".join(run.name for run in runs))
         return 0

@@ -330,8 +330,8 @@ The three largest shifts from the schematic are the bandwidth, the improvement a
 The classes moved the rows as follows:
 
 - Bandwidth. The layout's devices raise it by 49 to 64 MHz, since shared drains halve the junction area of the schematic's single fingers. The outputs' capacitance to the common nets takes 152 to 180 MHz and the coupling between the halves 60 to 73 MHz. The inputs' wire resistance takes another 137 to 199 MHz on the devices alone, since the gates of the 70 pair fingers sit behind the resistance of the ``inp`` and ``inn`` wiring, and it is the class that lowers the bandwidth by a further 18 to 22% with wire resistance.
-- Improvement and composite IMD3. The layout's devices lower the improvement by 0.18 to 0.25 dB at tt and the cold corners and leave it within 0.04 dB at ss_hot and fs_hot, and the three capacitance classes lower it by another 0.16 to 0.30 dB, which with capacitance alone leaves 10.92 dB at ff_cold. The inputs' resistance raises it by 0.34 to 1.06 dB, since the inputs' low-pass lowers the tones at the gates, and it is the most of the rise of 0.38 to 0.79 dB that wire resistance gives. The tails' resistance raises it by 0.12 to 0.19 dB at tt and the cold corners and lowers it by 0.25 to 0.26 dB at ss_hot and fs_hot, and the ``vss`` resistance lowers it by at most 0.16 dB: both move A1's tail current, and the composite's third-order product moves with A1's current against A2's (``doc/sizing.rst``, Prediction against depth).
-- Supply current, gain and the tails. The tails' resistance lowers the supply current by 0.004 to 0.006 mA and the gain by 0.05 to 0.07 dB, the ``vss`` resistance by at most 0.001 mA and 0.005 dB, since the tail trunks and the ``vss`` straps meet every row of the mirrors and pairs. The other resistance (``ibias1``, ``ibias2`` and the loads' middle nodes) raises the gain by 0.10 to 0.11 dB, so that with wire resistance the gain is 0.04 to 0.08 dB above that with capacitance alone.
+- Improvement and composite IMD3. The layout's devices lower the improvement by 0.18 to 0.25 dB at tt and the cold corners and leave it within 0.04 dB at ss_hot and fs_hot, and the three capacitance classes lower it by another 0.16 to 0.30 dB, which with capacitance alone leaves 10.92 dB at ff_cold. The inputs' resistance raises it by 0.34 to 1.06 dB, since the inputs' low-pass lowers the tones at the gates, and it gives most of the rise of 0.38 to 0.79 dB that wire resistance brings. The tails' resistance raises it by 0.12 to 0.19 dB at tt and the cold corners and lowers it by 0.25 to 0.26 dB at ss_hot and fs_hot, and the ``vss`` resistance lowers it by at most 0.16 dB: both move A1's tail current, and the composite's third-order product moves with A1's current against A2's (``doc/sizing.rst``, Prediction against depth).
+- Supply current, gain and the tails. The tails' resistance lowers the supply current by 0.004 to 0.006 mA and the gain by 0.05 to 0.07 dB, the ``vss`` resistance by at most 0.001 mA and 0.005 dB, since the tail trunks meet every row of the mirrors and pairs and the ``vss`` straps every row of tail 1's mirror. The other resistance (``ibias1``, ``ibias2`` and the loads' middle nodes) raises the gain by 0.10 to 0.11 dB, so that with wire resistance the gain is 0.04 to 0.08 dB above that with capacitance alone.
 
 The output nodes
 ~~~~~~~~~~~~~~~~
@@ -389,7 +389,7 @@ The dc bench's figures do not move with capacitance alone (the tables above). Wi
 
 .. include:: extraction_rc_all.rst
 
-Tail 1 delivers 76 to 87% of N times its reference with wire resistance, within 0.9 points of the schematic at every corner, and tail 2 87 to 93%, as on the schematic. The gain with wire resistance is 0.10 to 0.14 dB above the schematic's. ``tail1_v`` and ``tail2_v`` are read at the nets' named pieces, which with wire resistance lie at the pairs' sources, above the mirrors' drains by the drop in the tails' wiring; ``tail1_v`` rises by 0.9 to 1.5 mV. The mirror's own drain-source voltage is not printed by the dc bench, since its devices' terminals have no fixed names in the extraction. An operating point of the extraction on the layout of commit 86b78c2 (the dc bench's deck with ``op`` and ``print all`` in its control block) gives the tail 1 devices' own voltage as 98.5 to 99.4 mV at ss_cold and 91.7 to 92.6 mV at fs_cold, their sources within 1.0 mV of the ``vss`` port, and A1's sources 3 to 4 mV above the mirror's drains at ss_cold. With the sizing run's Vdsat of 0.116 V the headroom budget of 50 mV at ss_cold (``gatil:review:U1``) gives way by about -17 mV, against -14 mV on the schematic.
+Tail 1 delivers 76 to 87% of N times its reference with wire resistance, within 0.9 points of the schematic at every corner, and tail 2 87 to 93% against 88 to 93%. The gain with wire resistance is 0.10 to 0.14 dB above the schematic's. ``tail1_v`` and ``tail2_v`` are read at the nets' named pieces, which with wire resistance lie at the pairs' sources, above the mirrors' drains by the drop in the tails' wiring; ``tail1_v`` rises by 0.9 to 1.5 mV. The mirror's own drain-source voltage is not printed by the dc bench, since its devices' terminals have no fixed names in the extraction. An operating point of the extraction on the layout of commit 86b78c2 (the dc bench's deck with ``op`` and ``print all`` in its control block) gives the tail 1 devices' own voltage as 98.5 to 99.4 mV at ss_cold and 91.7 to 92.6 mV at fs_cold, their sources within 1.0 mV of the ``vss`` port, and A1's sources 3 to 4 mV above the mirror's drains at ss_cold. With the sizing run's Vdsat of 0.116 V the headroom budget of 50 mV at ss_cold (``gatil:review:U1``) gives way by about -17 mV, against -14 mV on the schematic.
 
 Sign-off time
 ~~~~~~~~~~~~~

@@ -118,4 +118,4 @@ def test_every_row_of_a_tail_or_vss_strip_meets_a_metal3_trunk_through_a_pad(cel
                 (cell, net, trunk, strip)
     # each of the part's strips is crossed by a trunk
     for strip in strips:
-        assert any(s[0] <= t[0] and s[2] >= t[2] and t[1] <= s[1] and s[3] <= t[3] for t in trunks for s in [strip]), strip
+        assert any(strip[0] <= t[0] and strip[2] >= t[2] and t[1] <= strip[1] and strip[3] <= t[3] for t in trunks), strip
