@@ -301,3 +301,9 @@ The change reviewed: ``signoff/transconductor.toml`` extracts with wire resistan
      - Metal 3 straps join every tail and vss row.
      - ``make crossings-rc`` at 86b78c2
      - closed: 6.32 dB
+   * - E6
+     - The documents named no input common mode, input source or reference accuracy, though the rows depend on them, and left gate-drain capacitance out of the output node.
+     - medium
+     - ``doc/transconductor.rst`` names each condition.
+     - runs named there
+     - closed

@@ -81,13 +81,13 @@ Ports
      - Description
    * - inp, inn
      - input
-     - differential input, DC-coupled, common mode set by the driving stage
+     - differential input, DC-coupled, common mode 0.97 V (Operating conditions)
    * - outp, outn
      - output
      - differential output
    * - ibias1, ibias2
      - input
-     - reference currents of the A1 and A2 tails, into the block
+     - reference currents of the A1 and A2 tails, into the block, both from one reference (Operating conditions)
    * - vdd, vss
      - supply
      - 1.8 V and ground
@@ -96,6 +96,12 @@ Operating conditions
 --------------------
 
 The benches read the reference currents, the input common mode, the tone amplitude, the load capacitance and the mirror ratio from ``benches/conditions.spice``, which ``make`` writes from ``design/sizing.toml`` with ``python -m analysis.conditions``. The reference currents come from ideal sources fed from ``vdd``, so the supply current counts them. The A1-only and A2-only cases set ``ibias2`` or ``ibias1`` to zero.
+
+The rows are measured under these conditions, and a circuit that uses the block has to keep them:
+
+- The input common mode is 0.97 V. At fs_cold, ss_cold and tt_cold the improvement falls as the input common mode falls, since both tails run near triode there and their currents follow the tail node. At 0.90 V the improvement row fails at fs_cold. At 0.92 V it is met at all five cold corners, which are the only corners run below 0.97 V on the extraction (``signoff sim signoff/transconductor.toml twotone -D parasitics=rc --samples 0 --corner ff_cold,sf_cold,tt_cold,fs_cold,ss_cold --at vcm=0.94,0.92,0.90`` at commit 1630fd5). The sizing study's window from 1.00 to 1.10 V was run on the schematic alone.
+- The benches drive the inputs from ideal voltage sources, so the bandwidth row holds for a source of negligible impedance. A source of the block's own load resistance, 1.77 kOhm a side, fails it at tt and at fs_hot, since the inputs' capacitance then sets a pole of its own (a copy of the ac bench with that resistor in series with each input, run on the extraction with wire resistance at commit 1630fd5 and not kept).
+- The improvement follows the ratio of ``ibias2`` to ``ibias1`` more than either current, so both have to come from one reference. With ``ibias2`` 10% high and ``ibias1`` at its value, or ``ibias1`` 10% low and ``ibias2`` at its value, the improvement row fails at ff_cold and at sf_cold. With both 10% high it is met at both corners, and with both 10% low it is met only just at ff_cold (``signoff sim signoff/transconductor.toml twotone -D parasitics=rc --samples 0 --corner ff_cold,sf_cold --at ibias1=0.00016875,0.0001875,0.00020625 --at ibias2=3.888e-05,4.32e-05,4.752e-05`` at commit 1630fd5).
 
 ``tests/test_schematic.py`` holds the schematic's netlist, the sizing record and the bench conditions equal, device by device, through ``python -m analysis.schematic``, and fails on a width changed in any one of them.
 
@@ -368,17 +374,17 @@ The output nodes
    * - wiring, estimated by hand
      - 66.64
      - 67.04
-   * - pair drains (A1 24, A2 11 and 4 dummy fingers)
+   * - pair drain junctions (A1 24, A2 11 and 4 dummy fingers)
      - 21.29
      - 21.29
    * - load body
      - 1.06
      - 1.06
-   * - node, less the 100 fF load
+   * - wiring, drain junctions and load body
      - 77.86
      - 78.16
 
-The output node holds 77.9 to 78.2 fF against the architecture's budget of 60 fF, of which the wiring alone takes 56 fF. Most of it lies inside the parts, where the outputs' metal-2 straps run 0.22 um from the ``tail1`` and ``vss`` straps of the A1 and A2 pairs. The metal-2 pair of the block's own tracks carries about 13 to 14 fF. The hand estimate is 20% above the extraction in total. By net it puts too much on ``vss`` (33 fF against 18 fF) and too little on the inputs (5 fF against 10 fF), since the parts' views hold no poly or local interconnect, and those six comparisons are listed misses in ``tests/test_output_capacitance.py``. The budget stands in ``signoff/pending`` as ``gatil:budget:output_capacitance``. The bandwidth row still holds, at 435.9 MHz with capacitance alone and 358.3 MHz with wire resistance, both at fs_hot.
+The wiring, the drain junctions and the load body come to 77.9 to 78.2 fF on each output against the architecture's budget of 60 fF, of which the wiring alone takes 56 fF. Most of the wiring lies inside the parts, where the outputs' metal-2 straps run 0.22 um from the ``tail1`` and ``vss`` straps of the A1 and A2 pairs. The metal-2 pair of the block's own tracks carries about 13 to 14 fF. The hand estimate is 20% above the extraction in total. By net it puts too much on ``vss`` (33 fF against 18 fF) and too little on the inputs (5 fF against 10 fF), since the parts' views hold no poly or local interconnect, and those six comparisons are listed misses in ``tests/test_output_capacitance.py``. The sum leaves out the gate-drain capacitance of the 39 pair fingers on each output, and counts the capacitance between the outputs once where the differential signal sees it twice, so the node holds more than this sum. The budget stands in ``signoff/pending`` as ``gatil:budget:output_capacitance``. The bandwidth row still holds, at 435.9 MHz with capacitance alone and 358.3 MHz with wire resistance, both at fs_hot.
 
 The bandwidth's shift agrees with the load resistance times the added capacitance. At tt the schematic's dc bench gives 0.693 V across each load at 391 uA, so R is 1.77 kOhm. The bandwidth of 677 MHz on the layout's devices alone (``make extraction-classes`` at a5c5d5c) and 466.9 MHz with capacitance alone (the sign-off run at 86b78c2) then need 59.8 fF more on each output. The extraction gives 55.5 fF of wiring on each output. The 4.3 fF between the outputs counts twice for the differential mode, and the 10 fF from the inputs about 1.4 fF more for the gain of 2.95 across them, which makes about 61 fF, 2% above the figure from the bandwidth.
 

@@ -150,7 +150,7 @@ These targets run outside CI, each into its own folder under `build/signoff/extr
 | `make extraction-rc-all` | the dc and ac benches with wire resistance at the 11 corners |
 | `make extraction-classes` | the dc, ac and twotone benches on the layout's devices with one class of parasitics at a time, which `python -m analysis.parasitics` keeps from the extraction with wire resistance |
 | `make extraction-tables` | the tables of `doc/transconductor.rst` from those runs and the sign-off run in `build/signoff/transconductor` |
-| `make output-capacitance` | each output's wiring capacitance in the sign-off run's extraction against a hand estimate, and the output node against its 60 fF budget, which it fails |
+| `make output-capacitance` | each output's wiring capacitance in the sign-off run's extraction against a hand estimate, and the sum of the wiring, the pair drain junctions and the load body against the output node's 60 fF budget, which it fails. The sum leaves out the pair fingers' gate-drain capacitance, which the node holds as well. |
 
 `make crossings`, outside CI, runs the dc, ac, twotone and load benches on the schematic at the crossings of the passive sets with the transistor corners, at ff 125 C and 1.62 V, and with reference currents that track the load, through `signoff sim signoff/crossings.toml`. `python -m analysis.crossings config` writes that configuration from `design/sizing.toml`, and `python -m analysis.crossings table` reads the run folders into `doc/crossings_results.rst`, failing on a missing run or an unread figure. `make crossings-rc`, outside CI too, runs the same benches on the extraction with wire resistance at the 11 corners, the 22 crossings of the passive sets and ff 125 C 1.62 V, without the tracking references, and writes `doc/crossings_rc_results.rst`. `doc/crossings.rst` gives the study and its mends.
 
