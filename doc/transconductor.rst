@@ -99,9 +99,27 @@ The benches read the reference currents, the input common mode, the tone amplitu
 
 The rows are measured under these conditions, and a circuit that uses the block has to keep them:
 
-- The input common mode is 0.97 V. Below it at fs_cold, ss_cold and tt_cold both tails deliver less of N times their references, tail 1 more than tail 2, since both run near triode there and their currents follow the tail node (``signoff sim signoff/transconductor.toml dc -D parasitics=rc --corner fs_cold,ss_cold,tt_cold --at vcm=0.97,0.94,0.92,0.90`` at commit 74aaf89). At those corners the improvement falls with the input common mode below 0.94 V, and at 0.90 V the improvement row fails at fs_cold. At 0.92 V it is met at all five cold corners, which are the only corners run below 0.97 V on the extraction (``signoff sim signoff/transconductor.toml twotone -D parasitics=rc --samples 0 --corner ff_cold,sf_cold,tt_cold,fs_cold,ss_cold --at vcm=0.94,0.92,0.90`` at commit 1630fd5). The sizing study's window from 1.00 to 1.10 V was run on the schematic alone.
-- The benches drive the inputs from ideal voltage sources, so the bandwidth row holds for a source of negligible impedance. A source of the block's own load resistance, 1.77 kOhm a side, fails it at tt and at fs_hot, since the inputs' capacitance then sets a pole of its own (a copy of the ac bench with that resistor in series with each input, run on the extraction with wire resistance at commit 1630fd5 and not kept).
-- The improvement follows the ratio of ``ibias2`` to ``ibias1`` more than either current, so both have to come from one reference. With ``ibias2`` 10% high and ``ibias1`` at its value, or ``ibias1`` 10% low and ``ibias2`` at its value, the improvement row fails at ff_cold and at sf_cold. With both 10% high it is met at both corners, and with both 10% low it is met only just at ff_cold (``signoff sim signoff/transconductor.toml twotone -D parasitics=rc --samples 0 --corner ff_cold,sf_cold --at ibias1=0.00016875,0.0001875,0.00020625 --at ibias2=3.888e-05,4.32e-05,4.752e-05`` at commit 1630fd5).
+- The input common mode is 0.97 V. Below it at fs_cold, ss_cold and tt_cold both tails deliver less of N times their references, tail 1 more than tail 2, since both run near triode there and their currents follow the tail node. At those corners the improvement falls with the input common mode below 0.94 V, and at 0.90 V the improvement row fails at fs_cold. At 0.92 V it is met at all five cold corners, which are the only corners run below 0.97 V on the extraction. The sizing study's window from 1.00 to 1.10 V was run on the schematic alone.
+- The benches drive the inputs from ideal voltage sources, so the bandwidth row holds for a source of negligible impedance. A source of the block's own load resistance, 1.77 kOhm a side, fails it at tt and at fs_hot, since the inputs' capacitance then sets a pole of its own.
+- The improvement follows the ratio of ``ibias2`` to ``ibias1`` more than either current, so both have to come from one reference. With ``ibias2`` 10% high and ``ibias1`` at its value, or ``ibias1`` 10% low and ``ibias2`` at its value, the improvement row fails at ff_cold and sf_cold, and with capacitance alone at fs_cold as well. With both 10% high it is met. With both 10% low it is met only just at ff_cold with wire resistance and fails at ff_cold and sf_cold with capacitance alone, so the shared reference's own accuracy counts too.
+
+The runs behind these statements are ``signoff sim signoff/transconductor.toml`` on the extraction, the twotone runs with ``--samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Benches and corners
+     - Runs
+   * - input common mode
+     - dc at fs_cold, ss_cold and tt_cold, twotone at the five cold corners, ``--at vcm=0.97,0.94,0.92,0.90``
+     - twotone with wire resistance at 1630fd5 (0.94 to 0.90 V), dc with wire resistance at 74aaf89, twotone with capacitance alone at 8100aad
+   * - input source
+     - ac at tt and fs_hot, a copy of the ac bench with a resistor in series with each input
+     - with wire resistance at 1630fd5, the copy not kept
+   * - reference currents
+     - twotone at ff_cold and sf_cold, and at fs_cold with capacitance alone, ``--at ibias1=0.00016875,0.0001875,0.00020625 --at ibias2=3.888e-05,4.32e-05,4.752e-05``
+     - with wire resistance at 1630fd5, with capacitance alone at 8100aad
 
 ``tests/test_schematic.py`` holds the schematic's netlist, the sizing record and the bench conditions equal, device by device, through ``python -m analysis.schematic``, and fails on a width changed in any one of them.
 
